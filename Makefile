@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile   builds, simulates and signs off gulpix
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER  ?= typical
+
+.PHONY: all ci test signoff pending channel bench gmid lock clean
+
+all: test
+
+# ---------------------------------------------------------------------------
+# CI: unit tests, every configuration whole, then the open items
+# ---------------------------------------------------------------------------
+
+ci: test pending signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Design work: one bench at one corner
+# ---------------------------------------------------------------------------
+
+channel:
+	signoff sim signoff/gulpix.toml channel --corner $(CORNER)
+
+bench:
+	signoff sim signoff/gulpix.toml $(BENCH) --corner $(CORNER)
+
+gmid:
+	$(PYTHON) scripts/gmid.py
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

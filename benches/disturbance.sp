@@ -1,0 +1,54 @@
+gulpix disturbance: 100 mV, 1 ns step on the 1.2 V rail at 1 nA
+* ============================================================================
+* disturbance.sp   input-referred effect of a logic rail step
+* ============================================================================
+* A +5 % light step first calibrates VDIFF in contrast, then the rail steps
+* with the channel idle. The largest VDIFF excursion is referred to the input
+* through the calibration.
+
+.include circuits/core.sp
+.include circuits/gulpix.sp
+.include benches/fixture.sp
+
+* supplies and bias, VDDD steps 100 mV in 1 ns at 300 us
+vdda    vdda  0 {vdd}
+vddd    vddd  0 pwl(0 {vddd} 300u {vddd} 300.001u {vddd+0.1})
+xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+
+* light in nA, +5 % at 150 us for calibration
+vlight  light 0 pwl(0 1 150u 1 151u 1.05)
+xpd     pd light 0 bench_photodiode
+
+vreset  reset_in 0 pwl(0 {vddd} 100u {vddd} 100.01u 0)
+
+* logic drivers on VDDD
+xdreset reset_in reset vddd 0 bench_driver
+xdtest  zero_in  test  vddd 0 bench_driver
+xdcode0 zero_in  code0 vddd 0 bench_driver
+xdcode1 zero_in  code1 vddd 0 bench_driver
+xdcode2 zero_in  code2 vddd 0 bench_driver
+xdcode3 zero_in  code3 vddd 0 bench_driver
+xdcode4 zero_in  code4 vddd 0 bench_driver
+xdcode5 zero_in  code5 vddd 0 bench_driver
+vzero   zero_in  0 0
+
+* channel, events loaded as by a VDDD gate
+xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
++       test code0 code1 code2 code3 code4 code5 reset on off gulpix
+con     on  0 5f
+coff    off 0 5f
+
+.save v(on) v(off) v(xdut.xcore.vdiff)
+.tran 0.1u 400u
+.meas tran before_cal  find v(xdut.xcore.vdiff) at=149u
+.meas tran after_cal   find v(xdut.xcore.vdiff) at=299u
+.meas tran upper       max v(xdut.xcore.vdiff) from=300u to=400u
+.meas tran lower       min v(xdut.xcore.vdiff) from=300u to=400u
+.meas tran on_peak     max v(on)  from=300u to=400u
+.meas tran off_peak    max v(off) from=300u to=400u
+.meas tran cal_v       param='abs(after_cal-before_cal)'
+.meas tran excursion_v param='max(upper-after_cal, after_cal-lower)'
+.meas tran input_pct   param='100*(exp(ln(1.05)*excursion_v/cal_v)-1)'
+.meas tran spurious_events param='(on_peak > vddd/2 ? 1 : 0) + (off_peak > vddd/2 ? 1 : 0)'
+
+.end

@@ -1,0 +1,31 @@
+* ============================================================================
+* fixture.sp   bench sources: bias currents, logic drivers, photodiode
+* ============================================================================
+
+* bias currents with a 10 Gohm source impedance
+.subckt bench_bias IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS
+ipr     IB_PR   VSS     20n
+rpr     IB_PR   VSS     10g
+isf     VDDA    IB_SF   10n
+rsf     VDDA    IB_SF   10g
+idiff   VDDA    IB_DIFF 20n
+rdiff   VDDA    IB_DIFF 10g
+ion     VDDA    IB_ON   10n
+ron     VDDA    IB_ON   10g
+ioff    VDDA    IB_OFF  10n
+roff    VDDA    IB_OFF  10g
+.ends bench_bias
+
+* logic input through 1 kohm and a kit buffer on VDDD
+.subckt bench_driver IN OUT VDDD VSS
+rin     IN      A       1k
+xbuf    OUT     A       VDDD VSS sg13g2_buf_1
+.ends bench_driver
+
+* photodiode: photocurrent out of PD beside its junction capacitance
+.subckt bench_photodiode PD LIGHT VSS
+gph     PD      VSS     LIGHT VSS 1n
+cj      PD      VSS     100f
+.ends bench_photodiode
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

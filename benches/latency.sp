@@ -1,0 +1,46 @@
+gulpix latency: +50 % and -50 % steps at 1 nA to the ON and OFF outputs
+* ============================================================================
+* latency.sp   event latency for half-contrast steps at 1 nA
+* ============================================================================
+
+.include circuits/core.sp
+.include circuits/gulpix.sp
+.include benches/fixture.sp
+
+* supplies and bias
+vdda    vdda  0 {vdd}
+vddd    vddd  0 {vddd}
+xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+
+* light in nA: +50 % at 200 us, back to 1 under reset, -50 % at 700 us
+vlight  light 0 pwl(0 1 200u 1 201u 1.5 500u 1.5 501u 1 700u 1 701u 0.5)
+xpd     pd light 0 bench_photodiode
+
+* forced reset before each step
+vreset  reset_in 0 pwl(0 {vddd} 100u {vddd} 100.01u 0 500u 0 500.01u {vddd} 600u {vddd} 600.01u 0)
+
+* logic drivers on VDDD
+xdreset reset_in reset vddd 0 bench_driver
+xdtest  zero_in  test  vddd 0 bench_driver
+xdcode0 zero_in  code0 vddd 0 bench_driver
+xdcode1 zero_in  code1 vddd 0 bench_driver
+xdcode2 zero_in  code2 vddd 0 bench_driver
+xdcode3 zero_in  code3 vddd 0 bench_driver
+xdcode4 zero_in  code4 vddd 0 bench_driver
+xdcode5 zero_in  code5 vddd 0 bench_driver
+vzero   zero_in  0 0
+
+* channel, events loaded as by a VDDD gate
+xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
++       test code0 code1 code2 code3 code4 code5 reset on off gulpix
+con     on  0 5f
+coff    off 0 5f
+
+.save v(on) v(off) v(light)
+.tran 0.2u 1000u
+.meas tran on_s  trig v(light) val=1.25 rise=1 targ v(on)  val={vddd/2} rise=1
+.meas tran off_s trig v(light) val=0.75 fall=1 targ v(off) val={vddd/2} rise=1
+.meas tran on_us  param='on_s*1e6'
+.meas tran off_us param='off_s*1e6'
+
+.end

@@ -1,0 +1,67 @@
+gulpix stability: photoreceptor and differencer loop gains at 1 nA
+* ============================================================================
+* stability.sp   loop gains of the photoreceptor and differencer
+* ============================================================================
+* Each loop is opened at a gate: a huge inductor keeps the operating point and
+* a huge capacitor injects the test signal.
+
+.include circuits/bias.sp
+.include circuits/photoreceptor.sp
+.include circuits/follower.sp
+.include circuits/differencer.sp
+.include circuits/comparator_on.sp
+.include circuits/comparator_off.sp
+
+* supplies and bias currents
+vdda    vdda  0     {vdd}
+xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
+ipr     ib_pr  0      20n
+rpr     ib_pr  0      10g
+isf     vdda   ib_sf  10n
+rsf     vdda   ib_sf  10g
+idiff   vdda   ib_diff 20n
+rdiff   vdda   ib_diff 10g
+ion     vdda   ib_on  10n
+ron     vdda   ib_on  10g
+ioff    vdda   ib_off 10n
+roff    vdda   ib_off 10g
+
+* photodiode at 1 nA
+iph     pd  0   1n
+cpd     pd  0   100f
+
+* photoreceptor loop, opened at the feedback gate
+xpr     pd  vpr vfb vdda ib_pr ib_sf vdda 0 gulpix_pr
+xsf     vpr vsf ib_sf vdda 0 gulpix_sf
+lpr     vpr vfb 1t
+cpr     vfb injpr 1
+vinjpr  injpr 0 dc 0 ac 1
+
+* differencer loop, opened at the top plate of C2, reset released
+* A 1 Tohm resistor holds FG at the reset level, which junction leakage alone
+* would not, and is open above 100 Hz. The follower drives C1 as in the channel.
+xdiff   vsf vdiff vc2 fg rst rst_b ib_diff vdda 0 gulpix_diff
+xcmpon  vdiff con  ib_on  vdda 0 gulpix_cmp_on
+xcmpoff vdiff coff ib_off vdda 0 gulpix_cmp_off
+vrst    rst   0 0
+vrstb   rst_b 0 {vdd}
+rfg     fg    vdiff 1t
+ldiff   vdiff vc2 1t
+cdiff   vc2 injdiff 1
+vinjdiff injdiff 0 dc 0 ac 1
+
+.control
+* one loop at a time
+alter @vinjdiff[acmag] = 0
+ac dec 40 10 100meg
+let pr_loop = -v(vpr)/v(vfb)
+wrdata pr_loop.txt pr_loop
+
+alter @vinjpr[acmag] = 0
+alter @vinjdiff[acmag] = 1
+ac dec 40 1k 100meg
+let diff_loop = -v(vdiff)/v(vc2)
+wrdata diff_loop.txt diff_loop
+.endc
+
+.end

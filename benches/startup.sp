@@ -1,0 +1,57 @@
+gulpix startup: 10 us supply ramp to an idle channel at 1 nA
+* ============================================================================
+* startup.sp   power-up of the whole channel under a held reset
+* ============================================================================
+* Supplies and bias currents ramp together in 10 us. RESET is held high by the
+* logic until 100 us, as a sequencer in reset would. The post takes the time
+* at which VPR stays within 1 % contrast of its final level and no event
+* follows.
+
+.include circuits/core.sp
+.include circuits/gulpix.sp
+.include benches/fixture.sp
+
+* supplies and bias currents, ramped together
+vdda    vdda  0 pwl(0 0 10u {vdd})
+vddd    vddd  0 pwl(0 0 10u {vddd})
+ipr     ib_pr   0       pwl(0 0 10u 20n)
+isf     vdda    ib_sf   pwl(0 0 10u 10n)
+idiff   vdda    ib_diff pwl(0 0 10u 20n)
+ion     vdda    ib_on   pwl(0 0 10u 10n)
+ioff    vdda    ib_off  pwl(0 0 10u 10n)
+rpr     ib_pr   0       10g
+rsf     vdda    ib_sf   10g
+rdiff   vdda    ib_diff 10g
+ron     vdda    ib_on   10g
+roff    vdda    ib_off  10g
+
+vlight  light 0 1
+xpd     pd light 0 bench_photodiode
+
+vreset  reset_in 0 pwl(0 0 10u {vddd} 100u {vddd} 100.01u 0)
+
+* logic drivers on VDDD
+xdreset reset_in reset vddd 0 bench_driver
+xdtest  zero_in  test  vddd 0 bench_driver
+xdcode0 zero_in  code0 vddd 0 bench_driver
+xdcode1 zero_in  code1 vddd 0 bench_driver
+xdcode2 zero_in  code2 vddd 0 bench_driver
+xdcode3 zero_in  code3 vddd 0 bench_driver
+xdcode4 zero_in  code4 vddd 0 bench_driver
+xdcode5 zero_in  code5 vddd 0 bench_driver
+vzero   zero_in  0 0
+
+* channel, events loaded as by a VDDD gate
+xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
++       test code0 code1 code2 code3 code4 code5 reset on off gulpix
+con     on  0 5f
+coff    off 0 5f
+
+.control
+save v(on) v(off) v(vddd) v(xdut.xcore.vpr)
+tran 0.5u 1500u uic
+set wr_singlescale
+wrdata startup.txt v(xdut.xcore.vpr) v(on) v(off) v(vddd)
+.endc
+
+.end

@@ -1,0 +1,28 @@
+* ============================================================================
+* differencer.sp   switched-capacitor differencing amplifier, gain -20
+* ============================================================================
+* VC2 is the top plate of C2. The core ties it to VDIFF; a stability bench
+* opens the loop there. FG is a port only so that benches can reach it.
+
+.subckt gulpix_diff VSF VDIFF VC2 FG RST RST_B VBN_DIFF VDDA VSS
+
+* input and feedback capacitors
+xc1     VSF  FG   cap_cmim w=16.5u l=16.5u                       $ 408 fF, gain of 20 with MDP gate and finite gain
+xc2     VC2  FG   cap_cmim w=3.3u l=3.3u                         $ 16 fF, plus MDP overlap and switch make 20 fF
+
+* amplifier
+xmdp    VDIFF FG       VDDA VDDA sg13_hv_pmos w=18u l=1.5u        $ IC 0.02, gain near 600, overlap a fifth of C2
+xmsk    VDIFF VBN_DIFF VSS  VSS  sg13_hv_nmos w=2u  l=8u          $ 16 um2 copy of the IB_DIFF diode
+
+* reset switch and charge dummy
+* The dummy's gate moves against the switch's, so it takes back the channel
+* charge that the switch leaves on FG at release.
+xmrs    VDIFF RST_B    FG   VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmrd    FG    RST      FG   VDDA sg13_hv_pmos w=0.15u l=0.4u      $ half the switch, narrowest legal width
+
+* wire loads (estimates)
+xcw1    FG    VSS cparasitic c=2f
+xcw2    VDIFF VSS cparasitic c=4f
+xcw3    VSF   VSS cparasitic c=2f
+
+.ends gulpix_diff

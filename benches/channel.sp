@@ -60,6 +60,22 @@ tran 0.5u 3300u
 set wr_singlescale
 wrdata channel.txt v(on) v(off) v(vddd)
 
+* VPR at the code step from 40 to 39: the settled step and the largest swing,
+* whose difference shows the charge put onto PD
+meas tran vpr_before find v(xdut.xcore.vpr) at=2299u
+meas tran vpr_high max v(xdut.xcore.vpr) from=2300u to=2320u
+meas tran vpr_low min v(xdut.xcore.vpr) from=2300u to=2320u
+meas tran vpr_after find v(xdut.xcore.vpr) at=2395u
+let vpr_step_mv = 1e3*(vpr_after-vpr_before)
+let vpr_up = vpr_high-vpr_before
+let vpr_down = vpr_before-vpr_low
+if vpr_up > vpr_down
+  let vpr_kick_mv = 1e3*vpr_up
+else
+  let vpr_kick_mv = -1e3*vpr_down
+end
+print vpr_step_mv vpr_kick_mv
+
 * windows for the post: name, polarity, fewest and most events, start, end
 * A +50 % step gives one or two ON events and a -50 % step one to four OFF
 * events for thresholds of 15 to 25 %. The staircase must trip ON at codes 46

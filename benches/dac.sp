@@ -82,21 +82,29 @@ vsense  pd       pd_sense 0
 * code sweep
 * ============================================================================
 
-* Each operating point starts from source stepping. The OSDI device models have no
-* voltage limiting, so plain Newton and gmin stepping from a cold start diverge here.
-.option noopiter gminsteps=0
-
 .control
 setplot const
 let high = 0
 let count = 0
 let bit = 0
 let drive = 0
+let offset = 0
+let pd_start = 0
+let bias_start = 0
 let sampled = vector(64)
+
+option noopiter
 op
 let const.high = v(vddd)
+let const.offset = v(dump) - v(pd)
+let const.pd_start = v(pd)
+let const.bias_start = v(xdac.vbn_u)
 destroy
 
+* Each code is solved by source stepping, four times faster here than gmin stepping. Where
+* source stepping fails, ngspice falls back to a 10 us transient that leaves DUMP and the unit
+* gate line unsettled, so such a point is solved again with gmin stepping.
+option gminsteps=0
 while const.count < 64
   let const.bit = 0
   while const.bit < 6
@@ -104,7 +112,14 @@ while const.count < 64
     alter vcode$&const.bit dc = $&const.drive
     let const.bit = const.bit + 1
   end
+
   op
+  if abs(v(dump) - v(pd) - const.offset) > 3m | abs(v(pd) - const.pd_start) > 3m | abs(v(xdac.vbn_u) - const.bias_start) > 0.5m
+    destroy
+    option gminsteps=1
+    op
+    option gminsteps=0
+  end
   let const.sampled[const.count] = i(vsense)
   destroy
   let const.count = const.count + 1

@@ -150,7 +150,10 @@ def event_errors(on_edges, off_edges, windows):
         wrong = len(inside) - right
         missing = max(0, low - right) + max(0, right - high)
         errors += wrong + missing
-        report.append(f"{name}: {right} {polarity} events, {wrong} of the other polarity, allowed {low} to {high}")
+        if polarity == "none":
+            report.append(f"{name}: {wrong} events, none allowed")
+        else:
+            report.append(f"{name}: {right} {polarity.upper()} events, {wrong} of the other polarity, allowed {low} to {high}")
     stray = [event for event in events if event not in placed]
     errors += len(stray)
     report += [f"stray {kind} event at {time * 1e6:.1f} us" for time, kind in stray]

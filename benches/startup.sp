@@ -2,10 +2,9 @@ gulpix startup: 10 us supply ramp to an idle channel at 1 nA
 * ============================================================================
 * startup.sp   power-up of the whole channel under a held reset
 * ============================================================================
-* Supplies and bias currents ramp together in 10 us. RESET is held high by the
-* logic until 100 us, as a sequencer in reset would. The post takes the time
-* at which VPR stays within 1 % contrast of its final level and no event
-* follows.
+* Supplies and bias currents ramp together in 10 us, and RESET is released as
+* the ramp ends. The post takes the time at which VPR stays within 1 % contrast
+* (0.35 mV) of its final level and the last event pulse has ended.
 
 .include circuits/core.sp
 .include circuits/gulpix.sp
@@ -28,7 +27,7 @@ roff    vdda    ib_off  10g
 vlight  light 0 1
 xpd     pd light 0 bench_photodiode
 
-vreset  reset_in 0 pwl(0 0 10u {vddd} 100u {vddd} 100.01u 0)
+vreset  reset_in 0 pwl(0 0 10u {vddd} 10.01u 0)
 
 * logic drivers on VDDD
 xdreset reset_in reset vddd 0 bench_driver

@@ -9,11 +9,11 @@ xmpi    IN_B  IN    VDDD VDDD sg13_hv_pmos w=0.3u l=0.4u
 xmni    IN_B  IN    VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u
 
 * pull-down pair
-xmn1    OUT_B IN    VSS  VSS  sg13_hv_nmos w=1u   l=0.45u         $ wins against the pFET at 1.08 V drive
-xmn2    OUT   IN_B  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u
+xmn1    OUT_B IN    VSS  VSS  sg13_hv_nmos w=2u   l=0.45u         $ 7:1 over the pFET, so the latch follows IN at any supply
+xmn2    OUT   IN_B  VSS  VSS  sg13_hv_nmos w=2u   l=0.45u
 
 * cross-coupled loads
-xmp1    OUT_B OUT   VDDA VDDA sg13_hv_pmos w=0.3u l=1u            $ weak, a third of the pull-down
+xmp1    OUT_B OUT   VDDA VDDA sg13_hv_pmos w=0.3u l=1u            $ weak, a seventh of the pull-down
 xmp2    OUT   OUT_B VDDA VDDA sg13_hv_pmos w=0.3u l=1u
 
 * wire loads (estimates)

@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from benches.measure import (MeasureError, channel_errors, event_errors, phase_margin, read_columns,
-                             read_windows, rising_edges, settle_time)
+                             read_windows, ready_time, rising_edges, settle_time)
 
 
 # ----------------------------------------------------------------------------
@@ -141,3 +141,27 @@ def test_unsettled_waveform_fails():
     time = numpy.linspace(0, 1, 101)
     with pytest.raises(MeasureError):
         settle_time(time, time, 0.001)
+
+
+def test_ready_time_waits_for_the_last_event(tmp_path):
+    time = numpy.linspace(0, 1e-3, 10001)
+    vpr = 1.1 - 0.2 * numpy.exp(-time / 20e-6)
+    on = numpy.where((time > 300e-6) & (time < 320e-6), 1.2, 0.0)
+    off = numpy.zeros_like(time)
+    rail = numpy.full_like(time, 1.2)
+    data = tmp_path / "startup.txt"
+    numpy.savetxt(data, numpy.column_stack([time, vpr, on, off, rail]))
+    assert ready_time(str(data), 0.35e-3) == pytest.approx(320e-6, abs=0.2e-6)
+    numpy.savetxt(data, numpy.column_stack([time, vpr, off, on, rail]))
+    assert ready_time(str(data), 0.35e-3) == pytest.approx(320e-6, abs=0.2e-6)
+    numpy.savetxt(data, numpy.column_stack([time, vpr, off, off, rail]))
+    assert ready_time(str(data), 0.35e-3) == pytest.approx(20e-6 * math.log(0.2 / 0.35e-3), rel=0.01)
+
+
+def test_ready_time_fails_on_a_held_event(tmp_path):
+    time = numpy.linspace(0, 1e-3, 1001)
+    on = numpy.where(time > 900e-6, 1.2, 0.0)
+    data = tmp_path / "startup.txt"
+    numpy.savetxt(data, numpy.column_stack([time, numpy.ones_like(time), on, 0 * on, 1.2 + 0 * on]))
+    with pytest.raises(MeasureError):
+        ready_time(str(data), 0.35e-3)

@@ -67,16 +67,22 @@ by that bench in every sign-off run.
      - DAC steering switches put about 0.2 fC each on PD, so the step from 40
        to 39 fires OFF.
      - serious
-     - Half-size complementary dummies on OUT and on PD, and a channel reset
-       before the code returns to the base.
-     - channel bench, the staircase across 40 to 39 and the return under
-       reset
+     - Each bit steers with two nFETs whose gates swing between VSS and a
+       quiet local line VH, so the conducting side stays saturated, carries
+       little channel charge and serves as the bit's cascode. Half-size
+       complementary dummies sit on OUT and on PD, and the channel is reset
+       before the code returns to the base. Hand runs still show 16 to 46 aC
+       per code step against the 20 aC budget, so the budget stays open.
+     - channel bench, the staircase across 40 to 39 (vpr_step_mv against
+       vpr_kick_mv) and the return under reset; signoff/pending
+       (dac_code_step_charge)
    * - R7
      - Switching the DAC's gate line onto VBN_OFF at test-mode entry pulls
        the OFF bias down for about 70 us.
      - moderate
-     - The DAC units stay biased in both modes and park on DUMP, with a
-       cascode per bit.
+     - The DAC units stay biased in both modes and park on DUMP, and the
+       saturated steering device of each bit serves as its cascode. No bias
+       line is switched.
      - channel bench, the test-mode entry window
    * - R8
      - The mismatch budget left out the nFET mirrors that set IDIFF and the
@@ -105,7 +111,9 @@ by that bench in every sign-off run.
        steering it onto PD (near 0.5 V) dumps about 0.5 fC per bit. The
        channel row counted events, not trip codes.
      - serious
-     - DUMP is held by a low-impedance replica of the PD voltage. The
-       channel bench checks that ON trips at codes 46 to 50 and OFF at codes
-       34 to 30, and that nothing trips before.
+     - DUMP is held by a regulated replica of the photoreceptor input (the
+       input device at a tenth of its current, its cascode and a feedback
+       nFET), within 0.7 mV of PD in hand runs. The channel bench checks that
+       ON trips at codes 46 to 50 and OFF at codes 34 to 30, and that nothing
+       trips before.
      - channel bench, windows codes_41_45 to codes_34_30

@@ -45,3 +45,78 @@ differencer, and the stability bench holds it to VDIFF through 1 Tohm, which
 is open above 10 Hz. Both injections had also been active in one AC run, so
 the photoreceptor's response reached FG through C1. The bench now runs one
 loop at a time.
+
+1.5 Schmitt trigger on the reset timer stopped ngspice
+------------------------------------------------------
+
+The first reset timer fed its slow ramp into a Schmitt trigger, and ngspice
+stopped with "timestep too small" as the ramp crossed the threshold. The
+timer now drives a plain long inverter. The loop recharges the timer at
+once, so the threshold is crossed only once per reset.
+
+1.6 Reset latch stuck at mid-rail at fast_hot
+---------------------------------------------
+
+Gating the set with a ready signal, with a lockout between the two polarity
+latches, let a latch end its own set pulse. At fast_hot it stayed at
+mid-rail and the reset never ended. The clear (timer expiry or RESET_A) is
+now held until RST has fallen near ground, and the lockout is gone.
+
+1.7 Timer mirror kicked VBN_DIFF
+--------------------------------
+
+The timer mirror's drain collapsed while the reset switch was opening and
+kicked VBN_DIFF by 3.6 mV, so VDIFF settled 12 mV low. The timer is now
+started and stopped by RST, which leaves 0.4 mV.
+
+1.8 Both event polarities at one trip
+-------------------------------------
+
+With the first solver options the channel fired ON and OFF at the same
+instant at code 48 at slow_cold, and stopped with "timestep too small" near
+a reset release at typical. Both were ngspice's charge tolerance on the
+femtofarad nodes of the reset loop. chgtol=1e-16 is now in the sign-off
+options and every corner runs clean.
+
+1.9 Level shifter held the wrong state in DC runs
+-------------------------------------------------
+
+With 1 um pull-downs the level shifter failed its operating point in about a
+tenth of the DAC codes at some mismatch seeds. The pull-downs are now 2 um.
+
+1.10 DAC units of 11 um2 were not monotonic
+-------------------------------------------
+
+One of eleven mismatch seeds at 70 C gave a negative step. The units are now
+0.75/33 um (25 um2), and no instance holds more than four units, because the
+kit applies its width and length error once per instance and not divided by
+the square root of m.
+
+1.11 Steering switches put 0.1 to 0.4 fC onto PD
+------------------------------------------------
+
+Plain 0.3/0.45 um steering switches with half-size dummies put -126 aC onto
+PD at the step from 40 to 39 and +396 aC at the step back, because a switch
+sends a different share of its channel charge to OUT when it turns on and
+when it turns off. The steering gates now swing between VSS and a local line
+VH, so the conducting device stays saturated with little channel charge.
+
+1.12 A diode could not hold DUMP at the PD level
+------------------------------------------------
+
+A diode-connected replica within the power budget moved about 25 mV with
+the 1.6 nA of dumped current. DUMP is now a regulated replica of the
+photoreceptor input. Its first Miller capacitor of 20 fF let the loop ring at
+full dump current, and 100 fF damps it. A stack of ten pFETs as its load
+stopped the slow_cold supply ramp with "timestep too small", and one 1/36 um
+pFET replaced it.
+
+1.13 Timestep too small on a slow comparator edge
+-------------------------------------------------
+
+One mismatch sample stopped with "timestep too small" at 273 us of a trial
+whose step lay just above the threshold, while the ON comparator output was
+still rising slowly into the reset loop. The failure time did not move with
+reltol, abstol, gmin or chgtol. A tighter truncation-error control
+(trtol=1) runs the trial through, at no measurable cost in run time, and is
+now in the sign-off options.

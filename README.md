@@ -1,0 +1,97 @@
+# gulpix
+
+gulpix is a temporal-contrast event channel on IHP SG13G2, the DVS half of a DAVIS pixel. A logarithmic photoreceptor turns the photocurrent into a voltage, a source follower drives a switched-capacitor differencing amplifier with a gain of -20, and two common-source comparators fire ON and OFF events when the light has changed by about 20 % since the last reset. Each event resets the differencer through a self-timed loop. In test mode a 6-bit current DAC with a 25 pA LSB sinks a known photocurrent from the photodiode node, so a tester without light can measure both thresholds.
+
+Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cmim. The analog section runs from VDDA (1.62 to 1.98 V) and the logic inputs and event outputs from VDDD (1.08 to 1.32 V), over 0 to 70 C. Nothing is trimmed.
+
+```
+            IB_PR  IB_SF          IB_DIFF          IB_ON  IB_OFF
+              |      |               |               |      |
+        +----------------------------- bias ---------------------------+
+        | VBP_PR  VBN_SF (VCAS)   VBN_DIFF            VBN_ON  VBN_OFF   |
+        +--------------------------------------------------------------+
+                +-- Cm --+                         +-> cmp_on  -+
+ photodiode PD -+-> photoreceptor -VPR-> follower -VSF-> differencer |-> reset_loop -> level_down -> ON, OFF
+    ^                                          VDIFF +-> cmp_off -+      |  RST, RST_B
+    |                                                ^-------------------+
+    +-- dac_switch <-- dac (DUMP replica of PD) <-- level_up <-- CODE[5:0], TEST      RESET (level_up)
+```
+
+## 1 Design
+
+The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET of another size from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). The ON pFET carries IDIFF / 214 at reset (r_on near 11) and the OFF pFET could carry 18 times its load (r_off near 18).
+
+The photoreceptor is Miller-compensated by Cm (20 fF from VPR to PD), which sets its phase margin near 63 degrees at 1 nA. The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. The test path is quiet: the DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line.
+
+The blocks are listed in the following table. Each is one hand-written subcircuit in circuits/, sized from the gm/ID tables that scripts/gmid.py makes from the kit (doc/gmid_hv.png).
+
+| block | file | function |
+|---|---|---|
+| gulpix_pr | photoreceptor.sp | nFET feedback MFB, cascoded nFET input MIN (2/1 um, 20 nA), pFET load, Cm |
+| gulpix_sf | follower.sp | nFET follower at ten times the MFB current density, so VSF sits at PD |
+| gulpix_diff | differencer.sp | C1 408 fF, C2 16 fF plus MDP overlap, MDP 18/1.5 um, reset pFET 0.30/0.40 um with a 0.15/0.40 um dummy |
+| gulpix_cmp_on | comparator_on.sp | pFET 0.45/8 um against a 1 nA load |
+| gulpix_cmp_off | comparator_off.sp | pFET 16.5/1.5 um against a 1 nA load |
+| gulpix_reset | reset_loop.sp | two polarity latches, held clear, IDIFF/5 timer on 79 fF, slew-limited release |
+| gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), saturated steering, DUMP replica |
+| gulpix_dac_switch | dac_switch.sp | OUT to PD on TEST, to DUMP otherwise, dummy on PD |
+| gulpix_bias | bias.sp | one diode per bias pin |
+| gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDA shifter |
+| gulpix_level_down | level_down.sp | VDDD inverter pair |
+
+circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core is the part that a later layout will draw.
+
+The ports of the top subcircuit gulpix are listed in the following table.
+
+| port | type | function |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | 1.8 V analog, 1.2 V logic, common ground |
+| PD | analog | photodiode cathode, photocurrent flows out to VSS |
+| PRD | analog | feedback transistor drain, tied to VDDA |
+| IB_PR | bias | 20 nA drawn out of the pin |
+| IB_SF, IB_DIFF, IB_ON, IB_OFF | bias | 10, 20, 10 and 10 nA driven into the pins |
+| TEST | VDDD input | DAC switched onto PD |
+| CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
+| RESET | VDDD input | holds the differencer in reset, with no event |
+| ON, OFF | VDDD output | one pulse per event, as long as the reset (about 22 us) |
+
+## 2 Results
+
+The results of the last whole sign-off run are given in section 2.1 of this file once that run has finished.
+
+## 3 Use
+
+The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. Until every item of signoff/pending is done, a whole run ends in SIGNOFF OPEN.
+
+Set up and run the main job, the whole channel at the typical corner:
+
+```
+python3 -m pip install -r requirements.txt
+make channel
+```
+
+Run the tests, which is what CI runs (the unit tests, the open items, then `signoff run` on every configuration in signoff/):
+
+```
+make ci
+```
+
+One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
+
+## 4 Benches
+
+The benches are plain ngspice decks in benches/, except the threshold searches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The contrast of a figure is the photocurrent change from its level at the last reset.
+
+| bench | what it does |
+|---|---|
+| channel | +50 % and -50 % light steps, test-mode entry under reset, code staircase 40 to 50, return to 40 under reset, staircase 39 to 30, with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, ON at codes 46 to 50, OFF at codes 34 to 30 and nothing else |
+| threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, to a bracket of 0.1 % contrast |
+| mismatch | the ON search alone, for 30 fixed-seed samples |
+| latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
+| disturbance | 100 mV, 1 ns step on VDDD, referred to the input through a +5 % calibration step |
+| power | both supplies averaged over 200 us idle at 1 nA (the bias currents hang on VDDA) |
+| dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
+| stability | loop gains opened at the feedback gate (photoreceptor) and at the top plate of C2 (differencer) |
+| startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
+
+benches/measure.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.

@@ -40,29 +40,31 @@ by that bench in every sign-off run.
      - C2 counts every capacitance from FG to VDIFF. MDP is W/L = 12 at
        L = 1.5 um (about 3.7 fF of overlap) and C1 is sized for a closed-loop
        gain of 20 with MDP's finite gain.
-     - threshold bench at every corner; the closed-loop gain that the
-       stability bench opens
+     - threshold bench at every corner; diff_gain, printed by the
+       disturbance bench at every corner
    * - R3
      - A reset offset of 10 mV at VDIFF is 2 to 2.6 % of contrast, and a
        half-size dummy beside a minimum switch breaks the width rule.
      - serious
      - A 0.30/0.40 um pFET switch with a 0.15/0.40 um dummy driven by the
        complementary line. The typical offset is absorbed in r_on and r_off.
-     - threshold bench at every corner
+     - threshold bench at every corner; reset_offset_mv, printed by the
+       latency bench at every corner
    * - R4
      - A reset of 2 to 10 us leaves FG unsettled after an OFF event, and the
        channel then fires ON and OFF in turn.
      - serious
      - The reset width comes from IDIFF and a cap_cmim in a current-starved
        delay, so it tracks the differencer's time constant.
-     - channel bench, event_errors; fault short_reset_delay
+     - channel bench, event_errors; reset_width_us, printed by the latency
+       bench; fault short_reset_delay
    * - R5
      - Comparator loads of 10 nA need ratio pFETs so wide that the
        differencer slows to 72 us and a threshold ramp lags.
      - serious
      - Comparator loads of 1 nA, copied 1:10 from IB_ON and IB_OFF. The
        threshold search uses steps from a fresh reset, so it has no lag.
-     - threshold and latency benches
+     - threshold bench; on_us and off_us of the latency bench
    * - R6
      - DAC steering switches put about 0.2 fC each on PD, so the step from 40
        to 39 fires OFF.

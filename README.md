@@ -57,7 +57,45 @@ The ports of the top subcircuit gulpix are listed in the following table.
 
 ## 2 Results
 
-The results of the last whole sign-off run are given in section 2.1 of this file once that run has finished.
+Every figure below comes from one whole `signoff run signoff/gulpix.toml` of commit 99b9fef, run by .ci/run in a clean clone on 2026-12-19, and every figure is from the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted and no figure comes from a model. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
+
+### 2.1 Rows of the specification
+
+The rows measured on transistors are listed in the following table.
+
+| row | limit | typical | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| ON threshold at 1 nA | +15 to +25 % | +20.31 % | +18.78 % | +22.73 % | schematic |
+| OFF threshold at 1 nA | -15 to -25 % | -20.04 % | -19.95 % | -20.49 % | schematic |
+| ON threshold sigma, 30 samples | at most 3 % | 0.81 % (mean 20.92 %, 18.87 to 22.28 %) | | | schematic |
+| latency, +50 % step to ON | at most 100 us | 7.87 us | 7.07 us | 9.43 us | schematic |
+| latency, -50 % step to OFF | at most 100 us | 15.46 us | 14.05 us | 17.10 us | schematic |
+| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0001 % | 0.00001 % | 0.009 % | schematic |
+| events from that step | 0 | 0 | 0 | 0 | schematic |
+| power, 1 nA, no events | at most 300 nW | 231.6 nW | | | schematic |
+| DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.49 LSB | | | schematic |
+| DAC smallest step at 70 C, 30 samples | at least 0 | worst 0.13 LSB | | | schematic |
+| DAC DNL at 70 C, 30 samples (stretch) | at most 0.25 LSB | worst 0.87 LSB, 22 of 30 over | | | schematic |
+| wrong or missing events, channel bench | 0 | 0 | 0 | 0 | schematic |
+| photoreceptor phase margin at 1 nA | at least 45 deg | 64.1 deg | 65.9 deg | 61.8 deg | schematic |
+| differencer phase margin | at least 45 deg | 115.5 deg | 116.1 deg | 115.3 deg | schematic |
+| start-up from a 10 us supply ramp | at most 1000 us | 90.0 us | 52.8 us | 87.6 us | schematic |
+
+The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The model, the sequencer and its flow are not built, so their rows are on the pending list.
+
+### 2.2 Figures for the design review
+
+The same run printed the following figures, which have no row of their own.
+
+| figure | bench | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| differencer closed-loop gain | disturbance | -20.05 | -20.47 | -19.52 |
+| reset offset at VDIFF | latency | +3.6 mV | +1.0 mV | +8.0 mV |
+| reset width (event pulse) | latency | 22.1 us | 21.7 us | 22.2 us |
+| VPR step, code 40 to 39, settled | channel | -0.82 mV | -0.74 mV | -0.95 mV |
+| VPR step, code 40 to 39, largest swing | channel | -1.39 mV | -1.39 mV | -1.35 mV |
+
+The staircase of the channel bench tripped ON at codes 49, 48 and 50 and OFF at code 31 at typical, slow_cold and fast_hot, which agrees with the step thresholds of section 2.1 within the 2.5 % of one code. The reset offset spreads by 7 mV over the corners against the 2.5 mV of the plan's threshold budget, which shows in the spread of the ON threshold. The difference between the settled VPR step and its largest swing is the charge that a code step puts onto PD, about 0.6 mV, which across Cm is roughly 12 aC. Hand runs of the DAC alone put 16 to 46 aC there, against a budget of 20 aC, so that budget stays on the pending list.
 
 ## 3 Use
 
@@ -95,3 +133,28 @@ The benches are plain ngspice decks in benches/, except the threshold searches, 
 | startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
 
 benches/measure.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
+
+### 4.1 Run times
+
+The run times of the same CI run are listed in the following table. They were measured on this machine with 8 cores, with eight simulations running at once, so a simulation alone is faster.
+
+| bench | runs | seconds per run | CPU seconds |
+|---|---|---|---|
+| channel | 3 | 177 to 203 | 560 |
+| threshold | 3 | 492 to 586 | 1599 |
+| mismatch | 30 | 205 to 290 | 7226 |
+| latency | 3 | 82 to 95 | 260 |
+| disturbance | 3 | 35 to 36 | 107 |
+| power | 1 | 16 | 16 |
+| dac | 30 | 25 to 39 | 894 |
+| stability | 3 | 1 | 2 |
+| startup | 3 | 47 to 56 | 152 |
+| fault short_reset_delay | 1 | 238 | 238 |
+
+The whole of .ci/run took 28.5 minutes of wall time and 183 CPU minutes. On a machine with 2 cores it would take about 95 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
+
+## 5 Open items
+
+signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its flow, the drawn and extracted core, scripts/thresholds.py and three of the four planted faults. It also lists three budgets of the DAC that hand runs showed as open. CI prints the list before the sign-off run.
+
+Note that the DAC's local VH line takes about 6 ms after power-up to settle (hand runs), so test mode must not be entered earlier than that. Normal mode is not affected, because OUT then sits on DUMP.

@@ -21,7 +21,7 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET of another size from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). The ON pFET carries IDIFF / 214 at reset (r_on near 11) and the OFF pFET could carry 18 times its load (r_off near 18).
 
-The photoreceptor is Miller-compensated by Cm (20 fF from VPR to PD), which sets its phase margin near 63 degrees at 1 nA. The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. The test path is quiet: the DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line.
+The photoreceptor is Miller-compensated by Cm (20 fF from VPR to PD), which gives it a phase margin of 62 to 66 degrees at 1 nA over the corners (section 2.1). The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. The test path is quiet: the DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line.
 
 The blocks are listed in the following table. Each is one hand-written subcircuit in circuits/, sized from the gm/ID tables that scripts/gmid.py makes from the kit (doc/gmid_hv.png).
 
@@ -53,7 +53,7 @@ The ports of the top subcircuit gulpix are listed in the following table.
 | TEST | VDDD input | DAC switched onto PD |
 | CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
 | RESET | VDDD input | holds the differencer in reset, with no event |
-| ON, OFF | VDDD output | one pulse per event, as long as the reset (about 22 us) |
+| ON, OFF | VDDD output | one pulse per event, as long as the reset (22 us, section 2.2) |
 
 ## 2 Results
 

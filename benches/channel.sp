@@ -39,14 +39,8 @@ vcode4  code4_in 0 pwl(0 0 1800u 0 1800.01u {vddd} 2100u {vddd} 2100.01u 0 3100u
 vcode5  code5_in 0 pwl(0 {vddd} 3100u {vddd} 3100.01u 0)
 
 * logic drivers on VDDD
-xdreset reset_in reset vddd 0 bench_driver
-xdtest  test_in  test  vddd 0 bench_driver
-xdcode0 code0_in code0 vddd 0 bench_driver
-xdcode1 code1_in code1 vddd 0 bench_driver
-xdcode2 code2_in code2 vddd 0 bench_driver
-xdcode3 code3_in code3 vddd 0 bench_driver
-xdcode4 code4_in code4 vddd 0 bench_driver
-xdcode5 code5_in code5 vddd 0 bench_driver
+xinputs reset_in test_in code0_in code1_in code2_in code3_in code4_in code5_in
++       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
 xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off

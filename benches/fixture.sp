@@ -22,6 +22,19 @@ rin     IN      A       1k
 xbuf    OUT     A       VDDD VSS sg13g2_buf_1
 .ends bench_driver
 
+* the eight logic inputs of the channel, each through its own driver
+.subckt bench_inputs RESET_IN TEST_IN C0_IN C1_IN C2_IN C3_IN C4_IN C5_IN
++ RESET TEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS
+xdreset RESET_IN RESET VDDD VSS bench_driver
+xdtest  TEST_IN  TEST  VDDD VSS bench_driver
+xdcode0 C0_IN    CODE0 VDDD VSS bench_driver
+xdcode1 C1_IN    CODE1 VDDD VSS bench_driver
+xdcode2 C2_IN    CODE2 VDDD VSS bench_driver
+xdcode3 C3_IN    CODE3 VDDD VSS bench_driver
+xdcode4 C4_IN    CODE4 VDDD VSS bench_driver
+xdcode5 C5_IN    CODE5 VDDD VSS bench_driver
+.ends bench_inputs
+
 * photodiode: photocurrent out of PD beside its junction capacitance
 .subckt bench_photodiode PD LIGHT VSS
 gph     PD      VSS     LIGHT VSS 1n

@@ -20,16 +20,10 @@ xpd     pd light 0 bench_photodiode
 
 vreset  reset_in 0 pwl(0 {vddd} 50u {vddd} 50.01u 0)
 
-* logic drivers on VDDD
-xdreset reset_in reset vdrive 0 bench_driver
-xdtest  zero_in  test  vdrive 0 bench_driver
-xdcode0 zero_in  code0 vdrive 0 bench_driver
-xdcode1 zero_in  code1 vdrive 0 bench_driver
-xdcode2 zero_in  code2 vdrive 0 bench_driver
-xdcode3 zero_in  code3 vdrive 0 bench_driver
-xdcode4 zero_in  code4 vdrive 0 bench_driver
-xdcode5 zero_in  code5 vdrive 0 bench_driver
+* logic inputs on the drivers' own supply, only RESET moving
 vzero   zero_in  0 0
+xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
++       reset test code0 code1 code2 code3 code4 code5 vdrive 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
 xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off

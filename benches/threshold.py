@@ -80,14 +80,8 @@ vlight  light 0 pwl(0 1 {STEP} 1 {STEP + EDGE} {level})
 xpd     pd light 0 bench_photodiode
 vreset  reset_in 0 pwl(0 {{vddd}} {RELEASE} {{vddd}} {RELEASE + 10e-9} 0)
 vzero   zero_in  0 0
-xdreset reset_in reset vddd 0 bench_driver
-xdtest  zero_in  test  vddd 0 bench_driver
-xdcode0 zero_in  code0 vddd 0 bench_driver
-xdcode1 zero_in  code1 vddd 0 bench_driver
-xdcode2 zero_in  code2 vddd 0 bench_driver
-xdcode3 zero_in  code3 vddd 0 bench_driver
-xdcode4 zero_in  code4 vddd 0 bench_driver
-xdcode5 zero_in  code5 vddd 0 bench_driver
+xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
++       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f

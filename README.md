@@ -57,7 +57,7 @@ The ports of the top subcircuit gulpix are listed in the following table.
 
 ## 2 Results
 
-Every figure below comes from one whole `signoff run signoff/gulpix.toml` of commit 99b9fef, run by .ci/run in a clean clone on 2026-12-19, and every figure is from the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted and no figure comes from a model. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
+Every figure below comes from one whole `signoff run signoff/gulpix.toml` of commit 09b8e17, run by .ci/run in a clean clone on 2026-12-19, and every figure is from the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted and no figure comes from a model. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
 
 ### 2.1 Rows of the specification
 
@@ -140,18 +140,18 @@ The run times of the same CI run are listed in the following table. They were me
 
 | bench | runs | seconds per run | CPU seconds |
 |---|---|---|---|
-| channel | 3 | 177 to 203 | 560 |
-| threshold | 3 | 492 to 586 | 1599 |
-| mismatch | 30 | 205 to 290 | 7226 |
-| latency | 3 | 82 to 95 | 260 |
-| disturbance | 3 | 35 to 36 | 107 |
-| power | 1 | 16 | 16 |
-| dac | 30 | 25 to 39 | 894 |
+| channel | 3 | 140 to 164 | 450 |
+| threshold | 3 | 405 to 479 | 1294 |
+| mismatch | 30 | 168 to 262 | 6836 |
+| latency | 3 | 66 to 84 | 225 |
+| disturbance | 3 | 29 to 33 | 93 |
+| power | 1 | 13 | 13 |
+| dac | 30 | 24 to 45 | 1047 |
 | stability | 3 | 1 | 2 |
-| startup | 3 | 47 to 56 | 152 |
-| fault short_reset_delay | 1 | 238 | 238 |
+| startup | 3 | 40 to 51 | 135 |
+| fault short_reset_delay | 1 | 204 | 204 |
 
-The whole of .ci/run took 28.5 minutes of wall time and 183 CPU minutes. On a machine with 2 cores it would take about 95 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
+The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a machine with 2 cores it would take about 90 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
 
 ## 5 Open items
 

@@ -49,17 +49,17 @@ con     on  0 5f
 coff    off 0 5f
 
 .control
-save v(on) v(off) v(vddd) v(pd) v(xdut.xcore.vpr) v(xdut.xcore.vdiff)
+save v(on) v(off) v(vddd) v(pd) v(xdut.vpr) v(xdut.vdiff)
 tran 0.5u 3300u
 set wr_singlescale
 wrdata channel.txt v(on) v(off) v(vddd)
 
 * VPR at the code step from 40 to 39: the settled step and the largest swing,
 * whose difference shows the charge put onto PD
-meas tran vpr_before find v(xdut.xcore.vpr) at=2299u
-meas tran vpr_high max v(xdut.xcore.vpr) from=2300u to=2320u
-meas tran vpr_low min v(xdut.xcore.vpr) from=2300u to=2320u
-meas tran vpr_after find v(xdut.xcore.vpr) at=2395u
+meas tran vpr_before find v(xdut.vpr) at=2299u
+meas tran vpr_high max v(xdut.vpr) from=2300u to=2320u
+meas tran vpr_low min v(xdut.vpr) from=2300u to=2320u
+meas tran vpr_after find v(xdut.vpr) at=2395u
 let vpr_step_mv = 1e3*(vpr_after-vpr_before)
 let vpr_up = vpr_high-vpr_before
 let vpr_down = vpr_before-vpr_low

@@ -3,7 +3,6 @@ gulpix DAC linearity into the photodiode node
 * dac.sp   DAC current into PD for all 64 codes
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include circuits/bias.sp
 .include circuits/photoreceptor.sp
 .include circuits/follower.sp

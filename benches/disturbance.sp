@@ -32,19 +32,19 @@ xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
 con     on  0 5f
 coff    off 0 5f
 
-.save v(on) v(off) v(xdut.xcore.vdiff) v(xdut.xcore.vsf)
+.save v(on) v(off) v(xdut.vdiff) v(xdut.vsf)
 .tran 0.1u 400u
-.meas tran before_cal  find v(xdut.xcore.vdiff) at=149u
-.meas tran after_cal   find v(xdut.xcore.vdiff) at=299u
-.meas tran upper       max v(xdut.xcore.vdiff) from=300u to=400u
-.meas tran lower       min v(xdut.xcore.vdiff) from=300u to=400u
+.meas tran before_cal  find v(xdut.vdiff) at=149u
+.meas tran after_cal   find v(xdut.vdiff) at=299u
+.meas tran upper       max v(xdut.vdiff) from=300u to=400u
+.meas tran lower       min v(xdut.vdiff) from=300u to=400u
 .meas tran on_peak     max v(on)  from=300u to=400u
 .meas tran off_peak    max v(off) from=300u to=400u
 .meas tran cal_v       param='abs(after_cal-before_cal)'
 .meas tran excursion_v param='max(upper-after_cal, after_cal-lower)'
 .meas tran input_pct   param='100*(exp(ln(1.05)*excursion_v/cal_v)-1)'
-.meas tran sf_before   find v(xdut.xcore.vsf) at=149u
-.meas tran sf_after    find v(xdut.xcore.vsf) at=299u
+.meas tran sf_before   find v(xdut.vsf) at=149u
+.meas tran sf_after    find v(xdut.vsf) at=299u
 .meas tran diff_gain   param='(after_cal-before_cal)/(sf_after-sf_before)'
 .meas tran spurious_events param='(on_peak > vddd/2 ? 1 : 0) + (off_peak > vddd/2 ? 1 : 0)'
 

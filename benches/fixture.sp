@@ -41,4 +41,3 @@ gph     PD      VSS     LIGHT VSS 1n
 cj      PD      VSS     100f
 .ends bench_photodiode
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

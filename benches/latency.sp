@@ -30,7 +30,7 @@ xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
 con     on  0 5f
 coff    off 0 5f
 
-.save v(on) v(off) v(light) v(xdut.xcore.vdiff)
+.save v(on) v(off) v(light) v(xdut.vdiff)
 .tran 0.2u 1000u
 .meas tran on_s  trig v(light) val=1.25 rise=1 targ v(on)  val={vddd/2} rise=1
 .meas tran off_s trig v(light) val=0.75 fall=1 targ v(off) val={vddd/2} rise=1
@@ -38,8 +38,8 @@ coff    off 0 5f
 .meas tran off_us param='off_s*1e6'
 
 * reset offset and width, for the model and the review
-.meas tran reset_level   find v(xdut.xcore.vdiff) at=99u
-.meas tran release_level find v(xdut.xcore.vdiff) at=195u
+.meas tran reset_level   find v(xdut.vdiff) at=99u
+.meas tran release_level find v(xdut.vdiff) at=195u
 .meas tran reset_offset_mv param='(release_level-reset_level)*1e3'
 .meas tran pulse_s trig v(on) val={vddd/2} rise=1 targ v(on) val={vddd/2} fall=1
 .meas tran reset_width_us param='pulse_s*1e6'

@@ -26,8 +26,9 @@ ron     vdda   ib_on  10g
 ioff    vdda   ib_off 10n
 roff    vdda   ib_off 10g
 
-* photodiode at 1 nA
-iph     pd  0   1n
+* photodiode
+.param iph=1n
+iph     pd  0   {iph}
 cpd     pd  0   100f
 
 * photoreceptor loop, opened at the feedback gate

@@ -41,10 +41,10 @@ con     on  0 5f
 coff    off 0 5f
 
 .control
-save v(on) v(off) v(vddd) v(xdut.xcore.vpr)
+save v(on) v(off) v(vddd) v(xdut.vpr)
 tran 0.5u 1500u uic
 set wr_singlescale
-wrdata startup.txt v(xdut.xcore.vpr) v(on) v(off) v(vddd)
+wrdata startup.txt v(xdut.vpr) v(on) v(off) v(vddd)
 .endc
 
 .end

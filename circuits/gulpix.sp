@@ -8,9 +8,10 @@
 * bias lines
 xbias   IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS gulpix_bias
 
-* core
-xcore   PD PRD RST RST_B CON COFF OUT DUMP T T_B
-+       IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS gulpix_core
+* core, both loops closed here
+xcore   PD PRD VPR VPR VSF FG VDIFF VDIFF RST RST_B CON COFF
++       EV_ON EV_OFF ON OFF OUT DUMP T T_B
++       IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VDDD VSS gulpix_core
 
 * reset loop
 xreset  CON COFF RESET_A IB_DIFF RST RST_B EV_ON EV_OFF VDDA VSS gulpix_reset
@@ -28,9 +29,5 @@ xup2    CODE2 B2      B2_B    VDDD VDDA VSS gulpix_level_up
 xup3    CODE3 B3      B3_B    VDDD VDDA VSS gulpix_level_up
 xup4    CODE4 B4      B4_B    VDDD VDDA VSS gulpix_level_up
 xup5    CODE5 B5      B5_B    VDDD VDDA VSS gulpix_level_up
-
-* events down to VDDD
-xdownon  EV_ON  ON  VDDD VSS gulpix_level_down
-xdownoff EV_OFF OFF VDDD VSS gulpix_level_down
 
 .ends gulpix

@@ -15,7 +15,7 @@ xmcas   VPR  VBN_SF CASN VSS  sg13_hv_nmos w=10u  l=0.5u          $ wide, leaves
 xmload  VPR  VBP_PR VDDA VDDA sg13_hv_pmos w=1u   l=4u            $ copy of the IB_PR diode
 
 * Miller capacitor, splits the PD and VPR poles
-xcm     VPR  PD cap_cmim w=3.6u l=3.6u                            $ 20 fF
+xcm     VPR  PD cap_cmim w=7.5u l=7.5u                            $ 85 fF, holds 55 deg at 10 nA
 
 * wire loads (estimates)
 xcw1    PD   VSS cparasitic c=3f

@@ -6,7 +6,7 @@
 
 * The pFET could carry 18 times its load at the reset level, so the output
 * falls once VDIFF rises by (UT/kp) ln(r_off) with r_off near 18.
-xmp     COFF VDIFF   VDDA VDDA sg13_hv_pmos w=16.5u l=1.5u        $ r_off, same length as MDP
+xmp     COFF VDIFF   VDDA VDDA sg13_hv_pmos w=0.75u l=1.5u m=22  $ 22 MDP units, 11/12 of MDP
 xmn     COFF VBN_OFF VSS  VSS  sg13_hv_nmos w=0.4u l=25u          $ 1 nA, one unit of the IB_OFF diode
 
 * wire loads (estimates)

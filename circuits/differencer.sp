@@ -11,7 +11,9 @@ xc1     VSF  FG   cap_cmim w=16.5u l=16.5u                       $ 408 fF, gain 
 xc2     VC2  FG   cap_cmim w=3.3u l=3.3u                         $ 16 fF, plus MDP overlap and switch make 20 fF
 
 * amplifier
-xmdp    VDIFF FG       VDDA VDDA sg13_hv_pmos w=18u l=1.5u        $ IC 0.02, gain near 600, overlap a fifth of C2
+* MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the
+* kit scales the pFET threshold and its temperature drift with W and L.
+xmdp    VDIFF FG       VDDA VDDA sg13_hv_pmos w=0.75u l=1.5u m=24 $ 18/1.5 um, IC 0.02, gain near 600
 xmsk    VDIFF VBN_DIFF VSS  VSS  sg13_hv_nmos w=2u  l=8u          $ 16 um2 copy of the IB_DIFF diode
 
 * reset switch and charge dummy

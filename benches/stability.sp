@@ -1,19 +1,17 @@
-gulpix stability: photoreceptor and differencer loop gains at 1 nA
+gulpix stability: photoreceptor and differencer loop gains
 * ============================================================================
 * stability.sp   loop gains of the photoreceptor and differencer
 * ============================================================================
-* Each loop is opened at a gate: a huge inductor keeps the operating point and
-* a huge capacitor injects the test signal.
+* Each loop is opened on the core at a pin that the top level closes: a huge
+* inductor keeps the operating point and a huge capacitor injects the signal.
 
+.include circuits/core.sp
 .include circuits/bias.sp
-.include circuits/photoreceptor.sp
-.include circuits/follower.sp
-.include circuits/differencer.sp
-.include circuits/comparator_on.sp
-.include circuits/comparator_off.sp
+.include circuits/dac.sp
 
 * supplies and bias currents
 vdda    vdda  0     {vdd}
+vddd    vddd  0     {vddd}
 xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
 ipr     ib_pr  0      20n
 rpr     ib_pr  0      10g
@@ -31,22 +29,23 @@ roff    vdda   ib_off 10g
 iph     pd  0   {iph}
 cpd     pd  0   100f
 
+* core in normal mode, reset released
+* A 1 Tohm resistor holds FG at the reset level, which junction leakage alone
+* would not, and is open above 100 Hz.
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 vdda con coff 0 0 on off out dump 0 vdda
++       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
+rfg     fg    vdiff 1t
+
+* test DAC at code 0, every unit parked on DUMP
+xdac    0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda out dump
++       ib_off ib_sf ib_pr vdda 0 gulpix_dac
+
 * photoreceptor loop, opened at the feedback gate
-xpr     pd  vpr vfb vdda ib_pr ib_sf vdda 0 gulpix_pr
-xsf     vpr vsf ib_sf vdda 0 gulpix_sf
 lpr     vpr vfb 1t
 cpr     vfb injpr 1
 vinjpr  injpr 0 dc 0 ac 1
 
-* differencer loop, opened at the top plate of C2, reset released
-* A 1 Tohm resistor holds FG at the reset level, which junction leakage alone
-* would not, and is open above 100 Hz. The follower drives C1 as in the channel.
-xdiff   vsf vdiff vc2 fg rst rst_b ib_diff vdda 0 gulpix_diff
-xcmpon  vdiff con  ib_on  vdda 0 gulpix_cmp_on
-xcmpoff vdiff coff ib_off vdda 0 gulpix_cmp_off
-vrst    rst   0 0
-vrstb   rst_b 0 {vdd}
-rfg     fg    vdiff 1t
+* differencer loop, opened at the top plate of C2
 ldiff   vdiff vc2 1t
 cdiff   vc2 injdiff 1
 vinjdiff injdiff 0 dc 0 ac 1

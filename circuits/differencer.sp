@@ -7,8 +7,9 @@
 .subckt gulpix_diff VSF VDIFF VC2 FG RST RST_B VBN_DIFF VDDA VSS
 
 * input and feedback capacitors
-xc1     VSF  FG   cap_cmim w=16.5u l=16.5u                       $ 408 fF, gain of 20 with MDP gate and finite gain
-xc2     VC2  FG   cap_cmim w=3.3u l=3.3u                         $ 16 fF, plus MDP overlap and switch make 20 fF
+* Both are built from one 8.3 fF unit, so their ratio holds over the MIM corners.
+xc1     VSF  FG   cap_cmim w=2.3u l=2.3u m=49                   $ 407 fF, gain of 20 with MDP gate and finite gain
+xc2     VC2  FG   cap_cmim w=2.3u l=2.3u m=2                    $ 17 fF, plus MDP overlap and switch make 20 fF
 
 * amplifier
 * MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the

@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test signoff pending channel bench gmid lock clean
+.PHONY: all ci test signoff pending channel bench mismatch-corners gmid lock clean
 
 all: test
 
@@ -38,6 +38,20 @@ channel:
 
 bench:
 	signoff sim signoff/gulpix.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Mismatch of the ON threshold at the extreme corners, outside CI
+# ---------------------------------------------------------------------------
+
+mismatch-corners:
+	@mkdir -p build
+	@for corner in slow_cold fast_hot; do \
+	    echo "mismatch at $$corner, log in build/mismatch_$$corner.log"; \
+	    signoff sim signoff/gulpix.toml mismatch --corner $$corner --out build/mismatch_$$corner \
+	        > build/mismatch_$$corner.log 2>&1; \
+	    status=$$?; tail -n 4 build/mismatch_$$corner.log; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
 
 gmid:
 	$(PYTHON) scripts/gmid.py

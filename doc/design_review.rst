@@ -95,8 +95,9 @@ by that bench in every sign-off run.
    * - R9
      - The CPU budget misses its aim on 2 cores.
      - moderate
-     - A short mismatch bench with the ON search only, faults aimed at short
-       benches, and every bench time recorded.
+     - A mismatch bench of one ngspice run per sample (three light ramps in
+       place of a bisection), faults aimed at short benches, and every bench
+       time recorded.
      - the bench times in the README
    * - S1
      - The threshold, latency and disturbance rows are bound on extracted

@@ -114,17 +114,17 @@ Run the tests, which is what CI runs (the unit tests, the open items, then `sign
 make ci
 ```
 
-One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
+One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, which keeps each corner's log in build/. The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
 
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold searches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, which is a command bench. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
 | channel | +50 % and -50 % light steps, test-mode entry under reset, code staircase 40 to 50, return to 40 under reset, staircase 39 to 30, with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, ON at codes 46 to 50, OFF at codes 34 to 30 and nothing else |
 | threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, to a bracket of 0.1 % contrast |
-| mismatch | the ON search alone, for 30 fixed-seed samples |
+| mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each from a forced reset, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
 | latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
 | disturbance | 100 mV, 1 ns step on VDDD, referred to the input through a +5 % calibration step |
 | power | both supplies averaged over 200 us idle at 1 nA (the bias currents hang on VDDA) |
@@ -132,7 +132,7 @@ The benches are plain ngspice decks in benches/, except the threshold searches, 
 | stability | loop gains opened at the feedback gate (photoreceptor) and at the top plate of C2 (differencer) |
 | startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
 
-benches/measure.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
+benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
 
 ### 4.1 Run times
 
@@ -152,6 +152,30 @@ The run times of the same CI run are listed in the following table. They were me
 | fault short_reset_delay | 1 | 204 | 204 |
 
 The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a machine with 2 cores it would take about 90 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
+
+### 4.2 ON threshold from light ramps
+
+The mismatch bench (benches/mismatch.sp) finds the ON threshold of one sample in one ngspice run of three passes. Each pass holds the channel in reset at 1 nA and releases it, steps the light to +10 %, lets it settle for 20 us and then raises it as exp(k t) until ON fires. The rates k are 1000, 2000 and 4000 per second. The second and third passes hold the reset for 100 us, because the reset timer reaches ground about 45 us into a forced reset and its mirror kicks VDIFF. In a hand run of the schematic at typical, a release 50 us into the reset stored that kick and moved the threshold by -0.17 %.
+
+Each event comes late by two lags. The photoreceptor, follower and differencer add one in proportion to k. The comparator adds one in proportion to the square root of k, because its output charges from an overdrive that grows with time. benches/ramps.py therefore solves
+
+```
+ln(1 + c) = ln(1 + T) + a sqrt(k) + b k
+```
+
+for the contrasts c of the three events. A straight line through two rates would keep 0.6 a sqrt(k), which in hand runs of the schematic at typical put the threshold 1.4 to 1.9 % of contrast too high. The threshold bench counts a step only when ON rises within its 240 us window W, so its figure lies a^2 / 2W above the zero-rate threshold T, and the mismatch bench adds that term. Any OFF event, an ON event outside the ramps, or a ramp without an ON event fails the run.
+
+The two benches agree as listed in the following table. The figures come from `signoff sim` runs of the schematic without mismatch at commit 1401777.
+
+| corner | threshold bench | mismatch bench | difference | zero-rate T |
+|---|---|---|---|---|
+| typical | +22.283 % | +22.221 % | -0.062 % | +22.037 % |
+| slow_cold | +21.475 % | +21.335 % | -0.140 % | +21.164 % |
+| fast_hot | +23.900 % | +23.746 % | -0.154 % | +23.540 % |
+
+The 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical` at commit 1401777, schematic) gave a sigma of 0.871 % about a mean of +22.589 %, from +20.557 % (sample 26) to +24.104 % (sample 15). They took 60 CPU minutes and 10 minutes of wall time with eight samples running at once, which is 120 CPU seconds a sample. In the runs of the table above, with three simulations at once, the mismatch bench took 110 to 134 CPU seconds at slow_cold and fast_hot, and the bisection spent 299 to 378 seconds on its ON threshold. One pass costs a little more than one bisection trial, because most of the time goes into the reset edges and the event, not into the ramp.
+
+`make mismatch-corners` at commit 1401777 (schematic) gave a sigma of 0.892 % about +21.753 % at slow_cold, from +19.702 to +23.347 %, and 1.148 % about +24.689 % at fast_hot, from +22.362 to +26.602 %. At fast_hot 11 of the 30 samples lie above the +25 % limit of the ON threshold row, which is judged without mismatch. Each corner took 9 to 11 minutes of wall time and about 62 CPU minutes with eight samples at once.
 
 ## 5 Open items
 

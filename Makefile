@@ -3,11 +3,12 @@
 # ============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test signoff pending channel bench gmid lock clean
+.PHONY: all ci test layout plot signoff pending channel bench gmid lock clean
 
 all: test
 
@@ -15,7 +16,7 @@ all: test
 # CI: unit tests, every configuration whole, then the open items
 # ---------------------------------------------------------------------------
 
-ci: test pending signoff
+ci: test layout pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +29,16 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Layout: the drawn core, and its picture for the docs
+# ---------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # ---------------------------------------------------------------------------
 # Design work: one bench at one corner

@@ -9,7 +9,4 @@
 xmp     COFF VDIFF   VDDA VDDA sg13_hv_pmos w=0.75u l=1.5u m=22  $ 22 MDP units, 11/12 of MDP
 xmn     COFF VBN_OFF VSS  VSS  sg13_hv_nmos w=0.4u l=25u          $ 1 nA, one unit of the IB_OFF diode
 
-* wire loads (estimates)
-xcw1    COFF VSS cparasitic c=2f
-
 .ends gulpix_cmp_off

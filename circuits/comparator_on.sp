@@ -20,7 +20,4 @@ xmp9    CON  VDIFF  S8   VDDA sg13_hv_pmos w=0.75u l=1.5u
 * load
 xmn     CON  VBN_ON VSS  VSS  sg13_hv_nmos w=0.4u  l=25u          $ 1 nA, one unit of the IB_ON diode
 
-* wire loads (estimates)
-xcw1    CON  VSS cparasitic c=2f
-
 .ends gulpix_cmp_on

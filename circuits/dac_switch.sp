@@ -12,7 +12,4 @@ xmsd    DUMP  T_B   OUT  VSS  sg13_hv_nmos w=0.3u  l=0.45u
 * Half the switch width on the complement line, so it takes back the switch charge on PD.
 xmdp    PD    T_B   PD   VSS  sg13_hv_nmos w=0.15u l=0.45u
 
-* wire loads (estimates)
-xcw1    OUT   VSS cparasitic c=2f
-
 .ends gulpix_dac_switch

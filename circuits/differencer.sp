@@ -23,9 +23,4 @@ xmsk    VDIFF VBN_DIFF VSS  VSS  sg13_hv_nmos w=2u  l=8u          $ 16 um2 copy 
 xmrs    VDIFF RST_B    FG   VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmrd    FG    RST      FG   VDDA sg13_hv_pmos w=0.15u l=0.4u      $ half the switch, narrowest legal width
 
-* wire loads (estimates)
-xcw1    FG    VSS cparasitic c=2f
-xcw2    VDIFF VSS cparasitic c=4f
-xcw3    VSF   VSS cparasitic c=2f
-
 .ends gulpix_diff

@@ -14,7 +14,4 @@ xmp1    MID  IN   VDDD VDDD sg13_hv_pmos w=0.6u l=0.4u             $ trips near 
 xmn2    OUT  MID  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 xmp2    OUT  MID  VDDD VDDD sg13_hv_pmos w=1.2u l=0.4u
 
-* wire loads (estimates)
-xcw1    MID  VSS cparasitic c=1f
-
 .ends gulpix_level_down

@@ -17,9 +17,4 @@ xmload  VPR  VBP_PR VDDA VDDA sg13_hv_pmos w=1u   l=4u            $ copy of the 
 * Miller capacitor, splits the PD and VPR poles
 xcm     VPR  PD cap_cmim w=7.5u l=7.5u                            $ 85 fF, holds 55 deg at 10 nA
 
-* wire loads (estimates)
-xcw1    PD   VSS cparasitic c=3f
-xcw2    VPR  VSS cparasitic c=3f
-xcw3    CASN VSS cparasitic c=1f
-
 .ends gulpix_pr

@@ -1,0 +1,55 @@
+gulpix core: photoreceptor loop gain at 10 nA on the extracted core
+* ============================================================================
+* core_loop.sp   photoreceptor loop of the drawn core, opened at VFB
+* ============================================================================
+* As in stability.sp: the level above joins VFB to VPR, so the loop opens
+* there, with a huge inductor that keeps the operating point and a huge
+* capacitor that injects the signal. 10 nA is the photocurrent with the
+* least margin.
+
+.include circuits/core.sp
+.include circuits/bias.sp
+.include circuits/dac.sp
+
+* supplies and bias currents
+vdda    vdda  0     {vdd}
+vddd    vddd  0     {vddd}
+xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
+ipr     ib_pr  0      20n
+rpr     ib_pr  0      10g
+isf     vdda   ib_sf  10n
+rsf     vdda   ib_sf  10g
+idiff   vdda   ib_diff 20n
+rdiff   vdda   ib_diff 10g
+ion     vdda   ib_on  10n
+ron     vdda   ib_on  10g
+ioff    vdda   ib_off 10n
+roff    vdda   ib_off 10g
+
+* photodiode
+.param iph=10n
+iph     pd  0   {iph}
+cpd     pd  0   100f
+
+* core in normal mode, reset released, FG held at the reset level as in stability.sp
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 vdda con coff 0 0 on off out dump 0 vdda
++       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
+rfg     fg    vdiff 1t
+rc2     vc2   vdiff 1m
+
+* test DAC at code 0, every unit parked on DUMP
+xdac    0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda out dump
++       ib_off ib_sf ib_pr vdda 0 gulpix_dac
+
+* photoreceptor loop, opened at the feedback gate
+lpr     vpr vfb 1t
+cpr     vfb injpr 1
+vinjpr  injpr 0 dc 0 ac 1
+
+.control
+ac dec 40 10 100meg
+let pr_loop = -v(vpr)/v(vfb)
+wrdata pr_loop.txt pr_loop
+.endc
+
+.end

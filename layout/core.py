@@ -29,7 +29,7 @@ SIZE = {
 }
 COUNT = {"mdp": 24, "off": 22, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
 CAP = {"unit": 2.3, "cm": 7.5}                          # cap_cmim unit side and Cm side, um
-PITCH = 4.3                                             # cap array pitch
+PITCH = 3.8                                             # cap array pitch
 ARRAY_X, ARRAY_Y = 21.3, 4.3                            # centre of the array's corner dummy
 UNIT_X = 43.5                                           # left edge of the pFET units
 
@@ -223,11 +223,16 @@ def cap_array(d, x0, y0, p):
         d.rect("TM1", at(r, 1)[0], at(r, 1)[1] - s, at(r, 3)[0], at(r, 1)[1] + s)
     # VSS ring: Metal5 plates and a TopMetal1 band, joined by TopVia1 in the gaps between dummies
     rlo, rhi = at(0, 0), at(18, 4)
-    ring_m5 = gdstk.boolean(gdstk.rectangle((rlo[0] - e, rlo[1] - e), (rhi[0] + e, rhi[1] + e)),
-                            gdstk.rectangle((rlo[0] + e, rlo[1] + e), (rhi[0] - e, rhi[1] - e)), "not")
-    fg_y = at(16, 4)[1] + p / 2                          # FG leaves between dummies (16, 4) and (17, 4)
-    cut = gdstk.rectangle((rhi[0] - e - 0.1, fg_y - p / 2 + e), (rhi[0] + e + 0.1, fg_y + p / 2 - e))
-    for poly in gdstk.boolean(ring_m5, cut, "not", layer=67, datatype=0):
+    ring = gdstk.boolean(gdstk.rectangle((rlo[0] - e, rlo[1] - e), (rhi[0] + e, rhi[1] + e)),
+                         gdstk.rectangle((rlo[0] + e, rlo[1] + e), (rhi[0] - e, rhi[1] - e)), "not")
+    for poly in ring:
+        d.cell.add(gdstk.Polygon(poly.points, layer=67))
+    # FG leaves on Metal4 under the ring, between rows 16 and 17, through a gap in the ring's Metal4
+    fg_y = at(16, 4)[1] + p / 2
+    d.via(hi[0], fg_y - 0.4, "M4", "M5")
+    d.rect("M4", hi[0] - 0.2, fg_y - 0.6, hi[0] + 0.2, fg_y + 0.15)
+    cut = gdstk.rectangle((rhi[0] - e - 0.1, fg_y - 0.45), (rhi[0] + e + 0.1, fg_y + 0.45))
+    for poly in gdstk.boolean(ring, cut, "not", layer=50, datatype=0):
         d.cell.add(poly)
     t = 0.95
     for poly in gdstk.boolean(gdstk.rectangle((rlo[0] - t, rlo[1] - t), (rhi[0] + t, rhi[1] + t)),
@@ -248,10 +253,6 @@ def cap_array(d, x0, y0, p):
         d.rect("TM2", at(*u)[0] - 1.0, at(*u)[1] - 1.0, rhi[0] + e + 2.3, at(*u)[1] + 1.0)
     vc2_x = rhi[0] + e + 1.3
     d.rect("TM2", vc2_x - 1.0, at(8, 2)[1] - 1.0, vc2_x + 1.0, at(10, 2)[1] + 1.0)
-    # Metal4 under the ring: the dummies' tie to VSS
-    for poly in gdstk.boolean(gdstk.rectangle((rlo[0] - e, rlo[1] - e), (rhi[0] + e, rhi[1] + e)),
-                              gdstk.rectangle((rlo[0] + e, rlo[1] + e), (rhi[0] - e, rhi[1] - e)), "not", layer=50, datatype=0):
-        d.cell.add(poly)
     return {"vsf": vsf, "fg_y": fg_y, "fg_x": hi[0], "right": rhi[0] + e, "left": rlo[0] - e,
             "bottom": rlo[1] - e, "top": rhi[1] + e, "vc2": (vc2_x, at(9, 2)[1])}
 
@@ -308,6 +309,11 @@ def unit_column(d, ux, ytop):
     return {"tops": tops, "xs": xs, "xd": xd, "gx": gx, "ln": ln,
             "con": (xd, last - w - 0.52), "coff_y": (tops[n_mdp + n_off - 1] - w + 0.1, first_off - w + 0.2),
             "vdiff_y": (first_off + 0.3, ytop), "bottom": last - w}
+
+
+def above(m):
+    """The baseline for a device above m in a column of N-facing devices (default tails)."""
+    return m["box"][1][1] + 0.48 + 0.62
 
 
 def tap_contacts(d, x, y0, y1):
@@ -367,97 +373,127 @@ def level_down(d, x0, yb):
 def build():
     d = Drawing("gulpix_core")
     p = PITCH
-    H = 88.0
 
     # ---- cap array in the middle ------------------------------------------------
     arr = cap_array(d, ARRAY_X, ARRAY_Y, p)
+    H = arr["top"] + 4.55
 
     # ---- photoreceptor, Cm, follower and the DAC switch on the left -------------
-    cm_c = (5.35, 68.9)
-    mim(d, *cm_c, CAP["cm"])                                          # Cm: VPR on top, PD below
-    mload = mos(d, 8.5, 80.8, *SIZE["mload"], "p", tail=1.45)
-    mcas = mos(d, 12.0, 69.5, *SIZE["mcas"], "n")
-    mn_in = mos(d, 12.0, 66.5, *SIZE["min"], "n")
-    mfb = mos(d, 12.0, 64.9, *SIZE["mfb"], "n")
-    msf = mos(d, 18.78, 74.0, *SIZE["msf"], "n", orient="W")
-    msk = mos(d, 17.0, 61.5, *SIZE["msk_sf"], "n", orient="E")
-    mdd = mos(d, 1.0, 59.5, *SIZE["mdp_dac"], "n")
-    msd = mos(d, 3.0, 59.5, *SIZE["msd"], "n")
-    msp = mos(d, 6.0, 59.5, *SIZE["msp"], "n")
+    cx = 12.0                                                         # left edge of the device column
+    base = arr["vsf"][1] - 8.2
+    mfb = mos(d, cx, base, *SIZE["mfb"], "n")
+    mn_in = mos(d, cx, above(mfb), *SIZE["min"], "n")
+    mcas = mos(d, cx, above(mn_in), *SIZE["mcas"], "n")
+    mload_x = mcas["sd"][1][0] + 0.15 - (0.68 + SIZE["mload"][1])     # drains of MCAS and MLOAD in line
+    mload_y = mcas["box"][1][1] + 1.3
+    mload = mos(d, mload_x, mload_y, *SIZE["mload"], "p", tail=mload_y - mcas["box"][1][1] + 0.3)
+    msf_w = SIZE["msf"][0]
+    msf = mos(d, mcas["box"][1][0] + 0.6 + msf_w, mcas["box"][1][1] - 5.5, *SIZE["msf"], "n", orient="W")
+    msk = mos(d, 17.0, base - 3.4, *SIZE["msk_sf"], "n", orient="E")
+    dac_y = base - 5.4
+    mdd = mos(d, 1.0, dac_y, *SIZE["mdp_dac"], "n")
+    msd = mos(d, mdd["box"][1][0] + 0.8, dac_y, *SIZE["msd"], "n")
+    msp = mos(d, msd["box"][1][0] + 1.8, dac_y, *SIZE["msp"], "n")
+    casn_x, vpr_x = mcas["sd"][0][0], mcas["sd"][1][0]
+
+    # Cm beside the column: VPR on top, PD below
+    a = CAP["cm"]
+    cm = (cx - 2.9 - a / 2 - 0.6, mcas["box"][0][1] - 0.6)
+    mim(d, *cm, a)
+    tab = (cx - 1.7, cm[1] + 2.6)                                     # TopVia1 off the plate, on VPR
 
     # MLOAD's well and tie, VDDA to the top rail
-    d.rect("NWell", 7.28, 80.18, 13.8, 82.42)
-    d.rect("Activ", 7.9, 80.8, 8.2, 81.8)
-    tap_contacts(d, 8.05, 80.8, 81.8)
-    d.rect("M1", 7.97, 81.2, 8.73, 81.36)
-    d.wire("M1", [(8.05, 81.0), (8.05, H - 0.6)])
-    d.via(8.05, H - 0.6, "M1", "M2")
+    (lx0, ly0), (lx1, ly1) = mload["box"]
+    d.rect("NWell", lx0 - 1.22, ly0 - 0.62, lx1 + 0.62, ly1 + 0.62)
+    d.rect("Activ", lx0 - 0.6, ly0, lx0 - 0.3, ly1)
+    tap_contacts(d, lx0 - 0.45, ly0, ly1)
+    d.rect("M1", lx0 - 0.53, (ly0 + ly1) / 2 - 0.08, mload["sd"][0][0] + 0.08, (ly0 + ly1) / 2 + 0.08)
+    d.wire("M1", [(lx0 - 0.45, ly0 + 0.2), (lx0 - 0.45, H - 0.6)])
+    d.via(lx0 - 0.45, H - 0.6, "M1", "M2")
     # substrate ties of the left column, VSS to the bottom rail
-    d.rect("Activ", 11.2, 2.0, 11.5, 79.4)
-    d.rect("pSD", 11.17, 1.97, 11.53, 79.43)
-    tap_contacts(d, 11.35, 2.0, 79.4)
-    d.wire("M1", [(11.35, 2.2), (11.35, 0.6)])
-    d.via(11.35, 0.6, "M1", "M2")
+    tx_l = cx - 0.8
+    d.rect("Activ", tx_l, 2.0, tx_l + 0.3, ly0 - 1.4)
+    d.rect("pSD", tx_l - 0.03, 1.97, tx_l + 0.33, ly0 - 1.37)
+    tap_contacts(d, tx_l + 0.15, 2.0, ly0 - 1.4)
+    vss_l = tx_l + 0.15
+    d.wire("M1", [(vss_l, 2.2), (vss_l, 0.6)])
+    d.via(vss_l, 0.6, "M1", "M2")
 
     # VPR: Cm top plate through TopVia1, MCAS and MLOAD drains, MSF gate
-    d.rect("TM1", 8.5, 70.55, 10.93, 72.45)
-    d.via(10.3, 71.5, "M5", "TM1")
-    d.via(10.3, 71.5, "M2", "M5")
-    d.via(13.03, 71.5, "M1", "M2")
-    d.wire("M2", [(10.3, 71.5), (13.03, 71.5)])
-    d.rect("M1", 13.0, 74.69, 13.35, 74.99)                              # MSF gate to the MCAS drain
-    for y in (70.8, 72.2):                                               # VSS shields beside the VPR wire
-        d.wire("M2", [(9.9, y), (12.9, y)])
-        d.via(11.35, y, "M1", "M2")
+    d.rect("TM1", cm[0] + a / 2 - 0.6, tab[1] - 0.95, tab[0] + 0.63, tab[1] + 0.95)
+    d.via(*tab, "M5", "TM1")
+    d.via(*tab, "M2", "M5")
+    d.via(vpr_x, tab[1], "M1", "M2")
+    d.wire("M2", [tab, (vpr_x, tab[1])])
+    (gx, gy) = msf["gate"]
+    d.rect("M1", vpr_x - 0.03, gy - 0.15, gx, gy + 0.15)                # MSF gate to the MCAS drain
+    for y in (tab[1] - 0.7, tab[1] + 0.7):                              # VSS shields beside the VPR wire
+        d.wire("M2", [(tab[0] - 0.4, y), (vpr_x - 0.13, y)])
+        d.via(vss_l, y, "M1", "M2")
     # CASN: MIN drain up to the MCAS source
-    d.rect("M1", 12.07, 68.3, 12.23, 69.3)
+    d.rect("M1", casn_x - 0.08, mn_in["box"][1][1] - 0.2, casn_x + 0.08, mcas["sd"][0][1] + 0.1)
     # PD: Cm bottom plate, MIN gate, MFB source, DAC switch
-    d.via(12.15, 64.45, "M1", "M2")
-    d.via(12.84, 68.83, "M1", "M2")
-    d.via(9.4, 66.6, "M2", "M5")
-    d.wire("M2", [(12.15, 64.45), (9.4, 64.45), (9.4, 68.83), (12.84, 68.83)])
-    d.wire("M2", [(9.4, 64.45), (9.4, 58.6), (1.15, 58.6)])
-    for x in (1.15, 2.04, 6.98):
-        d.wire("M1", [(x, 59.3), (x, 58.6)])
-        d.via(x, 58.6, "M1", "M2")
+    pd_x = cm[0] + a / 2 + 0.3
+    low = mfb["sd"][0][1] - 0.15
+    d.via(mfb["sd"][0][0], low, "M1", "M2")
+    d.via(*mn_in["gate"], "M1", "M2")
+    d.via(pd_x, (low + mn_in["gate"][1]) / 2, "M2", "M5")
+    d.wire("M2", [(mfb["sd"][0][0], low), (pd_x, low), (pd_x, mn_in["gate"][1]), mn_in["gate"]])
+    pd_y = mdd["sd"][0][1] - 0.7
+    d.wire("M2", [(pd_x, low), (pd_x, pd_y), (mdd["sd"][0][0], pd_y)])
+    for x, y in (mdd["sd"][0], mdd["sd"][1], msp["sd"][1]):
+        d.wire("M1", [(x, y), (x, pd_y)])
+        d.via(x, pd_y, "M1", "M2")
     # PRD: MFB drain to the left edge
-    d.via(13.53, 64.45, "M1", "M3")
-    d.wire("M3", [(13.53, 64.45), (0.0, 64.45)])
+    d.via(mfb["sd"][1][0], low, "M1", "M3")
+    d.wire("M3", [(mfb["sd"][1][0], low), (0.1, low)])
     # MIN and MSK sources to the tie column
-    d.wire("M1", [(13.53, 66.25), (14.3, 66.25), (14.3, 61.65)])
-    d.wire("M1", [(16.8, 61.65), (11.35, 61.65)])
+    x_s, y_s = mn_in["sd"][1]
+    d.wire("M1", [(x_s, y_s + 0.05), (x_s + 0.77, y_s + 0.05), (x_s + 0.77, msk["sd"][0][1])])
+    d.wire("M1", [msk["sd"][0], (vss_l, msk["sd"][0][1])])
     # VSF: MSF source, MSK drain, up to the array's TopMetal2
-    d.wire("M1", [msk["sd"][1], (17.7, msk["sd"][1][1]), (17.7, msf["sd"][0][1])])
-    d.via(17.7, 73.1, "M1", "M5")
-    d.via(17.7, 73.1, "M5", "TM1")
-    d.via(17.7, 73.1, "TM1", "TM2")
-    d.rect("TM2", 16.7, arr["vsf"][1] - 1.0, arr["vsf"][0] + 1.0, arr["vsf"][1] + 1.0)
+    vx, vy = 17.7, arr["vsf"][1]
+    d.wire("M1", [msk["sd"][1], (vx, msk["sd"][1][1]), (vx, msf["sd"][0][1])])
+    d.via(vx, vy, "M1", "M5")
+    d.via(vx, vy, "M5", "TM1")
+    d.via(vx, vy, "TM1", "TM2")
+    d.rect("TM2", vx - 1.0, vy - 1.0, arr["vsf"][0] + 1.0, vy + 1.0)
     # MSF drain to VDDA
     d.wire("M1", [msf["sd"][1], (msf["sd"][1][0], H - 0.6)])
     d.via(msf["sd"][1][0], H - 0.6, "M1", "M2")
     # VBN_SF: MSK and MCAS gates, to the left edge
+    bx = vss_l + 0.15
     d.via(*msk["gate"], "M1", "M2")
-    d.via(11.5, msk["gate"][1], "M2", "M3")
-    d.wire("M2", [msk["gate"], (11.5, msk["gate"][1])])
-    d.wire("M3", [(11.5, msk["gate"][1]), (11.5, mcas["gate"][1])])
-    d.via(11.5, mcas["gate"][1], "M2", "M3")
+    d.via(bx, msk["gate"][1], "M2", "M3")
+    d.wire("M2", [msk["gate"], (bx, msk["gate"][1])])
+    d.wire("M3", [(bx, msk["gate"][1]), (bx, mcas["gate"][1])])
+    d.via(bx, mcas["gate"][1], "M2", "M3")
     d.via(*mcas["gate"], "M1", "M2")
-    d.wire("M2", [(0.0, mcas["gate"][1]), mcas["gate"]])
+    d.wire("M2", [(0.1, mcas["gate"][1]), mcas["gate"]])
     # VBP_PR: MLOAD gate to the left edge
+    vbp_y = mload["gate"][1] + 1.2
     d.via(*mload["gate"], "M1", "M2")
-    d.wire("M2", [mload["gate"], (mload["gate"][0], 83.3), (0.0, 83.3)])
-    # DAC switch: OUT, DUMP, T, T_B
-    d.rect("M1", 3.9, 59.2, 6.23, 59.36)
-    d.via(5.0, 59.28, "M1", "M3")
-    d.wire("M3", [(5.0, 59.28), (5.0, 57.2), (0.0, 57.2)])
-    d.wire("M1", [(3.15, 59.3), (3.15, 57.8)])
-    d.via(3.15, 57.8, "M1", "M2")
-    d.wire("M2", [(3.15, 57.8), (0.0, 57.8)])
+    d.wire("M2", [mload["gate"], (mload["gate"][0], vbp_y), (0.1, vbp_y)])
+    # DAC switch: OUT between the switches, DUMP, T and T_B to the left edge
+    out_y = msd["sd"][1][1]
+    d.rect("M1", msd["sd"][1][0] - 0.08, out_y - 0.08, msp["sd"][0][0] + 0.08, out_y + 0.08)
+    out_x = (msd["sd"][1][0] + msp["sd"][0][0]) / 2
+    d.via(out_x, out_y, "M1", "M3")
+    d.wire("M3", [(out_x, out_y), (out_x, pd_y - 1.4), (0.1, pd_y - 1.4)])
+    dump_x = msd["sd"][0][0]
+    d.wire("M1", [msd["sd"][0], (dump_x, pd_y - 0.8)])
+    d.via(dump_x, pd_y - 0.8, "M1", "M2")
+    d.wire("M2", [(dump_x, pd_y - 0.8), (0.1, pd_y - 0.8)])
+    t_y = msp["gate"][1] + 0.57
     d.via(*msp["gate"], "M1", "M2")
-    d.wire("M2", [msp["gate"], (msp["gate"][0], 60.7), (0.0, 60.7)])
-    d.rect("M1", mdd["gate"][0] - 0.15, 59.98, msd["gate"][0] + 0.15, 60.28)
-    d.via(2.5, 60.13, "M1", "M2")
-    d.wire("M2", [(2.5, 60.13), (0.0, 60.13)])
+    d.wire("M2", [msp["gate"], (msp["gate"][0], t_y), (0.1, t_y)])
+    gb = mdd["gate"][1]
+    d.rect("M1", mdd["gate"][0] - 0.15, gb - 0.15, msd["gate"][0] + 0.15, gb + 0.15)
+    d.via(mdd["gate"][0] + 0.9, gb, "M1", "M2")
+    d.wire("M2", [(mdd["gate"][0] + 0.9, gb), (0.1, gb)])
+    left = {"PD": (pd_x, pd_y + 3.0), "PRD": (0.3, low), "VPR": ((tab[0] + vpr_x) / 2, tab[1]),
+            "VFB": mfb["gate"], "VSF": (vx, vy), "OUT": (0.3, pd_y - 1.4), "DUMP": (0.3, pd_y - 0.8),
+            "T": (0.3, t_y), "T_B": (0.3, gb), "VBP_PR": (0.3, vbp_y), "VBN_SF": (0.3, mcas["gate"][1])}
 
     # ---- pFET units, reset switch and comparator loads on the right -------------
     ux, ytop = UNIT_X, arr["fg_y"] - 0.32
@@ -468,23 +504,23 @@ def build():
     d.rect("NWell", ux - 1.17, uc["bottom"] - 0.62, ux + uc["ln"] + 0.62, ytop + 2.0)
     # FG: down from the array's sheet between VSS shields to the MDP gates and the reset pair
     fy = arr["fg_y"]
-    d.via(ux + 0.69, fy, "M1", "M5")
-    d.rect("M5", arr["fg_x"], fy - 0.16, ux + 1.1, fy + 0.16)
+    d.via(ux + 0.69, fy, "M1", "M4")
+    d.rect("M4", arr["fg_x"], fy - 0.15, ux + 0.69, fy + 0.15)
     for y0 in (fy - 0.75, fy + 0.45):
-        d.rect("M5", arr["right"], y0, ux + 1.4, y0 + 0.3)
-    d.rect("M4", arr["right"] - 0.1, fy - 1.0, ux + 0.15, fy + 1.0)
+        d.rect("M4", arr["right"] - 0.1, y0, ux + 1.1, y0 + 0.3)
+    d.rect("M5", arr["right"] - 0.1, fy - 0.8, ux + 1.1, fy + 0.8)
     # RST and RST_B up to the top edge
     for g in (mrd["gate"], mrs["gate"]):
         d.via(*g, "M1", "M3")
-        d.wire("M3", [g, (g[0], H)])
+        d.wire("M3", [g, (g[0], H - 0.1)])
     # VDDA: well tie column to the top rail
     d.wire("M1", [(ux - 0.4, ytop - 0.7), (ux - 0.9, ytop - 0.7), (ux - 0.9, H - 0.6)])
     d.via(ux - 0.9, H - 0.6, "M1", "M2")
     # comparator loads and the differencer's current sink, sources to a tie column
     nx = ux + uc["ln"] + 1.32
-    mskd = mos(d, nx, 64.0, *SIZE["msk_diff"], "n", orient="E")
-    mnoff = mos(d, nx, 37.5, *SIZE["mn_off"], "n", orient="E")
     mnon = mos(d, nx, 11.0, *SIZE["mn_on"], "n", orient="E")
+    mnoff = mos(d, nx, mnon["box"][1][1] + 0.82, *SIZE["mn_off"], "n", orient="E")
+    mskd = mos(d, nx, mnoff["box"][1][1] + 0.82, *SIZE["msk_diff"], "n", orient="E")
     tx = nx + 3.2
     d.rect("Activ", tx, 2.0, tx + 0.3, 73.0)
     d.rect("pSD", tx - 0.03, 1.97, tx + 0.33, 73.03)
@@ -503,7 +539,7 @@ def build():
         d.via(*m["gate"], "M1", "M2")
         d.via(x, m["gate"][1], "M2", "M3")
         d.wire("M2", [m["gate"], (x, m["gate"][1])])
-        d.wire("M3", [(x, m["gate"][1]), (x, 0.0)])
+        d.wire("M3", [(x, m["gate"][1]), (x, 0.1)])
         bias[name] = x
 
     # ---- level-down shifters and the digital lines along the far edge ----------
@@ -521,14 +557,14 @@ def build():
         d.via(xv, yb - 1.1, "M2", "M3")
         xin = sx + 0.565 - 1.2 * k
         d.via(sx + 0.565, ld["in"][1], "M1", "M3")
-        d.wire("M3", [(sx + 0.565, ld["in"][1]), (xin, ld["in"][1]), (xin, 0.0)])
+        d.wire("M3", [(sx + 0.565, ld["in"][1]), (xin, ld["in"][1]), (xin, 0.1)])
         lines[ev] = xin
         for v in ld["vss"]:
             d.wire("M1", [v, (v[0], 0.6)])
             d.via(v[0], 0.6, "M1", "M2")
     W = lines["OFF"] + 0.8
     for name in ("VDDD", "ON", "OFF"):
-        d.wire("M3", [(lines[name], 0.0), (lines[name], H)])
+        d.wire("M3", [(lines[name], 0.1), (lines[name], H - 0.1)])
 
     # ---- supplies, shields, oxide ------------------------------------------------
     d.rect("M2", 0.0, 0.0, W, 1.2)                                        # VSS
@@ -539,18 +575,17 @@ def build():
     d.rect("TGO", 0.3, 0.3, W - 0.3, H - 0.3)
 
     # ---- port labels ----------------------------------------------------------------
-    pins = [("M2", "PD", 9.4, 62.0), ("M3", "PRD", 0.3, 64.45), ("M2", "VPR", 11.8, 71.5),
-            ("M1", "VFB", *mfb["gate"]), ("M1", "VSF", 17.7, 73.1), ("M1", "FG", ux + 0.69, fy),
-            ("M1", "VDIFF", xd, 60.0), ("TM2", "VC2", *arr["vc2"]),
-            ("M3", "RST", mrd["gate"][0], H - 0.3), ("M3", "RST_B", mrs["gate"][0], H - 0.3),
-            ("M1", "CON", xd, 15.0), ("M1", "COFF", xd, 40.0),
-            ("M3", "EV_ON", lines["EV_ON"], 0.3), ("M3", "EV_OFF", lines["EV_OFF"], 0.3),
-            ("M3", "ON", lines["ON"], H / 2), ("M3", "OFF", lines["OFF"], H / 2),
-            ("M3", "OUT", 0.3, 57.2), ("M2", "DUMP", 0.3, 57.8), ("M2", "T", 0.3, 60.7), ("M2", "T_B", 0.3, 60.13),
-            ("M2", "VBP_PR", 0.3, 83.3), ("M2", "VBN_SF", 0.3, mcas["gate"][1]),
-            ("M3", "VBN_DIFF", bias["VBN_DIFF"], 0.3), ("M3", "VBN_ON", bias["VBN_ON"], 0.3),
-            ("M3", "VBN_OFF", bias["VBN_OFF"], 0.3),
-            ("M2", "VDDA", W / 2, H - 0.6), ("M3", "VDDD", lines["VDDD"], H / 2), ("M2", "VSS", W / 2, 0.6)]
+    layer = {"PD": "M2", "PRD": "M3", "VPR": "M2", "VFB": "M1", "VSF": "M1", "OUT": "M3", "DUMP": "M2",
+             "T": "M2", "T_B": "M2", "VBP_PR": "M2", "VBN_SF": "M2"}
+    pins = [(layer[name], name, *xy) for name, xy in left.items()]
+    pins += [("M1", "FG", ux + 0.69, fy), ("M1", "VDIFF", xd, uc["vdiff_y"][0] + 1.0), ("TM2", "VC2", *arr["vc2"]),
+             ("M3", "RST", mrd["gate"][0], H - 0.3), ("M3", "RST_B", mrs["gate"][0], H - 0.3),
+             ("M1", "CON", *uc["con"]), ("M1", "COFF", xd, sum(uc["coff_y"]) / 2),
+             ("M3", "EV_ON", lines["EV_ON"], 0.3), ("M3", "EV_OFF", lines["EV_OFF"], 0.3),
+             ("M3", "ON", lines["ON"], H / 2), ("M3", "OFF", lines["OFF"], H / 2),
+             ("M3", "VBN_DIFF", bias["VBN_DIFF"], 0.3), ("M3", "VBN_ON", bias["VBN_ON"], 0.3),
+             ("M3", "VBN_OFF", bias["VBN_OFF"], 0.3),
+             ("M2", "VDDA", W / 2, H - 0.6), ("M3", "VDDD", lines["VDDD"], H / 2), ("M2", "VSS", W / 2, 0.6)]
     for layer, text, x, y in pins:
         d.label(layer, text, x, y)
     return d, (W, H)

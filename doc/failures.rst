@@ -120,3 +120,40 @@ still rising slowly into the reset loop. The failure time did not move with
 reltol, abstol, gmin or chgtol. A tighter truncation-error control
 (trtol=1) runs the trial through, at no measurable cost in run time, and is
 now in the sign-off options.
+
+1.14 Gate spacing in the pFET unit column
+-----------------------------------------
+
+The first column put the units 0.21 um apart, the minimum Activ space, with
+one poly stripe over each group. The kit's maximal deck flagged every pair
+under Gat.b1, which asks 0.25 um between 3.3 V gates over Activ even where
+they share one stripe. The units are now 0.25 um apart (a 1.0 um pitch).
+
+1.15 Dummy ring lost its plates
+-------------------------------
+
+The first layout had 44 MIM.c violations, one on every dummy, because the
+Metal5 and TopMetal1 rings were never written. gdstk's boolean takes its
+fourth positional argument as the precision, not the layer, and returned
+nothing. The script now passes layer and datatype by keyword.
+
+1.16 FG loaded by 79 fF of wiring
+---------------------------------
+
+A continuous Metal5 sheet for FG under a TopMetal1 sheet for VSF, over a
+Metal4 VSS plane under the whole array, gave 79 fF from FG to VSS and 25 fF
+from FG to VSF in the first extraction, the latter adding 6 % to C1 alone.
+Each unit now has its own bottom plate joined by narrow necks, the C1 top
+plates are joined by strips, and Metal4 lies only under the dummy ring. FG
+then carried 24 fF to VSS, and 39 fF once the pitch went from 4.3 to 3.8 um
+to save 11 % of the area. What remains towards VSF is Magic's MIM perimeter
+term, which is common to C1 and C2.
+
+1.17 No operating point for the loop bench at typical
+-----------------------------------------------------
+
+With the reset released and FG held only through 1 Tohm, as in the
+stability bench, the extracted core found no operating point at typical
+(gmin and source stepping failed) and the loop gain came out near zero. The
+core loop bench now holds the differencer in reset, which ties FG to VDIFF
+and leaves the photoreceptor loop unchanged.

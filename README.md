@@ -39,7 +39,7 @@ The blocks are listed in the following table. Each is one hand-written subcircui
 | gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDA shifter |
 | gulpix_level_down | level_down.sp | VDDD inverter pair |
 
-circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core is the part that a later layout will draw.
+circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core is drawn by layout/core.py (section 2.3).
 
 The ports of the top subcircuit gulpix are listed in the following table.
 
@@ -97,9 +97,47 @@ The same run printed the following figures, which have no row of their own.
 
 The staircase of the channel bench tripped ON at codes 49, 48 and 50 and OFF at code 31 at typical, slow_cold and fast_hot, which agrees with the step thresholds of section 2.1 within the 2.5 % of one code. The reset offset spreads by 7 mV over the corners against the 2.5 mV of the plan's threshold budget, which shows in the spread of the ON threshold. The difference between the settled VPR step and its largest swing is the charge that a code step puts onto PD, about 0.6 mV, which across Cm is roughly 12 aC. Hand runs of the DAC alone put 16 to 46 aC there, against a budget of 20 aC, so that budget stays on the pending list.
 
+### 2.3 Drawn core
+
+The core (photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters) is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. The figures below come from `signoff run signoff/gulpix_core.toml` of the commit that added this section. Magic extracts the wiring capacitance (parasitics "c"), and the channel's own benches do not yet simulate the extraction.
+
+The core is 65.0 um wide and 79.0 um tall (5137 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset pair and the comparator loads on its right. The shifters sit in the lower right corner, and VDDD, ON and OFF run up the right edge on Metal3 across the whole tile. VDDA and VSS are Metal2 rails along the top and bottom edges.
+
+- C1 (49 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 17 rows of 3, inside a ring of 44 dummies whose plates are both on VSS. The two C2 units sit one row above and below the centre unit, so C1 and C2 share one centroid. Each unit has its own Metal5 bottom plate (FG), joined to its neighbours by narrow necks, and the C1 top plates are joined by TopMetal1 strips. VSF and VC2 leave the array on TopMetal2.
+- The 24 MDP units, the 22 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right. The ON stack joins each drain to the next source across the gap between units.
+- FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net.
+- Every port is labelled on metal in the top cell, VFB and VC2 too, which the level above joins to VPR and VDIFF.
+
+The checks of the core configuration are listed in the following table.
+
+| check | result |
+|---|---|
+| DRC, kit's KLayout decks (main and maximal) | no violation |
+| LVS, Magic and netgen | 36 devices (parallel units merged) and 28 ports match |
+| extraction | 181.5 fF of wiring capacitance |
+| fault cm_via_missing (Cm's TopVia1 left out) | caught by LVS |
+
+The capacitances that Magic extracts on the sensitive nets are listed in the following table. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
+
+| net | to VSS | largest other | total |
+|---|---|---|---|
+| FG | 38.7 fF | VSF 16.8 fF (MIM perimeter), VDDA 4.7 fF | 62.2 fF |
+| VPR | 3.1 fF | PD 0.7 fF | 5.2 fF |
+| VDIFF | 1.1 fF | VDDA 6.5 fF (drain strip over the well) | 10.8 fF |
+| PD | 3.9 fF | VPR 0.7 fF | 6.1 fF |
+
+The coupling from digital lines is small. RST and RST_B reach FG with 0.04 fF each, at the reset pair itself, and T and T_B reach PD with 0.14 and 0.13 fF at the DAC switch. VPR sees under 0.005 fF from T and T_B, and EV_ON, EV_OFF, ON, OFF and VDDD couple to none of FG, VPR, VDIFF and PD.
+
+The configuration's one row opens the photoreceptor loop at VFB on the extracted core (benches/core_loop.sp), at 10 nA where the margin is least. Its figures are listed in the following table.
+
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| photoreceptor phase margin at 10 nA, extracted | at least 45 deg | 56.31 deg | 57.29 deg | 55.30 deg |
+| the same on the schematic, no wire loads | | 56.73 deg | 57.71 deg | 55.72 deg |
+
 ## 3 Use
 
-The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. Until every item of signoff/pending is done, a whole run ends in SIGNOFF OPEN.
+The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy, pytest and gdstk. Only a run whose last line is SIGNOFF PASS is signed off. Until every item of signoff/pending is done, a whole run ends in SIGNOFF OPEN.
 
 Set up and run the main job, the whole channel at the typical corner:
 
@@ -114,7 +152,7 @@ Run the tests, which is what CI runs (the unit tests, the open items, then `sign
 make ci
 ```
 
-One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
+`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
 
 ## 4 Benches
 
@@ -155,6 +193,6 @@ The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a mach
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its flow, the drawn and extracted core, scripts/thresholds.py and three of the four planted faults. It also lists three budgets of the DAC that hand runs showed as open. CI prints the list before the sign-off run.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its flow, the channel's benches on the extracted core, scripts/thresholds.py and two of the four planted faults. It also lists three budgets of the DAC that hand runs showed as open. CI prints the list before the sign-off run.
 
 Note that the DAC's local VH line takes about 6 ms after power-up to settle (hand runs), so test mode must not be entered earlier than that. Normal mode is not affected, because OUT then sits on DUMP.

@@ -5,10 +5,9 @@
 """The drawn core of gulpix: photoreceptor, follower, differencer with its cap
 array, both comparators, the DAC switch and the two level-down shifters.
 
-Every device is drawn here on the kit's layers (no PCell): thick-oxide MOSFETs,
-cap_cmim units, substrate and well ties. The sizes below are those of the
-leaf files in circuits/; a resize is a change in SIZE, COUNT or CAP.
-Writes build/layout/gulpix_core.gds.
+Every device is drawn on the kit's layers without PCells. The sizes are those
+of the leaf files in circuits/, and a resize is a change in SIZE, COUNT or
+CAP, from which the placement follows. Writes build/layout/gulpix_core.gds.
 """
 
 import os
@@ -33,6 +32,9 @@ PITCH = 3.8                                             # cap array pitch
 ARRAY_X, ARRAY_Y = 21.3, 4.3                            # centre of the array's corner dummy
 UNIT_X = 43.5                                           # left edge of the pFET units
 
+# ----------------------------------------------------------------------------
+# Kit layers and the rules that the helpers keep
+# ----------------------------------------------------------------------------
 
 GRID = 0.005
 LAYER = {
@@ -52,6 +54,11 @@ MIN_AREA = {"M1": 0.09, "M2": 0.144, "M3": 0.144, "M4": 0.144, "M5": 0.144, "TM1
 
 def snap(v):
     return round(round(v / GRID) * GRID, 4)
+
+
+# ============================================================================
+# Helpers: shapes, wires, vias, MOSFETs and MIM units
+# ============================================================================
 
 
 class Drawing:
@@ -81,7 +88,7 @@ class Drawing:
                 raise ValueError(f"wire segment not Manhattan: {(xa, ya)} {(xb, yb)}")
             self.rect(layer, min(xa, xb) - w / 2, min(ya, yb) - w / 2, max(xa, xb) + w / 2, max(ya, yb) + w / 2)
 
-    def via(self, x, y, low, high, nx=1, ny=1, pad=None):
+    def via(self, x, y, low, high, nx=1, ny=1):
         """A via stack from metal low up to metal high, centred at x, y, with nx by ny cuts at each level."""
         a, b = METALS.index(low), METALS.index(high)
         for i in range(a, b):
@@ -94,8 +101,6 @@ class Drawing:
                     self.box(cut, x - wx / 2 + size / 2 + ix * pitch, y - wy / 2 + size / 2 + iy * pitch, size, size)
             for metal, enc in ((METALS[i], enc_lo), (METALS[i + 1], enc_hi)):
                 pw, ph = wx + 2 * enc, wy + 2 * enc
-                if pad:
-                    pw, ph = max(pw, pad), max(ph, pad)
                 while pw * ph < MIN_AREA[metal]:
                     pw, ph = pw + 0.02, ph + 0.02
                 pw, ph = max(pw, MIN_W[metal]), max(ph, MIN_W[metal])
@@ -150,27 +155,9 @@ def mos(d, x, y, w, l, kind="n", nf=1, orient="N", tail=0.3):
             R("Cont", c - 0.08, v - 0.08, c + 0.08, v + 0.08)
         R("M1", c - 0.08, -tail, c + 0.08, max(conts) + 0.13)
     if kind == "p":
-        R("pSD", -0.18, min(-0.40, pol0 - 0.0), length + 0.18, top + 0.40)
+        R("pSD", -0.18, min(-0.40, pol0), length + 0.18, top + 0.40)
     return {"sd": [T(c, -tail) for c in cols], "gate": T((gates[0] + gates[-1]) / 2, top + 0.33),
             "box": (T(0, 0), T(length, top)), "length": length, "top": top}
-
-
-def tap(d, x0, y0, x1, y1, kind="p"):
-    """A substrate (p) or well (n) tie: Activ, a row or column of contacts, Metal1 over them."""
-    d.rect("Activ", x0, y0, x1, y1)
-    horizontal = (x1 - x0) >= (y1 - y0)
-    a0, a1, b = (x0, x1, (y0 + y1) / 2) if horizontal else (y0, y1, (x0 + x1) / 2)
-    n = max(1, int((a1 - a0 - 0.14 + 0.2) / 0.36 + 1e-6))
-    start = (a0 + a1) / 2 - (n * 0.36 - 0.2) / 2 + 0.08
-    for k in range(n):
-        c = start + k * 0.36
-        d.box("Cont", c, b, 0.16, 0.16) if horizontal else d.box("Cont", b, c, 0.16, 0.16)
-    if horizontal:
-        d.rect("M1", start - 0.13, b - 0.08 - (0.0), start + (n - 1) * 0.36 + 0.13, b + 0.08)
-    else:
-        d.rect("M1", b - 0.08, start - 0.13, b + 0.08, start + (n - 1) * 0.36 + 0.13)
-    if kind == "p":
-        d.rect("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
 
 
 def mim(d, cx, cy, a, plate=True, pad=True):

@@ -169,6 +169,7 @@ The benches are plain ngspice decks in benches/, except the threshold searches, 
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
 | stability | loop gains opened at the feedback gate (photoreceptor) and at the top plate of C2 (differencer) |
 | startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
+| core_loop | photoreceptor loop gain at 10 nA opened at VFB on the extracted core, with the differencer held in reset (signoff/gulpix_core.toml) |
 
 benches/measure.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
 
@@ -189,7 +190,7 @@ The run times of the same CI run are listed in the following table. They were me
 | startup | 3 | 40 to 51 | 135 |
 | fault short_reset_delay | 1 | 204 | 204 |
 
-The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a machine with 2 cores it would take about 90 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
+A whole run of signoff/gulpix_core.toml takes about 24 s of wall time and 46 CPU seconds on the same machine: DRC 20 s, the loop row 11 s for its three corners, the fault 3 s, LVS and extraction 2 s each. The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a machine with 2 cores it would take about 90 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
 
 ## 5 Open items
 

@@ -33,7 +33,7 @@ cpd     pd  0   100f
 
 * core in normal mode with the differencer held in reset, which gives FG a
 * firm operating point and leaves the photoreceptor loop as it is
-xcore   pd vdda vpr vfb vsf fg vdiff vc2 vdda 0 con coff 0 0 on off out dump 0 vdda
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 con coff 0 0 on off out dump 0 vdda
 +       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
 rc2     vc2   vdiff 1m
 

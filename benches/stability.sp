@@ -32,7 +32,7 @@ cpd     pd  0   100f
 * core in normal mode, reset released
 * A 1 Tohm resistor holds FG at the reset level, which junction leakage alone
 * would not, and is open above 100 Hz.
-xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 vdda con coff 0 0 on off out dump 0 vdda
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 vdda con coff 0 0 on off out dump 0 vdda
 +       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
 rfg     fg    vdiff 1t
 

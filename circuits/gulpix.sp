@@ -9,7 +9,7 @@
 xbias   IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS gulpix_bias
 
 * core, both loops closed here
-xcore   PD PRD VPR VPR VSF FG VDIFF VDIFF RST RST_B CON COFF
+xcore   PD PRD VPR VPR VSF FG VDIFF VDIFF RST_B CON COFF
 +       EV_ON EV_OFF ON OFF OUT DUMP T T_B
 +       IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VDDD VSS gulpix_core
 

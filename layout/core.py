@@ -21,13 +21,14 @@ import gdstk
 SIZE = {
     "mfb": (0.5, 1), "min": (2, 1), "mcas": (10, 0.5), "mload": (1, 4),      # photoreceptor
     "msf": (5, 1), "msk_sf": (0.3, 10),                                     # follower
-    "unit": (0.75, 1.5), "msk_diff": (2, 8), "mrs": (0.3, 0.4), "mrd": (0.15, 0.4),   # differencer
+    "unit": (0.75, 1.5), "msk_diff": (2, 8), "mrs": (0.3, 0.4),                        # differencer
     "mn_on": (0.4, 25), "mn_off": (0.4, 25),                                # comparator loads
     "msp": (0.3, 0.45), "msd": (0.3, 0.45), "mdp_dac": (0.15, 0.45),        # DAC switch
     "mn1": (0.3, 0.45), "mp1": (0.6, 0.4), "mn2": (0.6, 0.45), "mp2": (1.2, 0.4),   # level-down
 }
-COUNT = {"mdp": 24, "off": 22, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
+COUNT = {"mdp": 24, "off": 17, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
 CAP = {"unit": 2.3, "cm": 7.5}                          # cap_cmim unit side and Cm side, um
+ROWS = 16                                               # cap array rows of three units: C1 46, C2 2
 PITCH = 3.8                                             # cap array pitch
 ARRAY_X, ARRAY_Y = 21.3, 4.3                            # centre of the array's corner dummy
 UNIT_X = 43.5                                           # left edge of the pFET units
@@ -176,46 +177,47 @@ def mim(d, cx, cy, a, plate=True, pad=True):
 
 
 # ============================================================================
-# Cap array: C1 (49) and C2 (2) units of cap_cmim inside a ring of dummies
+# Cap array: C1 (46) and C2 (2) units of cap_cmim inside a ring of dummies
 # ============================================================================
 
 def cap_array(d, x0, y0, p):
-    """17 x 3 active units at pitch p, centre of unit (row, col) at x0 + col p, y0 + row p, in a ring of
-    dummies (rows 0 and 18, columns 0 and 4). C2 is (8, 2) and (10, 2), about the centre (9, 2) that C1
-    holds, so both share one centroid. Bottom plates (FG): a Metal5 plate on each unit, joined by narrow
-    necks, so that little of FG lies under the top-plate wiring. Top plates: TopMetal1 strips along the
-    columns over C1 (VSF), a pad on each C2 unit (VC2). Dummies: both plates on a VSS ring."""
+    """ROWS x 3 active units at pitch p, centre of unit (row, col) at x0 + col p, y0 + row p, in a ring
+    of dummies (rows 0 and ROWS + 1, columns 0 and 4). C2 is the two middle units of column 2, so C1 and
+    C2 share one centroid. Bottom plates (FG): a Metal5 plate on each unit, joined by narrow necks, so
+    that little of FG lies under the top-plate wiring. Top plates: TopMetal1 strips along the columns
+    over C1 (VSF), a pad on each C2 unit (VC2). Dummies: both plates on a VSS ring."""
     a = CAP["unit"]
-    rows, cols = 19, 5
+    rows, cols = ROWS + 2, 5
+    top, mid = ROWS, ROWS // 2
     at = lambda r, c: (x0 + c * p, y0 + r * p)
-    c2 = [(8, 2), (10, 2)]
+    c2 = [(mid, 2), (mid + 1, 2)]
     for r in range(rows):
         for c in range(cols):
             mim(d, *at(r, c), a, plate=False, pad=0 < r < rows - 1 and 0 < c < cols - 1)
     e = a / 2 + 0.6                                      # Metal5 beyond the MIM
-    lo, hi = at(1, 1), at(17, 3)
+    lo, hi = at(1, 1), at(top, 3)
     for r in range(1, rows - 1):
         for c in range(1, cols - 1):
             x, y = at(r, c)
             d.box("M5", x, y, 2 * e, 2 * e)
             if r < rows - 2:
                 d.rect("M5", x - 0.25, y, x + 0.25, y + p)                   # neck up the column
-            if r in (1, 9, 17) and c < cols - 2:
+            if r in (1, mid, top) and c < cols - 2:
                 d.rect("M5", x, y - 0.25, x + p, y + 0.25)                   # neck across
     s = 0.82                                             # half a TopMetal1 strip
     for c in (1, 2, 3):
-        for r0, r1 in ((1, 17),) if c != 2 else ((1, 7), (11, 17)):
+        for r0, r1 in ((1, top),) if c != 2 else ((1, mid - 1), (mid + 2, top)):
             d.rect("TM1", at(r0, c)[0] - s, at(r0, c)[1], at(r1, c)[0] + s, at(r1, c)[1])
-    for r in (1, 9, 17):
+    for r in (1, top):
         d.rect("TM1", at(r, 1)[0], at(r, 1)[1] - s, at(r, 3)[0], at(r, 1)[1] + s)
     # VSS ring: Metal5 plates and a TopMetal1 band, joined by TopVia1 in the gaps between dummies
-    rlo, rhi = at(0, 0), at(18, 4)
+    rlo, rhi = at(0, 0), at(rows - 1, 4)
     ring = gdstk.boolean(gdstk.rectangle((rlo[0] - e, rlo[1] - e), (rhi[0] + e, rhi[1] + e)),
                          gdstk.rectangle((rlo[0] + e, rlo[1] + e), (rhi[0] - e, rhi[1] - e)), "not")
     for poly in ring:
         d.cell.add(gdstk.Polygon(poly.points, layer=67))
-    # FG leaves on Metal4 under the ring, between rows 16 and 17, through a gap in the ring's Metal4
-    fg_y = at(16, 4)[1] + p / 2
+    # FG leaves on Metal4 under the ring, between the two top rows, through a gap in the ring's Metal4
+    fg_y = at(top - 1, 4)[1] + p / 2
     d.via(hi[0], fg_y - 0.4, "M4", "M5")
     d.rect("M4", hi[0] - 0.2, fg_y - 0.6, hi[0] + 0.2, fg_y + 0.15)
     cut = gdstk.rectangle((rhi[0] - e - 0.1, fg_y - 0.45), (rhi[0] + e + 0.1, fg_y + 0.45))
@@ -226,22 +228,22 @@ def cap_array(d, x0, y0, p):
                               gdstk.rectangle((rlo[0] + t, rlo[1] + t), (rhi[0] - t, rhi[1] - t)), "not", layer=126, datatype=0):
         d.cell.add(poly)
     gaps = [(at(0, c)[0] + p / 2, at(0, c)[1]) for c in range(cols - 1)] + \
-           [(at(18, c)[0] + p / 2, at(18, c)[1]) for c in range(cols - 1)] + \
+           [(at(rows - 1, c)[0] + p / 2, at(rows - 1, c)[1]) for c in range(cols - 1)] + \
            [(at(r, 0)[0], at(r, 0)[1] + p / 2) for r in range(rows - 1)] + \
-           [(at(r, 4)[0], at(r, 4)[1] + p / 2) for r in range(rows - 1) if r != 16]
+           [(at(r, 4)[0], at(r, 4)[1] + p / 2) for r in range(rows - 1) if r != top - 1]
     for x, y in gaps:
         d.box("TV1", x, y, 0.42, 0.42)
         d.via(x, y, "M4", "M5", nx=2, ny=2)
-    # TopMetal2: VSF leaves to the left at row 16, VC2 to the right at rows 8 and 10
-    vsf = at(16, 1)
+    # TopMetal2: VSF leaves to the left below the top row, VC2 to the right from the C2 units
+    vsf = at(top - 1, 1)
     d.box("TV2", *vsf, 0.9, 0.9)
     for u in c2:
         d.box("TV2", *at(*u), 0.9, 0.9)
-        d.rect("TM2", at(*u)[0] - 1.0, at(*u)[1] - 1.0, rhi[0] + e + 2.3, at(*u)[1] + 1.0)
+    d.rect("TM2", at(*c2[0])[0] - 1.0, at(*c2[0])[1] - 1.0, rhi[0] + e + 2.3, at(*c2[1])[1] + 1.0)
     vc2_x = rhi[0] + e + 1.3
-    d.rect("TM2", vc2_x - 1.0, at(8, 2)[1] - 1.0, vc2_x + 1.0, at(10, 2)[1] + 1.0)
+    d.rect("TM2", vc2_x - 1.0, at(*c2[0])[1] - 1.0, vc2_x + 1.0, at(*c2[1])[1] + 1.0)
     return {"vsf": vsf, "fg_y": fg_y, "fg_x": hi[0], "right": rhi[0] + e, "left": rlo[0] - e,
-            "bottom": rlo[1] - e, "top": rhi[1] + e, "vc2": (vc2_x, at(9, 2)[1])}
+            "bottom": rlo[1] - e, "top": rhi[1] + e, "vc2": (vc2_x, (at(*c2[0])[1] + at(*c2[1])[1]) / 2)}
 
 
 # ============================================================================
@@ -487,7 +489,6 @@ def build():
     uc = unit_column(d, ux, ytop)
     xd = uc["xd"]
     mrs = mos(d, ux + 1.10, ytop + 1.0, *SIZE["mrs"], "p", tail=0.6)
-    mrd = mos(d, ux - 0.30, ytop + 1.0, *SIZE["mrd"], "p", tail=0.6)
     d.rect("NWell", ux - 1.17, uc["bottom"] - 0.62, ux + uc["ln"] + 0.62, ytop + 2.0)
     # FG: down from the array's sheet between VSS shields to the MDP gates and the reset pair
     fy = arr["fg_y"]
@@ -496,10 +497,10 @@ def build():
     for y0 in (fy - 0.75, fy + 0.45):
         d.rect("M4", arr["right"] - 0.1, y0, ux + 1.1, y0 + 0.3)
     d.rect("M5", arr["right"] - 0.1, fy - 0.8, ux + 1.1, fy + 0.8)
-    # RST and RST_B up to the top edge
-    for g in (mrd["gate"], mrs["gate"]):
-        d.via(*g, "M1", "M3")
-        d.wire("M3", [g, (g[0], H - 0.1)])
+    # RST_B up to the top edge
+    g = mrs["gate"]
+    d.via(*g, "M1", "M3")
+    d.wire("M3", [g, (g[0], H - 0.1)])
     # VDDA: well tie column to the top rail
     d.wire("M1", [(ux - 0.4, ytop - 0.7), (ux - 0.9, ytop - 0.7), (ux - 0.9, H - 0.6)])
     d.via(ux - 0.9, H - 0.6, "M1", "M2")
@@ -566,7 +567,7 @@ def build():
              "T": "M2", "T_B": "M2", "VBP_PR": "M2", "VBN_SF": "M2"}
     pins = [(layer[name], name, *xy) for name, xy in left.items()]
     pins += [("M1", "FG", ux + 0.69, fy), ("M1", "VDIFF", xd, uc["vdiff_y"][0] + 1.0), ("TM2", "VC2", *arr["vc2"]),
-             ("M3", "RST", mrd["gate"][0], H - 0.3), ("M3", "RST_B", mrs["gate"][0], H - 0.3),
+             ("M3", "RST_B", mrs["gate"][0], H - 0.3),
              ("M1", "CON", *uc["con"]), ("M1", "COFF", xd, sum(uc["coff_y"]) / 2),
              ("M3", "EV_ON", lines["EV_ON"], 0.3), ("M3", "EV_OFF", lines["EV_OFF"], 0.3),
              ("M3", "ON", lines["ON"], H / 2), ("M3", "OFF", lines["OFF"], H / 2),

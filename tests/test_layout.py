@@ -5,7 +5,7 @@
 import os
 import re
 
-from layout.core import CAP, COUNT, LAYER, build
+from layout.core import CAP, COUNT, LAYER, ROWS, build
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -34,7 +34,7 @@ def test_every_port_is_labelled_once():
 def test_cap_array_and_cm():
     drawing, _ = build()
     sides = [size(poly)[0] for poly in shapes(drawing.cell, "MIM")]
-    assert sides.count(CAP["unit"]) == 19 * 5                    # 51 units and a ring of 44 dummies
+    assert sides.count(CAP["unit"]) == (ROWS + 2) * 5             # 48 units and a ring of dummies
     assert sides.count(CAP["cm"]) == 1
 
 

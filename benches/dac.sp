@@ -72,7 +72,7 @@ xup5    code5_x  b5       b5_b  vddd vdda 0 gulpix_level_up
 
 * DAC and output switch
 * The sense source sits between the switch and PD, so it reads the current taken from PD.
-xdac    b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b out dump
+xdac    b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b out dump ramp ramp
 +       ib_off ib_sf ib_pr vdda 0 gulpix_dac
 xdsw    out pd_sense dump t t_b vdda 0 gulpix_dac_switch
 vsense  pd       pd_sense 0
@@ -100,10 +100,10 @@ let const.pd_start = v(pd)
 let const.bias_start = v(xdac.vbn_u)
 destroy
 
-* Each code is solved by source stepping, four times faster here than gmin stepping. Where
-* source stepping fails, ngspice falls back to a 10 us transient that leaves DUMP and the unit
-* gate line unsettled, so such a point is solved again with gmin stepping.
-option gminsteps=0
+* Each code is solved by gmin stepping. Source stepping fails at most codes now that the unit
+* gate line is regulated, and its fallback, a 10 us transient, leaves DUMP and the unit gate
+* line unsettled. A point that still lands off is solved again with source stepping.
+option gminsteps=1
 while const.count < 64
   let const.bit = 0
   while const.bit < 6
@@ -115,9 +115,9 @@ while const.count < 64
   op
   if abs(v(dump) - v(pd) - const.offset) > 3m | abs(v(pd) - const.pd_start) > 3m | abs(v(xdac.vbn_u) - const.bias_start) > 0.5m
     destroy
-    option gminsteps=1
-    op
     option gminsteps=0
+    op
+    option gminsteps=1
   end
   let const.sampled[const.count] = i(vsense)
   destroy

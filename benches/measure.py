@@ -86,6 +86,13 @@ def loop_margin(path):
     return phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
+def worst_margin(paths):
+    """The smallest phase margin of several loop-gain files, each of which must be judged."""
+    if not paths:
+        raise MeasureError("no loop-gain file")
+    return min(loop_margin(path) for path in paths)
+
+
 # ----------------------------------------------------------------------------
 # Events
 # ----------------------------------------------------------------------------
@@ -190,6 +197,29 @@ def settle_time(time, values, tolerance):
     return float(time[outside[-1] + 1])
 
 
+def steady_time(data_path, tolerance, expected):
+    """When a waveform comes for good within `tolerance` of its final value, from time and value.
+
+    The final value is the mean of the last tenth of the run, which must move by
+    less than a quarter of the tolerance and lie within 20 % of `expected`, so a
+    run that ends before the waveform has arrived fails instead of giving a time.
+    """
+    data = read_columns(data_path, 2)
+    time, values = data[:, 0], data[:, 1]
+    if tolerance <= 0 or expected == 0:
+        raise MeasureError(f"tolerance {tolerance} and expected value {expected} must not be zero")
+    tail = values[time >= time[0] + 0.9 * (time[-1] - time[0])]
+    if tail.size < 2 or numpy.ptp(tail) > 0.25 * tolerance:
+        raise MeasureError(f"{data_path}: still moving over the last tenth of the run")
+    final = float(numpy.mean(tail))
+    if abs(final / expected - 1) > 0.2:
+        raise MeasureError(f"{data_path}: final value {final:.4g} is not within 20 % of {expected:.4g}")
+    outside = numpy.nonzero(numpy.abs(values - final) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0]), final
+    return float(time[outside[-1] + 1]), final
+
+
 def ready_time(data_path, tolerance):
     """When VPR has settled and the last event has ended, from time, VPR, ON, OFF, VDDD."""
     data = read_columns(data_path, 5)
@@ -213,13 +243,14 @@ def ready_time(data_path, tolerance):
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not arguments:
-        raise MeasureError("usage: measure.py margin FILE NAME [FILE NAME ...]")
+        raise MeasureError("usage: measure.py margin FILE[,FILE ...] NAME [FILE[,FILE ...] NAME ...]")
     command, rest = arguments[0], arguments[1:]
     if command == "margin":
         if not rest or len(rest) % 2:
             raise MeasureError("margin takes pairs of FILE NAME")
-        for path, name in zip(rest[::2], rest[1::2]):
-            print(f"{name} = {loop_margin(os.path.join(folder, path)):.2f}")
+        for files, name in zip(rest[::2], rest[1::2]):
+            paths = [os.path.join(folder, path) for path in files.split(",")]
+            print(f"{name} = {worst_margin(paths):.2f}")
     elif command == "channel":
         if len(rest) != 2:
             raise MeasureError("channel takes DATA LOG")
@@ -231,6 +262,12 @@ def main(arguments):
         if len(rest) != 2:
             raise MeasureError("startup takes DATA TOLERANCE_VOLTS")
         print(f"ready_us = {1e6 * ready_time(os.path.join(folder, rest[0]), float(rest[1])):.2f}")
+    elif command == "settle":
+        if len(rest) != 4:
+            raise MeasureError("settle takes DATA TOLERANCE EXPECTED NAME")
+        settled, final = steady_time(os.path.join(folder, rest[0]), float(rest[1]), float(rest[2]))
+        print(f"{rest[3]} = {1e6 * settled:.2f}")
+        print(f"final_value = {final:.4g}")
     else:
         raise MeasureError(f"unknown command {command}")
 

@@ -1,9 +1,9 @@
-gulpix stability: photoreceptor and differencer loop gains
+gulpix stability: photoreceptor, differencer and DUMP replica loop gains
 * ============================================================================
-* stability.sp   loop gains of the photoreceptor and differencer
+* stability.sp   loop gains of the photoreceptor, differencer and DUMP
 * ============================================================================
-* Each loop is opened on the core at a pin that the top level closes: a huge
-* inductor keeps the operating point and a huge capacitor injects the signal.
+* Each loop is opened at a pin that the top level closes: a huge inductor
+* keeps the operating point and a huge capacitor injects the signal.
 
 .include circuits/core.sp
 .include circuits/bias.sp
@@ -32,12 +32,17 @@ cpd     pd  0   100f
 * core in normal mode, reset released
 * A 1 Tohm resistor holds FG at the reset level, which junction leakage alone
 * would not, and is open above 100 Hz.
-xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 vdda con coff 0 0 on off out dump 0 vdda
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 vdda con coff 0 0 on off out dump t t_b
 +       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
 rfg     fg    vdiff 1t
 
-* test DAC at code 0, every unit parked on DUMP
-xdac    0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda out dump
+* test DAC, at code 0 in normal mode or at code 63 in test mode
+.param code=0
+vbits   bits   0     {vdd*code/63}
+vbitsb  bits_b 0     {vdd*(1-code/63)}
+vtest   t      0     {vdd*code/63}
+vtestb  t_b    0     {vdd*(1-code/63)}
+xdac    bits bits_b bits bits_b bits bits_b bits bits_b bits bits_b bits bits_b out dump ramp dump_fb
 +       ib_off ib_sf ib_pr vdda 0 gulpix_dac
 
 * photoreceptor loop, opened at the feedback gate
@@ -49,6 +54,11 @@ vinjpr  injpr 0 dc 0 ac 1
 ldiff   vdiff vc2 1t
 cdiff   vc2 injdiff 1
 vinjdiff injdiff 0 dc 0 ac 1
+
+* DUMP replica loop, opened at the gate of its follower
+ldump   ramp dump_fb 1t
+cdump   dump_fb injdump 1
+vinjdump injdump 0 dc 0 ac 0
 
 .control
 * one loop at a time
@@ -62,6 +72,22 @@ alter @vinjdiff[acmag] = 1
 ac dec 40 1k 100meg
 let diff_loop = -v(vdiff)/v(vc2)
 wrdata diff_loop.txt diff_loop
+
+alter @vinjdiff[acmag] = 0
+alter @vinjdump[acmag] = 1
+ac dec 40 1 100meg
+let dump_loop = -v(ramp)/v(dump_fb)
+wrdata dump_code0.txt dump_loop
+
+* every unit onto PD, only the keep-alive sink left on DUMP
+alterparam code = 63
+reset
+alter @vinjpr[acmag] = 0
+alter @vinjdiff[acmag] = 0
+alter @vinjdump[acmag] = 1
+ac dec 40 1 100meg
+let dump_loop = -v(ramp)/v(dump_fb)
+wrdata dump_code63.txt dump_loop
 .endc
 
 .end

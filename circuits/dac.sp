@@ -3,17 +3,23 @@
 * ============================================================================
 
 .subckt gulpix_dac B0 B0_B B1 B1_B B2 B2_B B3 B3_B B4 B4_B B5 B5_B OUT DUMP
-+ VBN_OFF VBN_SF VBP_PR VDDA VSS
++ RAMP DUMP_FB VBN_OFF VBN_SF VBP_PR VDDA VSS
 
 * 0.5 nA copies of IB_OFF
 xmref1  REF    VBN_OFF REF1   VSS  sg13_hv_nmos w=0.4u  l=25u            $ two IB_OFF diode units in series
 xmref2  REF1   VBN_OFF VSS    VSS  sg13_hv_nmos w=0.4u  l=25u
 xmrp    REF    REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
-xmrm    VBN_U  REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
+xmrm    USET   REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
 xmrh    VH     REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
 
-* local unit diode, 25 pA per unit
-xmdio   VBN_U  VBN_U   VSS    VSS  sg13_hv_nmos w=0.75u l=33u m=20      $ 20 units, shared error is only gain
+* unit gate line, 25 pA per unit
+* The 20 unit reference takes 0.5 nA, which alone would charge the unit gates in about 3 ms
+* and settle them with a time constant near 200 us. A follower therefore drives the line and
+* the reference sets only its gate, so the line sits exactly where the reference sinks 0.5 nA.
+xmdio   USET   VBN_U   VSS    VSS  sg13_hv_nmos w=0.75u l=33u m=20      $ 20 units, shared error is only gain
+xmuf    VDDA   USET    VBN_U  VSS  sg13_hv_nmos w=1u    l=1u             $ follower, 5 nA
+xmus    VBN_U  VBN_OFF VSS    VSS  sg13_hv_nmos w=0.4u  l=25u   m=5      $ five IB_OFF units, 5 nA
+xcus    USET   VSS cap_cmim w=18.3u l=18.3u                                 $ 0.5 pF, dominant pole of the loop
 
 * steering gate level
 * VH is the on level of the steering gates, one steering VGS above the unit gate level, so
@@ -22,6 +28,21 @@ xmdio   VBN_U  VBN_U   VSS    VSS  sg13_hv_nmos w=0.75u l=33u m=20      $ 20 uni
 xmvh    VH     VH      VHB    VSS  sg13_hv_nmos w=0.3u  l=0.45u m=32     $ a quarter of the steering density
 xmvhb   VHB    VHB     VSS    VSS  sg13_hv_nmos w=0.3u  l=13u   m=20     $ unit density, smaller area
 xcvh    VH     VSS cap_cmim w=36.5u l=36.5u                                 $ 2 pF over the unit array
+
+* start-up of both lines
+* VH is charged at 40 nA until the stack below it draws about half its current, and USET
+* is held at VH meanwhile. USET settles 0.1 to 0.2 V above VH over the corners, so the loop
+* then takes it the rest of the way from below and the unit line never overshoots. The cap
+* to VDDA raises HSTART with the supply, so the charge starts at once.
+xmhd    HSTART   VHB      VSS    VSS  sg13_hv_nmos w=0.3u  l=13u   m=4
+xmhp    HSTART   REF      VDDA   VDDA sg13_hv_pmos w=0.5u  l=20u          $ 60 pA
+xchk    HSTART   VDDA cap_cmim w=3.7u l=3.7u                                $ 20 fF
+xmhi1   HSTART_B HSTART   VSS    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmhi2   HSTART_B HSTART   VDDA   VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmhc1   HCHG     VBP_PR   VDDA   VDDA sg13_hv_pmos w=2u    l=4u           $ 40 nA, twice IB_PR
+xmhc2   VH       HSTART_B HCHG   VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmht1   USET     HSTART   VH     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmht2   USET     HSTART_B VH     VDDA sg13_hv_pmos w=0.3u  l=0.4u
 
 * bit sinks
 * The PDK draws the width error of an m-multiplied device once for all its copies, so no
@@ -133,7 +154,8 @@ xmbl5   G5_B   B5      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 * DUMP replica of the photodiode node
 * The replica runs the input device and load of the photoreceptor at a tenth of their current,
 * so DUMP settles at the PD level over corners. The nFET stack keeps the geometry of the input
-* device, whose threshold depends on its length.
+* device, whose threshold depends on its length. The follower gate DUMP_FB is joined to RAMP
+* one level up, so that the stability bench can open the loop there.
 xmrn0   RCAS   DUMP    RN1    VSS  sg13_hv_nmos w=2u    l=1u             $ input device of the photoreceptor
 xmrn1   RN1    DUMP    RN2    VSS  sg13_hv_nmos w=2u    l=1u
 xmrn2   RN2    DUMP    RN3    VSS  sg13_hv_nmos w=2u    l=1u
@@ -146,7 +168,7 @@ xmrn8   RN8    DUMP    RN9    VSS  sg13_hv_nmos w=2u    l=1u
 xmrn9   RN9    DUMP    VSS    VSS  sg13_hv_nmos w=2u    l=1u
 xmrc    RAMP   VBN_SF  RCAS   VSS  sg13_hv_nmos w=1u    l=0.5u           $ cascode at the photoreceptor density
 xmrl    RAMP   VBP_PR  VDDA   VDDA sg13_hv_pmos w=1u    l=36u            $ a tenth of the IB_PR diode current
-xmrf    VDDA   RAMP    DUMP   VSS  sg13_hv_nmos w=1u    l=1u             $ supplies the dumped current
+xmrf    VDDA   DUMP_FB DUMP   VSS  sg13_hv_nmos w=1u    l=1u             $ supplies the dumped current
 xmka    DUMP   VBN_U   VSS    VSS  sg13_hv_nmos w=0.5u  l=2.2u           $ keeps the loop alive at code 63
 xcm     RAMP   DUMP cap_cmim w=8.2u l=8.2u                                 $ 100 fF, damps the loop at full dump current
 
@@ -154,5 +176,7 @@ xcm     RAMP   DUMP cap_cmim w=8.2u l=8.2u                                 $ 100
 xcw1    OUT    VSS cparasitic c=3f
 xcw2    DUMP   VSS cparasitic c=3f
 xcw3    VBN_U  VSS cparasitic c=3f
+xcw4    USET   VSS cparasitic c=2f
+xcw5    HSTART VSS cparasitic c=1f
 
 .ends gulpix_dac

@@ -17,7 +17,7 @@ xcore   PD PRD VPR VPR VSF FG VDIFF VDIFF RST RST_B CON COFF
 xreset  CON COFF RESET_A IB_DIFF RST RST_B EV_ON EV_OFF VDDA VSS gulpix_reset
 
 * test DAC
-xdac    B0 B0_B B1 B1_B B2 B2_B B3 B3_B B4 B4_B B5 B5_B OUT DUMP
+xdac    B0 B0_B B1 B1_B B2 B2_B B3 B3_B B4 B4_B B5 B5_B OUT DUMP RAMP RAMP
 +       IB_OFF IB_SF IB_PR VDDA VSS gulpix_dac
 
 * logic inputs up to VDDA

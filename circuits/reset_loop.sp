@@ -12,20 +12,24 @@ xmoff2  TRIP_OFF    COFF        VDDA    VDDA sg13_hv_pmos w=0.4u  l=1u
 xmoff3  SET_OFF_B   TRIP_OFF    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmoff4  SET_OFF_B   TRIP_OFF    VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 
-* ON latch, clear-dominant
+* ON latch, clear-dominant, no set while forced
 xmlon1  HOLD_ON     SET_ON_B    HNM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmlon9  HOLD_ON     FORCE       HNM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmlon2  HNM1        LATCH_ON_B  VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
-xmlon3  HOLD_ON     SET_ON_B    VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmlon3  HOLD_ON     SET_ON_B    HPM1    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmlon10 HPM1        FORCE       VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmlon4  HOLD_ON     LATCH_ON_B  VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmlon5  LATCH_ON_B  CLEAR_B     LNM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmlon6  LNM1        HOLD_ON     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmlon7  LATCH_ON_B  CLEAR_B     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmlon8  LATCH_ON_B  HOLD_ON     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 
-* OFF latch, clear-dominant
+* OFF latch, clear-dominant, no set while forced
 xmlof1  HOLD_OFF    SET_OFF_B   HFM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmlof9  HOLD_OFF    FORCE       HFM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmlof2  HFM1        LATCH_OFF_B VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
-xmlof3  HOLD_OFF    SET_OFF_B   VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmlof3  HOLD_OFF    SET_OFF_B   HFP1    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmlof10 HFP1        FORCE       VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmlof4  HOLD_OFF    LATCH_OFF_B VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmlof5  LATCH_OFF_B CLEAR_B     LFM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmlof6  LFM1        HOLD_OFF    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
@@ -38,9 +42,37 @@ xmev2   EV_ON       LATCH_ON_B  VDDA    VDDA sg13_hv_pmos w=0.6u  l=0.4u
 xmev3   EV_OFF      LATCH_OFF_B VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmev4   EV_OFF      LATCH_OFF_B VDDA    VDDA sg13_hv_pmos w=0.6u  l=0.4u
 
+* forced reset latch
+* RESET_A sets the latch and wins over expiry, and only expiry clears it. A short
+* RESET therefore still gives a full reset, and a long one ends as RESET falls.
+xmfb1   RESET_B     RESET_A     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmfb2   RESET_B     RESET_A     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmfl1   FORCE       RESET_B     FLM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmfl2   FLM1        FORCE_B     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmfl3   FLM1        EXPIRED     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmfl4   FORCE       RESET_B     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmfl5   FORCE       FORCE_B     FLP1    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmfl6   FLP1        EXPIRED     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmfl7   FORCE_B     FORCE       VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmfl8   FORCE_B     FORCE       VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+
+* delayed RESET
+xmlt1   LATE_B      RESET_A     LTM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmlt2   LTM1        VBN_DIFF    VSS     VSS  sg13_hv_nmos w=0.3u  l=6u     $ a few nA, about 1 us
+xmlt3   LATE_B      RESET_A     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmlt4   LATE        LATE_B      VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmlt5   LATE        LATE_B      VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+
+* timer restart
+* The timer is recharged for about the first microsecond of RESET, so a RESET
+* that arrives during an event reset still gets a full width from its own edge.
+xmrt1   RESTART_B   RESET_A     RTM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmrt2   RTM1        LATE_B      VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmrt3   RESTART_B   RESET_A     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmrt4   RESTART_B   LATE_B      VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmrt5   TIMER       RESTART_B   VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+
 * reset request
-xmfb1   FORCE_B     RESET_A     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
-xmfb2   FORCE_B     RESET_A     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmrq1   REQUEST     LATCH_ON_B  RQM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmrq2   RQM1        LATCH_OFF_B RQM2    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmrq3   RQM2        FORCE_B     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
@@ -91,13 +123,15 @@ xmtm2   EXPIRED     TIMER       VDDA    VDDA sg13_hv_pmos w=0.45u l=4u     $ tri
 * latch clear
 * The clear is held until RST has fallen, so a comparator still tripped at
 * release sets its latch again only after a full release edge. Neither set
-* nor clear is ever withdrawn by the latch itself, which leaves no race.
+* nor clear is ever withdrawn by the latch itself, which leaves no race. A
+* RESET held past the delay clears both latches, so none is pending after
+* power-up, while a shorter one leaves a running event pulse alone.
 xmcl1   CLEAR_B     EXPIRED     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
-xmcl2   CLEAR_B     RESET_A     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmcl2   CLEAR_B     LATE        VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmcl3   CLEAR_B     RST         CLM1    VSS  sg13_hv_nmos w=0.15u l=2u     $ long on the slow RST edge
 xmcl4   CLM1        REQUEST_B   VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmcl5   CLP1        EXPIRED     VDDA    VDDA sg13_hv_pmos w=0.3u  l=0.4u
-xmcl6   CLP2        RESET_A     CLP1    VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmcl6   CLP2        LATE        CLP1    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 xmcl7   CLEAR_B     RST         CLP2    VDDA sg13_hv_pmos w=0.15u l=2u
 xmcl8   CLEAR_B     REQUEST_B   CLP2    VDDA sg13_hv_pmos w=0.3u  l=0.4u
 
@@ -111,5 +145,7 @@ xcw6    HOLD_ON     VSS cparasitic c=1f
 xcw7    LATCH_ON_B  VSS cparasitic c=1f
 xcw8    HOLD_OFF    VSS cparasitic c=1f
 xcw9    LATCH_OFF_B VSS cparasitic c=1f
+xcw10   FORCE       VSS cparasitic c=1f
+xcw11   LATE_B      VSS cparasitic c=1f
 
 .ends gulpix_reset

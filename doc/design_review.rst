@@ -11,7 +11,7 @@ gulpix design review
 
 The plan was reviewed before any circuit existed, by reading only, against the
 requirements. A second review of the plan added the two cases marked S1 and
-S2. The following table gives each finding, its severity, the fix, and the
+S2, and the review of the first landing added T6. The following table gives each finding, its severity, the fix, and the
 bench or run that covers it. Figures quoted as covering a finding are printed
 by that bench in every sign-off run.
 
@@ -119,3 +119,12 @@ by that bench in every sign-off run.
        ON trips at codes 46 to 50 and OFF at codes 34 to 30, and that nothing
        trips before.
      - channel bench, windows codes_41_45 to codes_34_30
+   * - T6
+     - RESET bypassed the reset timer, so a one-cycle channel_reset after ON
+       at code 48 ended before the photoreceptor's return to code 40 and the
+       unsettled FG had passed, and OFF fired.
+     - serious
+     - RESET sets a latch that only timer expiry clears, and recharges the
+       timer for about the first microsecond, so every forced reset lasts a
+       full width from its own edge.
+     - forced_reset bench, event_errors at every corner

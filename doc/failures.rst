@@ -120,3 +120,61 @@ still rising slowly into the reset loop. The failure time did not move with
 reltol, abstol, gmin or chgtol. A tighter truncation-error control
 (trtol=1) runs the trial through, at no measurable cost in run time, and is
 now in the sign-off options.
+
+1.14 A short RESET ended the reset before the channel settled
+-------------------------------------------------------------
+
+RESET bypassed the timer and cleared the event latches, so a forced reset
+lasted only as long as RESET. In the forced_reset bench a 100 ns RESET after
+ON at code 48 cut the ON pulse to 0.21 us and the reset to 1.2 us, and OFF
+fired 17 us later as the photoreceptor returned to code 40. RESET now sets a
+latch that only timer expiry clears, blocks new events while it is set, and
+recharges the timer for about the first microsecond, so the reset lasts a
+full width from the RESET edge and a running event pulse keeps its width.
+
+1.15 XSPICE bridges stopped the operating point
+-----------------------------------------------
+
+The first sequencer stand-in of the forced_reset bench used adc_bridge,
+digital gates and dac_bridge. With them in the deck the operating point
+failed in gmin and source stepping even with one bridge alone, while the
+same deck with plain sources converged. The stand-in is now made of
+behavioural sources and a capacitor ramp.
+
+1.16 The DAC took 3 ms to reach its test current
+------------------------------------------------
+
+The 0.5 nA of the 20-unit reference charged about 3 pF of unit gates, and
+VH charged its 2 pF at the same 0.5 nA. At typical the current at code 40
+came within 1 LSB 3.06 ms after power-up. A follower now drives the unit
+gate line, with the reference as the loop's input device and 0.5 pF on its
+gate node USET, and VH is charged at 40 nA until its stack conducts.
+
+1.17 A start-up charge of USET overshot or stalled
+--------------------------------------------------
+
+USET was first pulled up by a follower from a node coupled to VDDA, until
+four units on the line sank more than their reference. The detector reacted
+only after the line had passed it by up to 190 mV at fast_hot, the
+reference then discharged USET far below its level, and the current took
+700 us to return. At slow_cold the same follower stopped short and the
+current took 576 us. USET is now held at VH while VH is charged. It settles
+0.1 to 0.2 V above VH at every corner, so the loop finishes from below.
+
+1.18 An operating point gave a wrong final test current
+-------------------------------------------------------
+
+The first dac_startup deck took the final current from an operating point
+in test mode. ngspice fell back to a transient operating point that left a
+level shifter in the wrong state, and the final current read 0.9 fA. The
+final value is now the mean of the last tenth of the transient, which must
+be flat and lie within 20 % of 1 nA.
+
+1.19 The DAC bench slowed sixfold
+---------------------------------
+
+With the unit gate line regulated, source stepping failed at 49 of the 64
+codes of a sample, and each of those codes fell back to a transient
+operating point and a second solution, so a sample took 307 s. Gmin stepping
+now solves every code first, in 49 s a sample with the same figures, and
+source stepping is the retry.

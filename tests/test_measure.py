@@ -3,12 +3,15 @@
 # ============================================================================
 
 import math
+import os
 
 import numpy
 import pytest
 
-from benches.measure import (MeasureError, channel_errors, event_errors, phase_margin, read_columns,
-                             read_windows, ready_time, rising_edges, settle_time)
+from benches.measure import (MeasureError, channel_errors, event_errors, main, phase_margin, read_columns,
+                             read_windows, ready_time, rising_edges, settle_time, steady_time, worst_margin)
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 # ----------------------------------------------------------------------------
@@ -67,6 +70,41 @@ def test_garbled_files_fail(tmp_path):
     for path in (empty, short, text, tmp_path / "absent.txt"):
         with pytest.raises(MeasureError):
             read_columns(str(path), 3)
+
+
+def write_loop(path, second):
+    frequency = numpy.logspace(0, 9, 721)
+    loop_gain = two_pole(frequency, 1000, 10, second)
+    numpy.savetxt(path, numpy.column_stack([frequency, loop_gain.real, loop_gain.imag]))
+    return str(path)
+
+
+def test_worst_margin_in_either_order(tmp_path):
+    near = write_loop(tmp_path / "near.txt", 1e4)
+    far = write_loop(tmp_path / "far.txt", 2e4)
+    expected = exact_margin(1000, 10, 1e4)
+    assert worst_margin([near, far]) == pytest.approx(expected, abs=0.5)
+    assert worst_margin([far, near]) == pytest.approx(expected, abs=0.5)
+    assert worst_margin([far]) - worst_margin([near]) > 10
+
+
+def test_worst_margin_fails_on_a_garbled_file(tmp_path):
+    good = write_loop(tmp_path / "good.txt", 1e4)
+    garbled = os.path.join(CASES, "loop_garbled.txt")
+    for paths in ([good, garbled], [garbled, good], [good, str(tmp_path / "absent.txt")], []):
+        with pytest.raises(MeasureError):
+            worst_margin(paths)
+
+
+def test_margin_command_prints_the_worst(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path / "code0.txt", 2e4)
+    write_loop(tmp_path / "code63.txt", 1e4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main(["margin", "code0.txt,code63.txt", "dump_margin_deg", "code0.txt", "other_deg"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("dump_margin_deg = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(exact_margin(1000, 10, 1e4), abs=0.5)
+    assert float(lines[1].split("=")[1]) == pytest.approx(exact_margin(1000, 10, 2e4), abs=0.5)
 
 
 # ----------------------------------------------------------------------------
@@ -165,3 +203,37 @@ def test_ready_time_fails_on_a_held_event(tmp_path):
     numpy.savetxt(data, numpy.column_stack([time, numpy.ones_like(time), on, 0 * on, 1.2 + 0 * on]))
     with pytest.raises(MeasureError):
         ready_time(str(data), 0.35e-3)
+
+
+def write_startup(path, time, current):
+    numpy.savetxt(path, numpy.column_stack([time, current]))
+    return str(path)
+
+
+def test_steady_time_of_a_test_current(tmp_path):
+    time = numpy.linspace(0, 1.5e-3, 3001)
+    rising = 1e-9 * (1 - numpy.exp(-time / 50e-6))
+    data = write_startup(tmp_path / "dac_startup.txt", time, rising)
+    settled, final = steady_time(data, 25e-12, 1e-9)
+    assert settled == pytest.approx(50e-6 * math.log(40), rel=0.01)
+    assert final == pytest.approx(1e-9, rel=1e-6)
+    assert steady_time(data, 12.5e-12, 1e-9)[0] == pytest.approx(50e-6 * math.log(80), rel=0.01)
+    data = write_startup(tmp_path / "dac_startup.txt", time, 2e-9 - rising)
+    assert steady_time(data, 25e-12, 1e-9)[0] == pytest.approx(50e-6 * math.log(40), rel=0.01)
+
+
+def test_steady_time_fails_short_of_the_final_value(tmp_path):
+    time = numpy.linspace(0, 1.5e-3, 3001)
+    slow = 1e-9 * (1 - numpy.exp(-time / 1e-3))
+    data = write_startup(tmp_path / "dac_startup.txt", time, slow)
+    with pytest.raises(MeasureError):
+        steady_time(data, 25e-12, 1e-9)
+    data = write_startup(tmp_path / "dac_startup.txt", time, 3e-12 + 0 * time)
+    with pytest.raises(MeasureError):
+        steady_time(data, 25e-12, 1e-9)
+
+
+def test_steady_time_fails_on_a_garbled_file(tmp_path):
+    for path in (os.path.join(CASES, "loop_garbled.txt"), str(tmp_path / "absent.txt")):
+        with pytest.raises(MeasureError):
+            steady_time(path, 25e-12, 1e-9)

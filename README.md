@@ -21,7 +21,7 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET of another size from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). The ON pFET carries IDIFF / 214 at reset (r_on near 11) and the OFF pFET could carry 18 times its load (r_off near 18).
 
-The photoreceptor is Miller-compensated by Cm (20 fF from VPR to PD), which gives it a phase margin of 62 to 66 degrees at 1 nA over the corners (section 2.1). The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. The test path is quiet: the DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line.
+The photoreceptor is Miller-compensated by Cm (20 fF from VPR to PD), which gives it a phase margin of 62 to 66 degrees at 1 nA over the corners (section 2.1). The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. The test path is quiet: the DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge brings the steering line VH up with it, so the test current is within 1 LSB of its final value 0.25 to 0.39 ms after power-up.
 
 The blocks are listed in the following table. Each is one hand-written subcircuit in circuits/, sized from the gm/ID tables that scripts/gmid.py makes from the kit (doc/gmid_hv.png).
 
@@ -32,8 +32,8 @@ The blocks are listed in the following table. Each is one hand-written subcircui
 | gulpix_diff | differencer.sp | C1 408 fF, C2 16 fF plus MDP overlap, MDP 18/1.5 um, reset pFET 0.30/0.40 um with a 0.15/0.40 um dummy |
 | gulpix_cmp_on | comparator_on.sp | pFET 0.45/8 um against a 1 nA load |
 | gulpix_cmp_off | comparator_off.sp | pFET 16.5/1.5 um against a 1 nA load |
-| gulpix_reset | reset_loop.sp | two polarity latches, held clear, IDIFF/5 timer on 79 fF, slew-limited release |
-| gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), saturated steering, DUMP replica |
+| gulpix_reset | reset_loop.sp | two polarity latches, held clear, forced-reset latch cleared by the timer, IDIFF/5 timer on 79 fF, slew-limited release |
+| gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), unit gate line driven by a follower, saturated steering, DUMP replica |
 | gulpix_dac_switch | dac_switch.sp | OUT to PD on TEST, to DUMP otherwise, dummy on PD |
 | gulpix_bias | bias.sp | one diode per bias pin |
 | gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDA shifter |
@@ -52,7 +52,7 @@ The ports of the top subcircuit gulpix are listed in the following table.
 | IB_SF, IB_DIFF, IB_ON, IB_OFF | bias | 10, 20, 10 and 10 nA driven into the pins |
 | TEST | VDDD input | DAC switched onto PD |
 | CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
-| RESET | VDDD input | holds the differencer in reset, with no event |
+| RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event |
 | ON, OFF | VDDD output | one pulse per event, as long as the reset (22 us, section 2.2) |
 
 ## 2 Results
@@ -129,8 +129,10 @@ The benches are plain ngspice decks in benches/, except the threshold searches, 
 | disturbance | 100 mV, 1 ns step on VDDD, referred to the input through a +5 % calibration step |
 | power | both supplies averaged over 200 us idle at 1 nA (the bias currents hang on VDDA) |
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
-| stability | loop gains opened at the feedback gate (photoreceptor) and at the top plate of C2 (differencer) |
+| stability | loop gains opened at the feedback gate (photoreceptor), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
+| forced_reset | ON at code 48 from a base of 36, then a 100 ns RESET 200 ns after the ON edge with the code back to 40, as the sequencer gives it, then a step to code 24, with windows that allow one ON event and one OFF event |
 | startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
+| dac_startup | the same ramp in test mode at code 40 in the dark, time until the current that PRD delivers into PD is within 1 LSB (25 pA) of its final value |
 
 benches/measure.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
 
@@ -155,6 +157,6 @@ The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a mach
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its flow, the drawn and extracted core, scripts/thresholds.py and three of the four planted faults. It also lists three budgets of the DAC that hand runs showed as open. CI prints the list before the sign-off run.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its flow, the drawn and extracted core, scripts/thresholds.py and three of the four planted faults. It also lists the code-step charge of the DAC, which hand runs showed as open. CI prints the list before the sign-off run.
 
-Note that the DAC's local VH line takes about 6 ms after power-up to settle (hand runs), so test mode must not be entered earlier than that. Normal mode is not affected, because OUT then sits on DUMP.
+Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench). Normal mode does not wait for the DAC, because OUT then sits on DUMP.

@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test layout plot signoff pending channel bench mismatch-corners gmid lock clean
+.PHONY: all ci test layout plot signoff pending channel bench mismatch-corners crossings gmid lock clean
 
 all: test
 
@@ -63,6 +63,19 @@ mismatch-corners:
 	    status=$$?; tail -n 4 build/mismatch_$$corner.log; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# ---------------------------------------------------------------------------
+# Each block's shortest bench at the crossed corners, outside CI
+# ---------------------------------------------------------------------------
+
+CROSSED := ss_hot,ff_hot_low,ff_cold,sf_cold,fs_hot,ss_small_cap,ff_large_cap
+BLOCK_BENCHES := stability startup dac_startup disturbance latency forced_reset dac mismatch channel
+
+crossings: layout
+	@mkdir -p build
+	signoff sim benches/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 0 \
+	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
+	    grep -E "^(row|[a-z_]+ [a-z_]+:)" build/crossings.log; exit $$status
 
 gmid:
 	$(PYTHON) scripts/gmid.py

@@ -38,7 +38,7 @@ xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 con coff 0 0 on off out dump 0 vdda
 rc2     vc2   vdiff 1m
 
 * test DAC at code 0, every unit parked on DUMP
-xdac    0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda out dump
+xdac    0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda out dump ramp ramp
 +       ib_off ib_sf ib_pr vdda 0 gulpix_dac
 
 * photoreceptor loop, opened at the feedback gate

@@ -12,6 +12,7 @@ last bracket, so its error is half the final bracket width.
 """
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -168,11 +169,19 @@ def main(arguments):
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise SearchError(f"{missing.args[0]} is not set") from None
-    channel = Channel(folder, header, netlist)
-    for polarity in ("on", "off") if options.polarity == "both" else (options.polarity,):
+    polarities = ("on", "off") if options.polarity == "both" else (options.polarity,)
+
+    # The ON and OFF searches share nothing, so they run side by side, each
+    # with one ngspice run at a time, to halve the bench's wall time.
+    def search(polarity):
+        channel = Channel(folder, header, netlist)
         low, high = BRACKETS[polarity]
-        found = bisect(lambda contrast: channel.fires(polarity, contrast), low, high, RESOLUTION)
-        print(f"{polarity}_pct = {100 * found:.3f}")
+        return bisect(lambda contrast: channel.fires(polarity, contrast), low, high, RESOLUTION)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(polarities)) as pool:
+        found = list(pool.map(search, polarities))
+    for polarity, value in zip(polarities, found):
+        print(f"{polarity}_pct = {100 * value:.3f}")
 
 
 if __name__ == "__main__":

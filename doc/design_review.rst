@@ -11,7 +11,9 @@ gulpix design review
 
 The plan was reviewed before any circuit existed, by reading only, against the
 requirements. A second review of the plan added the two cases marked S1 and
-S2, and the review of the first landing added T6. The following table gives each finding, its severity, the fix, and the
+S2. The first landing was then reviewed from its netlists and from single
+bench runs, which added T1 to T8, and the repairs of that review added U1 and
+U2. The following table gives each finding, its severity, the fix, and the
 bench or run that covers it. Figures quoted as covering a finding are printed
 by that bench in every sign-off run.
 
@@ -29,8 +31,8 @@ by that bench in every sign-off run.
        damping near 0.1 and rings. A +50 % step overshoots and a reset on the
        ringing gives a wrong event.
      - serious
-     - A Miller capacitor Cm of 20 fF (cap_cmim) from VPR to PD splits the
-       poles.
+     - A Miller capacitor Cm (cap_cmim) from VPR to PD splits the poles.
+       It is 85 fF since T1.
      - stability bench, pr_margin_deg at every corner; channel bench,
        event_errors over the light steps
    * - R2
@@ -38,16 +40,18 @@ by that bench in every sign-off run.
        20 to near 10 and doubles the thresholds.
      - serious
      - C2 counts every capacitance from FG to VDIFF. MDP is W/L = 12 at
-       L = 1.5 um (about 3.7 fF of overlap) and C1 is sized for a closed-loop
-       gain of 20 with MDP's finite gain.
+       L = 1.5 um (about 3.7 fF of overlap). C1 and C2 are 46 and 2 units of
+       one 8.3 fF cap_cmim, sized for a closed-loop gain of 20 on the
+       extracted core (U2).
      - threshold bench at every corner; diff_gain, printed by the
        disturbance bench at every corner
    * - R3
      - A reset offset of 10 mV at VDIFF is 2 to 2.6 % of contrast, and a
        half-size dummy beside a minimum switch breaks the width rule.
      - serious
-     - A 0.30/0.40 um pFET switch with a 0.15/0.40 um dummy driven by the
-       complementary line. The typical offset is absorbed in r_on and r_off.
+     - A 0.30/0.40 um pFET switch released by a slow edge. The dummy of the
+       plan was built and then removed (U1). The typical offset is absorbed
+       in r_on and r_off.
      - threshold bench at every corner; reset_offset_mv, printed by the
        latency bench at every corner
    * - R4
@@ -105,10 +109,11 @@ by that bench in every sign-off run.
        1 fF from a reset line to FG would move VDIFF by about 90 mV and no
        schematic row would see it.
      - serious
-     - These rows stay on the pending list until the drawn core is extracted
-       and the threshold, latency and disturbance benches run on the whole
-       channel with that core at all three corners.
-     - signoff/pending (extracted_core)
+     - The core is drawn by layout/core.py and listed with its layout in
+       signoff/gulpix.toml, so every bench that includes circuits/core.sp
+       runs its C-only extraction at all three corners.
+     - threshold, latency, disturbance and channel benches on the extracted
+       core; signoff/gulpix_core.toml (DRC, LVS, extraction)
    * - S2
      - With DUMP at VDDA a dumped bit's common node rests near 1.1 V, so
        steering it onto PD (near 0.5 V) dumps about 0.5 fC per bit. The
@@ -120,6 +125,50 @@ by that bench in every sign-off run.
        ON trips at codes 46 to 50 and OFF at codes 34 to 30, and that nothing
        trips before.
      - channel bench, windows codes_41_45 to codes_34_30
+   * - T1
+     - With Cm of 20 fF the photoreceptor held 64 deg at 1 nA but 33.6 deg
+       at 10 nA, and a +50 % step at 1 nA overshot VPR by about 8 %, which
+       put the step thresholds about 1.5 % below those of slow code steps.
+     - serious
+     - Cm of 85 fF (7.5 um square). The loop holds 55 deg or more at 10 nA
+       and over 80 deg at 1 nA at every corner, with no overshoot.
+     - stability bench, pr_margin_deg at 10 pA, 1 nA and 10 nA at every
+       corner; core_loop row of signoff/gulpix_core.toml at 10 nA
+   * - T2
+     - The ON pFET (0.45/8 um) did not track MDP (18/1.5 um), because the
+       kit's hv pFET scales its threshold and its temperature drift with W
+       and L. ON read +18.8 to +22.7 % over the corners while OFF moved 0.6 %.
+     - serious
+     - MDP, the OFF pFET and the ON pFET are built from one 0.75/1.5 um unit
+       (24 in parallel, 17 in parallel, 9 in series), side by side in one
+       orientation in the layout.
+     - threshold bench at every corner; make mismatch-corners (outside CI)
+   * - T3
+     - VDDD reached only the level shifters, which the drawn core did not
+       hold, so an extracted disturbance run would see no rail beside VPR or
+       FG.
+     - serious
+     - The two level-down shifters are part of gulpix_core, so VDDD, ON and
+       OFF cross the tile and their coupling is extracted.
+     - disturbance bench on the extracted core at every corner
+   * - T4
+     - The first landing took 10 260 CPU s, two thirds in the mismatch
+       bisection, and the extracted core slows every run.
+     - serious
+     - One ngspice run per mismatch sample (three exponential ramps
+       extrapolated to zero rate), which agrees with the bisection within
+       0.25 % at every corner.
+     - the bench times in the README
+   * - T5
+     - A reset line over FG couples only the part of its edge after the
+       switch opens, about 1 % of contrast per fF, so such a layout fault
+       stays inside the limits, and a bench that probes an unlabelled inner
+       net is voided rather than failed.
+     - serious
+     - VPR, VSF, FG and VDIFF are ports of the core and labelled in its top
+       cell. The planted layout fault (Cm's top plate left without its
+       TopVia1) is caught by LVS.
+     - fault cm_via_missing in signoff/gulpix_core.toml
    * - T6
      - RESET bypassed the reset timer, so a one-cycle channel_reset after ON
        at code 48 ended before the photoreceptor's return to code 40 and the
@@ -129,3 +178,39 @@ by that bench in every sign-off run.
        timer for about the first microsecond, so every forced reset lasts a
        full width from its own edge.
      - forced_reset bench, event_errors at every corner
+   * - T7
+     - A core that joins VFB to VPR and VC2 to VDIFF inside has no node at
+       which a loop can be opened, so the stability bench would run
+       schematics that have lost their wire loads.
+     - moderate
+     - VFB and VC2 are pins of the core that the top level joins to VPR and
+       VDIFF. The stability bench opens both loops on the extracted core.
+     - stability bench at every corner
+   * - T8
+     - If the sequencer releases channel_reset and steps from 40 to 41 in
+       one cycle, the differencer stores code 41 and ON reads 23.75 %.
+     - moderate
+     - The release happens with the base applied, and events are captured
+       only after SETTLE. The reset loop itself never ends a forced reset
+       before its timer (T6).
+     - forced_reset bench; the sequencer and its bench are not built yet
+       (signoff/pending)
+   * - U1
+     - The half-size reset dummy on FG took back a whole channel charge that
+       grows with VDDA, while the slowly released switch gave most of its
+       own to MDP. The reset offset read +0.9, +3.3 and +9.8 mV at
+       slow_cold, typical and fast_hot on the extracted core, a spread of
+       1.7 % of contrast against the plan's 2.5 mV.
+     - serious
+     - The dummy is removed. The switch's remaining overlap charge gives
+       -1.5 to -3.7 mV over the corners in hand runs of the extracted core.
+     - reset_offset_mv of the latency bench at every corner
+   * - U2
+     - The kit's post-layout MOS model (pre_layout=0) takes overlap and
+       fringe capacitance from MDP that the C-only extraction does not give
+       back, so C2 shrank and the closed-loop gain read -21.2 on the
+       extracted core with 49 units in C1.
+     - moderate
+     - C1 is 46 units. The ON stack (9 units) and the OFF pFET (17 units)
+       then centre both thresholds near 20 %.
+     - diff_gain of the disturbance bench; threshold bench at every corner

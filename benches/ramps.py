@@ -89,7 +89,13 @@ def event_contrasts(time, light, on, off, rail, ramps):
             raise MeasureError(f"no ON event in the {ramp.name} ramp")
         event = inside[0]
         at_event = numpy.interp(event, time, light)
-        rate = math.log(at_event / numpy.interp(ramp.start, time, light)) / (event - ramp.start)
+
+        # The rate comes from the samples after the ramp's start, because a
+        # time step that straddles the start would bend a straight line.
+        rising = (time > ramp.start) & (time <= event)
+        if numpy.count_nonzero(rising) < 2:
+            raise MeasureError(f"too few points in the {ramp.name} ramp to read its rate")
+        rate = numpy.polyfit(time[rising], numpy.log(light[rising]), 1)[0]
         if abs(rate / ramp.rate - 1) > RATE_TOLERANCE:
             raise MeasureError(f"the {ramp.name} ramp rises at {rate:.4g} /s, its line gives {ramp.rate:.4g} /s")
         contrasts.append(math.log(at_event / numpy.interp(ramp.release, time, light)))

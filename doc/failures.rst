@@ -215,3 +215,52 @@ codes of a sample, and each of those codes fell back to a transient
 operating point and a second solution, so a sample took 307 s. Gmin stepping
 now solves every code first, in 49 s a sample with the same figures, and
 source stepping is the retry.
+
+1.24 Photoreceptor margin of 34 deg at 10 nA
+--------------------------------------------
+
+With Cm of 20 fF the photoreceptor loop held 64 deg at 1 nA but 33.6 deg at
+10 nA (typical), because the damping falls as the photocurrent approaches
+the amplifier current. A sweep of Cm in the stability bench gave 44 deg at
+10 nA with 38 fF and 56 deg with 85 fF. Cm is now 85 fF (7.5 um square),
+which also removes the 8 % overshoot that a +50 % step had at 1 nA.
+
+1.25 ON threshold did not track MDP over corners
+------------------------------------------------
+
+The ON pFET of 0.45/8 um moved the ON threshold from +18.8 to +22.7 % over
+the corners, against 0.6 % for OFF, whose pFET had MDP's length. The kit's
+hv pFET scales its threshold and its temperature drift with W and L. MDP
+and both comparator pFETs are now one 0.75/1.5 um unit, in parallel for
+MDP and OFF and in series for ON.
+
+1.26 ON threshold of +22.4 % once the overshoot had gone
+--------------------------------------------------------
+
+With the larger Cm a step no longer overshoots, so the step threshold rose
+by about 1.5 %, and the unit-built ON pFET added about 0.6 %. ON read
++22.4 % at typical and +24.0 % at fast_hot on the schematic. The ON stack
+went from nine units to seven, and back to nine once the core was extracted
+and C1 trimmed (1.28).
+
+1.27 Reset offset spread of 9 mV from the reset dummy
+-----------------------------------------------------
+
+On the extracted core the reset offset read +0.9, +3.3 and +9.8 mV at
+slow_cold, typical and fast_hot, which moved ON by 1.7 % of contrast over
+the corners. The release edge is slow, so the switch gives most of its
+channel charge to MDP while it still conducts, but the half-size dummy took
+a whole channel charge from FG, and that charge grows with VDDA. Hand runs
+of the extracted core without the dummy gave -1.5, -3.7 and -3.7 mV. The
+dummy is removed, and RST no longer enters the core.
+
+1.28 Closed-loop gain of 21.2 on the extracted core
+---------------------------------------------------
+
+The first extraction gave a differencer gain of -21.2 against -19.9 on the
+schematic, and ON fell to +18.2 %. The kit's post-layout MOS model has less
+overlap and no fringe term, which the C-only extraction does not give back,
+so C2 is about 1.3 fF smaller. C1 is now 46 units (a 16 by 3 array), which
+gives -19.95 at typical. The two C2 units then sat next to each other, and
+their TopMetal2 straps broke the 2 um space rule (TM2.b), so one strap now
+covers both.

@@ -129,6 +129,15 @@ def test_contrast_is_taken_from_the_release_level():
     assert doubled == pytest.approx(contrasts, abs=1e-12)
 
 
+def test_time_steps_across_the_ramp_starts(tmp_path):
+    data = case_data()
+    starts = [ramp.start for ramp in read_ramps(case_log())]
+    keep = numpy.all([numpy.abs(data[:, 0] - start) > 1.5e-6 for start in starts], axis=0)
+    assert numpy.count_nonzero(~keep) >= 3
+    data_path, log_path = write_case(tmp_path, data=data[keep])
+    assert on_threshold(data_path, log_path)[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
+
+
 def test_later_events_in_a_ramp_are_ignored(tmp_path):
     data = case_data()
     second = (data[:, 0] > 270e-6) & (data[:, 0] < 290e-6)

@@ -2,6 +2,12 @@
 * fixture.sp   bench sources: bias currents, logic drivers, photodiode
 * ============================================================================
 
+* solver for the whole-channel transients
+* KLU takes a third less time than Sparse on the extracted channel, and it
+* finds the operating point of mismatch samples at slow_cold where Sparse
+* fails. The loop-gain benches keep Sparse, which KLU does not match there.
+.options klu
+
 * bias currents with a 10 Gohm source impedance
 .subckt bench_bias IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS
 ipr     IB_PR   VSS     20n

@@ -264,3 +264,23 @@ so C2 is about 1.3 fF smaller. C1 is now 46 units (a 16 by 3 array), which
 gives -19.95 at typical. The two C2 units then sat next to each other, and
 their TopMetal2 straps broke the 2 um space rule (TM2.b), so one strap now
 covers both.
+
+1.29 Ramp rate misread at sf_cold
+---------------------------------
+
+The crossed-corner run stopped the mismatch bench's post at sf_cold, which
+read the fast ramp as rising at 3959 /s against 4000 /s. One time step
+straddled the start of the ramp, which has no breakpoint, so the light
+interpolated at the start was 0.16 % high. The rate is now fitted to the
+samples inside each ramp.
+
+1.30 No operating point for three mismatch samples at slow_cold
+---------------------------------------------------------------
+
+With the extracted core and the follower-driven DAC unit line, 3 of 30
+mismatch samples at slow_cold found no operating point: gmin and source
+stepping failed, and so did the transient operating point. With KLU in
+place of Sparse, dynamic gmin stepping converged on the same netlist, and a
+sample ran in 147 s against 239 s. Every whole-channel transient now uses
+KLU (benches/fixture.sp). The loop-gain benches keep Sparse, because KLU
+gave a loop gain near zero at 10 Hz there.

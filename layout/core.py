@@ -26,7 +26,7 @@ SIZE = {
     "msp": (0.3, 0.45), "msd": (0.3, 0.45), "mdp_dac": (0.15, 0.45),        # DAC switch
     "mn1": (0.3, 0.45), "mp1": (0.6, 0.4), "mn2": (0.6, 0.45), "mp2": (1.2, 0.4),   # level-down
 }
-COUNT = {"mdp": 24, "off": 17, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
+COUNT = {"mdp": 24, "off": 16, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
 CAP = {"unit": 2.3, "cm": 7.5}                          # cap_cmim unit side and Cm side, um
 ROWS = 16                                               # cap array rows of three units: C1 46, C2 2
 PITCH = 3.8                                             # cap array pitch

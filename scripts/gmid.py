@@ -358,7 +358,9 @@ def main(arguments):
                         help="figure path (default doc/gmid_hv.png)")
     parser.add_argument("--run-dir", metavar="DIR", help="keep decks and logs in DIR (default a temporary folder)")
     options = parser.parse_args(arguments)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise GmidError("PDK_ROOT is not set")
     pyplot = load_pyplot()
     start = time.monotonic()
 

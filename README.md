@@ -19,19 +19,21 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 ## 1 Design
 
-The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET of another size from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). The ON pFET carries IDIFF / 214 at reset (r_on near 11) and the OFF pFET could carry 18 times its load (r_off near 18).
+The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 17 units in parallel (r_off near 14) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF a few millivolts below the reset level, which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
-The photoreceptor is Miller-compensated by Cm (20 fF from VPR to PD), which gives it a phase margin of 62 to 66 degrees at 1 nA over the corners (section 2.1). The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. The test path is quiet: the DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge brings the steering line VH up with it, so the test current is within 1 LSB of its final value 0.25 to 0.39 ms after power-up.
+The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 54 deg at 10 nA and above 80 deg at 1 nA at every corner, so a light step does not overshoot. C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -20 on the extracted core. The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls.
+
+The test path is quiet. The DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line VH. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge brings VH up with it, so the test current is within 1 LSB of its final value about 0.4 ms after power-up.
 
 The blocks are listed in the following table. Each is one hand-written subcircuit in circuits/, sized from the gm/ID tables that scripts/gmid.py makes from the kit (doc/gmid_hv.png).
 
 | block | file | function |
 |---|---|---|
-| gulpix_pr | photoreceptor.sp | nFET feedback MFB, cascoded nFET input MIN (2/1 um, 20 nA), pFET load, Cm |
+| gulpix_pr | photoreceptor.sp | nFET feedback MFB, cascoded nFET input MIN (2/1 um, 20 nA), pFET load, Cm of 85 fF |
 | gulpix_sf | follower.sp | nFET follower at ten times the MFB current density, so VSF sits at PD |
-| gulpix_diff | differencer.sp | C1 408 fF, C2 16 fF plus MDP overlap, MDP 18/1.5 um, reset pFET 0.30/0.40 um with a 0.15/0.40 um dummy |
-| gulpix_cmp_on | comparator_on.sp | pFET 0.45/8 um against a 1 nA load |
-| gulpix_cmp_off | comparator_off.sp | pFET 16.5/1.5 um against a 1 nA load |
+| gulpix_diff | differencer.sp | C1 46 and C2 2 units of 8.3 fF, MDP 24 units of 0.75/1.5 um, reset pFET 0.30/0.40 um |
+| gulpix_cmp_on | comparator_on.sp | 9 pFET units in series against a 1 nA load |
+| gulpix_cmp_off | comparator_off.sp | 17 pFET units in parallel against a 1 nA load |
 | gulpix_reset | reset_loop.sp | two polarity latches, held clear, forced-reset latch cleared by the timer, IDIFF/5 timer on 79 fF, slew-limited release |
 | gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), unit gate line driven by a follower, saturated steering, DUMP replica |
 | gulpix_dac_switch | dac_switch.sp | OUT to PD on TEST, to DUMP otherwise, dummy on PD |
@@ -39,7 +41,7 @@ The blocks are listed in the following table. Each is one hand-written subcircui
 | gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDA shifter |
 | gulpix_level_down | level_down.sp | VDDD inverter pair |
 
-circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core is drawn by layout/core.py (section 2.3).
+circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core holds the photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters, and is drawn by layout/core.py (section 2.3). It brings VFB and VC2 out as pins, which the top joins to VPR and VDIFF, so that a bench can open either loop on the extracted core.
 
 The ports of the top subcircuit gulpix are listed in the following table.
 
@@ -53,7 +55,7 @@ The ports of the top subcircuit gulpix are listed in the following table.
 | TEST | VDDD input | DAC switched onto PD |
 | CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
 | RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event |
-| ON, OFF | VDDD output | one pulse per event, as long as the reset (22 us, section 2.2) |
+| ON, OFF | VDDD output | one pulse per event, as long as the reset (about 22 us, section 2.2) |
 
 ## 2 Results
 

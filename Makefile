@@ -54,7 +54,7 @@ bench:
 # Mismatch of the ON threshold at the extreme corners, outside CI
 # ---------------------------------------------------------------------------
 
-mismatch-corners:
+mismatch-corners: layout
 	@mkdir -p build
 	@for corner in slow_cold fast_hot; do \
 	    echo "mismatch at $$corner, log in build/mismatch_$$corner.log"; \

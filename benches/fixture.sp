@@ -8,6 +8,13 @@
 * fails. The loop-gain benches keep Sparse, which KLU does not match there.
 .options klu
 
+* A 1e15 ohm shunt on every node keeps Newton from stalling on the
+* high-impedance bias nodes at a logic edge: with KLU alone one mismatch
+* sample at fast_hot stopped with a time step too small on IB_PR at a RESET
+* edge. It leaks 1 fA per volt, 1e-6 of the 1 nA photocurrent, and moves FG
+* by a few microvolts over a whole run.
+.options rshunt=1e15
+
 * bias currents with a 10 Gohm source impedance
 .subckt bench_bias IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS
 ipr     IB_PR   VSS     20n

@@ -27,7 +27,9 @@ WINDOW = 240e-6
 EDGE = 1e-6
 
 # bisection brackets, contrast as a fraction
-BRACKETS = {"on": (0.04, 0.50), "off": (-0.50, -0.04)}
+# Both reach far beyond the 15 to 25 % of the threshold rows, and a width of
+# 0.25 closes to the resolution in eight trials.
+BRACKETS = {"on": (0.08, 0.33), "off": (-0.33, -0.08)}
 RESOLUTION = 0.001
 
 
@@ -43,21 +45,24 @@ def bisect(fires, low, high, resolution):
     """The step size where `fires` changes, for steps that fire above it in size.
 
     `low` and `high` bound the search by size of contrast: the smaller step in
-    magnitude must not fire and the larger must. Both ends are tried first, so
-    a threshold outside the bracket is an error and never a figure.
+    magnitude must not fire and the larger must. An end is tried only if the
+    search closes on it, so the answer always lies between a step that was
+    tried and stayed quiet and one that was tried and fired, and a threshold
+    outside the bracket is an error and never a figure.
     """
     if abs(low) > abs(high):
         low, high = high, low
-    if fires(low):
-        raise SearchError(f"a step of {low:+.3f} already fires: threshold below the bracket")
-    if not fires(high):
-        raise SearchError(f"a step of {high:+.3f} does not fire: threshold above the bracket")
+    quiet, fired = None, None
     while abs(high - low) > resolution:
         middle = 0.5 * (low + high)
         if fires(middle):
-            high = middle
+            high = fired = middle
         else:
-            low = middle
+            low = quiet = middle
+    if quiet is None and fires(low):
+        raise SearchError(f"a step of {low:+.3f} already fires: threshold below the bracket")
+    if fired is None and not fires(high):
+        raise SearchError(f"a step of {high:+.3f} does not fire: threshold above the bracket")
     return 0.5 * (low + high)
 
 

@@ -31,6 +31,30 @@ def test_threshold_outside_bracket_fails():
         bisect(oracle(0.60), 0.04, 0.50, 0.001)
 
 
+
+def test_search_brackets_take_eight_trials_and_reach_past_the_limits():
+    for polarity, limit in (("on", 0.2013), ("off", -0.1987)):
+        low, high = threshold.BRACKETS[polarity]
+        assert min(abs(low), abs(high)) < 0.15 and max(abs(low), abs(high)) > 0.25
+        tried = []
+        fires = oracle(limit)
+        found = bisect(lambda c: tried.append(c) or fires(c), low, high, threshold.RESOLUTION)
+        assert abs(found - limit) <= threshold.RESOLUTION / 2
+        assert len(tried) == 8
+
+
+def test_answer_lies_between_a_quiet_and_a_firing_trial():
+    # a threshold just inside an end makes the search close on that end,
+    # which must then be tried
+    for limit, low, high in ((0.0805, 0.08, 0.33), (0.3295, 0.08, 0.33), (-0.3295, -0.08, -0.33)):
+        tried = []
+        fires = oracle(limit)
+        found = bisect(lambda c: tried.append(c) or fires(c), low, high, 0.001)
+        quiet = [c for c in tried if not fires(c)]
+        fired = [c for c in tried if fires(c)]
+        assert quiet and fired
+        assert min(abs(c) for c in fired) >= abs(found) >= max(abs(c) for c in quiet)
+
 TRIAL = """
 before_on = 1.0e-03
 before_off = 2.0e-03

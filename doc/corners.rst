@@ -69,16 +69,20 @@ the opposite MIM corner. They are listed in the following table.
      - 70 C
      - wcs
 
-Each block's shortest bench ran once at each of these corners, by
-``make crossings`` at commit 5a5bd1c (before the fix of section 1.1), with
-the core extracted and the other blocks as schematics. The benches were
-stability (photoreceptor, differencer and DUMP loops), startup, dac_startup,
-disturbance, latency (comparators and reset loop), forced_reset, dac (one
-nominal sample at 70 C), mismatch (the ON threshold without mismatch) and
-channel (the whole channel, with the level shifters at crossed supplies).
-The threshold bench (OFF threshold) was not run there, because the channel
-bench already checks that OFF trips at codes 34 to 30. The results are listed
-in the following table.
+Each block's shortest bench ran at each of these corners by ``make
+crossings``, with the core extracted and the other blocks as schematics. The
+benches were stability (photoreceptor, differencer and DUMP loops), startup,
+dac_startup, disturbance, latency (comparators and reset loop), forced_reset,
+dac (one nominal sample at 70 C), mismatch (the ON threshold without
+mismatch) and channel (the whole channel, with the level shifters at crossed
+supplies). The threshold bench (OFF threshold) was not run there, because the
+channel bench already checks that OFF trips at codes 34 to 30.
+
+The crossings ran twice. The first run, at commit 5a5bd1c, found the failure
+of section 1.1. The circuit then changed (the 1 pF on VBN_DIFF and the OFF
+pFET of 16 units, note 1.31 of the failure notes) and the benches gained a
+node shunt (note 1.32). The second run, at commit 06a88ba, is the one whose
+results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -101,37 +105,37 @@ in the following table.
      - 0
      - 0
    * - ON threshold (ramps), %
-     - 20.36
-     - 19.85
-     - 18.68
-     - 19.51
-     - 19.78
-     - 20.12
-     - 20.66
+     - 20.29
+     - 19.52
+     - 18.23
+     - 19.24
+     - 19.47
+     - 20.13
+     - 19.08
    * - latency ON, us
-     - 11.2
-     - 10.2
-     - 8.4
-     - 8.6
-     - 10.9
+     - 11.1
+     - 10.0
+     - 8.2
      - 8.5
-     - 11.7
+     - 10.7
+     - 8.4
+     - 11.0
    * - latency OFF, us
-     - 17.0
-     - 15.9
-     - 15.3
-     - 13.5
-     - 18.8
-     - 13.7
-     - 18.3
+     - 16.5
+     - 15.4
+     - 14.8
+     - 13.1
+     - 18.2
+     - 13.2
+     - 18.1
    * - reset offset, mV
-     - -5.7
-     - -8.6
-     - -9.4
+     - -6.7
+     - -10.5
+     - -11.6
+     - -7.2
+     - -11.0
      - -6.1
-     - -8.9
-     - -5.8
-     - -2.4
+     - -10.5
    * - reset width, us
      - 21.2
      - 18.0
@@ -149,21 +153,21 @@ in the following table.
      - 0
      - 0
    * - disturbance, %
-     - 0.008
-     - 0.002
-     - 0.002
-     - 0.003
-     - 0.007
-     - 0.002
-     - 0.009
+     - 0.019
+     - 0.027
+     - 0.045
+     - 0.030
+     - 0.027
+     - 0.031
+     - 0.027
    * - differencer gain
-     - -20.14
-     - -19.60
-     - -19.71
-     - -19.92
      - -19.97
+     - -19.43
+     - -19.46
+     - -19.72
      - -19.75
-     - -20.06
+     - -19.58
+     - -19.84
    * - photoreceptor margin at 10 nA, deg
      - 57.6
      - 55.3
@@ -186,15 +190,15 @@ in the following table.
      - 88
      - 112
      - 75
-     - 108
-     - 95
+     - 105
+     - 101
    * - DAC test current ready, us
      - 370
-     - 262
-     - 250
-     - 321
      - 261
-     - 335
+     - 250
+     - 320
+     - 260
+     - 334
      - 273
    * - DAC INL (nominal, 70 C), LSB
      - 0.002
@@ -205,9 +209,13 @@ in the following table.
      - 0.001
      - 0.007
 
-No block stopped working and no row was missed at a crossed corner. The
-differencer margin was 111 deg or more everywhere, and the photoreceptor
-margin at 10 pA and 1 nA was above 82 deg.
+No block stopped working and no row was missed at a crossed corner in
+either run. The differencer margin was 111 deg or more everywhere, and the
+photoreceptor margin was above 90 deg at 10 pA and above 82 deg at 1 nA. The
+disturbance figures are five to ten times those of the first run (0.002 to
+0.009 %); between the two runs the 1 pF on VBN_DIFF, the OFF pFET of 16
+units and the 1e15 ohm node shunt came in, and the runs do not tell which of
+them moved it. They stay more than 100 times inside the 5 % limit.
 
 1.1 What failed
 ---------------
@@ -218,5 +226,47 @@ ramp is a behavioural source without a breakpoint at its start, so one time
 step straddled the start, and the light interpolated there was 0.16 % high.
 The rate is now fitted to the samples inside the ramp only, and
 tests/test_ramps.py keeps a case with time steps across every ramp start.
-The same run's data, read again by the fixed post, give the ON threshold of
-19.51 % in the table. No circuit was changed for a crossed corner.
+The same run's data, read again by the fixed post, gave an ON threshold of
+19.51 % at sf_cold. No circuit was changed for a crossed corner, and the
+second run failed nowhere.
+
+2 Mismatch at the extreme corners
+=================================
+
+The on_mismatch row is judged with 30 fixed-seed samples at typical in every
+sign-off run. ``make mismatch-corners`` (outside CI) runs the same 30 samples
+of the mismatch bench at slow_cold and fast_hot. The figures below come from
+that target at commit 06a88ba, with the core extracted, and the nominal
+figures from ``signoff sim signoff/gulpix.toml mismatch --samples 0`` at the
+same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 20 20 12 12
+
+   * - Corner
+     - Sigma
+     - Mean
+     - Lowest sample
+     - Highest sample
+     - Nominal
+     - Mean to the nearer limit
+   * - slow_cold
+     - 0.676 %
+     - +20.463 %
+     - +19.181 % (sample 26)
+     - +22.172 % (sample 14)
+     - +19.936 %
+     - 6.7 sigma (+25 %)
+   * - fast_hot
+     - 0.653 %
+     - +19.596 %
+     - +18.194 % (sample 25)
+     - +21.010 % (sample 15)
+     - +19.084 %
+     - 7.0 sigma (+15 %)
+
+Every sample at both corners lies inside the 15 to 25 % of the ON threshold
+row. The first run of this target after the 1 pF on VBN_DIFF lost sample 28
+at fast_hot to a time step too small (note 1.32 of the failure notes); the
+run above is the one after the fix.

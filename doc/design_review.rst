@@ -12,8 +12,8 @@ gulpix design review
 The plan was reviewed before any circuit existed, by reading only, against the
 requirements. A second review of the plan added the two cases marked S1 and
 S2. The first landing was then reviewed from its netlists and from single
-bench runs, which added T1 to T8, and the repairs of that review added U1 and
-U2. The following table gives each finding, its severity, the fix, and the
+bench runs, which added T1 to T8, and the repairs of that review added U1 to
+U4. The following table gives each finding, its severity, the fix, and the
 bench or run that covers it. Figures quoted as covering a finding are printed
 by that bench in every sign-off run.
 
@@ -61,7 +61,7 @@ by that bench in every sign-off run.
      - The reset width comes from IDIFF and a cap_cmim in a current-starved
        delay, so it tracks the differencer's time constant.
      - channel bench, event_errors; reset_width_us, printed by the latency
-       bench; fault short_reset_delay
+       bench; fault short_reset_delay, caught by the forced_reset row
    * - R5
      - Comparator loads of 10 nA need ratio pFETs so wide that the
        differencer slows to 72 us and a threshold ramp lags.
@@ -140,7 +140,7 @@ by that bench in every sign-off run.
        and L. ON read +18.8 to +22.7 % over the corners while OFF moved 0.6 %.
      - serious
      - MDP, the OFF pFET and the ON pFET are built from one 0.75/1.5 um unit
-       (24 in parallel, 17 in parallel, 9 in series), side by side in one
+       (24 in parallel, 16 in parallel, 9 in series), side by side in one
        orientation in the layout.
      - threshold bench at every corner; make mismatch-corners (outside CI)
    * - T3
@@ -211,6 +211,27 @@ by that bench in every sign-off run.
        back, so C2 shrank and the closed-loop gain read -21.2 on the
        extracted core with 49 units in C1.
      - moderate
-     - C1 is 46 units. The ON stack (9 units) and the OFF pFET (17 units)
+     - C1 is 46 units. The ON stack (9 units) and the OFF pFET (16 units)
        then centre both thresholds near 20 %.
      - diff_gain of the disturbance bench; threshold bench at every corner
+   * - U3
+     - After a forced reset longer than the timer, the timer is recharged
+       from ground as the reset ends, and its mirror kicks VBN_DIFF by about
+       3 mV while the switch opens. The offset then depended on mismatch, and
+       the ON sigma at fast_hot was 1.70 % against 0.85 % at slow_cold.
+     - moderate
+     - A 1 pF cap_cmim on VBN_DIFF holds the line through the release edge.
+     - make mismatch-corners (outside CI); reset_offset_mv of the latency
+       bench
+   * - U4
+     - A clean-clone run of .ci/run at commit 0774ec2 took 1903 s, over the
+       aim of 30 minutes on 8 cores. The threshold search spent 11 trials
+       on each polarity, two of them on the ends of its bracket, and the
+       planted reset-timer fault reran the 3.3 ms channel bench at every
+       corner.
+     - moderate
+     - The search tries an end of its bracket only if it closes on it, and
+       its bracket of 8 to 33 % closes in 8 trials. The fault is aimed at
+       the forced_reset row, whose bench runs 450 us and which it fails
+       with a 2.8 us forced reset at typical.
+     - the run times in the README; tests/test_threshold.py

@@ -284,3 +284,30 @@ place of Sparse, dynamic gmin stepping converged on the same netlist, and a
 sample ran in 147 s against 239 s. Every whole-channel transient now uses
 KLU (benches/fixture.sp). The loop-gain benches keep Sparse, because KLU
 gave a loop gain near zero at 10 Hz there.
+
+1.31 ON sigma of 1.7 % at fast_hot
+----------------------------------
+
+make mismatch-corners on the extracted core gave an ON sigma of 0.85 % at
+slow_cold but 1.70 % at fast_hot, with samples from +18.2 to +24.1 %. Hand
+runs of the two extreme samples showed reset offsets of +8.1 and -12.0 mV
+after a long forced reset. When such a reset ends, the timer is recharged
+from ground and its mirror kicks VBN_DIFF by about 3 mV while the reset
+switch is opening, and where the switch stops conducting within that kick
+depends on mismatch. A 1 pF cap_cmim on VBN_DIFF (in gulpix_bias) cut the
+kick to 0.2 mV and the difference between the two samples from 20 to 6 mV.
+The offset moved to about -9 mV at typical, and the OFF pFET went from 17
+to 16 units to keep OFF centred.
+
+1.32 A time step too small at one fast_hot sample
+-------------------------------------------------
+
+make mismatch-corners after the change of note 1.31 lost sample 28 at
+fast_hot: ngspice stopped 3 ns into the RESET edge at the end of the first
+ramp with a time step too small on IB_PR. The same deck ran through with
+Sparse in place of KLU, with a 100 ns RESET edge, with gmin raised to
+1e-14, with a maximum step of 1 us, and with a 1e15 ohm shunt on every node,
+and these five runs gave ON thresholds from 19.01 to 19.28 %. Newton had
+stalled on a high-impedance bias node, not on a fault of the circuit.
+benches/fixture.sp now sets rshunt=1e15 for every whole-channel transient,
+which leaks 1 fA per volt from each node.

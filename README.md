@@ -19,7 +19,7 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 ## 1 Design
 
-The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 17 units in parallel (r_off near 14) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF a few millivolts below the reset level, which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
+The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 5 to 13 mV below the reset level, which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
 The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 54 deg at 10 nA and above 80 deg at 1 nA at every corner, so a light step does not overshoot. C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -20 on the extracted core. The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls.
 
@@ -33,11 +33,11 @@ The blocks are listed in the following table. Each is one hand-written subcircui
 | gulpix_sf | follower.sp | nFET follower at ten times the MFB current density, so VSF sits at PD |
 | gulpix_diff | differencer.sp | C1 46 and C2 2 units of 8.3 fF, MDP 24 units of 0.75/1.5 um, reset pFET 0.30/0.40 um |
 | gulpix_cmp_on | comparator_on.sp | 9 pFET units in series against a 1 nA load |
-| gulpix_cmp_off | comparator_off.sp | 17 pFET units in parallel against a 1 nA load |
+| gulpix_cmp_off | comparator_off.sp | 16 pFET units in parallel against a 1 nA load |
 | gulpix_reset | reset_loop.sp | two polarity latches, held clear, forced-reset latch cleared by the timer, IDIFF/5 timer on 79 fF, slew-limited release |
 | gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), unit gate line driven by a follower, saturated steering, DUMP replica |
 | gulpix_dac_switch | dac_switch.sp | OUT to PD on TEST, to DUMP otherwise, dummy on PD |
-| gulpix_bias | bias.sp | one diode per bias pin |
+| gulpix_bias | bias.sp | one diode per bias pin, 1 pF on VBN_DIFF |
 | gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDA shifter |
 | gulpix_level_down | level_down.sp | VDDD inverter pair |
 
@@ -101,12 +101,12 @@ The staircase of the channel bench tripped ON at codes 49, 48 and 50 and OFF at 
 
 ### 2.3 Drawn core
 
-The core (photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters) is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. The figures below come from `signoff run signoff/gulpix_core.toml` of the commit that added this section. Magic extracts the wiring capacitance (parasitics "c"), and the channel's own benches do not yet simulate the extraction.
+The core (photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters) is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from the core configuration's run within the CI run of section 2.
 
-The core is 65.0 um wide and 79.0 um tall (5137 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset pair and the comparator loads on its right. The shifters sit in the lower right corner, and VDDD, ON and OFF run up the right edge on Metal3 across the whole tile. VDDA and VSS are Metal2 rails along the top and bottom edges.
+The core is 65.0 um wide and 75.2 um tall (4890 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset pair and the comparator loads on its right. The shifters sit in the lower right corner, and VDDD, ON and OFF run up the right edge on Metal3 across the whole tile. VDDA and VSS are Metal2 rails along the top and bottom edges.
 
-- C1 (49 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 17 rows of 3, inside a ring of 44 dummies whose plates are both on VSS. The two C2 units sit one row above and below the centre unit, so C1 and C2 share one centroid. Each unit has its own Metal5 bottom plate (FG), joined to its neighbours by narrow necks, and the C1 top plates are joined by TopMetal1 strips. VSF and VC2 leave the array on TopMetal2.
-- The 24 MDP units, the 22 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right. The ON stack joins each drain to the next source across the gap between units.
+- C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. Each unit has its own Metal5 bottom plate (FG), joined to its neighbours by narrow necks, and the C1 top plates are joined by TopMetal1 strips. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
+- The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right. The ON stack joins each drain to the next source across the gap between units.
 - FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net.
 - Every port is labelled on metal in the top cell, VFB and VC2 too, which the level above joins to VPR and VDIFF.
 

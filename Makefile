@@ -44,10 +44,10 @@ plot: layout
 # Design work: one bench at one corner
 # ---------------------------------------------------------------------------
 
-channel:
+channel: layout
 	signoff sim signoff/gulpix.toml channel --corner $(CORNER)
 
-bench:
+bench: layout
 	signoff sim signoff/gulpix.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------------------

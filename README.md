@@ -59,7 +59,7 @@ The ports of the top subcircuit gulpix are listed in the following table.
 
 ## 2 Results
 
-Every figure below comes from one whole `signoff run signoff/gulpix.toml` of commit 09b8e17, run by .ci/run in a clean clone on 2026-12-19, and every figure is from the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted and no figure comes from a model. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit e2f0af3 on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. The core (photoreceptor, follower, differencer, comparators, DAC switch and level-down shifters) is drawn, and every bench that holds it runs its C-only extraction. The reset loop, the DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core and "schematic" where it runs no drawn block (the dac bench). No figure comes from a model. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
 
 ### 2.1 Rows of the specification
 
@@ -67,43 +67,58 @@ The rows measured on transistors are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| ON threshold at 1 nA | +15 to +25 % | +20.31 % | +18.78 % | +22.73 % | schematic |
-| OFF threshold at 1 nA | -15 to -25 % | -20.04 % | -19.95 % | -20.49 % | schematic |
-| ON threshold sigma, 30 samples | at most 3 % | 0.81 % (mean 20.92 %, 18.87 to 22.28 %) | | | schematic |
-| latency, +50 % step to ON | at most 100 us | 7.87 us | 7.07 us | 9.43 us | schematic |
-| latency, -50 % step to OFF | at most 100 us | 15.46 us | 14.05 us | 17.10 us | schematic |
-| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0001 % | 0.00001 % | 0.009 % | schematic |
-| events from that step | 0 | 0 | 0 | 0 | schematic |
-| power, 1 nA, no events | at most 300 nW | 231.6 nW | | | schematic |
-| DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.49 LSB | | | schematic |
-| DAC smallest step at 70 C, 30 samples | at least 0 | worst 0.13 LSB | | | schematic |
-| DAC DNL at 70 C, 30 samples (stretch) | at most 0.25 LSB | worst 0.87 LSB, 22 of 30 over | | | schematic |
-| wrong or missing events, channel bench | 0 | 0 | 0 | 0 | schematic |
-| photoreceptor phase margin at 1 nA | at least 45 deg | 64.1 deg | 65.9 deg | 61.8 deg | schematic |
-| differencer phase margin | at least 45 deg | 115.5 deg | 116.1 deg | 115.3 deg | schematic |
-| start-up from a 10 us supply ramp | at most 1000 us | 90.0 us | 52.8 us | 87.6 us | schematic |
+| ON threshold at 1 nA | +15 to +25 % | +19.28 % | +20.06 % | +19.18 % | extracted core |
+| OFF threshold at 1 nA | -15 to -25 % | -20.16 % | -19.28 % | -21.14 % | extracted core |
+| ON threshold sigma, 30 samples | at most 3 % | 0.60 % (mean 19.77 %, 18.59 to 21.33 %) | | | extracted core |
+| latency, +50 % step to ON | at most 100 us | 9.30 us | 8.97 us | 10.19 us | extracted core |
+| latency, -50 % step to OFF | at most 100 us | 15.27 us | 13.83 us | 17.26 us | extracted core |
+| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.032 % | 0.025 % | 0.034 % | extracted core |
+| events from that step | 0 | 0 | 0 | 0 | extracted core |
+| power, 1 nA, no events | at most 300 nW | 240.8 nW | | | extracted core |
+| DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.38 LSB | | | schematic |
+| DAC smallest step at 70 C, 30 samples | at least 0 | worst 0.52 LSB | | | schematic |
+| DAC DNL at 70 C, 30 samples (stretch) | at most 0.25 LSB | worst 0.69 LSB, 16 of 30 over | | | schematic |
+| wrong or missing events, channel bench | 0 | 0 | 0 | 0 | extracted core |
+| photoreceptor phase margin at 10 pA | at least 45 deg | 90.1 deg | 90.1 deg | 90.1 deg | extracted core |
+| photoreceptor phase margin at 1 nA | at least 45 deg | 82.7 deg | 83.1 deg | 82.2 deg | extracted core |
+| photoreceptor phase margin at 10 nA | at least 45 deg | 56.3 deg | 57.2 deg | 55.2 deg | extracted core |
+| differencer phase margin | at least 45 deg | 112.6 deg | 113.8 deg | 111.6 deg | extracted core |
+| DUMP loop phase margin, codes 0 and 63 | at least 45 deg | 56.2 deg | 56.8 deg | 55.6 deg | extracted core |
+| start-up from a 10 us supply ramp | at most 1000 us | 99.9 us | 127.8 us | 88.1 us | extracted core |
 
-The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The model, the sequencer and its flow are not built, so their rows are on the pending list.
+The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The model, the sequencer and its flow are not built, so their rows are on the pending list.
+
+The project's own rows of signoff/gulpix.toml are listed in the following table.
+
+| row | limit | typical | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| wrong or missing events when a 100 ns RESET follows ON at code 48 and the code returns to 40 | 0 | 0 | 0 | 0 | extracted core |
+| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 306.7 us | 389.1 us | 254.3 us | extracted core |
+
+The planted fault short_reset_delay (the timer mirror ten times too wide) was caught by the forced_reset row in the same run.
 
 ### 2.2 Figures for the design review
 
-The same run printed the following figures, which have no row of their own.
+The same run printed the following figures, which have no row of their own. All come from the extracted core.
 
 | figure | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| differencer closed-loop gain | disturbance | -20.05 | -20.47 | -19.52 |
-| reset offset at VDIFF | latency | +3.6 mV | +1.0 mV | +8.0 mV |
-| reset width (event pulse) | latency | 22.1 us | 21.7 us | 22.2 us |
-| VPR step, code 40 to 39, settled | channel | -0.82 mV | -0.74 mV | -0.95 mV |
-| VPR step, code 40 to 39, largest swing | channel | -1.39 mV | -1.39 mV | -1.35 mV |
+| differencer closed-loop gain | disturbance | -19.74 | -19.97 | -19.42 |
+| reset offset at VDIFF | latency | -8.9 mV | -5.2 mV | -12.6 mV |
+| reset width (event pulse) | latency | 22.2 us | 21.8 us | 22.3 us |
+| forced reset width after a 100 ns RESET | forced_reset | 23.8 us | 23.4 us | 23.8 us |
+| VPR step, code 40 to 39, settled | channel | -0.82 mV | -0.74 mV | -0.94 mV |
+| VPR step, code 40 to 39, largest swing | channel | -0.88 mV | -0.90 mV | -0.95 mV |
+| ON code of the staircase 40 to 50 | channel | 48 | 49 | 48 |
+| OFF code of the staircase 39 to 30 | channel | 31 | 32 | 31 |
 
-The staircase of the channel bench tripped ON at codes 49, 48 and 50 and OFF at code 31 at typical, slow_cold and fast_hot, which agrees with the step thresholds of section 2.1 within the 2.5 % of one code. The reset offset spreads by 7 mV over the corners against the 2.5 mV of the plan's threshold budget, which shows in the spread of the ON threshold. The difference between the settled VPR step and its largest swing is the charge that a code step puts onto PD, about 0.6 mV, which across Cm is roughly 12 aC. Hand runs of the DAC alone put 16 to 46 aC there, against a budget of 20 aC, so that budget stays on the pending list.
+The staircase codes were read from the ON and OFF edges in the channel bench's data of the same run. The ON code is the first code at or above 40 (1 + T), and the OFF code the first at or below 40 (1 + T), for the step thresholds T of section 2.1 at every corner, so the lightless test agrees with the step thresholds within one code (2.5 %). The reset offset spreads by 7.4 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.9 % spread of the ON threshold and 1.9 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
 
 ### 2.3 Drawn core
 
 The core (photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters) is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from the core configuration's run within the CI run of section 2.
 
-The core is 65.0 um wide and 75.2 um tall (4890 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset pair and the comparator loads on its right. The shifters sit in the lower right corner, and VDDD, ON and OFF run up the right edge on Metal3 across the whole tile. VDDA and VSS are Metal2 rails along the top and bottom edges.
+The core is 65.0 um wide and 75.2 um tall (4890 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch and the comparator loads on its right. The shifters sit in the lower right corner, and VDDD, ON and OFF run up the right edge on Metal3 across the whole tile. VDDA and VSS are Metal2 rails along the top and bottom edges.
 
 - C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. Each unit has its own Metal5 bottom plate (FG), joined to its neighbours by narrow necks, and the C1 top plates are joined by TopMetal1 strips. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
 - The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right. The ON stack joins each drain to the next source across the gap between units.
@@ -115,27 +130,40 @@ The checks of the core configuration are listed in the following table.
 | check | result |
 |---|---|
 | DRC, kit's KLayout decks (main and maximal) | no violation |
-| LVS, Magic and netgen | 36 devices (parallel units merged) and 28 ports match |
-| extraction | 181.5 fF of wiring capacitance |
+| LVS, Magic and netgen | 35 devices (parallel units merged) and 27 ports match |
+| extraction | 173.3 fF of wiring capacitance |
 | fault cm_via_missing (Cm's TopVia1 left out) | caught by LVS |
 
 The capacitances that Magic extracts on the sensitive nets are listed in the following table. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
 
 | net | to VSS | largest other | total |
 |---|---|---|---|
-| FG | 38.7 fF | VSF 16.8 fF (MIM perimeter), VDDA 4.7 fF | 62.2 fF |
+| FG | 37.0 fF | VSF 15.6 fF (MIM perimeter), VDDA 4.7 fF | 59.1 fF |
 | VPR | 3.1 fF | PD 0.7 fF | 5.2 fF |
-| VDIFF | 1.1 fF | VDDA 6.5 fF (drain strip over the well) | 10.8 fF |
+| VDIFF | 1.1 fF | VDDA 5.4 fF (drain strip over the well) | 9.4 fF |
 | PD | 3.9 fF | VPR 0.7 fF | 6.1 fF |
 
-The coupling from digital lines is small. RST and RST_B reach FG with 0.04 fF each, at the reset pair itself, and T and T_B reach PD with 0.14 and 0.13 fF at the DAC switch. VPR sees under 0.005 fF from T and T_B, and EV_ON, EV_OFF, ON, OFF and VDDD couple to none of FG, VPR, VDIFF and PD.
+The coupling from digital lines is small. RST_B reaches FG with 0.04 fF at the reset switch itself and VDIFF with 0.01 fF, and T and T_B reach PD with 0.14 and 0.13 fF at the DAC switch. VPR sees under 0.005 fF from T and T_B, and EV_ON, EV_OFF, ON, OFF and VDDD couple to none of FG, VPR, VDIFF, VSF and PD. The OFF comparator's output COFF, an analog node, reaches VDIFF with 0.52 fF where the two run side by side at the pFET column. The figures were summed from the extracted netlist of the same run.
 
 The configuration's one row opens the photoreceptor loop at VFB on the extracted core (benches/core_loop.sp), at 10 nA where the margin is least. Its figures are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | photoreceptor phase margin at 10 nA, extracted | at least 45 deg | 56.31 deg | 57.29 deg | 55.30 deg |
-| the same on the schematic, no wire loads | | 56.73 deg | 57.71 deg | 55.72 deg |
+
+### 2.4 Corners and mismatch
+
+doc/corners.rst records the runs outside CI. Each block's shortest bench ran at seven crossed corners (slow hot, fast hot at low supply, fast cold, the skewed processes with crossed supplies, and each transistor corner against the opposite MIM corner) by `make crossings` at commit 06a88ba, with the core extracted, and every row held there. The first crossed run, before the last circuit change, failed only in the mismatch bench's post (a ramp rate read across the ramp start at sf_cold), which was fixed; no circuit failed at a crossed corner.
+
+`make mismatch-corners` at commit 06a88ba (extracted core) gave the ON threshold over 30 fixed-seed samples as listed in the following table, with the typical figures of section 2.1 beside them.
+
+| corner | sigma | mean | lowest sample | highest sample |
+|---|---|---|---|---|
+| typical | 0.602 % | +19.771 % | +18.589 % (sample 25) | +21.328 % (sample 14) |
+| slow_cold | 0.676 % | +20.463 % | +19.181 % (sample 26) | +22.172 % (sample 14) |
+| fast_hot | 0.653 % | +19.596 % | +18.194 % (sample 25) | +21.010 % (sample 15) |
+
+Every mean lies at least 6.7 sigma of its own corner inside the 15 to 25 % of the ON threshold row, and every sample inside it. The OFF threshold has no mismatch bench, so its sigma was not measured. Its step thresholds of section 2.1 lie 3.9 % (fast_hot) to 4.8 % (typical) inside the limits, which is 5.7 times the largest ON sigma.
 
 ## 3 Use
 
@@ -154,46 +182,49 @@ Run the tests, which is what CI runs (the unit tests, the open items, then `sign
 make ci
 ```
 
-`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, which keeps each corner's log in build/. The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
+`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, which keeps each corner's log in build/, and each block's shortest bench at the seven crossed corners of benches/crossed.toml by `make crossings` (doc/corners.rst). The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
 
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold search, which is a command bench. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, which is a command bench. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The whole-channel transients use KLU and a 1e15 ohm shunt on every node (benches/fixture.sp, failure notes 1.30 and 1.32); the loop-gain benches use Sparse. The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
 | channel | +50 % and -50 % light steps, test-mode entry under reset, code staircase 40 to 50, return to 40 under reset, staircase 39 to 30, with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, ON at codes 46 to 50, OFF at codes 34 to 30 and nothing else |
-| threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, to a bracket of 0.1 % contrast |
+| threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, ON and OFF side by side, from a bracket of 8 to 33 % to one of 0.1 % contrast in 8 trials each; an end of the bracket is tried only if the search closes on it, so the figure always lies between a quiet and a firing trial |
 | mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each from a forced reset, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
 | latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
 | disturbance | 100 mV, 1 ns step on VDDD, referred to the input through a +5 % calibration step |
 | power | both supplies averaged over 200 us idle at 1 nA (the bias currents hang on VDDA) |
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
-| stability | loop gains opened at the feedback gate (photoreceptor), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
+| stability | loop gains opened at the feedback gate (photoreceptor, at 10 pA, 1 nA and 10 nA), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
 | forced_reset | ON at code 48 from a base of 36, then a 100 ns RESET 200 ns after the ON edge with the code back to 40, as the sequencer gives it, then a step to code 24, with windows that allow one ON event and one OFF event |
 | startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
+| dac_startup | the same ramp with TEST high at code 40, time until the current taken from PD is within 1 LSB of its final value |
 | core_loop | photoreceptor loop gain at 10 nA opened at VFB on the extracted core, with the differencer held in reset (signoff/gulpix_core.toml) |
 
 benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
 
 ### 4.1 Run times
 
-The run times of the same CI run are listed in the following table. They were measured on this machine with 8 cores, with eight simulations running at once, so a simulation alone is faster.
+The run times of the same CI run are listed in the following table. They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and eight runs at once, so a run alone is faster. Each run is one ngspice process, except that the threshold bench runs its ON and OFF searches side by side, so its CPU seconds are twice its wall seconds.
 
 | bench | runs | seconds per run | CPU seconds |
 |---|---|---|---|
-| channel | 3 | 140 to 164 | 450 |
-| threshold | 3 | 405 to 479 | 1294 |
-| mismatch | 30 | 168 to 262 | 6836 |
-| latency | 3 | 66 to 84 | 225 |
-| disturbance | 3 | 29 to 33 | 93 |
-| power | 1 | 13 | 13 |
-| dac | 30 | 24 to 45 | 1047 |
-| stability | 3 | 1 | 2 |
-| startup | 3 | 40 to 51 | 135 |
-| fault short_reset_delay | 1 | 204 | 204 |
+| mismatch | 30 | 80 to 152 | 3157 |
+| threshold | 3 | 232 to 263 | 1484 |
+| dac | 30 | 27 to 35 | 947 |
+| channel | 3 | 173 to 179 | 529 |
+| latency | 3 | 76 to 77 | 230 |
+| dac_startup | 3 | 43 to 94 | 220 |
+| forced_reset | 3 | 51 to 65 | 169 |
+| startup | 3 | 49 to 59 | 163 |
+| stability | 12 | 6 to 10 | 105 |
+| disturbance | 3 | 29 to 39 | 100 |
+| power | 1 | 15 | 15 |
+| fault short_reset_delay (forced_reset) | 3 | 65 to 76 | 210 |
 
-A whole run of signoff/gulpix_core.toml takes about 24 s of wall time and 46 CPU seconds on the same machine: DRC 20 s, the loop row 11 s for its three corners, the fault 3 s, LVS and extraction 2 s each. The whole of .ci/run took 26 minutes of wall time and 171 CPU minutes. On a machine with 2 cores it would take about 90 minutes, far beyond the aim of 30, and the mismatch bench is most of it.
+The benches add up to about 7330 CPU seconds. signoff reported 826 s of wall time for the rows of signoff/gulpix.toml and 77 s for its fault, and about 16 s for the whole of signoff/gulpix_core.toml (DRC 8 s, the loop row 4 s, the fault 2 s, LVS and extraction 1 s each). The whole of .ci/run took 920 s of wall time, within the aim of 30 minutes on 8 cores. On a machine with 2 cores it would take roughly an hour, and the mismatch bench is 43 % of it. A clean-clone run of .ci/run at commit 0774ec2 took 1903 s. Since then the threshold search closes in 8 trials in place of 11, and the fault reruns the 450 us forced_reset bench in place of the 3.3 ms channel bench (design review U4).
 
 ### 4.2 ON threshold from light ramps
 
@@ -207,20 +238,20 @@ ln(1 + c) = ln(1 + T) + a sqrt(k) + b k
 
 for the contrasts c of the three events. A straight line through two rates would keep 0.6 a sqrt(k), which in hand runs of the schematic at typical put the threshold 1.4 to 1.9 % of contrast too high. The threshold bench counts a step only when ON rises within its 240 us window W, so its figure lies a^2 / 2W above the zero-rate threshold T, and the mismatch bench adds that term. Any OFF event, an ON event outside the ramps, or a ramp without an ON event fails the run.
 
-The two benches agree as listed in the following table. The figures come from `signoff sim` runs of the schematic without mismatch at commit 1401777.
+The two benches agree as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of section 2 (commit e2f0af3), and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0` at commit 06a88ba, whose circuits and benches are the same.
 
 | corner | threshold bench | mismatch bench | difference | zero-rate T |
 |---|---|---|---|---|
-| typical | +22.283 % | +22.221 % | -0.062 % | +22.037 % |
-| slow_cold | +21.475 % | +21.335 % | -0.140 % | +21.164 % |
-| fast_hot | +23.900 % | +23.746 % | -0.154 % | +23.540 % |
+| typical | +19.279 % | +19.250 % | -0.029 % | +19.135 % |
+| slow_cold | +20.061 % | +19.936 % | -0.125 % | +19.835 % |
+| fast_hot | +19.182 % | +19.084 % | -0.098 % | +18.953 % |
 
-The 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical` at commit 1401777, schematic) gave a sigma of 0.871 % about a mean of +22.589 %, from +20.557 % (sample 26) to +24.104 % (sample 15). They took 60 CPU minutes and 10 minutes of wall time with eight samples running at once, which is 120 CPU seconds a sample. In the runs of the table above, with three simulations at once, the mismatch bench took 110 to 134 CPU seconds at slow_cold and fast_hot, and the bisection spent 299 to 378 seconds on its ON threshold. One pass costs a little more than one bisection trial, because most of the time goes into the reset edges and the event, not into the ramp.
+Both benches read the channel to about 0.1 % of contrast and no better: in the hand runs of failure note 1.32, five numerical variants of one fast_hot sample (solver, RESET edge, gmin, maximum step, node shunt) gave 19.01 to 19.28 %.
 
-`make mismatch-corners` at commit 1401777 (schematic) gave a sigma of 0.892 % about +21.753 % at slow_cold, from +19.702 to +23.347 %, and 1.148 % about +24.689 % at fast_hot, from +22.362 to +26.602 %. At fast_hot 11 of the 30 samples lie above the +25 % limit of the ON threshold row, which is judged without mismatch. Each corner took 9 to 11 minutes of wall time and about 62 CPU minutes with eight samples at once.
+An earlier version of this bench, at commit 1401777 on the schematic before the repairs of the design review, gave a sigma of 1.148 % at fast_hot with 11 of 30 samples above +25 %. Section 2.4 gives the figures of the current design.
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its flow, the channel's benches on the extracted core, scripts/thresholds.py and two of the four planted faults. It also lists three budgets of the DAC that hand runs showed as open. CI prints the list before the sign-off run.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its OpenROAD flow, scripts/thresholds.py, and the two planted faults that wait for the model and the sequencer (the reset-timer fault and the layout fault are built and caught). It also lists one budget of the plan that hand runs showed as open, the charge that a DAC code step puts on PD. CI prints the list before the sign-off run. Every transistor row of the specification is met at every corner with the core extracted.
 
-Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench). Normal mode does not wait for the DAC, because OUT then sits on DUMP.
+Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench, at most 389 us at slow_cold). Normal mode does not wait for the DAC, because OUT then sits on DUMP.

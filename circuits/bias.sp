@@ -13,9 +13,10 @@ xmpr    IB_PR   IB_PR   VDDA VDDA sg13_hv_pmos w=1u   l=4u            $ 80 nA/sq
 xmsf    IB_SF   IB_SF   VSS  VSS  sg13_hv_nmos w=0.3u l=10u           $ moderate inversion, about 0.7 V
 
 * differencer sink reference, 20 nA
-* The reset timer's mirror hangs on this line too, and its restart as a forced
-* reset ends kicked VDIFF by a mismatch-dependent 10 to 20 mV at fast_hot. The
-* capacitor holds the line through the release edge.
+* The reset timer's mirror hangs on this line too. Its restart as a forced
+* reset ends kicked the line by about 3 mV while the reset switch opened, and
+* the stored offset then spread by 20 mV between two mismatch samples at
+* fast_hot. The capacitor holds the line through the release edge.
 xmdiff  IB_DIFF IB_DIFF VSS  VSS  sg13_hv_nmos w=2u   l=8u            $ 16 um2 for matching
 xcdiff  IB_DIFF VSS     cap_cmim w=26u l=26u                          $ 1 pF
 

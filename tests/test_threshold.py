@@ -31,7 +31,6 @@ def test_threshold_outside_bracket_fails():
         bisect(oracle(0.60), 0.04, 0.50, 0.001)
 
 
-
 def test_search_brackets_take_eight_trials_and_reach_past_the_limits():
     for polarity, limit in (("on", 0.2013), ("off", -0.1987)):
         low, high = threshold.BRACKETS[polarity]
@@ -54,6 +53,7 @@ def test_answer_lies_between_a_quiet_and_a_firing_trial():
         fired = [c for c in tried if fires(c)]
         assert quiet and fired
         assert min(abs(c) for c in fired) >= abs(found) >= max(abs(c) for c in quiet)
+
 
 TRIAL = """
 before_on = 1.0e-03

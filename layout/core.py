@@ -409,7 +409,7 @@ def build():
     d.via(vss_l, 0.6, "M1", "M2")
 
     # VPR: Cm top plate through TopVia1, MCAS and MLOAD drains, MSF gate
-    d.rect("TM1", cm[0] + a / 2 - 0.6, tab[1] - 0.95, tab[0] + 0.63, tab[1] + 0.95)
+    d.rect("TM1", cm[0] + a / 2 - 0.6, min(tab[1] - 0.95, cm[1] + a / 2 - 2.1), tab[0] + 0.63, tab[1] + 0.95)
     d.via(*tab, "M5", "TM1")
     d.via(*tab, "M2", "M5")
     d.via(vpr_x, tab[1], "M1", "M2")

@@ -30,18 +30,27 @@ xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
 con     on  0 5f
 coff    off 0 5f
 
-.save v(on) v(off) v(light) v(xdut.vdiff)
-.tran 0.2u 1000u
-.meas tran on_s  trig v(light) val=1.25 rise=1 targ v(on)  val={vddd/2} rise=1
-.meas tran off_s trig v(light) val=0.75 fall=1 targ v(off) val={vddd/2} rise=1
-.meas tran on_us  param='on_s*1e6'
-.meas tran off_us param='off_s*1e6'
+.control
+save v(on) v(off) v(light) v(vddd) v(xdut.vpr) v(xdut.vdiff)
+tran 0.2u 1000u
+let half = v(vddd)[0]/2
+meas tran on_s  trig v(light) val=1.25 rise=1 targ v(on)  val=$&half rise=1
+meas tran off_s trig v(light) val=0.75 fall=1 targ v(off) val=$&half rise=1
+let on_us = on_s*1e6
+let off_us = off_s*1e6
+print on_us off_us
 
 * reset offset and width, for the model and the review
-.meas tran reset_level   find v(xdut.vdiff) at=99u
-.meas tran release_level find v(xdut.vdiff) at=195u
-.meas tran reset_offset_mv param='(release_level-reset_level)*1e3'
-.meas tran pulse_s trig v(on) val={vddd/2} rise=1 targ v(on) val={vddd/2} fall=1
-.meas tran reset_width_us param='pulse_s*1e6'
+meas tran reset_level   find v(xdut.vdiff) at=99u
+meas tran release_level find v(xdut.vdiff) at=195u
+meas tran pulse_s trig v(on) val=$&half rise=1 targ v(on) val=$&half fall=1
+let reset_offset_mv = (release_level-reset_level)*1e3
+let reset_width_us = pulse_s*1e6
+print reset_offset_mv reset_width_us
+
+* waveforms for the datasheet's step figure
+set wr_singlescale
+wrdata step.txt v(light) v(xdut.vpr) v(xdut.vdiff) v(on) v(off)
+.endc
 
 .end

@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test layout plot signoff pending channel bench mismatch-corners crossings gmid lock clean
+.PHONY: all ci test layout plot curves signoff pending channel bench mismatch-corners crossings gmid lock clean
 
 all: test
 
@@ -39,6 +39,11 @@ layout:
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# datasheet curves from one sign-off run folder (needs matplotlib)
+RUN ?= build/signoff/gulpix
+curves:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # ---------------------------------------------------------------------------
 # Design work: one bench at one corner

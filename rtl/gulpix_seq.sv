@@ -71,6 +71,35 @@ module gulpix_seq #(
     wire expired = (count == '0);
 
     // ------------------------------------------------------------------------
+    // Code and window as the events see them
+    // ------------------------------------------------------------------------
+    // An edge leaves the synchroniser two cycles after its event arrived, so
+    // it is judged against the code and the search window of that cycle.
+    // Judged against the present code, an event in the last two cycles of
+    // SETTLE would count as a trip at the first step, and one in the last two
+    // cycles of a dwell would be recorded against the next code.
+
+    logic [5:0] code_late, code_seen;
+    logic       stepping_late, stepping_seen;
+
+    wire stepping = (state == STEP_UP) || (state == STEP_DOWN);
+    wire on_trip  = on_edge & stepping_seen;
+    wire off_trip = off_edge & stepping_seen;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            code_late     <= '0;
+            code_seen     <= '0;
+            stepping_late <= 1'b0;
+            stepping_seen <= 1'b0;
+        end else begin
+            code_late     <= code;
+            code_seen     <= code_late;
+            stepping_late <= stepping;
+            stepping_seen <= stepping_late;
+        end
+
+    // ------------------------------------------------------------------------
     // Search
     // ------------------------------------------------------------------------
     // channel_reset is raised LEAD_CYCLES before the code goes back to the
@@ -125,9 +154,9 @@ module gulpix_seq #(
                     end
 
                 STEP_UP:
-                    if (on_edge || (expired && code == 6'd63)) begin
-                        on_code       <= code;
-                        on_found      <= on_edge;
+                    if (on_trip || (expired && code == 6'd63)) begin
+                        on_code       <= on_trip ? code_seen : code;
+                        on_found      <= on_trip;
                         channel_reset <= 1'b1;
                         count         <= COUNT_BITS'(LEAD_CYCLES + RESET_CYCLES - 1);
                         state         <= RESET_DOWN;
@@ -154,9 +183,9 @@ module gulpix_seq #(
                     end
 
                 STEP_DOWN:
-                    if (off_edge || (expired && code == 6'd0)) begin
-                        off_code      <= code;
-                        off_found     <= off_edge;
+                    if (off_trip || (expired && code == 6'd0)) begin
+                        off_code      <= off_trip ? code_seen : code;
+                        off_found     <= off_trip;
                         channel_reset <= 1'b1;
                         count         <= COUNT_BITS'(LEAD_CYCLES + RESET_CYCLES - 1);
                         state         <= LEAVE;

@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test layout plot signoff pending channel bench mismatch-corners crossings gmid lock clean
+.PHONY: all ci test layout plot signoff pending channel bench mismatch-corners crossings gmid logic flow lock clean
 
 all: test
 
@@ -79,6 +79,17 @@ crossings: layout
 
 gmid:
 	$(PYTHON) scripts/gmid.py
+
+# ---------------------------------------------------------------------------
+# Sequencer: testbenches in Icarus, OpenROAD flow and its picture
+# ---------------------------------------------------------------------------
+
+logic:
+	$(PYTHON) tb/run.py
+
+flow:
+	$(PYTHON) flow/run.py
+	$(PYTHON_EXE) flow/plot.py
 
 lock:
 	signoff lock

@@ -17,6 +17,7 @@ module gulpix_model #(
     parameter real PR_FREQ_EXP    = 0.5,
     parameter real PR_DAMPING     = 0.65,     // damping factor at I_REF
     parameter real PR_DAMPING_EXP = -0.5,
+    parameter real PR_ZERO_TAU    = -140e-9,  // negative for the Miller zero in the right half-plane
 
     // follower, VSF = VSF_REF + SF_GAIN (VPR - VPR_REF)
     parameter real VSF_REF        = 0.55,
@@ -29,6 +30,7 @@ module gulpix_model #(
     parameter real RESET_LEVEL    = 1.0,
     parameter real RESET_OFFSET   = -9e-3,
     parameter real RESET_TAU      = 2.2e-6,
+    parameter real RESET_COUPLING = 0.75,     // share of a VSF change that reaches FG in reset
 
     // comparators, trip points from the reset level
     parameter real ON_TRIP        = -95e-3,
@@ -166,7 +168,7 @@ module gulpix_model #(
             log_rate  += substep * omega * (omega * (target - log_light) - 2.0 * damping * log_rate);
             log_light += substep * log_rate;
         end
-        vpr = VPR_REF + PR_SLOPE * log_light;
+        vpr = VPR_REF + PR_SLOPE * (log_light + PR_ZERO_TAU * log_rate);
 
         // follower
         vsf_before = vsf;
@@ -187,7 +189,7 @@ module gulpix_model #(
         if (now < release_at) begin
             resetting = 1'b1;
             alpha     = 1.0 - $exp(-DT / RESET_TAU);
-            fg_error += (vsf - vsf_before) - alpha * fg_error;
+            fg_error += RESET_COUPLING * (vsf - vsf_before) - alpha * fg_error;
             vdiff     = RESET_LEVEL + fg_error;
             vsf_stored = vsf - fg_error;
         end else begin

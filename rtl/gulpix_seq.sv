@@ -146,8 +146,14 @@ module gulpix_seq #(
                         state         <= SETTLE_UP;
                     end
 
+                // a base at the end of the range has no step to take
                 SETTLE_UP:
-                    if (expired) begin
+                    if (expired && code == 6'd63) begin
+                        on_code       <= code;
+                        channel_reset <= 1'b1;
+                        count         <= COUNT_BITS'(LEAD_CYCLES + RESET_CYCLES - 1);
+                        state         <= RESET_DOWN;
+                    end else if (expired) begin
                         code  <= code + 1'b1;
                         count <= COUNT_BITS'(DWELL_CYCLES - 1);
                         state <= STEP_UP;
@@ -176,7 +182,12 @@ module gulpix_seq #(
                 end
 
                 SETTLE_DOWN:
-                    if (expired) begin
+                    if (expired && code == 6'd0) begin
+                        off_code      <= code;
+                        channel_reset <= 1'b1;
+                        count         <= COUNT_BITS'(LEAD_CYCLES + RESET_CYCLES - 1);
+                        state         <= LEAVE;
+                    end else if (expired) begin
                         code  <= code - 1'b1;
                         count <= COUNT_BITS'(DWELL_CYCLES - 1);
                         state <= STEP_DOWN;

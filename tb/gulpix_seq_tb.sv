@@ -219,6 +219,8 @@ module seq_channel #(
         trip_on  = fired_on ? on_fire_code : 63;
         if (fired_on) begin
             check($realtime - on_fire_time <= 4 * CLOCK_NS, "channel_reset rises within four cycles of ON");
+        end else if (base == 63) begin
+            check(steps == 0 && since == dut.SETTLE_CYCLES, "a base of 63 ends the up search as SETTLE ends");
         end else begin
             check(last == 63 && since == dut.DWELL_CYCLES, "the up search ends one DWELL after code 63");
         end
@@ -238,6 +240,8 @@ module seq_channel #(
         trip_off  = fired_off ? off_fire_code : 0;
         if (fired_off) begin
             check($realtime - off_fire_time <= 4 * CLOCK_NS, "channel_reset rises within four cycles of OFF");
+        end else if (base == 0) begin
+            check(steps == 0 && since == dut.SETTLE_CYCLES, "a base of 0 ends the down search as SETTLE ends");
         end else begin
             check(last == 0 && since == dut.DWELL_CYCLES, "the down search ends one DWELL after code 0");
         end
@@ -323,7 +327,11 @@ module gulpix_seq_tb;
                 nominal.abort(40, 2500);
                 nominal.search(40, nominal.NO_EVENT);
             end
-            quiet.search(40, quiet.NO_EVENT);
+            begin
+                quiet.search(40, quiet.NO_EVENT);
+                quiet.search(63, quiet.NO_EVENT);
+                quiet.search(0, quiet.NO_EVENT);
+            end
         join
 
         $display("failures = %0d", nominal.failures + quiet.failures);

@@ -311,3 +311,24 @@ and these five runs gave ON thresholds from 19.01 to 19.28 %. Newton had
 stalled on a high-impedance bias node, not on a fault of the circuit.
 benches/fixture.sp now sets rshunt=1e15 for every whole-channel transient,
 which leaks 1 fA per volt from each node.
+
+1.33 Events recorded against the wrong code
+-------------------------------------------
+
+The first cut of gulpix_seq took an event's edge from its two-flop
+synchroniser and judged it against the state and code of the same cycle.
+An edge leaves the synchroniser two cycles after the event, so an event in
+the last two cycles of SETTLE was taken as a trip at the first step, and
+one in the last two cycles of a dwell was recorded against the next code.
+The logic testbench injects both cases and counted 10 failures. The code
+and the stepping window are now delayed by the same two cycles, and each
+edge is judged against those.
+
+1.34 Code wrap from a base at the end of the range
+--------------------------------------------------
+
+A base code of 63 wrapped to code 0 at the first up step, and a base of 0
+to code 63 at the first down step. The tester uses a base of 40, so no run
+of the channel met it, and the testbench found it with bases of 63 and 0
+(4 failures). The sequencer now ends that search when SETTLE ends, with the
+found flag low and the base as the code.

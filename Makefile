@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
 .PHONY: all ci test layout plot signoff pending channel bench mismatch-corners crossings gmid lock clean
+.PHONY: model-fit model-records model-thresholds model-dac model-staircase
 
 all: test
 
@@ -76,6 +77,33 @@ crossings: layout
 	signoff sim benches/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 0 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
 	    grep -E "^(row|[a-z_]+ [a-z_]+:)" build/crossings.log; exit $$status
+
+# ---------------------------------------------------------------------------
+# Long records of the model, fitted at typical, outside CI
+# ---------------------------------------------------------------------------
+# The sequence bench fits the model at typical and leaves its parameters in
+# its run folder. Each record writes build/model_NAME.txt.
+
+MODEL_FIT := build/model_fit/spec/sequence/typical/model_parameters.txt
+
+model-fit: layout
+	@mkdir -p build
+	signoff sim signoff/gulpix.toml sequence --corner typical --out build/model_fit > build/model_fit.log 2>&1; \
+	    status=$$?; tail -n 3 build/model_fit.log; exit $$status
+
+$(MODEL_FIT):
+	$(MAKE) model-fit
+
+model-records: model-thresholds model-dac model-staircase
+
+model-thresholds: $(MODEL_FIT)
+	$(PYTHON) -m model.records thresholds $(MODEL_FIT) build/model_thresholds.txt
+
+model-dac: $(MODEL_FIT)
+	$(PYTHON) -m model.records dac $(MODEL_FIT) build/model_dac.txt
+
+model-staircase: $(MODEL_FIT)
+	$(PYTHON) -m model.records staircase $(MODEL_FIT) build/model_staircase.txt
 
 gmid:
 	$(PYTHON) scripts/gmid.py

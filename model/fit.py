@@ -255,8 +255,8 @@ def power_exponent(low, high, ratio):
 # Decks
 # ----------------------------------------------------------------------------
 
-BIAS = """vdda    vdda    0       {{vdd}}
-vddd    vddd    0       {{vddd}}
+BIAS = """vdda    vdda    0       {vdd}
+vddd    vddd    0       {vddd}
 xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
 ipr     ib_pr   0       20n
 rpr     ib_pr   0       10g
@@ -286,7 +286,7 @@ def photoreceptor_deck(header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        BIAS.format(),
+        BIAS,
         f"iph     pd      0       dc {I_REF:g} ac 1",
         "cpd     pd      0       100f",
         CORE,
@@ -309,7 +309,7 @@ def comparator_deck(header, netlist, centre):
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        BIAS.format(),
+        BIAS,
         f"iph     pd      0       {I_REF:g}",
         "cpd     pd      0       100f",
         f"vvdiff  vdiff   0       {centre:.6f}",
@@ -332,7 +332,7 @@ def dac_deck(header, netlist, pd_level):
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        BIAS.format(),
+        BIAS,
         f"vout    out     0       {pd_level:.6f}",
     ]
     for bit in range(6):
@@ -433,19 +433,20 @@ def fit_photoreceptor(folder):
     sf_gain, _ = line_fit(vpr, vsf)
     vsf_ref, _ = log_slope(current, vsf)
     reference = int(numpy.argmin(numpy.abs(current - I_REF)))
+    if abs(current[reference] / I_REF - 1) > 1e-3:
+        raise FitError(f"the photocurrent sweep does not pass through {I_REF:g} A")
 
-    shapes = {}
+    responses = {}
     for name in AC_CURRENTS:
         data = read_table(os.path.join(folder, f"pr_ac_{name}.txt"), 5)
-        frequency = data[:, 0]
-        vpr_response = data[:, 1] + 1j * data[:, 2]
-        vsf_response = data[:, 3] + 1j * data[:, 4]
-        shapes[name] = two_pole(frequency, vpr_response)
-        if name == "1n":
-            corner = shapes[name]["natural_hz"]
-            _, sf_tau = first_order(frequency, vsf_response / vpr_response, 0.2 * corner)
+        responses[name] = (data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+    low = two_pole(*responses["1n"][:2])
+    high = two_pole(*responses["10n"][:2])
     ratio = AC_CURRENTS["10n"] / AC_CURRENTS["1n"]
-    low, high = shapes["1n"], shapes["10n"]
+
+    # follower lag, read well below the photoreceptor poles
+    frequency, vpr_response, vsf_response = responses["1n"]
+    _, sf_tau = first_order(frequency, vsf_response / vpr_response, 0.2 * low["natural_hz"])
     return {
         "VPR_REF": vpr_ref,
         "PR_SLOPE": slope,

@@ -20,7 +20,7 @@ module gulpix_model #(
     parameter real PR_ZERO_TAU    = -140e-9,  // negative for the Miller zero in the right half-plane
 
     // follower, VSF = VSF_REF + SF_GAIN (VPR - VPR_REF)
-    parameter real VSF_REF        = 0.55,
+    parameter real VSF_REF        = 0.60,
     parameter real SF_GAIN        = 0.76,
     parameter real SF_TAU         = 1e-6,
 

@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test layout plot signoff pending channel bench mismatch-corners crossings gmid lock clean
+.PHONY: all ci test layout cosim plot signoff pending channel bench mismatch-corners crossings gmid lock clean
 
 all: test
 
@@ -16,7 +16,7 @@ all: test
 # CI: unit tests, every configuration whole, then the open items
 # ---------------------------------------------------------------------------
 
-ci: test layout pending signoff
+ci: test layout cosim pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -41,13 +41,23 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # ---------------------------------------------------------------------------
+# Sequencer for the channel bench's co-simulation in Icarus
+# ---------------------------------------------------------------------------
+
+cosim: build/channel_seq.vvp
+
+build/channel_seq.vvp: benches/channel_seq.sv rtl/gulpix_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -s channel_seq -o $@ $^
+
+# ---------------------------------------------------------------------------
 # Design work: one bench at one corner
 # ---------------------------------------------------------------------------
 
-channel: layout
+channel: layout cosim
 	signoff sim signoff/gulpix.toml channel --corner $(CORNER)
 
-bench: layout
+bench: layout cosim
 	signoff sim signoff/gulpix.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -71,7 +81,7 @@ mismatch-corners: layout
 CROSSED := ss_hot,ff_hot_low,ff_cold,sf_cold,fs_hot,ss_small_cap,ff_large_cap
 BLOCK_BENCHES := stability startup dac_startup disturbance latency forced_reset dac mismatch channel
 
-crossings: layout
+crossings: layout cosim
 	@mkdir -p build
 	signoff sim benches/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 0 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \

@@ -1,4 +1,4 @@
-gulpix channel: light steps, test-mode entry and a code staircase at 1 nA
+gulpix channel: light steps, then test mode run by gulpix_seq at 1 nA
 * ============================================================================
 * channel.sp   whole channel doing its job over light and code steps
 * ============================================================================
@@ -16,27 +16,42 @@ xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
 vlight  light 0 pwl(0 1 200u 1 201u 1.5 500u 1.5 501u 0.75 900u 0.75 901u 0)
 xpd     pd light 0 bench_photodiode
 
-* forced reset at start, at test-mode entry and before the return to code 40
-vreset  reset_in 0 pwl(0 {vddd} 100u {vddd} 100.01u 0 900u 0 900.01u {vddd} 1000u {vddd}
-+ 1000.01u 0 2100u 0 2100.01u {vddd} 2200u {vddd} 2200.01u 0)
-vtest   test_in 0 pwl(0 0 900u 0 900.01u {vddd})
+* forced reset at start, before the sequencer takes over
+vreset  reset_start 0 pwl(0 {vddd} 100u {vddd} 100.01u 0)
 
-* code 40, up to 50, back to 40, down to 30, one step each 100 us
-vcode0  code0_in 0 pwl(0 0 1100u 0 1100.01u {vddd} 1200u {vddd} 1200.01u 0 1300u 0 1300.01u {vddd} 
-+ 1400u {vddd} 1400.01u 0 1500u 0 1500.01u {vddd} 1600u {vddd} 1600.01u 0 1700u 0 1700.01u {vddd} 
-+ 1800u {vddd} 1800.01u 0 1900u 0 1900.01u {vddd} 2000u {vddd} 2000.01u 0 2300u 0 2300.01u {vddd} 
-+ 2400u {vddd} 2400.01u 0 2500u 0 2500.01u {vddd} 2600u {vddd} 2600.01u 0 2700u 0 2700.01u {vddd} 
-+ 2800u {vddd} 2800.01u 0 2900u 0 2900.01u {vddd} 3000u {vddd} 3000.01u 0 3100u 0 3100.01u {vddd} 
-+ 3200u {vddd} 3200.01u 0)
-vcode1  code1_in 0 pwl(0 0 1200u 0 1200.01u {vddd} 1400u {vddd} 1400.01u 0 1600u 0 1600.01u {vddd} 
-+ 1800u {vddd} 1800.01u 0 2000u 0 2000.01u {vddd} 2100u {vddd} 2100.01u 0 2300u 0 2300.01u {vddd} 
-+ 2500u {vddd} 2500.01u 0 2700u 0 2700.01u {vddd} 2900u {vddd} 2900.01u 0 3100u 0 3100.01u {vddd})
-vcode2  code2_in 0 pwl(0 0 1400u 0 1400.01u {vddd} 1800u {vddd} 1800.01u 0 2300u 0 2300.01u {vddd} 
-+ 2700u {vddd} 2700.01u 0 3100u 0 3100.01u {vddd})
-vcode3  code3_in 0 pwl(0 {vddd} 1800u {vddd} 1800.01u 0 2100u 0 2100.01u {vddd} 2300u {vddd} 
-+ 2300.01u 0 3100u 0 3100.01u {vddd})
-vcode4  code4_in 0 pwl(0 0 1800u 0 1800.01u {vddd} 2100u {vddd} 2100.01u 0 3100u 0 3100.01u {vddd})
-vcode5  code5_in 0 pwl(0 {vddd} 3100u {vddd} 3100.01u 0)
+* ============================================================================
+* Sequencer
+* ============================================================================
+* gulpix_seq runs in Icarus from 900 us with a base of 40 and records its
+* outputs in sequencer.txt. They reach the bridges 1.02 us after the clock
+* edge, 20 ns from the wrapper and 1 us from d_cosim. The d_cosim delay must
+* exceed the 0.5 us maximum step, or d_cosim cuts back steps already taken,
+* and a step redone short of the edge makes Icarus report a time reversal.
+.model  seq_rtl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/channel_seq.vvp"] delay=1u
+aseq    [on_d off_d]
++       [mark_d test_d code5_d code4_d code3_d code2_d code1_d code0_d seq_reset_d done_d] seq_rtl
+
+* events back to the sequencer
+.model  event_adc adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+aevents [on off] [on_d off_d] event_adc
+
+* Every output edge follows a toggle of mark by 20 ns, whose bridge puts a
+* breakpoint there. Reached in one long step, a bridge edge stopped the
+* solver at a code step (time step too small on IB_PR), where the same edge
+* from a PWL source did not.
+.model  mark_dac  dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
+amark   [mark_d] [mark] mark_dac
+rmark   mark 0 1meg
+
+* sequencer outputs with 10 ns edges into the drivers
+.model  drive_dac dac_bridge out_low=0 out_high={vddd} t_rise=10n t_fall=10n
+adrive  [seq_reset_d test_d code0_d code1_d code2_d code3_d code4_d code5_d done_d]
++       [seq_reset test_in code0_in code1_in code2_in code3_in code4_in code5_in done] drive_dac
+
+* The start reset joins channel_reset in a kit gate, because d_cosim holds
+* every output low in the operating point, which does not converge with
+* RESET low.
+xrstor  reset_in reset_start seq_reset vddd 0 sg13g2_or2_1
 
 * logic drivers on VDDD
 xinputs reset_in test_in code0_in code1_in code2_in code3_in code4_in code5_in
@@ -49,40 +64,33 @@ con     on  0 5f
 coff    off 0 5f
 
 .control
-save v(on) v(off) v(vddd) v(pd) v(xdut.vpr) v(xdut.vdiff)
-tran 0.5u 3300u
+save v(on) v(off) v(vddd) v(done) v(xdut.vpr)
+
+* The run ends when the sequencer raises done and releases the channel in
+* normal mode in the dark, which this bench does not judge. 3500 us covers
+* an ON code of 50 and an OFF code of 30.
+stop when v(done) > 0.9
+tran 0.5u 3500u 0 0.5u
 set wr_singlescale
 wrdata channel.txt v(on) v(off) v(vddd)
-
-* VPR at the code step from 40 to 39: the settled step and the largest swing,
-* whose difference shows the charge put onto PD
-meas tran vpr_before find v(xdut.vpr) at=2299u
-meas tran vpr_high max v(xdut.vpr) from=2300u to=2320u
-meas tran vpr_low min v(xdut.vpr) from=2300u to=2320u
-meas tran vpr_after find v(xdut.vpr) at=2395u
-let vpr_step_mv = 1e3*(vpr_after-vpr_before)
-let vpr_up = vpr_high-vpr_before
-let vpr_down = vpr_before-vpr_low
-if vpr_up > vpr_down
-  let vpr_kick_mv = 1e3*vpr_up
-else
-  let vpr_kick_mv = -1e3*vpr_down
-end
-print vpr_step_mv vpr_kick_mv
+wrdata channel_vpr.txt v(xdut.vpr)
+let time_points = length(time)
+print time_points
 
 * windows for the post: name, polarity, fewest and most events, start, end
 * A +50 % step gives one or two ON events and a -50 % step one to four OFF
-* events for thresholds of 15 to 25 %. The staircase must trip ON at codes 46
-* to 50 and OFF at codes 34 to 30.
+* events for thresholds of 15 to 25 %. Test mode is judged from the
+* sequencer's record, moved by the 1.02 us to the bridges, and its codes
+* must lie in the ranges below.
 echo "window: release none 0 0 100e-6 200e-6"
 echo "window: light_up on 1 2 200e-6 500e-6"
 echo "window: light_down off 1 4 500e-6 900e-6"
-echo "window: test_entry none 0 0 900e-6 1100e-6"
-echo "window: codes_41_45 none 0 0 1100e-6 1600e-6"
-echo "window: codes_46_50 on 1 1 1600e-6 2100e-6"
-echo "window: return none 0 0 2100e-6 2300e-6"
-echo "window: codes_39_35 none 0 0 2300e-6 2800e-6"
-echo "window: codes_34_30 off 1 1 2800e-6 3300e-6"
+echo "record: sequencer.txt 1.02e-6"
+echo "codes: on 46 50"
+echo "codes: off 30 34"
+
+* VPR at the first code step below the base, 40 to 39, measured by the post
+echo "vpr: channel_vpr.txt"
 .endc
 
 .end

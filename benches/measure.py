@@ -133,11 +133,15 @@ def read_windows(text):
         windows.append((words[1], words[2], low, high, start, end))
     if not windows:
         raise MeasureError("no window lines")
+    check_overlap(windows)
+    return windows
+
+
+def check_overlap(windows):
     ordered = sorted(windows, key=lambda window: window[4])
     for before, after in zip(ordered, ordered[1:]):
         if after[4] < before[5]:
             raise MeasureError(f"windows {before[0]} and {after[0]} overlap")
-    return windows
 
 
 def event_errors(on_edges, off_edges, windows):
@@ -168,15 +172,256 @@ def event_errors(on_edges, off_edges, windows):
 
 
 def channel_errors(data_path, log_path):
+    """Event errors of a channel run, its report lines and its figures.
+
+    A log that names a sequencer record adds the windows of test mode and the
+    checks of the recorded codes and flags (sequencer_errors).
+    """
     data = read_columns(data_path, 4)
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
     with open(log_path) as handle:
-        windows = read_windows(handle.read())
+        text = handle.read()
+    windows = read_windows(text)
+    settings = read_settings(text)
     rail = float(numpy.median(data[:, 3]))
     if rail < 0.5:
         raise MeasureError(f"logic rail {rail:.3f} V is too low to judge events")
     on_edges = rising_edges(data[:, 0], data[:, 1], 0.5 * rail)
     off_edges = rising_edges(data[:, 0], data[:, 2], 0.5 * rail)
-    return event_errors(on_edges, off_edges, windows)
+    if settings["record"] is None:
+        errors, report = event_errors(on_edges, off_edges, windows)
+        return errors, report, []
+
+    folder = os.path.dirname(log_path)
+    record = read_record(os.path.join(folder, settings["record"]), settings["latency"])
+    end = float(data[-1, 0])
+    windows = windows + sequencer_windows(record, end)
+    check_overlap(windows)
+    errors, report = event_errors(on_edges, off_edges, windows)
+    more, lines, figures = sequencer_errors(on_edges, off_edges, record, end, settings["codes"])
+
+    if settings["vpr"] is not None:
+        step = first_step_down(record, end)
+        if step is None or step + 95e-6 > end:
+            lines.append("no code step below the base 95 us before the end, VPR step not measured")
+        else:
+            vpr = read_columns(os.path.join(folder, settings["vpr"]), 2)
+            step_mv, kick_mv = vpr_step(vpr[:, 0], vpr[:, 1], step)
+            figures += [("vpr_step_mv", f"{step_mv:.4f}"), ("vpr_kick_mv", f"{kick_mv:.4f}")]
+    return errors + more, report + lines, figures
+
+
+# ----------------------------------------------------------------------------
+# Sequencer record
+# ----------------------------------------------------------------------------
+
+RECORD_HEADER = ["time_ns", "test", "code", "channel_reset", "on_code", "off_code", "on_found", "off_found", "done"]
+RECORD_BITS = ("test", "channel_reset", "on_found", "off_found", "done")
+
+
+def read_settings(text):
+    """Lines "record: FILE LATENCY", "vpr: FILE" and "codes: POLARITY LOW HIGH" of a deck's log.
+
+    LATENCY is the time in seconds from the sequencer's clock edge to its
+    outputs at the channel. A record needs the code range of both polarities.
+    """
+    settings = {"record": None, "latency": None, "vpr": None, "codes": {}}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("record:", "vpr:", "codes:"):
+            continue
+        key = words[0][:-1]
+        if key == "codes":
+            if len(words) != 4 or words[1] not in ("on", "off") or words[1] in settings["codes"]:
+                raise MeasureError(f"bad codes line: {line}")
+            try:
+                low, high = int(words[2]), int(words[3])
+            except ValueError:
+                raise MeasureError(f"bad codes line: {line}") from None
+            if not 0 <= low <= high <= 63:
+                raise MeasureError(f"bad codes line: {line}")
+            settings["codes"][words[1]] = (low, high)
+        elif key == "record":
+            if len(words) != 3 or settings["record"] is not None:
+                raise MeasureError(f"bad record line: {line}")
+            try:
+                latency = float(words[2])
+            except ValueError:
+                raise MeasureError(f"bad record line: {line}") from None
+            if not 0 <= latency < 1e-3:
+                raise MeasureError(f"bad record line: {line}")
+            settings["record"], settings["latency"] = words[1], latency
+        else:
+            if len(words) != 2 or settings["vpr"] is not None:
+                raise MeasureError(f"bad vpr line: {line}")
+            settings["vpr"] = words[1]
+    if settings["record"] is not None and set(settings["codes"]) != {"on", "off"}:
+        raise MeasureError("a sequencer record needs codes lines for on and off")
+    return settings
+
+
+def read_record(path, latency=0.0):
+    """The sequencer's record, one dict for each change of its outputs.
+
+    The time is in seconds at the channel, `latency` after the clock edge.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0].split() != RECORD_HEADER:
+        raise MeasureError(f"{path}: no record header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(RECORD_HEADER):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(RECORD_HEADER)}")
+        try:
+            row = dict(zip(RECORD_HEADER, (int(word) for word in words)))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not an integer: {line.strip()}") from None
+        if any(row[name] not in (0, 1) for name in RECORD_BITS):
+            raise MeasureError(f"{path}:{number}: a flag is not 0 or 1: {line.strip()}")
+        if any(not 0 <= row[name] <= 63 for name in ("code", "on_code", "off_code")):
+            raise MeasureError(f"{path}:{number}: a code is outside 0 to 63: {line.strip()}")
+        row["time"] = row["time_ns"] * 1e-9 + latency
+        if rows and row["time"] < rows[-1]["time"]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def state_at(record, time):
+    """The record's last line at or before `time`."""
+    earlier = [row for row in record if row["time"] <= time]
+    if not earlier:
+        raise MeasureError(f"the record starts after {time * 1e6:.3f} us")
+    return earlier[-1]
+
+
+def entry_row(record):
+    return next((row for row in record if row["test"]), None)
+
+
+def sequencer_windows(record, end):
+    """Windows of test mode from the sequencer's record, up to `end` in seconds.
+
+    Every reset, settling time and code allows no event, except the codes that
+    the record names at `end` for ON and OFF, which must each hold exactly one
+    event of their own polarity. Neighbouring codes without an event form one
+    window.
+    """
+    entry = entry_row(record)
+    if entry is None:
+        return []
+    final = state_at(record, end)
+    base = entry["code"]
+    rows = [row for row in record if row["time"] >= entry["time"]]
+    pieces = []
+    for row, after in zip(rows, rows[1:] + [None]):
+        start = row["time"]
+        stop = end if after is None else min(after["time"], end)
+        if start >= end:
+            break
+        if stop <= start:
+            continue
+        code = row["code"]
+        if row["channel_reset"]:
+            kind, polarity = "reset", "none"
+        elif not row["test"]:
+            kind, polarity = "released", "none"
+        elif code == base:
+            kind, polarity = "settle", "none"
+        elif code > base and final["on_found"] and code == final["on_code"]:
+            kind, polarity = "code", "on"
+        elif code < base and final["off_found"] and code == final["off_code"]:
+            kind, polarity = "code", "off"
+        else:
+            kind, polarity = "codes_up" if code > base else "codes_down", "none"
+        last = pieces[-1] if pieces else None
+        if last and last["kind"] == kind != "code" and last["stop"] == start:
+            last["stop"], last["last"] = stop, code
+        else:
+            pieces.append({"kind": kind, "polarity": polarity, "first": code, "last": code,
+                           "start": start, "stop": stop})
+    windows = []
+    for piece in pieces:
+        if piece["kind"] == "code":
+            name = f"code_{piece['first']}"
+        elif piece["kind"].startswith("codes"):
+            name = f"codes_{piece['first']}_{piece['last']}"
+        else:
+            name = f"{piece['kind']}_{piece['start'] * 1e6:.0f}us"
+        count = 0 if piece["polarity"] == "none" else 1
+        windows.append((name, piece["polarity"], count, count, piece["start"], piece["stop"]))
+    return windows
+
+
+def sequencer_errors(on_edges, off_edges, record, end, codes):
+    """Errors of the sequencer's result at `end`, report lines and the codes as figures.
+
+    Each of these counts one error: no ON or no OFF event in test mode, a flag
+    (on_found, off_found, done) still low, and an ON or OFF code outside its
+    range in `codes`.
+    """
+    errors, report = 0, []
+    final = state_at(record, end)
+    entry = entry_row(record)
+    since = end if entry is None else entry["time"]
+    for kind, edges in (("ON", on_edges), ("OFF", off_edges)):
+        if not any(since <= time <= end for time in edges):
+            errors += 1
+            report.append(f"no {kind} event in test mode")
+    for flag in ("on_found", "off_found", "done"):
+        if not final[flag]:
+            errors += 1
+            report.append(f"{flag} is low at {end * 1e6:.1f} us")
+    for polarity in ("on", "off"):
+        code = final[f"{polarity}_code"]
+        low, high = codes[polarity]
+        if not low <= code <= high:
+            errors += 1
+            report.append(f"{polarity.upper()} code {code} is outside {low} to {high}")
+    report.append(f"sequencer: ON code {final['on_code']}, OFF code {final['off_code']}, "
+                  f"on_found {final['on_found']}, off_found {final['off_found']}, done {final['done']}")
+    figures = [("on_code", str(final["on_code"])), ("off_code", str(final["off_code"]))]
+    return errors, report, figures
+
+
+def first_step_down(record, end):
+    """Time of the first code below the base in test mode up to `end`, or None."""
+    entry = entry_row(record)
+    if entry is None:
+        return None
+    for row in record:
+        if entry["time"] <= row["time"] <= end and row["test"] and row["code"] < entry["code"]:
+            return row["time"]
+    return None
+
+
+def vpr_step(time, vpr, step):
+    """Settled VPR step and its largest swing at a code step at `step`, both in mV.
+
+    The step is taken from 1 us before to 95 us after, and the swing over the
+    first 20 us, signed as the larger excursion from the level before.
+    """
+    time = numpy.asarray(time, float)
+    vpr = numpy.asarray(vpr, float)
+    if time[0] > step - 1e-6 or time[-1] < step + 95e-6:
+        raise MeasureError(f"VPR data do not span 1 us before to 95 us after the step at {step * 1e6:.1f} us")
+    before = float(numpy.interp(step - 1e-6, time, vpr))
+    after = float(numpy.interp(step + 95e-6, time, vpr))
+    inside = vpr[(time >= step) & (time <= step + 20e-6)]
+    if inside.size == 0:
+        raise MeasureError("no VPR point in the 20 us after the step")
+    up, down = float(inside.max()) - before, before - float(inside.min())
+    kick = up if up > down else -down
+    return 1e3 * (after - before), 1e3 * kick
 
 
 # ----------------------------------------------------------------------------
@@ -254,10 +499,12 @@ def main(arguments):
     elif command == "channel":
         if len(rest) != 2:
             raise MeasureError("channel takes DATA LOG")
-        errors, report = channel_errors(os.path.join(folder, rest[0]), os.path.join(folder, rest[1]))
+        errors, report, figures = channel_errors(os.path.join(folder, rest[0]), os.path.join(folder, rest[1]))
         for line in report:
             print(f"# {line}")
         print(f"event_errors = {errors}")
+        for name, value in figures:
+            print(f"{name} = {value}")
     elif command == "startup":
         if len(rest) != 2:
             raise MeasureError("startup takes DATA TOLERANCE_VOLTS")

@@ -4,12 +4,14 @@
 
 import math
 import os
+import shutil
 
 import numpy
 import pytest
 
-from benches.measure import (MeasureError, channel_errors, event_errors, main, phase_margin, read_columns,
-                             read_windows, ready_time, rising_edges, settle_time, steady_time, worst_margin)
+from benches.measure import (MeasureError, channel_errors, event_errors, first_step_down, main, phase_margin,
+                             read_columns, read_record, read_settings, read_windows, ready_time, rising_edges,
+                             sequencer_errors, sequencer_windows, settle_time, steady_time, vpr_step, worst_margin)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -162,6 +164,216 @@ def test_channel_files(tmp_path):
     assert channel_errors(str(data), str(log))[0] == 0
     numpy.savetxt(data, numpy.column_stack([time, off, on, numpy.full_like(time, 1.2)]))
     assert channel_errors(str(data), str(log))[0] == 4
+
+
+# ----------------------------------------------------------------------------
+# Sequencer record
+# ----------------------------------------------------------------------------
+
+RECORD = os.path.join(CASES, "sequencer_record.txt")
+END = 2985e-6
+CODES = {"on": (46, 50), "off": (30, 34)}
+
+
+def test_record_reads():
+    record = read_record(RECORD)
+    assert len(record) == 26
+    assert record[1]["time"] == pytest.approx(900.15e-6)
+    assert (record[1]["test"], record[1]["code"], record[1]["channel_reset"]) == (1, 40, 1)
+    assert (record[-1]["on_code"], record[-1]["off_code"], record[-1]["done"]) == (48, 31, 1)
+    assert first_step_down(record, END) == pytest.approx(2065.45e-6)
+    assert read_record(RECORD, 1e-6)[1]["time"] == pytest.approx(901.15e-6)
+    assert first_step_down(record, 2000e-6) is None
+
+
+def test_garbled_records_fail(tmp_path):
+    good = open(RECORD).read().splitlines()
+    header, first, second = good[0], good[1], good[2]
+    cases = {
+        "empty": "",
+        "no_header": "\n".join(good[1:]),
+        "header_only": header,
+        "letters": f"{header}\n50 0 0 0 0 0 0 0 x",
+        "flag": f"{header}\n50 2 0 0 0 0 0 0 0",
+        "code": f"{header}\n50 1 64 0 0 0 0 0 0",
+        "backwards": f"{header}\n{second}\n{first}",
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text + "\n")
+        with pytest.raises(MeasureError):
+            read_record(str(path))
+    for path in (os.path.join(CASES, "sequencer_garbled.txt"), str(tmp_path / "absent.txt")):
+        with pytest.raises(MeasureError):
+            read_record(path)
+
+
+def test_windows_follow_the_record():
+    windows = sequencer_windows(read_record(RECORD), END)
+    names = [window[0] for window in windows]
+    assert names == ["reset_900us", "settle_1000us", "codes_41_47", "code_48", "reset_1863us", "settle_1965us",
+                     "codes_39_32", "code_31", "reset_2882us", "released_2984us"]
+    assert windows[3] == ("code_48", "on", 1, 1, pytest.approx(1800.15e-6), pytest.approx(1863.45e-6))
+    assert windows[7] == ("code_31", "off", 1, 1, pytest.approx(2865.45e-6), pytest.approx(2881.55e-6))
+    assert windows[4][4:] == (pytest.approx(1863.45e-6), pytest.approx(1965.45e-6))
+    assert windows[-1][5] == END
+    assert all(window[1:4] == ("none", 0, 0) for index, window in enumerate(windows) if index not in (3, 7))
+
+
+def test_windows_end_with_the_run():
+    windows = sequencer_windows(read_record(RECORD), 1850e-6)
+    assert [window[0] for window in windows] == ["reset_900us", "settle_1000us", "codes_41_48"]
+    assert windows[-1][5] == 1850e-6
+    assert sequencer_windows(read_record(RECORD), 800e-6) == []
+
+
+def test_sequencer_result_at_the_end():
+    record = read_record(RECORD)
+    errors, report, figures = sequencer_errors([1810e-6], [2870e-6], record, END, CODES)
+    assert errors == 0
+    assert figures == [("on_code", "48"), ("off_code", "31")]
+    errors, report, _ = sequencer_errors([1810e-6], [2870e-6], record, 2900e-6, CODES)
+    assert errors == 1 and "done is low" in report[0]
+    errors, report, _ = sequencer_errors([1810e-6], [], record, 2000e-6, CODES)
+    assert errors == 4
+    assert "no OFF event in test mode" in report
+
+
+def test_events_before_test_mode_do_not_count_for_it():
+    record = read_record(RECORD)
+    errors, report, _ = sequencer_errors([300e-6], [600e-6], record, END, CODES)
+    assert errors == 2
+    assert report[:2] == ["no ON event in test mode", "no OFF event in test mode"]
+
+
+def shifted(record, **values):
+    return [dict(row, **values) if row["done"] else row for row in record]
+
+
+@pytest.mark.parametrize("polarity, code, errors", [
+    ("on", 45, 1), ("on", 46, 0), ("on", 50, 0), ("on", 51, 1),
+    ("off", 29, 1), ("off", 30, 0), ("off", 34, 0), ("off", 35, 1)])
+def test_code_ranges(polarity, code, errors):
+    record = shifted(read_record(RECORD), **{f"{polarity}_code": code})
+    assert sequencer_errors([1810e-6], [2870e-6], record, END, CODES)[0] == errors
+
+
+def test_ranges_are_not_swapped():
+    record = shifted(read_record(RECORD), on_code=31, off_code=48)
+    assert sequencer_errors([1810e-6], [2870e-6], record, END, CODES)[0] == 2
+
+
+@pytest.mark.parametrize("flag", ["on_found", "off_found", "done"])
+def test_low_flags_count(flag):
+    record = shifted(read_record(RECORD), **{flag: 0})
+    assert sequencer_errors([1810e-6], [2870e-6], record, END, CODES)[0] == 1
+
+
+def test_settings_parse_and_fail():
+    text = "x\nrecord: seq.txt 1e-6\ncodes: on 46 50\ncodes: off 30 34\nvpr: vpr.txt\n"
+    assert read_settings(text) == {"record": "seq.txt", "latency": 1e-6, "vpr": "vpr.txt",
+                                   "codes": {"on": (46, 50), "off": (30, 34)}}
+    assert read_settings("window: a on 1 1 0 1\n") == {"record": None, "latency": None, "vpr": None, "codes": {}}
+    for bad in ("record: seq.txt 0\ncodes: on 46 50\n", "record: a\n", "record: a b\n", "record: a -1e-6\n",
+                "codes: up 1 2\n", "codes: on 50 46\n", "codes: on 46 64\n", "codes: on x 50\n",
+                "record: a 0\nrecord: b 0\n", "codes: on 46 50\ncodes: on 46 50\n", "vpr: a b\n"):
+        with pytest.raises(MeasureError):
+            read_settings(bad)
+
+
+# ----------------------------------------------------------------------------
+# Whole channel run with its record
+# ----------------------------------------------------------------------------
+
+def pulse(time, start):
+    return numpy.where((time > start) & (time < start + 20e-6), 1.2, 0.0)
+
+
+def write_run(folder, on_starts, off_starts, end=END):
+    time = numpy.append(numpy.arange(0, end, 0.25e-6), end)
+    on = sum((pulse(time, start) for start in on_starts), numpy.zeros_like(time))
+    off = sum((pulse(time, start) for start in off_starts), numpy.zeros_like(time))
+    numpy.savetxt(folder / "channel.txt", numpy.column_stack([time, on, off, numpy.full_like(time, 1.2)]))
+    vpr = 1.1 - 0.82e-3 * (time > 2066.46e-6) - 0.06e-3 * ((time > 2066.46e-6) & (time < 2071e-6))
+    numpy.savetxt(folder / "channel_vpr.txt", numpy.column_stack([time, vpr]))
+    shutil.copy(os.path.join(CASES, "channel_run.log"), folder / "run.log")
+    shutil.copy(RECORD, folder / "sequencer_record.txt")
+    return str(folder / "channel.txt"), str(folder / "run.log")
+
+
+GOOD_ON = [210e-6, 1810e-6]
+GOOD_OFF = [510e-6, 2870e-6]
+
+
+def test_channel_run_without_error(tmp_path):
+    errors, report, figures = channel_errors(*write_run(tmp_path, GOOD_ON, GOOD_OFF))
+    assert errors == 0, report
+    values = dict(figures)
+    assert (values["on_code"], values["off_code"]) == ("48", "31")
+    assert float(values["vpr_step_mv"]) == pytest.approx(-0.82, abs=0.01)
+    assert float(values["vpr_kick_mv"]) == pytest.approx(-0.88, abs=0.01)
+
+
+@pytest.mark.parametrize("on_starts, off_starts, errors", [
+    (GOOD_OFF, GOOD_ON, 8),                          # swapped outputs
+    ([210e-6, 1790e-6], GOOD_OFF, 2),                # ON one code early
+    ([210e-6, 1810e-6, 1040e-6], GOOD_OFF, 1),       # ON while settling
+    (GOOD_ON, [510e-6, 2000e-6, 2870e-6], 1),        # OFF while settling
+    (GOOD_ON, [510e-6, 2870e-6, 2930e-6], 1),        # OFF under the last reset
+    ([210e-6, 1810e-6, 2500e-6], GOOD_OFF, 1),       # ON while stepping down
+    ([210e-6], GOOD_OFF, 2),                         # no ON in test mode
+])
+def test_channel_run_errors(tmp_path, on_starts, off_starts, errors):
+    assert channel_errors(*write_run(tmp_path, on_starts, off_starts))[0] == errors
+
+
+def test_latency_moves_the_windows(tmp_path):
+    early = [210e-6, 1800.7e-6]
+    assert channel_errors(*write_run(tmp_path, early, GOOD_OFF))[0] == 2
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("sequencer_record.txt 1e-6", "sequencer_record.txt 0"))
+    assert channel_errors(str(tmp_path / "channel.txt"), str(log))[0] == 0
+
+
+def test_channel_run_cut_short(tmp_path):
+    errors, report, figures = channel_errors(*write_run(tmp_path, GOOD_ON, [510e-6], end=2500e-6))
+    assert errors == 4
+    for line in ("no OFF event in test mode", "off_found is low at 2500.0 us", "done is low at 2500.0 us",
+                 "OFF code 0 is outside 30 to 34"):
+        assert line in report
+    assert float(dict(figures)["vpr_step_mv"]) == pytest.approx(-0.82, abs=0.01)
+    errors, report, figures = channel_errors(*write_run(tmp_path, GOOD_ON, [510e-6], end=2100e-6))
+    assert errors == 4
+    assert "vpr_step_mv" not in dict(figures)
+
+
+def test_channel_run_fails_without_its_record(tmp_path):
+    data, log = write_run(tmp_path, GOOD_ON, GOOD_OFF)
+    os.remove(tmp_path / "sequencer_record.txt")
+    with pytest.raises(MeasureError):
+        channel_errors(data, log)
+    shutil.copy(os.path.join(CASES, "sequencer_garbled.txt"), tmp_path / "sequencer_record.txt")
+    with pytest.raises(MeasureError):
+        channel_errors(data, log)
+
+
+def test_channel_command_prints_codes(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, GOOD_ON, GOOD_OFF)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main(["channel", "channel.txt", "run.log"])
+    lines = capsys.readouterr().out.splitlines()
+    assert "event_errors = 0" in lines
+    assert "on_code = 48" in lines and "off_code = 31" in lines
+
+
+def test_vpr_step_both_ways():
+    time = numpy.linspace(0, 200e-6, 4001)
+    down = 1.1 - 0.8e-3 * (time >= 100e-6) - 0.3e-3 * ((time >= 100e-6) & (time < 105e-6))
+    assert vpr_step(time, down, 100e-6) == pytest.approx((-0.8, -1.1), abs=1e-6)
+    up = 1.1 + 0.8e-3 * (time >= 100e-6) - 0.3e-3 * ((time >= 100e-6) & (time < 105e-6))
+    assert vpr_step(time, up, 100e-6) == pytest.approx((0.8, 0.8), abs=1e-6)
+    with pytest.raises(MeasureError):
+        vpr_step(time, down, 150e-6)
 
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ The plan was reviewed before any circuit existed, by reading only, against the
 requirements. A second review of the plan added the two cases marked S1 and
 S2. The first landing was then reviewed from its netlists and from single
 bench runs, which added T1 to T8, and the repairs of that review added U1 to
-U4. The following table gives each finding, its severity, the fix, and the
+U4. The model, the sequencer and its flow added V1 to V6. The following table gives each finding, its severity, the fix, and the
 bench or run that covers it. Figures quoted as covering a finding are printed
 by that bench in every sign-off run.
 
@@ -193,8 +193,8 @@ by that bench in every sign-off run.
      - The release happens with the base applied, and events are captured
        only after SETTLE. The reset loop itself never ends a forced reset
        before its timer (T6).
-     - forced_reset bench; the sequencer and its bench are not built yet
-       (signoff/pending)
+     - logic bench (SETTLE and dwell cases); tests/test_release_step.py,
+       a listed miss (section 2, V3)
    * - U1
      - The half-size reset dummy on FG took back a whole channel charge that
        grows with VDDA, while the slowly released switch gave most of its
@@ -235,3 +235,56 @@ by that bench in every sign-off run.
        the forced_reset row, whose bench runs 450 us and which it fails
        with a 2.8 us forced reset at typical.
      - the run times in the README; tests/test_threshold.py
+   * - V1
+     - The first cut of gulpix_seq judged an event's edge, which leaves the
+       two-flop synchroniser two cycles late, against the state and code of
+       its own cycle. An event in the last two cycles of SETTLE read as a
+       trip at the first step, and one at the end of a dwell was recorded
+       against the next code (10 failures in the logic bench).
+     - serious
+     - The code and the stepping window are delayed by the same two cycles
+       and each edge is judged against them (failure note 1.33).
+     - logic bench, cases SETTLE_END and DWELL_END
+   * - V2
+     - A base code of 63 wrapped to 0 at the first up step, and a base of
+       0 to 63 at the first down step.
+     - minor
+     - That search ends when SETTLE ends, with its found flag low (failure
+       note 1.34).
+     - logic bench, searches from bases 63 and 0
+   * - V3
+     - T8 assumed that a first step taken with the release is stored. The
+       reset loop opens the switch 0.70 us after RESET falls (fitted at
+       typical), while the photoreceptor and follower need several
+       microseconds to move, so the stored level stays near code 40. A
+       sequencer patched to step with the release read ON at code 48 on
+       the extracted core at typical (hand run of the channel bench) and on
+       the model, the same as the sequencer as built.
+     - none
+     - None needed. The sequencer keeps its SETTLE, and the test that
+       expects the misreading stays as a listed miss.
+     - tests/test_release_step.py (expected to fail, kept); hand run of the
+       channel bench at typical with the patch of that test
+   * - V4
+     - d_cosim's default 1 ns output delay gave "time reversal" errors in
+       the Icarus shim, and a bridge edge reached in one long analog step
+       stopped the solver with a time step too small on IB_PR.
+     - moderate
+     - Outputs leave the co-simulation 1 us after they change, and a marker
+       output toggles 20 ns ahead of every change, so the solver has a
+       breakpoint before each edge (failure note 1.35). The clock runs
+       inside the co-simulation and adds no analog time points.
+     - channel bench at every corner (time_points printed)
+   * - V5
+     - The model and the transistor search both bisect to 0.1 % of
+       contrast, so model.on_error_pct cannot resolve less than about
+       0.1 %, and at typical both closed on the same bracket.
+     - minor
+     - None. The limit is 2 %.
+     - model bench at every corner
+   * - V6
+     - The flow's CTS hold repair stopped at its buffer limit while the
+       0.5 ns clock uncertainty also applied to hold.
+     - minor
+     - The uncertainty applies to setup only.
+     - flow bench (setup and hold slack with the 5 % derate)

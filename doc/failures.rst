@@ -332,3 +332,16 @@ to code 63 at the first down step. The tester uses a base of 40, so no run
 of the channel met it, and the testbench found it with bases of 63 and 0
 (4 failures). The sequencer now ends that search when SETTLE ends, with the
 found flag low and the base as the code.
+
+1.35 The sequencer's edges stop the channel transient
+-----------------------------------------------------
+
+With d_cosim's default output delay of 1 ns, the channel bench printed
+"time reversal" errors from the Icarus shim at typical. With a delay of
+1 us, longer than the 0.5 us maximum step, those were gone, but an output
+edge that the bridge met inside one long analog step stopped the solver
+with a time step too small on IB_PR. Slower bridge edges (100 ns) and an RC
+filter on each line each failed at some corner, while the same edges from
+PWL sources ran. The wrapper now toggles a marker output 20 ns before every
+change of the other outputs, and the marker's bridge gives the solver a
+breakpoint just ahead of each edge.

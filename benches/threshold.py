@@ -70,10 +70,10 @@ def bisect(fires, low, high, resolution):
 # One trial
 # ----------------------------------------------------------------------------
 
-def trial_deck(contrast, header, netlist):
-    level = 1.0 + contrast
-    return f"""gulpix threshold trial, step {contrast:+.5f}
-.include "{header}"
+def channel_bench(header, netlist, light):
+    """A whole channel at 1 nA with the bench's sources, released from a forced
+    reset at RELEASE, for a light waveform given as PWL points in nA."""
+    return f""".include "{header}"
 .include "{netlist}"
 .include "{ROOT}/circuits/core.sp"
 .include "{ROOT}/circuits/gulpix.sp"
@@ -82,7 +82,7 @@ def trial_deck(contrast, header, netlist):
 vdda    vdda  0 {{vdd}}
 vddd    vddd  0 {{vddd}}
 xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
-vlight  light 0 pwl(0 1 {STEP} 1 {STEP + EDGE} {level})
+vlight  light 0 pwl({light})
 xpd     pd light 0 bench_photodiode
 vreset  reset_in 0 pwl(0 {{vddd}} {RELEASE} {{vddd}} {RELEASE + 10e-9} 0)
 vzero   zero_in  0 0
@@ -92,7 +92,13 @@ xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f
+"""
 
+
+def trial_deck(contrast, header, netlist):
+    level = 1.0 + contrast
+    return f"""gulpix threshold trial, step {contrast:+.5f}
+{channel_bench(header, netlist, f"0 1 {STEP} 1 {STEP + EDGE} {level}")}
 .control
 save v(on) v(off) v(vddd)
 tran 0.5u {STEP + WINDOW}

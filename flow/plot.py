@@ -7,10 +7,11 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
-import klayout.lay as lay
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from layout.plot import save_picture  # noqa: E402
+
 GDS = os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "gulpix_seq", "base", "6_final.gds")
 PNG = os.path.join(ROOT, "doc", "seq_routed.png")
 
@@ -38,28 +39,7 @@ def main(arguments):
     if not os.path.isfile(options.gds):
         sys.exit(f"plot.py: {options.gds} is missing; run make flow first")
 
-    view = lay.LayoutView()
-    view.load_layout(options.gds, True)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.clear_layers()
-    for (layer, datatype), colour, pattern, name in STYLE:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{name} {layer}/{datatype}@1"
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = pattern
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
-
-    layout = view.active_cellview().layout()
-    view.max_hier()
-    view.zoom_fit()
-    box = layout.top_cell().dbbox()
-    height = int(options.width * box.height() / box.width())
-    view.save_image_with_options(options.png, options.width, height, 0, 0, 0, db.DBox(), False)
-    print(f"wrote {os.path.relpath(options.png, ROOT)} ({os.path.getsize(options.png) // 1024} kB)")
-
+    save_picture(options.gds, options.png, STYLE, options.width, texts=False)
 
 if __name__ == "__main__":
     main(sys.argv[1:])

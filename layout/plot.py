@@ -26,17 +26,16 @@ STYLE = [
 ]
 
 
-def main():
-    if not os.path.isfile(GDS):
-        sys.exit(f"plot.py: {GDS} is missing; run make layout first")
+def save_picture(gds, png, style, width, texts):
+    """A PNG of the top cell of `gds`, `width` pixels wide, with the layers of `style` only."""
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if texts else "false")
     view.set_config("default-text-size", "0.8")
     view.clear_layers()
-    for (layer, datatype), colour, pattern, name in STYLE:
+    for (layer, datatype), colour, pattern, name in style:
         props = lay.LayerPropertiesNode()
         props.source = f"{name} {layer}/{datatype}@1"
         props.fill_color = props.frame_color = colour
@@ -47,10 +46,15 @@ def main():
     view.max_hier()
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    width = 900
     height = int(width * box.height() / box.width())
-    view.save_image_with_options(PNG, width, height, 0, 0, 0, db.DBox(), False)
-    print(f"wrote {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG) // 1024} kB)")
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+    print(f"wrote {os.path.relpath(png, ROOT)} ({os.path.getsize(png) // 1024} kB)")
+
+
+def main():
+    if not os.path.isfile(GDS):
+        sys.exit(f"plot.py: {GDS} is missing; run make layout first")
+    save_picture(GDS, PNG, STYLE, 900, texts=True)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,9 @@ import sys
 
 import numpy
 
+from benches.measure import MeasureError, read_columns
+from benches.threshold import RELEASE, channel_bench
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 I_REF = 1e-9
@@ -28,7 +31,6 @@ AC_CURRENTS = {"1n": 1e-9, "10n": 10e-9}
 
 # channel run, seconds and light levels relative to 1 nA
 LIGHT_STEP = 30e-6
-RELEASE = 60e-6
 SMALL_STEP = 160e-6
 LARGE_STEP = 320e-6
 CHANNEL_END = 400e-6
@@ -54,26 +56,10 @@ class FitError(Exception):
 
 def read_table(path, columns):
     """The rows of a wrdata file, each with exactly `columns` finite numbers."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != columns:
-                raise FitError(f"{path}:{number}: {len(words)} columns, expected {columns}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if not rows:
-        raise FitError(f"{path}: no data")
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
-    return data
+    try:
+        return read_columns(path, columns)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def read_values(text, names):
@@ -369,25 +355,7 @@ def channel_deck(header, netlist):
         light += [(moment, light[-1][1]), (moment + EDGE, level)]
     points = " ".join(f"{moment:.6g} {level:.6f}" for moment, level in light)
     return f"""gulpix model fit: whole channel through reset, release, a small step and an event
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT}/circuits/gulpix.sp"
-.include "{ROOT}/benches/fixture.sp"
-
-vdda    vdda  0 {{vdd}}
-vddd    vddd  0 {{vddd}}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
-vlight  light 0 pwl({points})
-xpd     pd light 0 bench_photodiode
-vreset  reset_in 0 pwl(0 {{vddd}} {RELEASE} {{vddd}} {RELEASE + 10e-9} 0)
-vzero   zero_in  0 0
-xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
-+       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
-+       test code0 code1 code2 code3 code4 code5 reset on off gulpix
-con     on  0 5f
-coff    off 0 5f
-
+{channel_bench(header, netlist, points)}
 .control
 save v(reset) v(xdut.vsf) v(xdut.fg) v(xdut.vdiff) v(on) v(off) v(vddd)
 tran {SAMPLE:g} {CHANNEL_END:g}

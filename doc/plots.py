@@ -146,6 +146,52 @@ def plot_dac(pyplot, run, out):
 
 
 # ----------------------------------------------------------------------------
+# Sequencer trace of the channel bench
+# ----------------------------------------------------------------------------
+
+def read_record(path):
+    """The sequencer's record: time in ns and the outputs at each change."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if header[:4] != ["time_ns", "test", "code", "channel_reset"] or not rows:
+        raise PlotError(f"{path}: not a sequencer record")
+    try:
+        return numpy.array([[float(word) for word in row[:4]] for row in rows])
+    except ValueError:
+        raise PlotError(f"{path}: not a number in the record") from None
+
+
+def plot_sequencer(pyplot, run, out, corner="typical"):
+    folder = os.path.join(run, "spec", "channel", corner)
+    record = read_record(os.path.join(folder, "sequencer.txt"))
+    events = numpy.loadtxt(os.path.join(folder, "channel.txt"))
+    if events.ndim != 2 or events.shape[1] != 4:
+        raise PlotError(f"{folder}/channel.txt: expected time, ON, OFF and VDDD")
+    end = events[-1, 0]
+    time = numpy.append(1e-9 * record[:, 0], end)
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.5, 4.0), sharex=True,
+                                             gridspec_kw={"height_ratios": [3, 1]})
+    upper.step(1e3 * time, numpy.append(record[:, 2], record[-1, 2]), where="post", color="C0")
+    for start, stop, held in zip(time[:-1], time[1:], record[:, 3]):
+        if held:
+            upper.axvspan(1e3 * start, 1e3 * stop, color="0.85", linewidth=0)
+    upper.set_ylabel("DAC code")
+    upper.set_ylim(0, 63)
+    upper.grid(alpha=0.3)
+    lower.plot(1e3 * events[:, 0], events[:, 1], color="C3", label="ON")
+    lower.plot(1e3 * events[:, 0], events[:, 2], color="C0", label="OFF")
+    lower.set_ylabel("event (V)")
+    lower.set_xlabel("time (ms), channel_reset shaded")
+    lower.set_xlim(0.85, 1e3 * end)
+    lower.legend(fontsize=8, loc="upper left")
+    lower.grid(alpha=0.3)
+    save(figure, os.path.join(out, "sequencer_trace.png"))
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -159,6 +205,7 @@ def main(arguments):
     plot_thresholds(pyplot, values, options.out)
     plot_step(pyplot, options.run, options.out)
     plot_dac(pyplot, options.run, options.out)
+    plot_sequencer(pyplot, options.run, options.out)
 
 
 if __name__ == "__main__":

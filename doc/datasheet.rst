@@ -1,0 +1,569 @@
+.. ===========================================================================
+.. datasheet.rst   gulpix temporal-contrast event channel
+.. ===========================================================================
+
+=======================================
+gulpix temporal-contrast event channel
+=======================================
+
+1 Function
+==========
+
+gulpix is one temporal-contrast event channel for an event-based vision
+sensor on IHP SG13G2, after the DVS half of the DAVIS pixel. A logarithmic
+photoreceptor holds the photodiode node PD at a fixed voltage and turns the
+photocurrent into a voltage VPR that changes by UT/kn per e-fold. A source
+follower buffers VPR onto C1 of a switched-capacitor differencing amplifier
+with a gain of -20, whose output VDIFF feeds an ON and an OFF comparator.
+When the light has risen or fallen by about 20 % since the last reset, ON or
+OFF fires, and a self-timed loop resets the differencer, which stores the new
+level. Each event is one pulse on ON or OFF, as long as the reset.
+
+The thresholds are ratio-referenced. Each comparator is a pFET built from the
+same 0.75/1.5 um unit as the differencer's pFET MDP and loaded by a fixed
+fraction of the differencer current, so ln(1 + T) = ln(r) / (A kp) holds no
+UT and no trim is needed over temperature. The photoreceptor is
+Miller-compensated by an 85 fF cap_cmim from VPR to PD. The reset lasts at
+least eight differencer time constants, and its width comes from a copy of
+the differencer current, so it tracks that time constant at every corner.
+
+In test mode a 6-bit binary-weighted current-steering DAC with a 25 pA LSB
+sinks code x 25 pA from PD, so a tester can step the photocurrent from a
+code-40 base (1 nA) without light and find both thresholds. The DAC units
+stay biased in normal mode and park on a replica node DUMP, so TEST moves
+only switches. The sequencer gulpix_seq runs that search at 10 MHz, and
+scripts/thresholds.py turns its codes into datasheet thresholds.
+
+Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a
+cap_cmim. The photodiode is not part of the IP; the benches model it as a
+current source beside 100 fF.
+
+2 Ports
+=======
+
+The ports of the channel's top subcircuit gulpix (circuits/gulpix.sp) are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Type
+     - Function
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.8 V analog, 1.2 V logic, common ground and substrate
+   * - PD
+     - analog
+     - photodiode cathode; the photocurrent flows out of PD to VSS
+   * - PRD
+     - analog
+     - feedback transistor drain, tied to VDDA
+   * - IB_PR
+     - bias
+     - 20 nA drawn out of the pin
+   * - IB_SF, IB_DIFF, IB_ON, IB_OFF
+     - bias
+     - 10, 20, 10 and 10 nA driven into the pins
+   * - TEST
+     - VDDD input
+     - DAC switched onto PD
+   * - CODE0 to CODE5
+     - VDDD input
+     - DAC code, CODE0 the LSB
+   * - RESET
+     - VDDD input
+     - resets the differencer for at least one reset width and for as long
+       as it is held, with no event
+   * - ON, OFF
+     - VDDD output
+     - one pulse per event, as long as the reset (about 22 us)
+
+The ports of the sequencer gulpix_seq (rtl/gulpix_seq.sv) are listed in the
+following table. Every output is a register, cleared by rst_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - starts a search while the sequencer is idle
+   * - base_code[5:0]
+     - input
+     - base code, 40 for 1 nA, taken at start
+   * - on_event, off_event
+     - input
+     - the channel's ON and OFF outputs, synchronised by two flip-flops
+   * - test, code[5:0], channel_reset
+     - output
+     - the channel's TEST, CODE and RESET inputs
+   * - on_code[5:0], off_code[5:0]
+     - output
+     - codes at which ON and OFF tripped
+   * - on_found, off_found
+     - output
+     - the search found an ON (OFF) event before code 63 (code 0)
+   * - done
+     - output
+     - the search has ended, held until the next start
+
+3 Operating conditions
+======================
+
+The channel is specified over the conditions in the following table. The
+sign-off corners are typical (tt, 1.8 V, 1.2 V, 27 C), slow_cold (ss,
+1.62 V, 1.08 V, 0 C) and fast_hot (ff, 1.98 V, 1.32 V, 70 C), with the MIM
+and resistor corners set with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDDA
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - VDDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Photocurrent for the stability rows
+     - 10 pA
+     - 1 nA
+     - 10 nA
+   * - Bias currents IB_PR, IB_SF, IB_DIFF, IB_ON, IB_OFF
+     -
+     - 20, 10, 20, 10, 10 nA
+     -
+   * - Sequencer clock
+     -
+     - 10 MHz
+     -
+
+4 Results
+=========
+
+Every figure of this section comes from one whole run of .ci/run in a clean
+clone of commit ff6c6de on 2026-12-20, that is `signoff run` of
+signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
+SIGNOFF PASS. The source column says "extracted core" where the bench ran
+the drawn core's C-only extraction with the reset loop, DAC, bias block and
+level-up shifters as schematics, "schematic" where the bench ran no drawn
+block, "model" where the figure was judged on the real-number model fitted
+at that corner, "logic" for the sequencer's Icarus testbenches and "routed"
+for its OpenROAD flow.
+
+4.1 Rows of the specification
+-----------------------------
+
+The rows of the specification are listed in the following table. The DAC
+rows are at 70 C at the typical process corner, the mismatch row is judged
+at typical, and the DNL row is a stretch row that gates nothing. The flow
+times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) library corners in one run, so its rows have one figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - ON threshold at 1 nA
+     - +15 to +25 %
+     - +19.28 %
+     - +20.06 %
+     - +19.18 %
+     - extracted core
+   * - OFF threshold at 1 nA
+     - -15 to -25 %
+     - -20.16 %
+     - -19.28 %
+     - -21.14 %
+     - extracted core
+   * - ON threshold sigma, 30 samples
+     - at most 3 %
+     - 0.60 %
+     - 
+     - 
+     - extracted core
+   * - Latency, +50 % step to ON
+     - at most 100 us
+     - 9.30 us
+     - 8.97 us
+     - 10.19 us
+     - extracted core
+   * - Latency, -50 % step to OFF
+     - at most 100 us
+     - 15.27 us
+     - 13.83 us
+     - 17.26 us
+     - extracted core
+   * - Disturbance, 100 mV 1 ns VDDD step
+     - at most 5 %
+     - 0.032 %
+     - 0.025 %
+     - 0.034 %
+     - extracted core
+   * - Events from that step
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - Power, 1 nA, no events
+     - at most 300 nW
+     - 240.8 nW
+     - 
+     - 
+     - extracted core
+   * - DAC INL at 70 C, 30 samples
+     - at most 1 LSB
+     - 0.38 LSB
+     - 
+     - 
+     - schematic
+   * - DAC smallest step at 70 C (monotonic)
+     - at least 0
+     - 0.52 LSB
+     - 
+     - 
+     - schematic
+   * - DAC DNL at 70 C (stretch)
+     - at most 0.25 LSB
+     - 0.69 LSB, missed
+     - 
+     - 
+     - schematic
+   * - Wrong or missing events, channel bench
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - Photoreceptor phase margin, 10 pA / 1 nA / 10 nA
+     - at least 45 deg
+     - 90.1 / 82.7 / 56.3 deg
+     - 90.1 / 83.1 / 57.2 deg
+     - 90.1 / 82.2 / 55.2 deg
+     - extracted core
+   * - Differencer phase margin
+     - at least 45 deg
+     - 112.6 deg
+     - 113.8 deg
+     - 111.6 deg
+     - extracted core
+   * - DUMP loop phase margin
+     - at least 45 deg
+     - 56.2 deg
+     - 56.8 deg
+     - 55.6 deg
+     - extracted core
+   * - Start-up from a 10 us supply ramp
+     - at most 1000 us
+     - 99.9 us
+     - 127.8 us
+     - 88.1 us
+     - extracted core
+   * - Model against transistors, ON threshold
+     - at most 2 %
+     - 0.00 %
+     - 0.10 %
+     - 0.20 %
+     - model and extracted core
+   * - Sequencer ON threshold against a step
+     - at most 2.5 %
+     - 0.53 %
+     - 1.21 %
+     - 0.24 %
+     - model
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - 
+     - 
+     - logic
+   * - Unknown sequencer outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - logic
+   * - Setup slack, 5 % derate
+     - at least 0 ns
+     - 78.12 ns
+     - 
+     - 
+     - routed
+   * - Hold slack, 5 % derate
+     - at least 0 ns
+     - 0.114 ns
+     - 
+     - 
+     - routed
+   * - Routing and DRC violations
+     - 0
+     - 0
+     - 
+     - 
+     - routed
+
+The ON threshold has a sigma of 0.68 % at slow_cold and 0.65 % at fast_hot
+over the same 30 samples (make mismatch-corners at commit 06a88ba, extracted
+core). The lightless test of the channel bench, run by the sequencer itself,
+read the codes in the following table in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - ON code from a base of 40
+     - 48
+     - 49
+     - 48
+   * - OFF code from a base of 40
+     - 31
+     - 32
+     - 31
+   * - ON threshold from the codes
+     - +18.75 %
+     - +21.25 %
+     - +18.75 %
+   * - OFF threshold from the codes
+     - -21.25 %
+     - -18.75 %
+     - -21.25 %
+
+4.2 Model
+---------
+
+The model (model/gulpix_model.sv) follows the channel's equations: the
+photoreceptor's log conversion with a second-order response whose natural
+frequency and damping scale with the photocurrent, a right-half-plane zero
+from Cm, the follower's gain and lag, the differencer's gain and time
+constant, FG's coupling and settling during reset, the ON and OFF trip
+voltages from the reset level, the reset offset, width and release delay,
+and the DAC's bit weights. The model and sequence benches fit every
+parameter at the corner from short runs of the blocks (the core extracted),
+so no parameter is carried over from another run. The parameters that the
+model bench fitted in the run of this section are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - VPR per e-fold of photocurrent
+     - 32.24 mV
+     - 29.19 mV
+     - 37.48 mV
+   * - Photoreceptor natural frequency, 1 nA
+     - 190 kHz
+     - 201 kHz
+     - 172 kHz
+   * - Photoreceptor damping, 1 nA
+     - 1.71
+     - 1.79
+     - 1.61
+   * - Follower gain
+     - 0.794
+     - 0.798
+     - 0.784
+   * - Differencer gain
+     - -19.89
+     - -20.10
+     - -19.58
+   * - Differencer time constant
+     - 4.29 us
+     - 3.93 us
+     - 4.95 us
+   * - Reset level of VDIFF
+     - 1.312 V
+     - 1.034 V
+     - 1.621 V
+   * - Reset offset
+     - -8.9 mV
+     - -5.2 mV
+     - -12.6 mV
+   * - ON trip from the reset level
+     - -98.7 mV
+     - -90.3 mV
+     - -112.8 mV
+   * - OFF trip from the reset level
+     - +104.7 mV
+     - +94.7 mV
+     - +121.7 mV
+   * - Reset width
+     - 22.2 us
+     - 21.8 us
+     - 22.3 us
+   * - Release delay after RESET falls
+     - 0.70 us
+     - 0.92 us
+     - 0.65 us
+   * - DAC LSB (bit 0)
+     - 25.48 pA
+     - 25.27 pA
+     - 25.69 pA
+
+The model's ON threshold for a photocurrent step was +19.28, +19.96 and
++18.99 % against +19.28, +20.06 and +19.18 % for the transistors. Both
+searches bisect to 0.1 % of contrast, which bounds how well the agreement
+can be read. The fault cm_too_small (Cm entered as 20 fF) moved the fitted
+damping at 1 nA from 1.71 to 0.70 and at 10 nA from 0.64 to 0.31 (hand run
+of the sequence bench at typical with the patch applied), and the
+photoreceptor_stability row failed it with 32.95 deg at fast_hot and 10 nA.
+
+Records too long for CI ran on the model by make model-records at commit
+ff6c6de, with parameters fitted at typical. The ON and OFF thresholds of the model are +19.28 %
+and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction
+because the model has one log slope, fitted near 1 nA. Its 64-code DAC
+transfer has an INL of 0.0014 LSB, because the bit weights are fitted
+without mismatch. The sequencer against the model found both codes from
+every even base code of 8 to 52 within half an LSB of the step threshold.
+The ON error exceeded 2.5 % at bases of 10 (4.28 %) and 16 (2.60 %), where
+half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base
+of 18 up, so the test mode needs a base of 18 or more (about 0.45 nA).
+
+4.3 Sequencer
+-------------
+
+gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells)
+and is placed and routed by the kit's stock OpenROAD flow on a die of
+166 x 166 um (flow/). Its worst setup slack is +78.1 ns at the slow library
+corner and its worst hold slack +0.114 ns at the fast one, with a 5 %
+derate, and detailed routing leaves no violation. The flow took 244 s in
+the run of this section. The routed block is shown in seq_routed.png.
+
+.. image:: seq_routed.png
+   :width: 50 %
+
+5 Test mode
+===========
+
+A tester measures both thresholds without light by running gulpix_seq at
+10 MHz with a base code of 40, which gives 1 nA. The sequencer works through
+the steps below, and its timing parameters are listed in the table after
+them.
+
+#. On start it raises test, applies the base code and asserts channel_reset.
+   The reset is held for RESET_CYCLES, longer than the photoreceptor's
+   settling plus eight differencer time constants at slow_cold.
+#. It releases channel_reset with the base still applied and waits
+   SETTLE_CYCLES. The reset loop ends a forced reset only after its own
+   timer has expired and a slew-limited release edge, so the differencer
+   stores the base level before anything moves. Events are not captured
+   during this time.
+#. It steps the code up one LSB every DWELL_CYCLES until an ON event is
+   captured or the code has dwelt at 63, and records that code as on_code.
+#. It asserts channel_reset LEAD_CYCLES before it returns the code to the
+   base, so the return step lands on a differencer held in reset, holds
+   the reset for RESET_CYCLES, releases it and waits SETTLE_CYCLES.
+#. It steps the code down one LSB every DWELL_CYCLES until an OFF event is
+   captured or the code has dwelt at 0, and records off_code.
+#. It asserts channel_reset, drops test and the code under reset, releases
+   the channel in normal mode and raises done.
+
+An event is taken from its two-flop synchroniser on its rising edge, and is
+judged against the code and the search window of the cycle in which it
+arrived. start is sampled only while the sequencer is idle, so it should be
+a pulse. Held high, it starts a new search as soon as done rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 48
+
+   * - Parameter
+     - Cycles
+     - Time
+     - Bound
+   * - RESET_CYCLES
+     - 1000
+     - 100 us
+     - photoreceptor settling and eight differencer time constants take
+       under 50 us at slow_cold (section 4.2)
+   * - SETTLE_CYCLES
+     - 1000
+     - 100 us
+     - the release ends under 1 us after channel_reset falls (section 4.2)
+   * - DWELL_CYCLES
+     - 1000
+     - 100 us
+     - the channel bench reads the codes of the step thresholds with it at
+       every corner
+   * - LEAD_CYCLES
+     - 20
+     - 2 us
+     - channel_reset closes the reset switch before the code moves
+
+scripts/thresholds.py turns the codes into thresholds. The ON code is the
+first code that tripped, so the threshold lies within the LSB below it, and
+the OFF threshold within the LSB above the OFF code. The script reports the
+middle of that LSB, which bounds the error to half an LSB (1.25 % at a base
+of 40)::
+
+    T_on  = (on_code  - 0.5) / base - 1
+    T_off = (off_code + 0.5) / base - 1
+
+    python3 scripts/thresholds.py --base 40 --on 48 --off 31
+    on_pct = 18.750
+    off_pct = -21.250
+
+6 Curves
+========
+
+The curves below are drawn by doc/plots.py (make curves) from the run
+folder of the run of section 4.
+
+The thresholds over the corners, on the extracted core, are shown in the
+following figure, with the limits dashed.
+
+.. image:: thresholds_corners.png
+
+The change of VPR and VDIFF over a +50 % step at 1 nA, from the latency
+bench at each corner, is shown in the following figure. ON fires as VDIFF
+falls through its trip, and the event's reset brings VDIFF back to its
+reset level.
+
+.. image:: step_response.png
+
+The DAC's transfer and endpoint INL at 70 C over 30 mismatch samples, from
+the dac bench (schematic), are shown in the following figure.
+
+.. image:: dac_inl.png
+
+The sequencer's trace in the channel bench at typical is shown in the
+following figure: the code steps from the base of 40 until ON fires at 48,
+returns to the base under reset, and steps down until OFF fires at 31.
+
+.. image:: sequencer_trace.png

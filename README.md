@@ -57,13 +57,15 @@ The ports of the top subcircuit gulpix are listed in the following table.
 | RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event |
 | ON, OFF | VDDD output | one pulse per event, as long as the reset (about 22 us, section 2.2) |
 
+The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base code of 40 it holds the channel in reset, releases it with the base applied, waits 100 us, steps the code up one LSB every 100 us until ON fires, returns to the base under reset, and steps down until OFF fires. scripts/thresholds.py turns the two codes into thresholds, (on_code - 0.5) / base - 1 and (off_code + 0.5) / base - 1. A real-number SystemVerilog model of the channel (model/gulpix_model.sv) is fitted at each corner from short runs of the blocks, and serves the sequencer's benches and the records that are too long for transistors. doc/datasheet.rst describes the IP as a datasheet, with the sequencer's ports and timing and the main curves.
+
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run in a clean clone of commit e2f0af3 on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. The core (photoreceptor, follower, differencer, comparators, DAC switch and level-down shifters) is drawn, and every bench that holds it runs its C-only extraction. The reset loop, the DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core and "schematic" where it runs no drawn block (the dac bench). No figure comes from a model. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit ff6c6de on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (photoreceptor, follower, differencer, comparators, DAC switch and level-down shifters) is drawn, and every bench that holds it runs its C-only extraction. The reset loop, the DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
 
 ### 2.1 Rows of the specification
 
-The rows measured on transistors are listed in the following table.
+The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -85,8 +87,15 @@ The rows measured on transistors are listed in the following table.
 | differencer phase margin | at least 45 deg | 112.6 deg | 113.8 deg | 111.6 deg | extracted core |
 | DUMP loop phase margin, codes 0 and 63 | at least 45 deg | 56.2 deg | 56.8 deg | 55.6 deg | extracted core |
 | start-up from a 10 us supply ramp | at most 1000 us | 99.9 us | 127.8 us | 88.1 us | extracted core |
+| model against transistors, ON threshold at 1 nA | at most 2 % | 0.00 % | 0.10 % | 0.20 % | model and extracted core |
+| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 0.53 % | 1.21 % | 0.24 % | model |
+| sequencer testbench failures | 0 | 0 | | | logic |
+| unknown sequencer outputs after reset | 0 | 0 | | | logic |
+| setup slack, slow library corner, 5 % derate | at least 0 ns | 78.12 ns | | | routed |
+| hold slack, fast library corner, 5 % derate | at least 0 ns | 0.114 ns | | | routed |
+| routing and DRC violations | 0 | 0 | | | routed |
 
-The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The model, the sequencer and its flow are not built, so their rows are on the pending list.
+The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The model's ON threshold for a step was +19.28, +19.96 and +18.99 % against the transistors' +19.28, +20.06 and +19.18 %, and both searches bisect to 0.1 % of contrast. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
 
 The project's own rows of signoff/gulpix.toml are listed in the following table.
 
@@ -95,7 +104,16 @@ The project's own rows of signoff/gulpix.toml are listed in the following table.
 | wrong or missing events when a 100 ns RESET follows ON at code 48 and the code returns to 40 | 0 | 0 | 0 | 0 | extracted core |
 | supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 306.7 us | 389.1 us | 254.3 us | extracted core |
 
-The planted fault short_reset_delay (the timer mirror ten times too wide) was caught by the forced_reset row in the same run.
+The planted faults were caught in the same run as listed in the following table.
+
+| fault | slip | caught by |
+|---|---|---|
+| short_reset_delay | the reset timer's mirror ten times too wide | forced_reset, 1 event at every corner |
+| cm_too_small | Cm entered as 20 fF in the schematic and the layout script | photoreceptor_stability, 32.95 deg at fast_hot and 10 nA |
+| step_direction | the down search steps the code up | logic_bench, 99 failures |
+| cm_via_missing (core) | Cm's TopVia1 left out | LVS of signoff/gulpix_core.toml |
+
+cm_too_small also moves the model: in a hand run of the sequence bench at typical with the patch applied, the fitted photoreceptor damping fell from 1.71 to 0.70 at 1 nA and from 0.64 to 0.31 at 10 nA.
 
 ### 2.2 Figures for the design review
 
@@ -109,10 +127,10 @@ The same run printed the following figures, which have no row of their own. All 
 | forced reset width after a 100 ns RESET | forced_reset | 23.8 us | 23.4 us | 23.8 us |
 | VPR step, code 40 to 39, settled | channel | -0.82 mV | -0.74 mV | -0.94 mV |
 | VPR step, code 40 to 39, largest swing | channel | -0.88 mV | -0.90 mV | -0.95 mV |
-| ON code of the staircase 40 to 50 | channel | 48 | 49 | 48 |
-| OFF code of the staircase 39 to 30 | channel | 31 | 32 | 31 |
+| ON code recorded by gulpix_seq from a base of 40 | channel | 48 | 49 | 48 |
+| OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 32 | 31 |
 
-The staircase codes were read from the ON and OFF edges in the channel bench's data of the same run. The ON code is the first code at or above 40 (1 + T), and the OFF code the first at or below 40 (1 + T), for the step thresholds T of section 2.1 at every corner, so the lightless test agrees with the step thresholds within one code (2.5 %). The reset offset spreads by 7.4 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.9 % spread of the ON threshold and 1.9 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
+The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. The ON code is the first code at or above 40 (1 + T), and the OFF code the first at or below 40 (1 + T), for the step thresholds T of section 2.1 at every corner, so the lightless test agrees with the step thresholds within one code (2.5 %). On the model the sequencer read OFF at code 32 at typical and slow_cold and 31 at fast_hot, because the model's OFF thresholds for a step (-19.96, -19.18 and -20.84 %) sit 0.1 to 0.3 % inside the transistors', and at typical that moves 40 (1 + T) from just below code 32 to just above it. The reset offset spreads by 7.4 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.9 % spread of the ON threshold and 1.9 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
 
 ### 2.3 Drawn core
 
@@ -165,9 +183,15 @@ doc/corners.rst records the runs outside CI. Each block's shortest bench ran at 
 
 Every mean lies at least 6.7 sigma of its own corner inside the 15 to 25 % of the ON threshold row, and every sample inside it. The OFF threshold has no mismatch bench, so its sigma was not measured. Its step thresholds of section 2.1 lie 3.9 % (fast_hot) to 4.8 % (typical) inside the limits, which is 5.7 times the largest ON sigma.
 
+### 2.5 Model and sequencer
+
+The model bench fits the real-number model at each corner from short runs of the blocks with the core extracted, and doc/datasheet.rst (section 4.2) lists the fitted parameters of the run of section 2. The records that are too long for transistors ran on the model by `make model-records` at commit ff6c6de, with parameters fitted at typical by the sequence bench. The model's ON and OFF thresholds are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction because the model has one log slope, fitted near 1 nA, so this record says nothing about the transistors away from 1 nA. The model's 64-code DAC transfer has an INL of 0.0014 LSB, because its bit weights are fitted without mismatch. The sequencer against the model found both codes from every even base code of 8 to 52 within half an LSB of the model's step threshold, The ON error exceeded the 2.5 % of the sequencer row at bases of 10 (4.28 %) and 16 (2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base of 18 up.
+
+gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow took 245 s in the run of section 2.
+
 ## 3 Use
 
-The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy, pytest and gdstk. Only a run whose last line is SIGNOFF PASS is signed off. Until every item of signoff/pending is done, a whole run ends in SIGNOFF OPEN.
+The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models and d_cosim's Icarus shim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy, pytest and gdstk. Only a run whose last line is SIGNOFF PASS is signed off. A failed row that stands in signoff/pending turns the verdict into SIGNOFF OPEN.
 
 Set up and run the main job, the whole channel at the typical corner:
 
@@ -184,13 +208,15 @@ make ci
 
 `make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, which keeps each corner's log in build/, and each block's shortest bench at the seven crossed corners of benches/crossed.toml by `make crossings` (doc/corners.rst). The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
 
+`make logic` runs the sequencer's two Icarus testbenches, and `make flow` runs the OpenROAD flow in build/flow and remakes doc/seq_routed.png. `make model-records` fits the model at typical (by the sequence bench, in build/model_fit) and writes the model's records that are too long for transistors: the thresholds from 10 pA to 10 nA, the 64-code DAC transfer and the sequencer's search from every even base code of 8 to 52 (build/model_*.txt). `make curves RUN=DIR` draws the datasheet's curves into doc/ from the run folder of a `signoff run` of signoff/gulpix.toml (it needs matplotlib).
+
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold search, which is a command bench. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The whole-channel transients use KLU and a 1e15 ohm shunt on every node (benches/fixture.sp, failure notes 1.30 and 1.32); the loop-gain benches use Sparse. The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The whole-channel transients use KLU and a 1e15 ohm shunt on every node (benches/fixture.sp, failure notes 1.30 and 1.32); the loop-gain benches use Sparse. The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
-| channel | +50 % and -50 % light steps, test-mode entry under reset, code staircase 40 to 50, return to 40 under reset, staircase 39 to 30, with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, ON at codes 46 to 50, OFF at codes 34 to 30 and nothing else |
+| channel | +50 % and -50 % light steps, then test mode run by gulpix_seq itself (d_cosim of rtl/gulpix_seq.sv in Icarus, with its 10 MHz clock inside the co-simulation), with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, one ON and one OFF event in the searches and nothing else, and that check the recorded codes (ON 46 to 50, OFF 30 to 34, both found, done) |
 | threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, ON and OFF side by side, from a bracket of 8 to 33 % to one of 0.1 % contrast in 8 trials each; an end of the bracket is tried only if the search closes on it, so the figure always lies between a quiet and a firing trial |
 | mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each from a forced reset, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
 | latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
@@ -202,29 +228,39 @@ The benches are plain ngspice decks in benches/, except the threshold search, wh
 | startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
 | dac_startup | the same ramp with TEST high at code 40, time until the current taken from PD is within 1 LSB of its final value |
 | core_loop | photoreceptor loop gain at 10 nA opened at VFB on the extracted core, with the differencer held in reset (signoff/gulpix_core.toml) |
+| model | fits the model at the corner from four short runs (photoreceptor operating points and AC at 1 and 10 nA, one whole-channel transient, a VDIFF sweep of the comparators, the DAC bit by bit), finds the model's ON threshold for a step in Icarus and the transistors' with the threshold bench's search, and prints their difference |
+| sequence | the same fit, then gulpix_seq against the model in Icarus from a base of 40, and the difference between the threshold from its ON code and the model's step threshold |
+| logic | the self-checking testbench of gulpix_seq around the model (searches with events at the end of SETTLE and of a dwell, rst_n in mid-search, a model that never trips, bases of 63 and 0) and the reset test with unknown inputs (tb/) |
+| flow | the kit's stock OpenROAD flow on gulpix_seq with CORNERS = slow fast, then OpenSTA on the routed design at both corners with the 5 % derate, and the router's DRC count (flow/) |
 
 benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
 
 ### 4.1 Run times
 
-The run times of the same CI run are listed in the following table. They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and eight runs at once, so a run alone is faster. Each run is one ngspice process, except that the threshold bench runs its ON and OFF searches side by side, so its CPU seconds are twice its wall seconds.
+The run times of the same CI run are listed in the following table. They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and up to eight runs at once, so a run alone is faster. Each run is one ngspice or Icarus process at a time, except that the threshold bench runs its ON and OFF searches side by side, so its CPU seconds are twice its wall seconds, and the flow runs OpenROAD on all 8 cores, so only its wall time is given.
 
 | bench | runs | seconds per run | CPU seconds |
 |---|---|---|---|
-| mismatch | 30 | 80 to 152 | 3157 |
-| threshold | 3 | 232 to 263 | 1484 |
-| dac | 30 | 27 to 35 | 947 |
-| channel | 3 | 173 to 179 | 529 |
-| latency | 3 | 76 to 77 | 230 |
-| dac_startup | 3 | 43 to 94 | 220 |
-| forced_reset | 3 | 51 to 65 | 169 |
-| startup | 3 | 49 to 59 | 163 |
-| stability | 12 | 6 to 10 | 105 |
-| disturbance | 3 | 29 to 39 | 100 |
-| power | 1 | 15 | 15 |
-| fault short_reset_delay (forced_reset) | 3 | 65 to 76 | 210 |
+| mismatch | 30 | 82 to 155 | 3546 |
+| threshold | 3 | 240 to 297 | 1600 |
+| dac | 30 | 26 to 39 | 974 |
+| channel | 3 | 244 to 254 | 752 |
+| model | 3 | 197 to 211 | 606 |
+| startup | 3 | 66 to 83 | 231 |
+| latency | 3 | 69 to 79 | 223 |
+| sequence | 3 | 59 to 84 | 223 |
+| dac_startup | 3 | 42 to 94 | 215 |
+| forced_reset | 3 | 49 to 52 | 151 |
+| stability | 12 | 7 to 12 | 114 |
+| disturbance | 3 | 28 to 30 | 86 |
+| logic | 1 | 34 | 34 |
+| power | 1 | 13 | 13 |
+| flow | 1 | 245 (wall) | |
+| fault short_reset_delay (forced_reset) | 3 | 60 to 72 | 201 |
+| fault cm_too_small (stability) | 9 | 5 to 10 | 81 |
+| fault step_direction (logic) | 1 | 24 | 24 |
 
-The benches add up to about 7330 CPU seconds. signoff reported 826 s of wall time for the rows of signoff/gulpix.toml and 77 s for its fault, and about 16 s for the whole of signoff/gulpix_core.toml (DRC 8 s, the loop row 4 s, the fault 2 s, LVS and extraction 1 s each). The whole of .ci/run took 920 s of wall time, within the aim of 30 minutes on 8 cores. On a machine with 2 cores it would take roughly an hour, and the mismatch bench is 43 % of it. A clean-clone run of .ci/run at commit 0774ec2 took 1903 s. Since then the threshold search closes in 8 trials in place of 11, and the fault reruns the 450 us forced_reset bench in place of the 3.3 ms channel bench (design review U4).
+The benches and faults add up to about 9070 CPU seconds and the flow's 245 s on 8 cores. signoff reported 1176 s of wall time for the rows of signoff/gulpix.toml and 132 s for its faults, and about 15 s for the whole of signoff/gulpix_core.toml (DRC 7 s, the loop row 4 s, the fault 2 s, LVS and extraction 1 s each). The whole of .ci/run took 1400 s of wall time, within the aim of 30 minutes on 8 cores. On a machine with 2 cores it would take well over an hour, and the mismatch bench is 39 % of it. The previous clean-clone run, at commit e2f0af3 before the model, the sequencer and its flow, took 920 s.
 
 ### 4.2 ON threshold from light ramps
 
@@ -252,6 +288,8 @@ An earlier version of this bench, at commit 1401777 on the schematic before the 
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built: the real-number model, the sequencer and its OpenROAD flow, scripts/thresholds.py, and the two planted faults that wait for the model and the sequencer (the reset-timer fault and the layout fault are built and caught). It also lists one budget of the plan that hand runs showed as open, the charge that a DAC code step puts on PD. CI prints the list before the sign-off run. Every transistor row of the specification is met at every corner with the core extracted.
+Every row of the specification is met at every corner, with the core extracted where the row asks for it, and every part of the specification is built. signoff/pending, which CI prints before the sign-off run, holds one item of the project's own: a budget of the plan that hand runs showed as open, the charge that a DAC code step puts on PD (16 to 46 aC against 20 aC). The channel bench's searches still trip at the codes of the step thresholds at every corner.
+
+One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model, with its default release delay of 1 us (0.70 us fitted at typical), releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
 
 Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench, at most 389 us at slow_cold). Normal mode does not wait for the DAC, because OUT then sits on DUMP.

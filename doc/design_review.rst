@@ -194,7 +194,7 @@ by that bench in every sign-off run.
        only after SETTLE. The reset loop itself never ends a forced reset
        before its timer (T6).
      - logic bench (SETTLE and dwell cases); tests/test_release_step.py,
-       a listed miss (section 2, V3)
+       a listed miss (V3)
    * - U1
      - The half-size reset dummy on FG took back a whole channel charge that
        grows with VDDA, while the slowly released switch gave most of its

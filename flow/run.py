@@ -121,7 +121,9 @@ def main(arguments):
     work = os.path.abspath(options.work)
     if not work.startswith(os.path.join(ROOT, "build") + os.sep):
         raise FlowError(f"the flow folder {work} must lie under build/")
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set; it must name the OpenROAD-flow-scripts flow folder")
     if not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise FlowError(f"no OpenROAD flow at {flow_home}")
 

@@ -92,3 +92,18 @@ def test_missing_slack_fails(drop):
 def test_garbled_slack_fails(text):
     with pytest.raises(FlowError):
         parse_slack(text)
+
+
+# ----------------------------------------------------------------------------
+# Flow location
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flow_home", [None, "", "nokit"])
+def test_a_missing_flow_fails(monkeypatch, tmp_path, flow_home):
+    from flow import run
+    if flow_home is None:
+        monkeypatch.delenv("FLOW_HOME", raising=False)
+    else:
+        monkeypatch.setenv("FLOW_HOME", str(tmp_path / flow_home) if flow_home else "")
+    with pytest.raises(FlowError):
+        run.main(["--work", os.path.join(run.ROOT, "build", "flow_test_unused")])

@@ -61,7 +61,7 @@ The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base c
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run in a clean clone of commit ff6c6de on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (photoreceptor, follower, differencer, comparators, DAC switch and level-down shifters) is drawn, and every bench that holds it runs its C-only extraction. The reset loop, the DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit ff6c6de on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. A second clean-clone run at commit 82b47ee, after the flow script was made to take the flow from FLOW_HOME alone, printed the same value for every row and ended in SIGNOFF PASS in 1339 s. The core (photoreceptor, follower, differencer, comparators, DAC switch and level-down shifters) is drawn, and every bench that holds it runs its C-only extraction. The reset loop, the DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
 
 ### 2.1 Rows of the specification
 

@@ -7,10 +7,13 @@ gulpix channel: light steps, then test mode run by gulpix_seq at 1 nA
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* supplies and bias
-vdda    vdda  0 {vdd}
-vddd    vddd  0 {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+* supplies, each rail through 10 ohm, and bias
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vddd}
+rvdda   supply vdda 10
+rvddr   supply vddr 10
+rvddd   logic  vddd 10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 
 * light in nA: 1, +50 %, -50 %, then dark for test mode
 vlight  light 0 pwl(0 1 200u 1 201u 1.5 500u 1.5 501u 0.75 900u 0.75 901u 0)
@@ -58,7 +61,7 @@ xinputs reset_in test_in code0_in code1_in code2_in code3_in code4_in code5_in
 +       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
+xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f

@@ -11,10 +11,13 @@ gulpix core: photoreceptor loop gain at 10 nA on the extracted core
 .include circuits/bias.sp
 .include circuits/dac.sp
 
-* supplies and bias currents
-vdda    vdda  0     {vdd}
-vddd    vddd  0     {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
+* supplies, each rail through 10 ohm, and bias currents
+vsupply supply 0     {vdd}
+vlogic  logic  0     {vddd}
+rvdda   supply vdda  10
+rvddr   supply vddr  10
+rvddd   logic  vddd  10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 gulpix_bias
 ipr     ib_pr  0      20n
 rpr     ib_pr  0      10g
 isf     vdda   ib_sf  10n
@@ -25,21 +28,23 @@ ion     vdda   ib_on  10n
 ron     vdda   ib_on  10g
 ioff    vdda   ib_off 10n
 roff    vdda   ib_off 10g
+irst    vdda   ib_rst 5n
+rrst    vdda   ib_rst 10g
 
 * photodiode
 .param iph=10n
 iph     pd  0   {iph}
 cpd     pd  0   100f
 
-* core in normal mode with the differencer held in reset, which gives FG a
-* firm operating point and leaves the photoreceptor loop as it is
-xcore   pd vdda vpr vfb vsf fg vdiff vc2 0 con coff 0 0 on off out dump 0 vdda
-+       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
+* core in normal mode with RESET high, so the differencer is held in reset,
+* which gives FG a firm operating point and leaves the photoreceptor loop as it is
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 con coff rst_b vddr on off out dump 0 vddr
++       ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda vddr vddd 0 gulpix_core
 rc2     vc2   vdiff 1m
 
 * test DAC at code 0, every unit parked on DUMP
-xdac    0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda out dump ramp ramp
-+       ib_off ib_sf ib_pr vdda 0 gulpix_dac
+xdac    0 vddr 0 vddr 0 vddr 0 vddr 0 vddr 0 vddr out dump ramp ramp
++       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
 
 * photoreceptor loop, opened at the feedback gate
 lpr     vpr vfb 1t

@@ -10,9 +10,12 @@ gulpix DAC linearity into the photodiode node
 .include circuits/dac.sp
 .include circuits/dac_switch.sp
 
-* supplies
-vdda    vdda     0        {vdd}
-vddd    vddd     0        {vddd}
+* supplies, each rail through 10 ohm
+vsupply supply   0        {vdd}
+vlogic  logic    0        {vddd}
+rvdda   supply   vdda     10
+rvddr   supply   vddr     10
+rvddd   logic    vddd     10
 
 * bias currents
 ipr     ib_pr    0        20n
@@ -25,7 +28,9 @@ ion     vdda     ib_on    10n
 ron     vdda     ib_on    10g
 ioff    vdda     ib_off   10n
 roff    vdda     ib_off   10g
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
+irst    vdda     ib_rst   5n
+rrst    vdda     ib_rst   10g
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 gulpix_bias
 
 * photodiode and front end
 iph     pd       0        1n
@@ -37,43 +42,43 @@ xsf     vpr vsf ib_sf vdda 0 gulpix_sf
 vtest   test_in  0        {vddd}
 rtest   test_in  test_a   1k
 xbtest  test_x   test_a   vddd 0 sg13g2_buf_1
-xuptest test_x   t        t_b   vddd vdda 0 gulpix_level_up
+xuptest test_x   t        t_b   vddd vddr 0 gulpix_level_up
 
 * code inputs, set by the sweep below
 vcode0  code0_in 0        0
 rcode0  code0_in code0_a  1k
 xbcode0 code0_x  code0_a  vddd 0 sg13g2_buf_1
-xup0    code0_x  b0       b0_b  vddd vdda 0 gulpix_level_up
+xup0    code0_x  b0       b0_b  vddd vddr 0 gulpix_level_up
 
 vcode1  code1_in 0        0
 rcode1  code1_in code1_a  1k
 xbcode1 code1_x  code1_a  vddd 0 sg13g2_buf_1
-xup1    code1_x  b1       b1_b  vddd vdda 0 gulpix_level_up
+xup1    code1_x  b1       b1_b  vddd vddr 0 gulpix_level_up
 
 vcode2  code2_in 0        0
 rcode2  code2_in code2_a  1k
 xbcode2 code2_x  code2_a  vddd 0 sg13g2_buf_1
-xup2    code2_x  b2       b2_b  vddd vdda 0 gulpix_level_up
+xup2    code2_x  b2       b2_b  vddd vddr 0 gulpix_level_up
 
 vcode3  code3_in 0        0
 rcode3  code3_in code3_a  1k
 xbcode3 code3_x  code3_a  vddd 0 sg13g2_buf_1
-xup3    code3_x  b3       b3_b  vddd vdda 0 gulpix_level_up
+xup3    code3_x  b3       b3_b  vddd vddr 0 gulpix_level_up
 
 vcode4  code4_in 0        0
 rcode4  code4_in code4_a  1k
 xbcode4 code4_x  code4_a  vddd 0 sg13g2_buf_1
-xup4    code4_x  b4       b4_b  vddd vdda 0 gulpix_level_up
+xup4    code4_x  b4       b4_b  vddd vddr 0 gulpix_level_up
 
 vcode5  code5_in 0        0
 rcode5  code5_in code5_a  1k
 xbcode5 code5_x  code5_a  vddd 0 sg13g2_buf_1
-xup5    code5_x  b5       b5_b  vddd vdda 0 gulpix_level_up
+xup5    code5_x  b5       b5_b  vddd vddr 0 gulpix_level_up
 
 * DAC and output switch
 * The sense source sits between the switch and PD, so it reads the current taken from PD.
 xdac    b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b out dump ramp ramp
-+       ib_off ib_sf ib_pr vdda 0 gulpix_dac
++       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
 xdsw    out pd_sense dump t t_b vdda 0 gulpix_dac_switch
 vsense  pd       pd_sense 0
 

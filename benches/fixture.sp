@@ -8,15 +8,8 @@
 * fails. The loop-gain benches keep Sparse, which KLU does not match there.
 .options klu
 
-* A 1e15 ohm shunt on every node keeps Newton from stalling on the
-* high-impedance bias nodes at a logic edge: with KLU alone one mismatch
-* sample at fast_hot stopped with a time step too small on IB_PR at a RESET
-* edge. It leaks 1 fA per volt, 1e-6 of the 1 nA photocurrent, and moves FG
-* by a few microvolts over a whole run.
-.options rshunt=1e15
-
 * bias currents with a 10 Gohm source impedance
-.subckt bench_bias IB_PR IB_SF IB_DIFF IB_ON IB_OFF VDDA VSS
+.subckt bench_bias IB_PR IB_SF IB_DIFF IB_ON IB_OFF IB_RST VDDA VSS
 ipr     IB_PR   VSS     20n
 rpr     IB_PR   VSS     10g
 isf     VDDA    IB_SF   10n
@@ -27,6 +20,8 @@ ion     VDDA    IB_ON   10n
 ron     VDDA    IB_ON   10g
 ioff    VDDA    IB_OFF  10n
 roff    VDDA    IB_OFF  10g
+irst    VDDA    IB_RST  5n
+rrst    VDDA    IB_RST  10g
 .ends bench_bias
 
 * logic input through 1 kohm and a kit buffer on VDDD

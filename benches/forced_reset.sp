@@ -7,10 +7,17 @@ gulpix forced reset: 100 ns RESET after an ON event at code 48, code back to 40
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* supplies and bias
-vdda    vdda  0 {vdd}
-vddd    vddd  0 {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+* KLU found no operating point here without a shunt on every node (NaN on the
+* inner nodes of the reset loop's latch stacks), so this bench takes Sparse.
+.options sparse
+
+* supplies, each rail through 10 ohm, and bias
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vddd}
+rvdda   supply vdda 10
+rvddr   supply vddr 10
+rvddd   logic  vddd 10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 
 * dark, test mode throughout
 vlight  light 0 0
@@ -48,21 +55,21 @@ xinputs reset_in vddd zero_in zero_in code2_in code3_in code4_in code5_in
 +       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
+xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f
 
 .control
-save v(on) v(off) v(vdda) v(vddd) v(reset) v(xdut.rst)
+save v(on) v(off) v(vddr) v(vddd) v(reset) v(xdut.rst_b)
 tran 0.5u 450u
 set wr_singlescale
 wrdata forced_reset.txt v(on) v(off) v(vddd)
 
 * forced reset and ON pulse widths, from the RESET pulse and the ON edge
-let half_vdda = 0.5*v(vdda)[0]
+let half_vddr = 0.5*v(vddr)[0]
 let half_vddd = 0.5*v(vddd)[0]
-meas tran reset_s trig v(reset) val=$&half_vddd rise=1 td=150u targ v(xdut.rst) val=$&half_vdda fall=1 td=150u
+meas tran reset_s trig v(reset) val=$&half_vddd rise=1 td=150u targ v(xdut.rst_b) val=$&half_vddr rise=1 td=150u
 meas tran on_pulse_s trig v(on) val=$&half_vddd rise=1 targ v(on) val=$&half_vddd fall=1
 let reset_width_us = 1e6*reset_s
 let on_width_us = 1e6*on_pulse_s

@@ -7,10 +7,13 @@ gulpix latency: +50 % and -50 % steps at 1 nA to the ON and OFF outputs
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* supplies and bias
-vdda    vdda  0 {vdd}
-vddd    vddd  0 {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+* supplies, each rail through 10 ohm, and bias
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vddd}
+rvdda   supply vdda 10
+rvddr   supply vddr 10
+rvddd   logic  vddd 10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 
 * light in nA: +50 % at 200 us, back to 1 under reset, -50 % at 700 us
 vlight  light 0 pwl(0 1 200u 1 201u 1.5 500u 1.5 501u 1 700u 1 701u 0.5)
@@ -25,7 +28,7 @@ xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
 +       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
+xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f

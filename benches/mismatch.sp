@@ -35,10 +35,13 @@ gulpix mismatch: ON threshold at 1 nA from exponential light ramps of three rate
 .param stop3    = {ramp3 + ln(top3/1.1)/rate3}
 .param finish   = {stop3 + 1u}
 
-* supplies and bias
-vdda    vdda  0 {vdd}
-vddd    vddd  0 {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+* supplies, each rail through 10 ohm, and bias
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vddd}
+rvdda   supply vdda 10
+rvddr   supply vddr 10
+rvddd   logic  vddd 10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 
 * light in nA: 1 under reset, +10 % in 1 us, then exp(rate t) until the stop
 * The light falls back to 1 over 1 us, 2 us after RESET is asserted at the stop.
@@ -59,7 +62,7 @@ xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
 +       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
+xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f

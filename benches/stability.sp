@@ -9,10 +9,13 @@ gulpix stability: photoreceptor, differencer and DUMP replica loop gains
 .include circuits/bias.sp
 .include circuits/dac.sp
 
-* supplies and bias currents
-vdda    vdda  0     {vdd}
-vddd    vddd  0     {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
+* supplies, each rail through 10 ohm, and bias currents
+vsupply supply 0     {vdd}
+vlogic  logic  0     {vddd}
+rvdda   supply vdda  10
+rvddr   supply vddr  10
+rvddd   logic  vddd  10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 gulpix_bias
 ipr     ib_pr  0      20n
 rpr     ib_pr  0      10g
 isf     vdda   ib_sf  10n
@@ -23,18 +26,27 @@ ion     vdda   ib_on  10n
 ron     vdda   ib_on  10g
 ioff    vdda   ib_off 10n
 roff    vdda   ib_off 10g
+irst    vdda   ib_rst 5n
+rrst    vdda   ib_rst 10g
 
 * photodiode
 .param iph=1n
 iph     pd  0   {iph}
 cpd     pd  0   100f
 
-* core in normal mode, reset released
+* core in normal mode, RESET low, so the reset loop rests with the switch open
 * A 1 Tohm resistor holds FG at the reset level, which junction leakage alone
 * would not, and is open above 100 Hz.
-xcore   pd vdda vpr vfb vsf fg vdiff vc2 vdda con coff 0 0 on off out dump t t_b
-+       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
+xcore   pd vdda vpr vfb vsf fg vdiff vc2 con coff rst_b 0 on off out dump t t_b
++       ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda vddr vddd 0 gulpix_core
 rfg     fg    vdiff 1t
+
+* comparator outputs held at their idle levels for the operating point
+* With CON and COFF free, gmin and source stepping failed in the reset loop and
+* the transient operating point left the channel in reset. The inductors are
+* open in every AC run.
+lcon    con   0     1t
+lcoff   coff  vdda  1t
 
 * test DAC, at code 0 in normal mode or at code 63 in test mode
 .param code=0
@@ -43,7 +55,7 @@ vbitsb  bits_b 0     {vdd*(1-code/63)}
 vtest   t      0     {vdd*code/63}
 vtestb  t_b    0     {vdd*(1-code/63)}
 xdac    bits bits_b bits bits_b bits bits_b bits bits_b bits bits_b bits bits_b out dump ramp dump_fb
-+       ib_off ib_sf ib_pr vdda 0 gulpix_dac
++       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
 
 * photoreceptor loop, opened at the feedback gate
 lpr     vpr vfb 1t
@@ -51,6 +63,8 @@ cpr     vfb injpr 1
 vinjpr  injpr 0 dc 0 ac 1
 
 * differencer loop, opened at the top plate of C2
+* MDP's gate-drain overlap also joins FG to VDIFF and stays closed, so the
+* margin is that of the loop through C2 alone.
 ldiff   vdiff vc2 1t
 cdiff   vc2 injdiff 1
 vinjdiff injdiff 0 dc 0 ac 1

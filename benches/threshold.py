@@ -79,16 +79,19 @@ def channel_bench(header, netlist, light):
 .include "{ROOT}/circuits/gulpix.sp"
 .include "{ROOT}/benches/fixture.sp"
 
-vdda    vdda  0 {{vdd}}
-vddd    vddd  0 {{vddd}}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+vsupply supply 0 {{vdd}}
+vlogic  logic  0 {{vddd}}
+rvdda   supply vdda 10
+rvddr   supply vddr 10
+rvddd   logic  vddd 10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 vlight  light 0 pwl({light})
 xpd     pd light 0 bench_photodiode
 vreset  reset_in 0 pwl(0 {{vddd}} {RELEASE} {{vddd}} {RELEASE + 10e-9} 0)
 vzero   zero_in  0 0
 xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
 +       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
+xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f

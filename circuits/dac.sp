@@ -3,21 +3,21 @@
 * ============================================================================
 
 .subckt gulpix_dac B0 B0_B B1 B1_B B2 B2_B B3 B3_B B4 B4_B B5 B5_B OUT DUMP
-+ RAMP DUMP_FB VBN_OFF VBN_SF VBP_PR VDDA VSS
++ RAMP DUMP_FB VBN_OFF VBN_SF VBP_PR VDDA VDDR VSS
 
 * 0.5 nA copies of IB_OFF
 xmref1  REF    VBN_OFF REF1   VSS  sg13_hv_nmos w=0.4u  l=25u            $ two IB_OFF diode units in series
 xmref2  REF1   VBN_OFF VSS    VSS  sg13_hv_nmos w=0.4u  l=25u
-xmrp    REF    REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
-xmrm    USET   REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
-xmrh    VH     REF     VDDA   VDDA sg13_hv_pmos w=1u    l=5u
+xmrp    REF    REF     VDDR   VDDR sg13_hv_pmos w=1u    l=5u
+xmrm    USET   REF     VDDR   VDDR sg13_hv_pmos w=1u    l=5u
+xmrh    VH     REF     VDDR   VDDR sg13_hv_pmos w=1u    l=5u
 
 * unit gate line, 25 pA per unit
 * The 20 unit reference takes 0.5 nA, which alone would charge the unit gates in about 3 ms
 * and settle them with a time constant near 200 us. A follower therefore drives the line and
 * the reference sets only its gate, so the line sits exactly where the reference sinks 0.5 nA.
 xmdio   USET   VBN_U   VSS    VSS  sg13_hv_nmos w=0.75u l=33u m=20      $ 20 units, shared error is only gain
-xmuf    VDDA   USET    VBN_U  VSS  sg13_hv_nmos w=1u    l=1u             $ follower, 5 nA
+xmuf    VDDR   USET    VBN_U  VSS  sg13_hv_nmos w=1u    l=1u             $ follower, 5 nA
 xmus    VBN_U  VBN_OFF VSS    VSS  sg13_hv_nmos w=0.4u  l=25u   m=5      $ five IB_OFF units, 5 nA
 xcus    USET   VSS cap_cmim w=18.3u l=18.3u                                 $ 0.5 pF, dominant pole of the loop
 
@@ -30,19 +30,25 @@ xmvhb   VHB    VHB     VSS    VSS  sg13_hv_nmos w=0.3u  l=13u   m=20     $ unit 
 xcvh    VH     VSS cap_cmim w=36.5u l=36.5u                                 $ 2 pF over the unit array
 
 * start-up of both lines
-* VH is charged at 40 nA until the stack below it draws about half its current, and USET
+* VH is charged at about 50 nA until the stack below it draws about half its current, and USET
 * is held at VH meanwhile. USET settles 0.1 to 0.2 V above VH over the corners, so the loop
 * then takes it the rest of the way from below and the unit line never overshoots. The cap
-* to VDDA raises HSTART with the supply, so the charge starts at once.
+* to VDDR raises HSTART with the supply, so the charge starts at once.
 xmhd    HSTART   VHB      VSS    VSS  sg13_hv_nmos w=0.3u  l=13u   m=4
-xmhp    HSTART   REF      VDDA   VDDA sg13_hv_pmos w=0.5u  l=20u          $ 60 pA
-xchk    HSTART   VDDA cap_cmim w=3.7u l=3.7u                                $ 20 fF
+xmhp    HSTART   REF      VDDR   VDDR sg13_hv_pmos w=0.5u  l=20u          $ 60 pA
+xchk    HSTART   VDDR cap_cmim w=3.7u l=3.7u                                $ 20 fF
 xmhi1   HSTART_B HSTART   VSS    VSS  sg13_hv_nmos w=0.3u  l=0.45u
-xmhi2   HSTART_B HSTART   VDDA   VDDA sg13_hv_pmos w=0.3u  l=0.4u
-xmhc1   HCHG     VBP_PR   VDDA   VDDA sg13_hv_pmos w=2u    l=4u           $ 40 nA, twice IB_PR
-xmhc2   VH       HSTART_B HCHG   VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmhi2   HSTART_B HSTART   VDDR   VDDR sg13_hv_pmos w=0.3u  l=0.4u
+
+* charge source
+* A long pFET switch on VDDR charges VH, so the end of the charge moves no bias line. A 2/4 um
+* copy of VBP_PR did the job before, and its drain jump as the charge stopped kicked that
+* line, which every photoreceptor load shares, by 1 mV. The switch gives 33 to 60 nA over
+* the corners.
+xmhc1   HCHG     HSTART_B VDDR   VDDR sg13_hv_pmos w=0.15u l=40u
+xmhc2   VH       HSTART_B HCHG   VDDR sg13_hv_pmos w=0.15u l=40u
 xmht1   USET     HSTART   VH     VSS  sg13_hv_nmos w=0.3u  l=0.45u
-xmht2   USET     HSTART_B VH     VDDA sg13_hv_pmos w=0.3u  l=0.4u
+xmht2   USET     HSTART_B VH     VDDR sg13_hv_pmos w=0.3u  l=0.4u
 
 * bit sinks
 * The PDK draws the width error of an m-multiplied device once for all its copies, so no
@@ -107,55 +113,57 @@ xmsd5   DUMP   G5_B    S5     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmdo5   OUT    G5_B    OUT    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 * steering gate drivers
-* Transmission gates pass VH. An nFET alone stops one threshold below VDDA, short of VH at
-* slow_cold, and a pFET with its well on VDDA is cut off by body effect at fast_hot.
+* Transmission gates pass VH. An nFET alone stops one threshold below VDDR, short of VH at
+* slow_cold, and a pFET with its well on VDDR is cut off by body effect at fast_hot.
 xmgn0   VH     B0      G0     VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmgp0   VH     B0_B    G0     VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmgp0   VH     B0_B    G0     VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmgl0   G0     B0_B    VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 xmbn0   VH     B0_B    G0_B   VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmbp0   VH     B0      G0_B   VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmbp0   VH     B0      G0_B   VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmbl0   G0_B   B0      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 xmgn1   VH     B1      G1     VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmgp1   VH     B1_B    G1     VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmgp1   VH     B1_B    G1     VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmgl1   G1     B1_B    VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 xmbn1   VH     B1_B    G1_B   VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmbp1   VH     B1      G1_B   VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmbp1   VH     B1      G1_B   VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmbl1   G1_B   B1      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 xmgn2   VH     B2      G2     VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmgp2   VH     B2_B    G2     VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmgp2   VH     B2_B    G2     VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmgl2   G2     B2_B    VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 xmbn2   VH     B2_B    G2_B   VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmbp2   VH     B2      G2_B   VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmbp2   VH     B2      G2_B   VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmbl2   G2_B   B2      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 xmgn3   VH     B3      G3     VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmgp3   VH     B3_B    G3     VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmgp3   VH     B3_B    G3     VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmgl3   G3     B3_B    VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 xmbn3   VH     B3_B    G3_B   VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmbp3   VH     B3      G3_B   VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmbp3   VH     B3      G3_B   VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmbl3   G3_B   B3      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 xmgn4   VH     B4      G4     VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmgp4   VH     B4_B    G4     VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmgp4   VH     B4_B    G4     VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmgl4   G4     B4_B    VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 xmbn4   VH     B4_B    G4_B   VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmbp4   VH     B4      G4_B   VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmbp4   VH     B4      G4_B   VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmbl4   G4_B   B4      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 xmgn5   VH     B5      G5     VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmgp5   VH     B5_B    G5     VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmgp5   VH     B5_B    G5     VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmgl5   G5     B5_B    VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 xmbn5   VH     B5_B    G5_B   VSS  sg13_hv_nmos w=0.15u l=0.45u
-xmbp5   VH     B5      G5_B   VDDA sg13_hv_pmos w=0.15u l=0.4u
+xmbp5   VH     B5      G5_B   VDDR sg13_hv_pmos w=0.15u l=0.4u
 xmbl5   G5_B   B5      VSS    VSS  sg13_hv_nmos w=0.15u l=0.45u
 
 * DUMP replica of the photodiode node
 * The replica runs the input device and load of the photoreceptor at a tenth of their current,
 * so DUMP settles at the PD level over corners. The nFET stack keeps the geometry of the input
 * device, whose threshold depends on its length. The follower gate DUMP_FB is joined to RAMP
-* one level up, so that the stability bench can open the loop there.
+* one level up, so that the stability bench can open the loop there. The load copies VBP_PR,
+* so it sits on VDDA with the IB_PR diode. On VDDR its 170 fF of gate would couple every step
+* of the switching rail into the photoreceptor bias, and its current is steady.
 xmrn0   RCAS   DUMP    RN1    VSS  sg13_hv_nmos w=2u    l=1u             $ input device of the photoreceptor
 xmrn1   RN1    DUMP    RN2    VSS  sg13_hv_nmos w=2u    l=1u
 xmrn2   RN2    DUMP    RN3    VSS  sg13_hv_nmos w=2u    l=1u
@@ -168,7 +176,7 @@ xmrn8   RN8    DUMP    RN9    VSS  sg13_hv_nmos w=2u    l=1u
 xmrn9   RN9    DUMP    VSS    VSS  sg13_hv_nmos w=2u    l=1u
 xmrc    RAMP   VBN_SF  RCAS   VSS  sg13_hv_nmos w=1u    l=0.5u           $ cascode at the photoreceptor density
 xmrl    RAMP   VBP_PR  VDDA   VDDA sg13_hv_pmos w=1u    l=36u            $ a tenth of the IB_PR diode current
-xmrf    VDDA   DUMP_FB DUMP   VSS  sg13_hv_nmos w=1u    l=1u             $ supplies the dumped current
+xmrf    VDDR   DUMP_FB DUMP   VSS  sg13_hv_nmos w=1u    l=1u             $ supplies the dumped current
 xmka    DUMP   VBN_U   VSS    VSS  sg13_hv_nmos w=0.5u  l=2.2u           $ keeps the loop alive at code 63
 xcm     RAMP   DUMP cap_cmim w=8.2u l=8.2u                                 $ 100 fF, damps the loop at full dump current
 

@@ -1,8 +1,8 @@
 * ============================================================================
-* level_up.sp   VDDD to VDDA level shifter
+* level_up.sp   VDDD to VDDR level shifter
 * ============================================================================
 
-.subckt gulpix_level_up IN OUT OUT_B VDDD VDDA VSS
+.subckt gulpix_level_up IN OUT OUT_B VDDD VDDR VSS
 
 * input inverter
 xmpi    IN_B  IN    VDDD VDDD sg13_hv_pmos w=0.3u l=0.4u
@@ -13,8 +13,8 @@ xmn1    OUT_B IN    VSS  VSS  sg13_hv_nmos w=2u   l=0.45u         $ 7:1 over the
 xmn2    OUT   IN_B  VSS  VSS  sg13_hv_nmos w=2u   l=0.45u
 
 * cross-coupled loads
-xmp1    OUT_B OUT   VDDA VDDA sg13_hv_pmos w=0.3u l=1u            $ weak, a seventh of the pull-down
-xmp2    OUT   OUT_B VDDA VDDA sg13_hv_pmos w=0.3u l=1u
+xmp1    OUT_B OUT   VDDR VDDR sg13_hv_pmos w=0.3u l=1u            $ weak, a seventh of the pull-down
+xmp2    OUT   OUT_B VDDR VDDR sg13_hv_pmos w=0.3u l=1u
 
 * wire loads (estimates)
 xcw1    IN_B  VSS cparasitic c=1f

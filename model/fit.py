@@ -241,9 +241,12 @@ def power_exponent(low, high, ratio):
 # Decks
 # ----------------------------------------------------------------------------
 
-BIAS = """vdda    vdda    0       {vdd}
-vddd    vddd    0       {vddd}
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 gulpix_bias
+BIAS = """vsupply supply  0       {vdd}
+vlogic  logic   0       {vddd}
+rvdda   supply  vdda    10
+rvddr   supply  vddr    10
+rvddd   logic   vddd    10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 gulpix_bias
 ipr     ib_pr   0       20n
 rpr     ib_pr   0       10g
 isf     vdda    ib_sf   10n
@@ -254,14 +257,16 @@ ion     vdda    ib_on   10n
 ron     vdda    ib_on   10g
 ioff    vdda    ib_off  10n
 roff    vdda    ib_off  10g
+irst    vdda    ib_rst  5n
+rrst    vdda    ib_rst  10g
 """
 
-# core held in reset with the DAC parked at code 0
+# core held in reset by RESET_A, with the DAC parked at code 0
 CORE = """vlow    low     0       0
-xcore   pd vdda vpr vpr vsf fg vdiff vdiff low con coff low low on off out dump low vdda
-+       ib_pr ib_sf ib_diff ib_on ib_off vdda vddd 0 gulpix_core
-xdac    low vdda low vdda low vdda low vdda low vdda low vdda out dump ramp ramp
-+       ib_off ib_sf ib_pr vdda 0 gulpix_dac
+xcore   pd vdda vpr vpr vsf fg vdiff vdiff con coff rst_b vddr on off out dump low vddr
++       ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda vddr vddd 0 gulpix_core
+xdac    low vddr low vddr low vddr low vddr low vddr low vddr out dump ramp ramp
++       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
 """
 
 
@@ -287,9 +292,24 @@ def photoreceptor_deck(header, netlist):
     return "\n".join(lines)
 
 
+def inner_net(netlist, instance, net):
+    """The probe name of a net inside a block of the core, in the schematic or the extraction.
+
+    The extraction is flat, and names the net INSTANCE_NET inside the core.
+    """
+    if not os.path.isfile(netlist):
+        raise FitError(f"{netlist}: no such file")
+    flat = f"{instance}_{net}".lower()
+    with open(netlist) as handle:
+        if re.search(rf"(?i)(^|\s){re.escape(flat)}(\s|$)", handle.read(), re.MULTILINE):
+            return f"xcore.{flat}"
+    return f"xcore.{instance}.{net}".lower()
+
+
 def comparator_deck(header, netlist, centre):
     # RESET_A is held high so the latches of the reset loop stay defined at
     # every point of the sweep; their input inverters are what is read.
+    set_on_b, trip_off = inner_net(netlist, "xreset", "set_on_b"), inner_net(netlist, "xreset", "trip_off")
     return "\n".join([
         "gulpix model fit: comparator trip points from a sweep of VDIFF",
         f'.include "{header}"',
@@ -300,12 +320,11 @@ def comparator_deck(header, netlist, centre):
         "cpd     pd      0       100f",
         f"vvdiff  vdiff   0       {centre:.6f}",
         CORE,
-        "xreset  con coff vdda ib_diff rst rst_b ev_on ev_off vdda 0 gulpix_reset",
         "",
         ".control",
         "set wr_singlescale",
         f"dc vvdiff {centre - SWEEP_SPAN:.6f} {centre + SWEEP_SPAN:.6f} {SWEEP_STEP:g}",
-        "wrdata comparators.txt v(xreset.set_on_b) v(xreset.trip_off) v(vdda)",
+        f"wrdata comparators.txt v({set_on_b}) v({trip_off}) v(vddr)",
         ".endc",
         ".end",
         "",
@@ -325,14 +344,14 @@ def dac_deck(header, netlist, pd_level):
         lines += [f"vb{bit}     b{bit}      0       0", f"vb{bit}b    b{bit}b     0       {{vdd}}"]
     lines += [
         "xdac    b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b out dump ramp ramp",
-        "+       ib_off ib_sf ib_pr vdda 0 gulpix_dac",
+        "+       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac",
         "",
         ".control",
         "setplot const",
         "let high = 0",
         "op",
         "let dac_zero = -i(vout)",
-        "let const.high = v(vdda)",
+        "let const.high = v(vddr)",
         "print dac_zero",
     ]
     for bit in range(6):

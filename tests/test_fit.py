@@ -179,6 +179,18 @@ def test_comparator_sweep_that_cannot_be_judged_fails(tmp_path, name):
         fit.fit_comparators(str(tmp_path), 1.3116)
 
 
+def test_inner_net_follows_the_netlist(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt gulpix_core VDIFF VSS\nX12 xreset_SET_ON_B CON VSS VSS sg13_hv_nmos w=0.15u l=1u\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt gulpix_core VDIFF VSS\nxreset CON COFF RESET_A gulpix_reset\n.ends\n")
+    assert fit.inner_net(str(extracted), "xreset", "set_on_b") == "xcore.xreset_set_on_b"
+    assert fit.inner_net(str(schematic), "xreset", "set_on_b") == "xcore.xreset.set_on_b"
+    assert fit.inner_net(str(extracted), "xreset", "trip_off") == "xcore.xreset.trip_off"
+    with pytest.raises(FitError):
+        fit.inner_net(str(tmp_path / "absent.spice"), "xreset", "set_on_b")
+
+
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(FitError):
         fit.fit_comparators(str(tmp_path), 1.3116)

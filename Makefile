@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
 
-.PHONY: all ci test layout cosim plot curves signoff pending channel bench mismatch-corners crossings gmid logic flow lock clean
+.PHONY: all ci test layout cosim plot curves signoff pending channel bench mismatch-corners mismatch-off crossings gmid logic flow lock clean
 .PHONY: model-fit model-records model-thresholds model-dac model-staircase
 
 all: test
@@ -78,6 +78,28 @@ mismatch-corners: layout
 	        > build/mismatch_$$corner.log 2>&1; \
 	    status=$$?; tail -n 4 build/mismatch_$$corner.log; \
 	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# ---------------------------------------------------------------------------
+# Mismatch of the OFF threshold at three corners, outside CI
+# ---------------------------------------------------------------------------
+# No row asks for these samples, so --samples draws them (seeds 1 to 30).
+
+OFF_CORNERS := typical slow_cold fast_hot
+OFF_SAMPLES := 30
+
+mismatch-off: layout
+	@mkdir -p build
+	@for corner in $(OFF_CORNERS); do \
+	    echo "OFF mismatch at $$corner, log in build/mismatch_off_$$corner.log"; \
+	    signoff sim benches/records.toml mismatch_off --corner $$corner --samples $(OFF_SAMPLES) \
+	        --out build/mismatch_off_$$corner > build/mismatch_off_$$corner.log 2>&1; \
+	    status=$$?; tail -n 2 build/mismatch_off_$$corner.log; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+	@for corner in $(OFF_CORNERS); do \
+	    $(PYTHON) -m benches.ramps samples build/mismatch_off_$$corner mismatch_off $$corner off_pct $(OFF_SAMPLES) \
+	        || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------

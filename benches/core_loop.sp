@@ -46,6 +46,11 @@ rc2     vc2   vdiff 1m
 xdac    0 vddr 0 vddr 0 vddr 0 vddr 0 vddr 0 vddr out dump ramp ramp
 +       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
 
+* start-up detector of the DAC, settled low
+* Without this hint gmin and source stepping failed at slow_cold, and the
+* transient operating point left VFB near 0 V.
+.nodeset v(xdac.hstart)=0
+
 * photoreceptor loop, opened at the feedback gate
 lpr     vpr vfb 1t
 cpr     vfb injpr 1

@@ -10,10 +10,14 @@ gulpix disturbance: 100 mV, 1 ns step on the 1.2 V rail at 1 nA
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* supplies and bias, VDDD steps 100 mV in 1 ns at 300 us
-vdda    vdda  0 {vdd}
-vddd    vddd  0 pwl(0 {vddd} 300u {vddd} 300.001u {vddd+0.1})
-xbias   ib_pr ib_sf ib_diff ib_on ib_off vdda 0 bench_bias
+* supplies, each rail through 10 ohm, and bias
+* VDDD steps by 100 mV in 1 ns at 300 us.
+vsupply supply 0 {vdd}
+vlogic  logic  0 pwl(0 {vddd} 300u {vddd} 300.001u {vddd+0.1})
+rvdda   supply vdda 10
+rvddr   supply vddr 10
+rvddd   logic  vddd 10
+xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 
 * light in nA, +5 % at 150 us for calibration
 vlight  light 0 pwl(0 1 150u 1 151u 1.05)
@@ -27,7 +31,7 @@ xinputs reset_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in
 +       reset test code0 code1 code2 code3 code4 code5 vddd 0 bench_inputs
 
 * channel, events loaded as by a VDDD gate
-xdut    vdda vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off
+xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 +       test code0 code1 code2 code3 code4 code5 reset on off gulpix
 con     on  0 5f
 coff    off 0 5f
@@ -36,8 +40,13 @@ coff    off 0 5f
 .tran 0.1u 400u
 .meas tran before_cal  find v(xdut.vdiff) at=149u
 .meas tran after_cal   find v(xdut.vdiff) at=299u
-.meas tran upper       max v(xdut.vdiff) from=300u to=400u
-.meas tran lower       min v(xdut.vdiff) from=300u to=400u
+
+* excursion from the level 1 us before the step
+* The window holds the whole kick and is kept to 20 us, because FG floats
+* after the release and drifts by leakage (leak bench). Over the 100 us of
+* the event window that drift can exceed the kick itself.
+.meas tran upper       max v(xdut.vdiff) from=300u to=320u
+.meas tran lower       min v(xdut.vdiff) from=300u to=320u
 .meas tran on_peak     max v(on)  from=300u to=400u
 .meas tran off_peak    max v(off) from=300u to=400u
 .meas tran cal_v       param='abs(after_cal-before_cal)'

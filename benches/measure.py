@@ -466,12 +466,18 @@ def steady_time(data_path, tolerance, expected):
 
 
 def ready_time(data_path, tolerance):
-    """When VPR has settled and the last event has ended, from time, VPR, ON, OFF, VDDD."""
-    data = read_columns(data_path, 5)
-    time, rail = data[:, 0], float(data[-1, 4])
+    """When VPR has settled, the reset switch has opened for good and the last event has ended,
+    from time, VPR, ON, OFF, VDDD and RST_B."""
+    data = read_columns(data_path, 6)
+    time, rail, switch = data[:, 0], float(data[-1, 4]), float(data[-1, 5])
     if rail < 0.5:
         raise MeasureError(f"logic rail {rail:.3f} V at the end of the run")
+    if switch < 0.5:
+        raise MeasureError(f"RST_B at {switch:.3f} V at the end of the run: the channel is still in reset")
     ready = settle_time(time, data[:, 1], tolerance)
+    closed = numpy.nonzero(data[:, 5] < 0.5 * switch)[0]
+    if closed.size:
+        ready = max(ready, float(time[closed[-1] + 1]))
     for column in (2, 3):
         high = numpy.nonzero(data[:, column] > 0.5 * rail)[0]
         if high.size:
@@ -479,6 +485,42 @@ def ready_time(data_path, tolerance):
                 raise MeasureError("an event is still asserted at the end of the run")
             ready = max(ready, float(time[high[-1] + 1]))
     return ready
+
+
+def read_release(text):
+    """The time in seconds of the line "release: SECONDS" of a deck's log."""
+    lines = [line for line in text.splitlines() if line.startswith("release:")]
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} release lines, expected one")
+    words = lines[0].split()
+    try:
+        release = float(words[1]) if len(words) == 2 else math.nan
+    except ValueError:
+        release = math.nan
+    if not math.isfinite(release) or release < 0:
+        raise MeasureError(f"bad release line: {lines[0]}")
+    return release
+
+
+def startup_events(data_path, log_path):
+    """ON and OFF pulses that start after RESET is released, from time, VPR, ON, OFF, VDDD, RST_B.
+
+    The release time comes from the deck's log and must lie inside the run.
+    """
+    data = read_columns(data_path, 6)
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
+    with open(log_path) as handle:
+        release = read_release(handle.read())
+    time, rail = data[:, 0], float(data[-1, 4])
+    if rail < 0.5:
+        raise MeasureError(f"logic rail {rail:.3f} V at the end of the run")
+    if not time[0] <= release < time[-1]:
+        raise MeasureError(f"release at {release * 1e6:.2f} us lies outside the run")
+    events = []
+    for column, name in ((2, "ON"), (3, "OFF")):
+        events += [(edge, name) for edge in rising_edges(time, data[:, column], 0.5 * rail) if edge > release]
+    return sorted(events)
 
 
 # ----------------------------------------------------------------------------
@@ -506,9 +548,16 @@ def main(arguments):
         for name, value in figures:
             print(f"{name} = {value}")
     elif command == "startup":
-        if len(rest) != 2:
-            raise MeasureError("startup takes DATA TOLERANCE_VOLTS")
-        print(f"ready_us = {1e6 * ready_time(os.path.join(folder, rest[0]), float(rest[1])):.2f}")
+        if len(rest) not in (2, 3):
+            raise MeasureError("startup takes DATA TOLERANCE_VOLTS [LOG]")
+        data_path = os.path.join(folder, rest[0])
+        log_path = os.path.join(folder, rest[2] if len(rest) == 3 else "run.log")
+        ready = ready_time(data_path, float(rest[1]))
+        events = startup_events(data_path, log_path)
+        for time, name in events:
+            print(f"# {name} event at {time * 1e6:.2f} us")
+        print(f"ready_us = {1e6 * ready:.2f}")
+        print(f"events = {len(events)}")
     elif command == "settle":
         if len(rest) != 4:
             raise MeasureError("settle takes DATA TOLERANCE EXPECTED NAME")

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================
-# ramps.py   ON threshold from light ramps at three rates
+# ramps.py   ON or OFF threshold from light ramps, and its samples
 # ============================================================================
 
 import math
 import os
+import re
 import sys
 from collections import namedtuple
 
@@ -17,6 +18,9 @@ Ramp = namedtuple("Ramp", "name rate release start stop")
 
 RAMPS = 3
 RATE_TOLERANCE = 0.01
+
+# direction of the light and of ln(1 + c) for each polarity
+SIGNS = {"on": 1, "off": -1}
 
 
 # ----------------------------------------------------------------------------
@@ -56,48 +60,58 @@ def read_ramps(text):
 # Events
 # ----------------------------------------------------------------------------
 
-def event_contrasts(time, light, on, off, rail, ramps):
-    """ln(I / I_reset) at the first ON event of each ramp, I_reset being the light at its release.
+def polarity_sign(polarity):
+    if polarity not in SIGNS:
+        raise MeasureError(f"unknown polarity {polarity!r}, expected on or off")
+    return SIGNS[polarity]
 
-    An OFF event anywhere, an ON event outside every ramp or a ramp without
-    an ON event is an error, and so is a ramp whose light does not rise at
-    the rate that its line gives.
+
+def event_contrasts(time, light, on, off, rail, ramps, polarity="on"):
+    """ln(I / I_reset) at the first event of each ramp, I_reset being the light at its release.
+
+    ON ramps rise and OFF ramps fall. An event of the other polarity anywhere,
+    an event outside every ramp or a ramp without an event is an error, and
+    so is a ramp whose light does not move at the rate that its line gives.
     """
+    sign = polarity_sign(polarity)
+    name, other = polarity.upper(), "OFF" if polarity == "on" else "ON"
+    wanted, unwanted = (on, off) if polarity == "on" else (off, on)
     time = numpy.asarray(time, float)
     light = numpy.asarray(light, float)
     half = 0.5 * rail
     if rail < 0.5:
         raise MeasureError(f"logic rail {rail:.3f} V is too low to judge events")
-    if numpy.any(numpy.asarray(off, float) > half):
-        raise MeasureError("an OFF event fired")
-    if on[0] > half:
-        raise MeasureError("ON is asserted at the start")
+    if numpy.any(numpy.asarray(unwanted, float) > half):
+        raise MeasureError(f"an {other} event fired")
+    if wanted[0] > half:
+        raise MeasureError(f"{name} is asserted at the start")
     if ramps[0].release < time[0] or ramps[-1].stop > time[-1]:
         raise MeasureError("the data do not cover every ramp")
     if numpy.any(light <= 0):
         raise MeasureError("the light is not positive")
 
-    edges = rising_edges(time, on, half)
+    edges = rising_edges(time, wanted, half)
     for edge in edges:
         if not any(ramp.start <= edge < ramp.stop for ramp in ramps):
-            raise MeasureError(f"ON event at {1e6 * edge:.2f} us outside every ramp")
+            raise MeasureError(f"{name} event at {1e6 * edge:.2f} us outside every ramp")
 
     contrasts = []
     for ramp in ramps:
         inside = [edge for edge in edges if ramp.start <= edge < ramp.stop]
         if not inside:
-            raise MeasureError(f"no ON event in the {ramp.name} ramp")
+            raise MeasureError(f"no {name} event in the {ramp.name} ramp")
         event = inside[0]
         at_event = numpy.interp(event, time, light)
 
         # The rate comes from the samples after the ramp's start, because a
         # time step that straddles the start would bend a straight line.
-        rising = (time > ramp.start) & (time <= event)
-        if numpy.count_nonzero(rising) < 2:
+        moving = (time > ramp.start) & (time <= event)
+        if numpy.count_nonzero(moving) < 2:
             raise MeasureError(f"too few points in the {ramp.name} ramp to read its rate")
-        rate = numpy.polyfit(time[rising], numpy.log(light[rising]), 1)[0]
+        rate = sign * numpy.polyfit(time[moving], numpy.log(light[moving]), 1)[0]
         if abs(rate / ramp.rate - 1) > RATE_TOLERANCE:
-            raise MeasureError(f"the {ramp.name} ramp rises at {rate:.4g} /s, its line gives {ramp.rate:.4g} /s")
+            verb = "rises" if polarity == "on" else "falls"
+            raise MeasureError(f"the {ramp.name} ramp {verb} at {rate:.4g} /s, its line gives {ramp.rate:.4g} /s")
         contrasts.append(math.log(at_event / numpy.interp(ramp.release, time, light)))
     return contrasts
 
@@ -112,15 +126,21 @@ def event_contrasts(time, light, on, off, rail, ramps):
 # overdrive that grows with time while its current grows exponentially with
 # the overdrive. The three rates fix
 #
-#     ln(1 + c) = ln(1 + T) + a sqrt(rate) + b rate
+#     ln(1 + c) = ln(1 + T) + s (a sqrt(rate) + b rate)
 #
-# and a straight line through two rates would leave 0.6 a sqrt(rate), over 1 %
-# of contrast at these rates. The threshold bench counts a step only when ON
-# rises within its window W, so its figure lies a^2 / 2W above ln(1 + T), and
-# that term is added to give the same threshold.
+# with s = +1 for ON and -1 for OFF, and a straight line through two rates
+# would leave 0.6 a sqrt(rate), over 1 % of contrast at these rates. The
+# threshold bench counts a step only when the event comes within its window W,
+# so its figure lies s a^2 / 2W beyond ln(1 + T), and that term is added to
+# give the same threshold.
 
-def extrapolate(rates, contrasts, window):
-    """ln(1 + threshold) as the threshold bench sees it, then ln(1 + T), a and b."""
+def extrapolate(rates, contrasts, window, polarity="on"):
+    """ln(1 + threshold) as the threshold bench sees it, then ln(1 + T), a and b.
+
+    The two lags a and b are returned as magnitudes, positive for either
+    polarity.
+    """
+    sign = polarity_sign(polarity)
     rates = numpy.asarray(rates, float)
     contrasts = numpy.asarray(contrasts, float)
     if rates.size != RAMPS or contrasts.size != RAMPS:
@@ -128,49 +148,132 @@ def extrapolate(rates, contrasts, window):
     if not (numpy.all(numpy.isfinite(rates)) and numpy.all(numpy.isfinite(contrasts))):
         raise MeasureError("a rate or contrast is not finite")
     order = numpy.argsort(rates)
-    rates, contrasts = rates[order], contrasts[order]
+    rates, reach = rates[order], sign * contrasts[order]
     if rates[0] <= 0 or numpy.any(numpy.diff(rates) <= 0):
         raise MeasureError("the rates must be positive and different")
-    if contrasts[0] <= 0 or numpy.any(numpy.diff(contrasts) <= 0):
-        raise MeasureError("the event contrast must be positive and rise with the rate")
+    if reach[0] <= 0 or numpy.any(numpy.diff(reach) <= 0):
+        raise MeasureError(f"the {polarity.upper()} event contrast must grow in size with the rate")
 
     matrix = numpy.column_stack([numpy.ones(RAMPS), numpy.sqrt(rates), rates])
-    zero_rate, root, linear = numpy.linalg.solve(matrix, contrasts)
+    zero_rate, root, linear = numpy.linalg.solve(matrix, reach)
     if root <= 0:
         raise MeasureError(f"comparator lag {root:.3g} is not positive")
-    return zero_rate + root ** 2 / (2 * window), zero_rate, root, linear
+    return sign * (zero_rate + root ** 2 / (2 * window)), sign * zero_rate, root, linear
 
 
-def on_threshold(data_path, log_path):
-    """The ON threshold in percent, with lines for the report."""
+def threshold(data_path, log_path, polarity="on"):
+    """The ON or OFF threshold in percent, with lines for the report."""
     data = read_columns(data_path, 5)
     if not os.path.isfile(log_path):
         raise MeasureError(f"{log_path}: no such file")
     with open(log_path) as handle:
         ramps = read_ramps(handle.read())
     rail = float(numpy.median(data[:, 4]))
-    contrasts = event_contrasts(data[:, 0], data[:, 1], data[:, 2], data[:, 3], rail, ramps)
-    figure, zero_rate, root, linear = extrapolate([ramp.rate for ramp in ramps], contrasts, WINDOW)
+    contrasts = event_contrasts(data[:, 0], data[:, 1], data[:, 2], data[:, 3], rail, ramps, polarity)
+    figure, zero_rate, root, linear = extrapolate([ramp.rate for ramp in ramps], contrasts, WINDOW, polarity)
 
-    report = [f"{ramp.name} ramp at {ramp.rate:g} /s: ON at {100 * math.expm1(contrast):+.3f} %"
+    name = polarity.upper()
+    report = [f"{ramp.name} ramp at {ramp.rate:g} /s: {name} at {100 * math.expm1(contrast):+.3f} %"
               for ramp, contrast in zip(ramps, contrasts)]
     report.append(f"zero rate {100 * math.expm1(zero_rate):+.3f} %, comparator lag {root:.4g} sqrt(rate), "
                   f"linear lag {1e6 * linear:.2f} us")
     return 100 * math.expm1(figure), report
 
 
+def on_threshold(data_path, log_path):
+    return threshold(data_path, log_path, "on")
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+
+def read_samples(folder, bench, corner, name, count):
+    """{sample: figure} from the post logs of `count` mismatch samples of a signoff sim run.
+
+    Every sample from 1 to `count` must have printed `name` once, and no other
+    sample may lie in the folder, so a run that lost samples fails.
+    """
+    if count < 2:
+        raise MeasureError(f"{count} samples give no sigma")
+    runs = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(runs):
+        raise MeasureError(f"{runs}: no such folder")
+    found = sorted(entry for entry in os.listdir(runs) if entry.startswith(f"{corner}_sample_"))
+    if len(found) != count:
+        raise MeasureError(f"{runs}: {len(found)} samples at {corner}, expected {count}")
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+    values = {}
+    for sample in range(1, count + 1):
+        path = os.path.join(runs, f"{corner}_sample_{sample}", "post.log")
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such file")
+        with open(path) as handle:
+            numbers = pattern.findall(handle.read())
+        if len(numbers) != 1:
+            raise MeasureError(f"{path}: {len(numbers)} lines of {name}, expected one")
+        try:
+            value = float(numbers[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {numbers[0]}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not finite")
+        values[sample] = value
+    return values
+
+
+def sample_summary(values):
+    """Mean, sigma and the samples that lie lowest, highest and farthest from the mean."""
+    if len(values) < 2:
+        raise MeasureError("a summary needs two or more samples")
+    numbers = numpy.array(list(values.values()))
+    mean, sigma = float(numpy.mean(numbers)), float(numpy.std(numbers, ddof=1))
+    lowest = min(values, key=lambda sample: (values[sample], sample))
+    highest = max(values, key=lambda sample: (values[sample], -sample))
+    worst = lowest if mean - values[lowest] >= values[highest] - mean else highest
+    return {"mean": mean, "sigma": sigma, "lowest": lowest, "highest": highest, "worst": worst}
+
+
+def summary_line(corner, values, unit="%"):
+    found = sample_summary(values)
+    def sample(key):
+        return f"{values[found[key]]:+.3f} {unit} (sample {found[key]})"
+    return (f"{corner}: {len(values)} samples, sigma {found['sigma']:.3f} {unit}, mean {found['mean']:+.3f} {unit}, "
+            f"worst {sample('worst')}, lowest {sample('lowest')}, highest {sample('highest')}")
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
+USAGE = ("usage: python3 -m benches.ramps [--polarity on|off] DATA LOG\n"
+         "       python3 -m benches.ramps samples FOLDER BENCH CORNER NAME COUNT")
+
+
 def main(arguments):
+    arguments = list(arguments)
+    if arguments and arguments[0] == "samples":
+        if len(arguments) != 6:
+            raise MeasureError(USAGE)
+        try:
+            count = int(arguments[5])
+        except ValueError:
+            raise MeasureError(USAGE) from None
+        folder, bench, corner, name = arguments[1:5]
+        print(summary_line(corner, read_samples(folder, bench, corner, name, count)))
+        return
+    polarity = "on"
+    if arguments and arguments[0] == "--polarity":
+        if len(arguments) < 2 or arguments[1] not in SIGNS:
+            raise MeasureError(USAGE)
+        polarity, arguments = arguments[1], arguments[2:]
     if len(arguments) != 2:
-        raise MeasureError("usage: python3 -m benches.ramps DATA LOG")
+        raise MeasureError(USAGE)
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    figure, report = on_threshold(os.path.join(folder, arguments[0]), os.path.join(folder, arguments[1]))
+    figure, report = threshold(os.path.join(folder, arguments[0]), os.path.join(folder, arguments[1]), polarity)
     for line in report:
         print(f"# {line}")
-    print(f"on_pct = {figure:.3f}")
+    print(f"{polarity}_pct = {figure:.3f}")
 
 
 if __name__ == "__main__":

@@ -57,6 +57,11 @@ vtestb  t_b    0     {vdd*(1-code/63)}
 xdac    bits bits_b bits bits_b bits bits_b bits bits_b bits bits_b bits bits_b out dump ramp dump_fb
 +       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
 
+* start-up detector of the DAC, settled low
+* Without this hint gmin and source stepping failed at slow_cold, and the
+* transient operating point left VFB near 0 V.
+.nodeset v(xdac.hstart)=0
+
 * photoreceptor loop, opened at the feedback gate
 lpr     vpr vfb 1t
 cpr     vfb injpr 1

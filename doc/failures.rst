@@ -345,3 +345,63 @@ filter on each line each failed at some corner, while the same edges from
 PWL sources ran. The wrapper now toggles a marker output 20 ns before every
 change of the other outputs, and the marker's bridge gives the solver a
 breakpoint just ahead of each edge.
+
+1.36 An event after the power-up reset
+--------------------------------------
+
+With RESET held through a 10 us supply ramp, the startup bench fired OFF at
+41.5 us at typical. The timer had never been charged, so the forced reset
+ended as soon as RESET fell, and the 1 pF on VBN_DIFF held the differencer's
+sink off for some 30 us more. The timer capacitor is now referred to VDDR, so
+TIMER rises with the rail and the first reset gets a whole timer width.
+With that alone the reset ended at about 26 us, while VSF was still coming
+down. During the ramp FG rises with VDDA and lifts VSF through C1, and the
+follower's 10 nA then takes about 20 us to pull the 0.7 V back across C1. OFF
+still fired at 34.8 us at typical. A power-on latch (PON), set as VDDR rises
+and cleared by the first expiry, now holds the channel in reset with both
+event latches clear, and runs the timer on a fifth of its current, so the
+first reset lasts about 90 us. Hand runs of the startup bench on the
+schematic gave no event at the three corners.
+
+1.37 Reset width of 15.8 us on the new bias line
+------------------------------------------------
+
+The first diode of IB_RST (0.5/8 um at 5 nA) was meant to put VBN_RST at the
+VBN_DIFF level, but the narrow device sat higher, and the reset width fell
+from 22 us to 15.8 us at typical, under eight differencer time constants. A
+0.7/8 um diode gave 23.9 us (latency bench on the schematic at typical).
+
+1.38 KLU found no operating point without the shunt
+---------------------------------------------------
+
+Without the 1e15 ohm shunt on every node, the operating point of the
+forced_reset bench ended in NaN with KLU, on the inner nodes of the reset
+loop's latch stacks, where both devices are off. Sparse finds it, so that
+bench now uses Sparse. The other whole-channel benches found their operating
+points with KLU.
+
+1.39 The loop-gain benches lost their operating point
+-----------------------------------------------------
+
+Once the reset loop was inside the core, gmin and source stepping failed in
+the stability bench, and the transient operating point left the channel in
+reset (RST_B at 0 V), so the differencer's loop gain was that of a closed
+switch. With CON and COFF held at their idle levels by 1 TH inductors,
+which are open in the AC runs, the operating point converged at typical. At
+slow_cold the core_loop and stability benches still failed until the DAC's
+start-up detector HSTART was given a nodeset at 0 V, its settled level.
+
+1.40 The DAC's start-up charge kicked VBP_PR
+--------------------------------------------
+
+The 40 nA that charges VH at power-up came from a 2/4 um copy of VBP_PR,
+and when the charge stopped its drain jumped 0.7 V and kicked VBP_PR by
+1 mV. A charge switch that faded out over 30 us cut the kick to 0.14 mV,
+but with a 0.5/1 um copy, faded the same way, VH went on charging for those
+30 us and overshot its level by 0.35 V. The 0.5/1 um copy cut off at once
+still kicked the line by 0.6 mV.
+VH is now charged through a long pFET switch from VDDR, which copies no
+bias line. The same hand runs showed that VDDR reached VBP_PR through the
+170 fF gate of the DUMP replica's load, whose source was on VDDR, by
+0.12 mV at the release of the power-up reset, so that load now sits on
+VDDA with the IB_PR diode.

@@ -3,7 +3,8 @@
 # core.py   draws gulpix_core (circuits/core.sp) with gdstk on IHP SG13G2
 # ============================================================================
 """The drawn core of gulpix: photoreceptor, follower, differencer with its cap
-array, both comparators, the DAC switch and the two level-down shifters.
+array, both comparators, the reset loop, the DAC switch and the two level-down
+shifters.
 
 Every device is drawn on the kit's layers without PCells. The sizes are those
 of the leaf files in circuits/, and a resize is a change in SIZE, COUNT or
@@ -25,9 +26,39 @@ SIZE = {
     "mn_on": (0.4, 25), "mn_off": (0.4, 25),                                # comparator loads
     "msp": (0.3, 0.45), "msd": (0.3, 0.45), "mdp_dac": (0.15, 0.45),        # DAC switch
     "mn1": (0.3, 0.45), "mp1": (0.6, 0.4), "mn2": (0.6, 0.45), "mp2": (1.2, 0.4),   # level-down
+    # reset loop
+    "mon1": (0.15, 1), "mon2": (0.4, 1), "moff1": (0.15, 1), "moff2": (0.4, 1),              # input thresholds
+    "moff3": (0.3, 0.45), "moff4": (0.3, 0.4),
+    "mlon1": (0.3, 0.45), "mlon9": (0.3, 0.45), "mlon2": (0.3, 0.45), "mlon3": (0.3, 0.4),   # ON latch
+    "mlon10": (0.3, 0.4), "mlon4": (0.3, 0.4), "mlon5": (0.3, 0.45), "mlon6": (0.3, 0.45),
+    "mlon7": (0.3, 0.4), "mlon8": (0.3, 0.4),
+    "mlof1": (0.3, 0.45), "mlof9": (0.3, 0.45), "mlof2": (0.3, 0.45), "mlof3": (0.3, 0.4),   # OFF latch
+    "mlof10": (0.3, 0.4), "mlof4": (0.3, 0.4), "mlof5": (0.3, 0.45), "mlof6": (0.3, 0.45),
+    "mlof7": (0.3, 0.4), "mlof8": (0.3, 0.4),
+    "mev1": (0.3, 0.45), "mev2": (0.6, 0.4), "mev3": (0.3, 0.45), "mev4": (0.6, 0.4),        # event outputs
+    "mfb1": (0.3, 0.45), "mfb2": (0.3, 0.4), "mfl1": (0.3, 0.45), "mfl2": (0.3, 0.45),       # forced reset latch
+    "mfl3": (0.3, 0.45), "mfl4": (0.3, 0.4), "mfl5": (0.3, 0.4), "mfl6": (0.3, 0.4),
+    "mfl7": (0.3, 0.45), "mfl8": (0.3, 0.4), "mfl9": (0.3, 0.4),
+    "mpo1": (0.3, 0.45), "mpo2": (0.3, 2), "mpo3": (0.3, 0.45), "mpo4": (0.3, 0.4),          # power-on state
+    "mpo5": (0.3, 0.45),
+    "mlt1": (0.3, 0.45), "mlt2": (0.3, 6), "mlt3": (0.3, 0.4), "mlt4": (0.3, 0.45),          # delayed RESET
+    "mlt5": (0.3, 0.4),
+    "mrt1": (0.3, 0.45), "mrt2": (0.3, 0.45), "mrt3": (0.3, 0.4), "mrt4": (0.3, 0.4),        # timer restart
+    "mrt5": (0.3, 0.4),
+    "mrq1": (0.3, 0.45), "mrq2": (0.3, 0.45), "mrq3": (0.3, 0.45), "mrq4": (0.3, 0.4),       # reset request
+    "mrq5": (0.3, 0.4), "mrq6": (0.3, 0.4), "mrq7": (0.3, 0.45), "mrq8": (0.3, 0.4),
+    "mrs1": (0.3, 0.4), "mrs2": (0.3, 0.45), "mrs3": (0.3, 1.2),                             # RST driver
+    "mpb1": (0.3, 1.2), "mpb2": (0.3, 0.45), "mpb3": (0.3, 1.2),                             # release bias
+    "mrb1": (0.3, 0.45), "mrb2": (0.3, 0.4), "mrb3": (0.3, 1.2), "mrb4": (0.15, 2),          # RST_B driver
+    "mdn1": (0.6, 0.45), "mdn2": (0.15, 2), "mdn3": (0.3, 0.45), "mdn4": (0.3, 0.4),         # keeper control
+    "mtpre": (0.3, 0.4), "mten": (0.3, 0.45), "mtsw": (0.3, 0.45), "mtsk": (1, 20),          # delay timer
+    "mtpw": (0.3, 0.45), "mtsp": (0.3, 20),
+    "mtm1": (0.15, 4), "mtm2": (0.45, 4),                                                    # timer threshold
+    "mcl1": (0.3, 0.45), "mcl2": (0.3, 0.45), "mcl3": (0.15, 2), "mcl4": (0.3, 0.45),        # latch clear
+    "mcl5": (0.3, 0.4), "mcl6": (0.3, 0.4), "mcl7": (0.15, 2), "mcl8": (0.3, 0.4),
 }
 COUNT = {"mdp": 24, "off": 16, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
-CAP = {"unit": 2.3, "cm": 7.5}                          # cap_cmim unit side and Cm side, um
+CAP = {"unit": 2.3, "cm": 7.5, "timer": 7.25, "pon": 1.6}  # cap_cmim sides, um
 ROWS = 16                                               # cap array rows of three units: C1 46, C2 2
 PITCH = 3.8                                             # cap array pitch
 ARRAY_X, ARRAY_Y = 21.3, 4.3                            # centre of the array's corner dummy
@@ -356,6 +387,358 @@ def level_down(d, x0, yb):
 
 
 # ============================================================================
+# Reset loop: four lanes of devices around two routing channels
+# ============================================================================
+
+# device: kind, drain, gate, source, as in circuits/reset_loop.sp
+RESET = {
+    "mon1":   ("n", "SET_ON_B",    "CON",         "VSS"),
+    "mon2":   ("p", "SET_ON_B",    "CON",         "VDDR"),
+    "moff1":  ("n", "TRIP_OFF",    "COFF",        "VSS"),
+    "moff2":  ("p", "TRIP_OFF",    "COFF",        "VDDR"),
+    "moff3":  ("n", "SET_OFF_B",   "TRIP_OFF",    "VSS"),
+    "moff4":  ("p", "SET_OFF_B",   "TRIP_OFF",    "VDDR"),
+    "mlon1":  ("n", "HOLD_ON",     "SET_ON_B",    "HNM1"),
+    "mlon9":  ("n", "HOLD_ON",     "FORCE",       "HNM1"),
+    "mlon2":  ("n", "HNM1",        "LATCH_ON_B",  "VSS"),
+    "mlon3":  ("p", "HOLD_ON",     "SET_ON_B",    "HPM1"),
+    "mlon10": ("p", "HPM1",        "FORCE",       "VDDR"),
+    "mlon4":  ("p", "HOLD_ON",     "LATCH_ON_B",  "VDDR"),
+    "mlon5":  ("n", "LATCH_ON_B",  "CLEAR_B",     "LNM1"),
+    "mlon6":  ("n", "LNM1",        "HOLD_ON",     "VSS"),
+    "mlon7":  ("p", "LATCH_ON_B",  "CLEAR_B",     "VDDR"),
+    "mlon8":  ("p", "LATCH_ON_B",  "HOLD_ON",     "VDDR"),
+    "mlof1":  ("n", "HOLD_OFF",    "SET_OFF_B",   "HFM1"),
+    "mlof9":  ("n", "HOLD_OFF",    "FORCE",       "HFM1"),
+    "mlof2":  ("n", "HFM1",        "LATCH_OFF_B", "VSS"),
+    "mlof3":  ("p", "HOLD_OFF",    "SET_OFF_B",   "HFP1"),
+    "mlof10": ("p", "HFP1",        "FORCE",       "VDDR"),
+    "mlof4":  ("p", "HOLD_OFF",    "LATCH_OFF_B", "VDDR"),
+    "mlof5":  ("n", "LATCH_OFF_B", "CLEAR_B",     "LFM1"),
+    "mlof6":  ("n", "LFM1",        "HOLD_OFF",    "VSS"),
+    "mlof7":  ("p", "LATCH_OFF_B", "CLEAR_B",     "VDDR"),
+    "mlof8":  ("p", "LATCH_OFF_B", "HOLD_OFF",    "VDDR"),
+    "mev1":   ("n", "EV_ON",       "LATCH_ON_B",  "VSS"),
+    "mev2":   ("p", "EV_ON",       "LATCH_ON_B",  "VDDR"),
+    "mev3":   ("n", "EV_OFF",      "LATCH_OFF_B", "VSS"),
+    "mev4":   ("p", "EV_OFF",      "LATCH_OFF_B", "VDDR"),
+    "mfb1":   ("n", "RESET_B",     "RESET_A",     "VSS"),
+    "mfb2":   ("p", "RESET_B",     "RESET_A",     "VDDR"),
+    "mfl1":   ("n", "FORCE",       "RESET_B",     "FLM1"),
+    "mfl2":   ("n", "FLM1",        "FORCE_B",     "VSS"),
+    "mfl3":   ("n", "FLM1",        "EXPIRED",     "VSS"),
+    "mfl4":   ("p", "FORCE",       "RESET_B",     "VDDR"),
+    "mfl5":   ("p", "FORCE",       "FORCE_B",     "FLP1"),
+    "mfl6":   ("p", "FLP1",        "EXPIRED",     "VDDR"),
+    "mfl7":   ("n", "FORCE_B",     "FORCE",       "VSS"),
+    "mfl8":   ("p", "FORCE_B",     "FORCE",       "VDDR"),
+    "mfl9":   ("p", "FORCE",       "PON_B",       "VDDR"),
+    "mpo1":   ("n", "PON",         "PON_B",       "VSS"),
+    "mpo2":   ("p", "PON",         "PON_B",       "VDDR"),
+    "mpo3":   ("n", "PON_B",       "PON",         "VSS"),
+    "mpo4":   ("p", "PON_B",       "PON",         "VDDR"),
+    "mpo5":   ("n", "PON",         "EXPIRED",     "VSS"),
+    "mlt1":   ("n", "LATE_B",      "RESET_A",     "LTM1"),
+    "mlt2":   ("n", "LTM1",        "VBN_RST",     "VSS"),
+    "mlt3":   ("p", "LATE_B",      "RESET_A",     "VDDR"),
+    "mlt4":   ("n", "LATE",        "LATE_B",      "VSS"),
+    "mlt5":   ("p", "LATE",        "LATE_B",      "VDDR"),
+    "mrt1":   ("n", "RESTART_B",   "RESET_A",     "RTM1"),
+    "mrt2":   ("n", "RTM1",        "LATE_B",      "VSS"),
+    "mrt3":   ("p", "RESTART_B",   "RESET_A",     "VDDR"),
+    "mrt4":   ("p", "RESTART_B",   "LATE_B",      "VDDR"),
+    "mrt5":   ("p", "TIMER",       "RESTART_B",   "VDDR"),
+    "mrq1":   ("n", "REQUEST",     "LATCH_ON_B",  "RQM1"),
+    "mrq2":   ("n", "RQM1",        "LATCH_OFF_B", "RQM2"),
+    "mrq3":   ("n", "RQM2",        "FORCE_B",     "VSS"),
+    "mrq4":   ("p", "REQUEST",     "LATCH_ON_B",  "VDDR"),
+    "mrq5":   ("p", "REQUEST",     "LATCH_OFF_B", "VDDR"),
+    "mrq6":   ("p", "REQUEST",     "FORCE_B",     "VDDR"),
+    "mrq7":   ("n", "REQUEST_B",   "REQUEST",     "VSS"),
+    "mrq8":   ("p", "REQUEST_B",   "REQUEST",     "VDDR"),
+    "mrs1":   ("p", "RST",         "REQUEST_B",   "VDDR"),
+    "mrs2":   ("n", "RST",         "REQUEST_B",   "PULLDN"),
+    "mrs3":   ("n", "PULLDN",      "VBN_RST",     "VSS"),
+    "mpb1":   ("n", "PSINK",       "VBN_RST",     "VSS"),
+    "mpb2":   ("n", "PBIAS",       "RST",         "PSINK"),
+    "mpb3":   ("p", "PBIAS",       "PBIAS",       "VDDR"),
+    "mrb1":   ("n", "RST_B",       "REQUEST",     "VSS"),
+    "mrb2":   ("p", "RST_B",       "REQUEST",     "PULLUP"),
+    "mrb3":   ("p", "PULLUP",      "PBIAS",       "VDDR"),
+    "mrb4":   ("p", "RST_B",       "DONE_B",      "VDDR"),
+    "mdn1":   ("n", "DONE",        "RST",         "VSS"),
+    "mdn2":   ("p", "DONE",        "RST",         "VDDR"),
+    "mdn3":   ("n", "DONE_B",      "DONE",        "VSS"),
+    "mdn4":   ("p", "DONE_B",      "DONE",        "VDDR"),
+    "mtpre":  ("p", "TIMER",       "RST",         "VDDR"),
+    "mten":   ("n", "TIMER",       "RST",         "SINK"),
+    "mtsw":   ("n", "SINK",        "PON_B",       "SINKM"),
+    "mtsk":   ("n", "SINKM",       "VBN_RST",     "VSS"),
+    "mtpw":   ("n", "SINK",        "PON",         "SINKP"),
+    "mtsp":   ("n", "SINKP",       "VBN_RST",     "VSS"),
+    "mtm1":   ("n", "EXPIRED",     "TIMER",       "VSS"),
+    "mtm2":   ("p", "EXPIRED",     "TIMER",       "VDDR"),
+    "mcl1":   ("n", "CLEAR_B",     "EXPIRED",     "VSS"),
+    "mcl2":   ("n", "CLEAR_B",     "PON",         "VSS"),
+    "mcl3":   ("n", "CLEAR_B",     "RST",         "CLM1"),
+    "mcl4":   ("n", "CLM1",        "REQUEST_B",   "VSS"),
+    "mcl5":   ("p", "CLP1",        "EXPIRED",     "CLP0"),
+    "mcl6":   ("p", "CLP0",        "PON",         "VDDR"),
+    "mcl7":   ("p", "CLEAR_B",     "RST",         "CLP1"),
+    "mcl8":   ("p", "CLEAR_B",     "REQUEST_B",   "CLP1"),
+}
+
+# Lanes, bottom to top: nFETs in event_left and timer_right, pFETs in event_right,
+# and in timer_left pFETs above nFETs. The event lanes face channel A, the timer
+# lanes channel B.
+LANE = {
+    "event_left":  ["mon1", "moff1", "moff3", "mcl1", "mcl2", "mcl3", "mcl4", "mlon1", "mlon9", "mlon2",
+                    "mlon5", "mlon6", "mev1", "mev3", "mlof1", "mlof9", "mlof2", "mlof5", "mlof6", "mrq1",
+                    "mrq2", "mrq3", "mrq7", "mrs2", "mrs3", "mpb1", "mpb2", "mrb1", "mdn1", "mdn3"],
+    "event_right": ["mon2", "moff2", "moff4", "mcl5", "mcl6", "mcl7", "mcl8", "mlon3", "mlon10", "mlon4",
+                    "mlon7", "mlon8", "mev2", "mev4", "mlof3", "mlof10", "mlof4", "mlof7", "mlof8", "mrq4",
+                    "mrq5", "mrq6", "mrq8", "mrs1", "mpb3", "mrb2", "mrb3", "mrb4", "mdn2", "mdn4"],
+    "timer_left":  ["mfb1", "mfl1", "mfl2", "mfl3", "mfl7", "mpo1", "mpo3", "mpo5", "mlt1", "mlt2",
+                    "mlt4", "mrt1", "mrt2", "mfb2", "mfl4", "mfl5", "mfl6", "mfl8", "mfl9", "mpo2",
+                    "mpo4", "mlt3", "mlt5", "mrt3", "mrt4", "mrt5", "mtpre", "mtm2"],
+    "timer_right": ["mtsk", "mtsp", "mtsw", "mtpw", "mten", "mtm1"],
+}
+# nets that leave the channels, in the order of their lines below and above the lanes
+BELOW = ["EV_ON", "EV_OFF", "CON", "VBN_RST", "COFF", "FORCE_B", "EXPIRED", "PON", "RESET_A"]
+ABOVE = ["RST_B", "TIMER", "RST", "FORCE"]
+# Magic merges via cuts closer than 0.225 um into one contact, so every via pitch
+# between different nets, along a lane as across tracks, is kept at 0.42 um.
+TRACK = 0.42
+WELL_GAP = 1.3                                          # Activ to Activ across a well edge
+SUPPLY = {"n": "VSS", "p": "VDDR"}
+
+
+def reset_device(name, y0):
+    """A reset loop device with its Activ from y0 up: source at the bottom, drain at the top. Its pins go
+    to the channel, its supply terminals to the tie strap."""
+    kind, drain, gate, source = RESET[name]
+    w, l = SIZE[name]
+    end = 0.37 if w < 0.3 - 1e-9 else max(0.34, snap(0.57 - l / 2))
+    length = snap(2 * end + l)
+    terminals = [(source, y0 + 0.15, "sd"), (gate, y0 + end + l / 2, "gate"), (drain, y0 + length - 0.15, "sd")]
+    return {"name": name, "kind": kind, "y0": y0, "end": end, "length": length, "w": w, "l": l,
+            "pins": [terminal for terminal in terminals if terminal[0] != SUPPLY[kind]],
+            "supply": [y for net, y, _ in terminals if net == SUPPLY[kind]]}
+
+
+def plan_lane(names, y0):
+    """The devices of a lane stacked up from y0, with a well gap where the kind changes."""
+    out, y, kind = [], y0, None
+    for name in names:
+        if kind and RESET[name][0] != kind:
+            y += WELL_GAP - 0.21
+        dev = reset_device(name, snap(y))
+        out.append(dev)
+        y = dev["y0"] + dev["length"] + 0.21
+        kind = dev["kind"]
+    return out
+
+
+def lane_width(devices):
+    return max(0.3 if dev["w"] < 0.3 else dev["w"] for dev in devices)
+
+
+def draw_lane(d, devices, xe, s):
+    """Draws the devices of a lane with the inner Activ edge at xe and the channel on side s (+1 right).
+    Ties, well and implant follow each run of one kind on the outer side. Returns the pins as (net, y,
+    x where their Metal1 starts), the centre of the tie strap and the runs as (kind, y low, y high)."""
+    width = lane_width(devices)
+    X = lambda u: xe - s * u
+    R = lambda layer, u0, y0, u1, y1: d.rect(layer, X(u0), y0, X(u1), y1)
+    strap = width + 0.58
+    pins = []
+    for dev in devices:
+        w, l, y0, end, length = dev["w"], dev["l"], dev["y0"], dev["end"], dev["length"]
+        if w < 0.3 - 1e-9:
+            inner, outer, conts = 0.15 - w / 2, 0.15 + w / 2, [0.15]
+            R("Activ", inner, y0, outer, y0 + length)
+            R("Activ", 0, y0, 0.3, y0 + 0.3)
+            R("Activ", 0, y0 + length - 0.3, 0.3, y0 + length)
+        else:
+            n = max(1, int((w - 0.14 + 0.18) / 0.34 + 1e-6))
+            first = w / 2 - (n * 0.34 - 0.18) / 2
+            inner, outer, conts = 0, w, [first + 0.08 + k * 0.34 for k in range(n)]
+            R("Activ", 0, y0, w, y0 + length)
+        yg = y0 + end + l / 2
+        R("GatPoly", inner - 0.37, y0 + end, outer + 0.18, y0 + end + l)
+        R("Cont", inner - 0.30, yg - 0.08, inner - 0.14, yg + 0.08)
+        for y in (y0 + 0.15, y0 + length - 0.15):
+            for c in conts:
+                R("Cont", c - 0.08, y - 0.08, c + 0.08, y + 0.08)
+        for net, y, role in dev["pins"]:
+            pins.append((net, y, X(inner - 0.09 if role == "gate" else conts[-1] + 0.13)))
+        for y in dev["supply"]:
+            R("M1", conts[0] - 0.13, y - 0.105, strap, y + 0.105)
+    # runs of one kind: tie, strap, well and implant
+    runs = []
+    for dev in devices:
+        if runs and runs[-1][0] == dev["kind"]:
+            runs[-1][2] = dev["y0"] + dev["length"]
+        else:
+            runs.append([dev["kind"], dev["y0"], dev["y0"] + dev["length"]])
+    for kind, y0, y1 in runs:
+        R("Activ", width + 0.43, y0, width + 0.73, y1)
+        R("M1", width + 0.43, y0, width + 0.73, y1)
+        n = int((y1 - y0 - 0.14 + 0.2) / 0.36 + 1e-6)
+        start = (y0 + y1) / 2 - (n * 0.36 - 0.2) / 2 + 0.08
+        for k in range(n):
+            R("Cont", strap - 0.08, start + k * 0.36 - 0.08, strap + 0.08, start + k * 0.36 + 0.08)
+        if kind == "p":
+            R("NWell", -0.62, y0 - 0.62, width + 1.35, y1 + 0.62)
+            R("pSD", -0.40, y0 - 0.18, width + 0.40, y1 + 0.18)
+        else:
+            R("pSD", width + 0.40, y0 - 0.03, width + 0.76, y1 + 0.03)
+    return pins, X(strap), [tuple(run) for run in runs]
+
+
+def assign_tracks(pins, ends):
+    """Left-edge assignment of one vertical Metal2 track per net segment. pins: (net, y); ends: net -> y of
+    its line outside the lanes. Returns net -> (track index, y low, y high)."""
+    span = {}
+    for net, y in list(pins) + list(ends.items()):
+        lo, hi = span.get(net, (y, y))
+        span[net] = (min(lo, y), max(hi, y))
+    tracks, out = [], {}
+    for net, (lo, hi) in sorted(span.items(), key=lambda item: item[1]):
+        lo, hi = lo - 0.145, max(hi + 0.145, lo + 0.75)
+        for k, top in enumerate(tracks):
+            if top + 0.21 <= lo + 1e-9:
+                tracks[k] = hi
+                break
+        else:
+            k = len(tracks)
+            tracks.append(hi)
+        out[net] = (k, lo, hi)
+    return out
+
+
+def via_cut(d, cut, x, y):
+    d.box(cut, x, y, 0.19, 0.19)
+
+
+def route_channel(d, tracks, x0, left, right, stack):
+    """Draws the tracks of one channel (track k at x0 + k TRACK), the Metal1 stubs of the left lane and the
+    Metal3 stubs of the right lane, whose Metal1 ends at the via stack at x = stack. Returns net -> x."""
+    x_of = {net: snap(x0 + k * TRACK) for net, (k, lo, hi) in tracks.items()}
+    for net, (k, lo, hi) in tracks.items():
+        d.rect("M2", x_of[net] - 0.1, lo, x_of[net] + 0.1, hi)
+    for net, y, xs in left:
+        x = x_of[net]
+        d.rect("M1", xs, y - 0.105, x + 0.145, y + 0.105)
+        via_cut(d, "V1", x, y)
+    for net, y, xs in right:
+        x = x_of[net]
+        d.rect("M1", stack - 0.145, y - 0.105, xs, y + 0.105)
+        via_cut(d, "V1", stack, y)
+        d.rect("M2", stack - 0.145, y - 0.1, stack + 0.585, y + 0.1)
+        via_cut(d, "V2", stack, y)
+        d.rect("M3", x - 0.145, y - 0.1, stack + 0.145, y + 0.1)
+        via_cut(d, "V2", x, y)
+    return x_of
+
+
+def plan_reset(x0, y_below, y_above):
+    """Places the lanes, assigns the tracks and lines, and sets every x from the left edge x0. The lines
+    below the lanes rise from y_below, those above fall from y_above."""
+    line = {net: snap(y_below + k * TRACK) for k, net in enumerate(BELOW)}
+    line.update({net: snap(y_above - k * TRACK) for k, net in enumerate(ABOVE)})
+    y0 = snap(line[BELOW[-1]] + 0.45)
+    lanes = {name: plan_lane(names, y0) for name, names in LANE.items()}
+    width = {name: lane_width(devices) for name, devices in lanes.items()}
+    tracks = {}
+    for channel, (left, right) in (("A", ("event_left", "event_right")), ("B", ("timer_left", "timer_right"))):
+        pins = [(net, y) for name in (left, right) for dev in lanes[name] for net, y, _ in dev["pins"]]
+        ends = {net: line[net] for net, _ in pins if net in line}
+        tracks[channel] = assign_tracks(pins, ends)
+    count = {channel: 1 + max(k for k, _, _ in t.values()) for channel, t in tracks.items()}
+    x = {"VBN_RST": x0 + 0.3, "CON": x0 + 0.9, "COFF": x0 + 1.5}           # verticals to the comparators
+    xe = {"event_left": x0 + 1.8 + width["event_left"] + 0.73}
+    x["A"] = xe["event_left"] + 0.65
+    x["stack_A"] = x["A"] + (count["A"] - 1) * TRACK + 0.47
+    xe["event_right"] = x["stack_A"] + 0.47
+    spine = xe["event_right"] + width["event_right"] + 0.73                # outer edge of the event_right tie
+    xe["timer_left"] = spine + 1.24 + width["timer_left"] + 0.73
+    x["B"] = xe["timer_left"] + 0.65
+    x["stack_B"] = x["B"] + (count["B"] - 1) * TRACK + 0.47
+    xe["timer_right"] = x["stack_B"] + 0.47
+    x["right"] = xe["timer_right"] + width["timer_right"] + 0.73
+    x["VDDR"] = spine + 0.62                                              # middle of the VDDR rail
+    x["VSS"] = spine + 1.39                                               # VSS strap of timer_left
+    x = {key: snap(value) for key, value in x.items()}
+    return {"lanes": lanes, "width": width, "tracks": tracks, "line": line, "y0": y0, "x": x,
+            "xe": {key: snap(value) for key, value in xe.items()},
+            "top": max(dev["y0"] + dev["length"] for devices in lanes.values() for dev in devices)}
+
+
+def draw_reset(d, plan, reach, height):
+    """Draws the planned reset loop. reach: net -> x that its line must reach for the wiring outside.
+    Returns the places of its ports."""
+    lanes, x, xe, line, y0 = plan["lanes"], plan["x"], plan["xe"], plan["line"], plan["y0"]
+    side = {"event_left": 1, "event_right": -1, "timer_left": 1, "timer_right": -1}
+    pins, strap, runs = {}, {}, {}
+    for name, devices in lanes.items():
+        pins[name], strap[name], runs[name] = draw_lane(d, devices, xe[name], side[name])
+    track_x = {}
+    for channel, (left, right) in (("A", ("event_left", "event_right")), ("B", ("timer_left", "timer_right"))):
+        track_x[channel] = route_channel(d, plan["tracks"][channel], x[channel], pins[left], pins[right],
+                                         x["stack_" + channel])
+    reach = {net: list(xs) for net, xs in reach.items()}
+
+    # ---- capacitors over the middle, plates on the VDDR rail ---------------------
+    xv = x["VDDR"]
+    d.rect("M4", xv - 0.92, 0.0, xv + 0.92, height)
+    a = CAP["timer"]
+    timer = (xv, snap(height - 0.5 - a / 2 - 0.6))
+    mim(d, *timer, a)
+    d.via(xv, timer[1], "M4", "M5", nx=2, ny=int(a / 0.41) - 2)
+    pon = (xv, line["PON"])
+    mim(d, *pon, CAP["pon"], pad=False)
+    d.via(xv, pon[1], "M4", "M5", nx=2, ny=2)
+    for net, (cx, cy), plate in (("TIMER", timer, a + 1.2), ("PON", pon, CAP["pon"] + 1.2)):
+        tab = snap(cx + plate / 2 + 0.55)
+        y = line[net]
+        d.rect("TM1", cx - 0.82, y - 0.82, tab + 0.82, y + 0.82)
+        d.box("TV1", tab, y, 0.42, 0.42)
+        d.box("M5", tab, y, 0.62, 0.62)
+        via_cut(d, "V4", tab, y)
+        d.box("M4", tab, y, 0.39, 0.39)
+        via_cut(d, "V3", tab, y)
+        reach.setdefault(net, []).append(tab)
+
+    # ---- lines below and above the lanes ------------------------------------------
+    for net, y in line.items():
+        xs = [track_x[channel][net] for channel in "AB" if net in track_x[channel]]
+        for xt in xs:
+            via_cut(d, "V2", xt, y)
+        xs += reach.get(net, [])
+        d.rect("M3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+
+    # ---- supplies: VSS straps to the bottom rail, VDDR ties to the rail above them
+    for name in ("event_left", "timer_left"):
+        _, r0, _ = runs[name][0]
+        d.rect("M1", strap[name] - 0.15, 0.45, strap[name] + 0.15, r0)
+        d.via(strap[name], 0.6, "M1", "M2")
+    # The shifters sit under timer_right, so its strap joins that of timer_left below the lanes.
+    _, r0, _ = runs["timer_right"][0]
+    d.rect("M1", strap["timer_right"] - 0.15, y0 - 0.505, strap["timer_right"] + 0.15, r0)
+    d.rect("M1", strap["timer_left"], y0 - 0.505, strap["timer_right"], y0 - 0.295)
+    for name in ("event_right", "timer_left"):
+        for kind, r0, r1 in runs[name]:
+            if kind == "p":
+                n = max(2, int((r1 - r0) / 4))
+                for k in range(n):
+                    y = r0 + 0.4 + k * (r1 - r0 - 0.8) / (n - 1)
+                    via_cut(d, "V1", strap[name], y)
+                    d.via(strap[name], y, "M2", "M4")
+    return {"VDDR": (xv, height / 2), "VBN_RST": (x["VBN_RST"], 0.3)}
+
+
+# ============================================================================
 # The core
 # ============================================================================
 
@@ -488,6 +871,8 @@ def build():
     ux, ytop = UNIT_X, arr["fg_y"] - 0.32
     uc = unit_column(d, ux, ytop)
     xd = uc["xd"]
+    # The FG side of MRS is its source, at the least contacted extension (0.30 x 0.34 um), because that
+    # junction leaks into FG when hot and drifts VDIFF.
     mrs = mos(d, ux + 1.10, ytop + 1.0, *SIZE["mrs"], "p", tail=0.6)
     d.rect("NWell", ux - 1.17, uc["bottom"] - 0.62, ux + uc["ln"] + 0.62, ytop + 2.0)
     # FG: down from the array's sheet between VSS shields to the MDP gates and the reset pair
@@ -497,10 +882,9 @@ def build():
     for y0 in (fy - 0.75, fy + 0.45):
         d.rect("M4", arr["right"] - 0.1, y0, ux + 1.1, y0 + 0.3)
     d.rect("M5", arr["right"] - 0.1, fy - 0.8, ux + 1.1, fy + 0.8)
-    # RST_B up to the top edge
+    # RST_B up to its line from the reset loop
     g = mrs["gate"]
     d.via(*g, "M1", "M3")
-    d.wire("M3", [g, (g[0], H - 0.1)])
     # VDDA: well tie column to the top rail
     d.wire("M1", [(ux - 0.4, ytop - 0.7), (ux - 0.9, ytop - 0.7), (ux - 0.9, H - 0.6)])
     d.via(ux - 0.9, H - 0.6, "M1", "M2")
@@ -530,12 +914,28 @@ def build():
         d.wire("M3", [(x, m["gate"][1]), (x, 0.1)])
         bias[name] = x
 
-    # ---- level-down shifters and the digital lines along the far edge ----------
-    sx = tx + 4.0
+    # ---- reset loop beside the comparators, shifters below it ------------------
+    plan = plan_reset(tx + 2.8, 10.4, H - 1.7)                        # lowest line just above the shifters
+    rx, line = plan["x"], plan["line"]
+    sx = rx["VSS"] + 0.65
+    reach = {"RST_B": [g[0]], "VBN_RST": [rx["VBN_RST"]], "CON": [rx["CON"]], "COFF": [rx["COFF"]]}
+    d.wire("M3", [g, (g[0], line["RST_B"])])
+    d.wire("M3", [(rx["VBN_RST"], line["VBN_RST"]), (rx["VBN_RST"], 0.1)])
+    for name, m in (("CON", mnon), ("COFF", mnoff)):
+        (x, y), xr, yl = m["sd"][0], rx[name], line[name]
+        d.via(x, y, "M1", "M2")
+        d.rect("M2", x, y - 0.1, xr + 0.145, y + 0.1)
+        via_cut(d, "V2", xr, y)
+        d.rect("M3", xr - 0.1, min(y - 0.145, yl - 0.1), xr + 0.1, max(y + 0.145, yl + 0.1))
+    x_reset = rx["right"] + 0.6
+    d.rect("M4", x_reset - 0.2, 0.0, x_reset + 0.2, H)
+    via_cut(d, "V3", x_reset, line["RESET_A"])
+    reach["RESET_A"] = [x_reset]
     lines = {}
     for k, (ev, out, yb) in enumerate((("EV_ON", "ON", 3.5), ("EV_OFF", "OFF", 8.0))):
         ld = level_down(d, sx, yb)
-        xv, xo = ld["right"] + 0.8, ld["right"] + 1.5 + 0.7 * k
+        right = max(ld["right"], x_reset)
+        xv, xo = right + 0.8, right + 1.5 + 0.7 * k
         lines["VDDD"], lines[out] = xv, xo
         d.via(*ld["out"], "M1", "M2")
         d.wire("M2", [ld["out"], (xo, ld["out"][1])])
@@ -543,13 +943,14 @@ def build():
         d.via(*ld["vddd"], "M1", "M2")
         d.wire("M2", [ld["vddd"], (ld["vddd"][0], yb - 1.1), (xv, yb - 1.1)])
         d.via(xv, yb - 1.1, "M2", "M3")
-        xin = sx + 0.565 - 1.2 * k
+        xin = sx + 0.565 - 1.2 * (1 - k)
         d.via(sx + 0.565, ld["in"][1], "M1", "M3")
-        d.wire("M3", [(sx + 0.565, ld["in"][1]), (xin, ld["in"][1]), (xin, 0.1)])
-        lines[ev] = xin
+        d.wire("M3", [(sx + 0.565, ld["in"][1]), (xin, ld["in"][1]), (xin, line[ev])])
+        reach[ev] = [xin]
         for v in ld["vss"]:
             d.wire("M1", [v, (v[0], 0.6)])
             d.via(v[0], 0.6, "M1", "M2")
+    reset = draw_reset(d, plan, reach, H)
     W = lines["OFF"] + 0.8
     for name in ("VDDD", "ON", "OFF"):
         d.wire("M3", [(lines[name], 0.1), (lines[name], H - 0.1)])
@@ -567,9 +968,9 @@ def build():
              "T": "M2", "T_B": "M2", "VBP_PR": "M2", "VBN_SF": "M2"}
     pins = [(layer[name], name, *xy) for name, xy in left.items()]
     pins += [("M1", "FG", ux + 0.69, fy), ("M1", "VDIFF", xd, uc["vdiff_y"][0] + 1.0), ("TM2", "VC2", *arr["vc2"]),
-             ("M3", "RST_B", mrs["gate"][0], H - 0.3),
+             ("M3", "RST_B", g[0], g[1] + 2.0), ("M4", "RESET_A", x_reset, H / 2),
              ("M1", "CON", *uc["con"]), ("M1", "COFF", xd, sum(uc["coff_y"]) / 2),
-             ("M3", "EV_ON", lines["EV_ON"], 0.3), ("M3", "EV_OFF", lines["EV_OFF"], 0.3),
+             ("M4", "VDDR", *reset["VDDR"]), ("M3", "VBN_RST", *reset["VBN_RST"]),
              ("M3", "ON", lines["ON"], H / 2), ("M3", "OFF", lines["OFF"], H / 2),
              ("M3", "VBN_DIFF", bias["VBN_DIFF"], 0.3), ("M3", "VBN_ON", bias["VBN_ON"], 0.3),
              ("M3", "VBN_OFF", bias["VBN_OFF"], 0.3),

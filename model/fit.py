@@ -262,11 +262,14 @@ rrst    vdda    ib_rst  10g
 """
 
 # core held in reset by RESET_A, with the DAC parked at code 0
+# The DAC's start-up detector is hinted low, as in the loop-gain benches,
+# whose operating point failed at slow_cold without it.
 CORE = """vlow    low     0       0
 xcore   pd vdda vpr vpr vsf fg vdiff vdiff con coff rst_b vddr on off out dump low vddr
 +       ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda vddr vddd 0 gulpix_core
 xdac    low vddr low vddr low vddr low vddr low vddr low vddr out dump ramp ramp
 +       ib_off ib_sf ib_pr vdda vddr 0 gulpix_dac
+.nodeset v(xdac.hstart)=0
 """
 
 

@@ -5,7 +5,9 @@
 import os
 import re
 
-from layout.core import CAP, COUNT, LAYER, ROWS, build
+import gdstk
+
+from layout.core import CAP, COUNT, LANE, LAYER, RESET, ROWS, SIZE, build
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -13,6 +15,31 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 def core_ports():
     text = open(os.path.join(ROOT, "circuits", "core.sp")).read().replace("\n+", " ")
     return re.search(r"(?im)^\.subckt\s+gulpix_core\s+(.*)$", text)[1].split()
+
+
+def subcircuits():
+    """Every subcircuit in circuits/ as its body lines, continuations joined."""
+    cells = {}
+    for name in sorted(os.listdir(os.path.join(ROOT, "circuits"))):
+        if name.endswith(".sp"):
+            text = open(os.path.join(ROOT, "circuits", name)).read().replace("\n+", " ")
+            for cell, body in re.findall(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+                cells[cell.lower()] = [line.split("$")[0].split() for line in body.splitlines()]
+    return cells
+
+
+def transistors(cell, cells):
+    """Transistors under one subcircuit, each unit of m counted."""
+    count = 0
+    for words in cells[cell]:
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        if any(word.startswith("sg13_hv_") for word in words):
+            m = re.search(r"\bm=(\d+)", " ".join(words))
+            count += int(m[1]) if m else 1
+        elif words[-1].lower() in cells:
+            count += transistors(words[-1].lower(), cells)
+    return count
 
 
 def shapes(cell, name):
@@ -36,9 +63,28 @@ def test_cap_array_and_cm():
     sides = [size(poly)[0] for poly in shapes(drawing.cell, "MIM")]
     assert sides.count(CAP["unit"]) == (ROWS + 2) * 5             # 48 units and a ring of dummies
     assert sides.count(CAP["cm"]) == 1
+    assert sides.count(CAP["timer"]) == 1 and sides.count(CAP["pon"]) == 1
+    assert len(sides) == (ROWS + 2) * 5 + 3
 
 
 def test_unit_pfets_share_one_shape():
     drawing, _ = build()
     units = [poly for poly in shapes(drawing.cell, "Activ") if size(poly) == (2.18, 0.75)]
     assert len(units) == sum(COUNT.values())
+
+
+def test_every_transistor_is_drawn():
+    drawing, _ = build()
+    gates = gdstk.boolean(shapes(drawing.cell, "Activ"), shapes(drawing.cell, "GatPoly"), "and")
+    assert len(gates) == transistors("gulpix_core", subcircuits()) == 164
+
+
+def test_reset_loop_follows_its_schematic():
+    drawn = {}
+    for words in subcircuits()["gulpix_reset"]:
+        if words and words[0].lower().startswith("x") and words[5].startswith("sg13_hv_"):
+            w, l = (float(re.search(rf"\b{key}=([\d.]+)u", " ".join(words))[1]) for key in ("w", "l"))
+            drawn[words[0][1:].lower()] = (words[5][8], *words[1:4], w, l)
+    assert len(drawn) == 94
+    assert {name: (*RESET[name], *SIZE[name]) for name in RESET} == drawn
+    assert sorted(name for lane in LANE.values() for name in lane) == sorted(RESET)

@@ -10,8 +10,9 @@ import numpy
 import pytest
 
 from benches.measure import (MeasureError, channel_errors, event_errors, first_step_down, main, phase_margin,
-                             read_columns, read_record, read_settings, read_windows, ready_time, rising_edges,
-                             sequencer_errors, sequencer_windows, settle_time, steady_time, vpr_step, worst_margin)
+                             read_columns, read_record, read_release, read_settings, read_windows, ready_time,
+                             rising_edges, sequencer_errors, sequencer_windows, settle_time, startup_events,
+                             steady_time, vpr_step, worst_margin)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -399,20 +400,36 @@ def test_ready_time_waits_for_the_last_event(tmp_path):
     on = numpy.where((time > 300e-6) & (time < 320e-6), 1.2, 0.0)
     off = numpy.zeros_like(time)
     rail = numpy.full_like(time, 1.2)
+    switch = numpy.where(time > 50e-6, 1.8, 0.0)
     data = tmp_path / "startup.txt"
-    numpy.savetxt(data, numpy.column_stack([time, vpr, on, off, rail]))
+    numpy.savetxt(data, numpy.column_stack([time, vpr, on, off, rail, switch]))
     assert ready_time(str(data), 0.35e-3) == pytest.approx(320e-6, abs=0.2e-6)
-    numpy.savetxt(data, numpy.column_stack([time, vpr, off, on, rail]))
+    numpy.savetxt(data, numpy.column_stack([time, vpr, off, on, rail, switch]))
     assert ready_time(str(data), 0.35e-3) == pytest.approx(320e-6, abs=0.2e-6)
-    numpy.savetxt(data, numpy.column_stack([time, vpr, off, off, rail]))
+    numpy.savetxt(data, numpy.column_stack([time, vpr, off, off, rail, switch]))
     assert ready_time(str(data), 0.35e-3) == pytest.approx(20e-6 * math.log(0.2 / 0.35e-3), rel=0.01)
+
+
+def test_ready_time_waits_for_the_reset_switch(tmp_path):
+    time = numpy.linspace(0, 1e-3, 10001)
+    vpr = 1.1 - 0.2 * numpy.exp(-time / 20e-6)
+    quiet = numpy.zeros_like(time)
+    rail = numpy.full_like(time, 1.2)
+    data = tmp_path / "startup.txt"
+    for release in (150e-6, 400e-6):
+        switch = numpy.where(time > release, 1.8, 0.0)
+        numpy.savetxt(data, numpy.column_stack([time, vpr, quiet, quiet, rail, switch]))
+        assert ready_time(str(data), 0.35e-3) == pytest.approx(release, abs=0.2e-6)
+    numpy.savetxt(data, numpy.column_stack([time, vpr, quiet, quiet, rail, quiet]))
+    with pytest.raises(MeasureError, match="still in reset"):
+        ready_time(str(data), 0.35e-3)
 
 
 def test_ready_time_fails_on_a_held_event(tmp_path):
     time = numpy.linspace(0, 1e-3, 1001)
     on = numpy.where(time > 900e-6, 1.2, 0.0)
     data = tmp_path / "startup.txt"
-    numpy.savetxt(data, numpy.column_stack([time, numpy.ones_like(time), on, 0 * on, 1.2 + 0 * on]))
+    numpy.savetxt(data, numpy.column_stack([time, numpy.ones_like(time), on, 0 * on, 1.2 + 0 * on, 1.8 + 0 * on]))
     with pytest.raises(MeasureError):
         ready_time(str(data), 0.35e-3)
 
@@ -449,3 +466,96 @@ def test_steady_time_fails_on_a_garbled_file(tmp_path):
     for path in (os.path.join(CASES, "loop_garbled.txt"), str(tmp_path / "absent.txt")):
         with pytest.raises(MeasureError):
             steady_time(path, 25e-12, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Events after the start-up release
+# ----------------------------------------------------------------------------
+
+STARTUP_LOG = os.path.join(CASES, "startup_run.log")
+
+
+def write_power_up(folder, on_starts, off_starts, end=1.5e-3):
+    """VPR settling as the rails come up, with 20 us pulses on ON and OFF."""
+    time = numpy.linspace(0, end, 15001)
+    rail = numpy.minimum(time / 10e-6, 1) * 1.2
+    vpr = 1.1 - 0.2 * numpy.exp(-time / 20e-6)
+    on = sum((pulse(time, start) for start in on_starts), numpy.zeros_like(time))
+    off = sum((pulse(time, start) for start in off_starts), numpy.zeros_like(time))
+    switch = numpy.where(time > 20e-6, 1.8, 0.0)
+    data = folder / "startup.txt"
+    numpy.savetxt(data, numpy.column_stack([time, vpr, on, off, rail, switch]))
+    shutil.copy(STARTUP_LOG, folder / "run.log")
+    return str(data), str(folder / "run.log")
+
+
+def test_release_line_reads():
+    assert read_release(open(STARTUP_LOG).read()) == pytest.approx(10.01e-6)
+    for bad in ("", "release:\n", "release: x\n", "release: -1e-6\n", "release: nan\n", "release: 1e-6 2e-6\n",
+                "release: 1e-6\nrelease: 2e-6\n"):
+        with pytest.raises(MeasureError):
+            read_release(bad)
+
+
+def test_quiet_start_has_no_event(tmp_path):
+    assert startup_events(*write_power_up(tmp_path, [], [])) == []
+
+
+def test_events_after_the_release_count_by_polarity(tmp_path):
+    events = startup_events(*write_power_up(tmp_path, [95e-6, 400e-6], [250e-6]))
+    assert [name for _, name in events] == ["ON", "OFF", "ON"]
+    assert [time for time, _ in events] == pytest.approx([95e-6, 250e-6, 400e-6], abs=0.2e-6)
+    events = startup_events(*write_power_up(tmp_path, [250e-6], [95e-6, 400e-6]))
+    assert [name for _, name in events] == ["OFF", "ON", "OFF"]
+
+
+def test_pulses_before_the_release_do_not_count(tmp_path):
+    assert startup_events(*write_power_up(tmp_path, [2e-6], [])) == []
+    events = startup_events(*write_power_up(tmp_path, [10.2e-6], [9.8e-6]))
+    assert [(round(time * 1e6, 1), name) for time, name in events] == [(10.2, "ON")]
+
+
+def test_startup_command_prints_both_figures(tmp_path, monkeypatch, capsys):
+    write_power_up(tmp_path, [300e-6], [])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main(["startup", "startup.txt", "0.35e-3"])
+    lines = capsys.readouterr().out.splitlines()
+    assert "events = 1" in lines
+    ready = float(next(line for line in lines if line.startswith("ready_us")).split("=")[1])
+    assert ready == pytest.approx(320, abs=0.5)
+
+
+def test_startup_events_fail_without_a_good_log(tmp_path):
+    data, log = write_power_up(tmp_path, [], [])
+    os.remove(log)
+    with pytest.raises(MeasureError):
+        startup_events(data, log)
+    shutil.copy(os.path.join(CASES, "startup_garbled.log"), log)
+    with pytest.raises(MeasureError):
+        startup_events(data, log)
+    with open(log, "w") as handle:
+        handle.write("release: 2e-3\n")
+    with pytest.raises(MeasureError, match="outside the run"):
+        startup_events(data, log)
+
+
+def test_startup_events_fail_on_garbled_data(tmp_path):
+    data, log = write_power_up(tmp_path, [], [])
+    for path in (os.path.join(CASES, "loop_garbled.txt"), str(tmp_path / "absent.txt")):
+        with pytest.raises(MeasureError):
+            startup_events(path, log)
+    columns = numpy.loadtxt(data)
+    columns[:, 4] = 0.1
+    numpy.savetxt(data, columns)
+    with pytest.raises(MeasureError, match="rail"):
+        startup_events(data, log)
+
+
+def test_startup_command_fails_on_a_missing_log(tmp_path, monkeypatch):
+    write_power_up(tmp_path, [], [])
+    os.remove(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        main(["startup", "startup.txt", "0.35e-3"])
+    with pytest.raises(MeasureError):
+        main(["startup", "startup.txt"])

@@ -13,9 +13,12 @@ The plan was reviewed before any circuit existed, by reading only, against the
 requirements. A second review of the plan added the two cases marked S1 and
 S2. The first landing was then reviewed from its netlists and from single
 bench runs, which added T1 to T8, and the repairs of that review added U1 to
-U4. The model, the sequencer and its flow added V1 to V6. The following table gives each finding, its severity, the fix, and the
-bench or run that covers it. Figures quoted as covering a finding are printed
-by that bench in every sign-off run.
+U4. The model, the sequencer and its flow added V1 to V6. The signed-off
+channel was then reviewed as an array would use it, from its netlists and the
+waveforms of a whole sign-off run, which added W1 to W7. The following table
+gives each finding, its severity, the fix, and the bench or run that covers
+it. Figures quoted as covering a finding are printed by that bench in every
+sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -288,3 +291,71 @@ by that bench in every sign-off run.
      - minor
      - The uncertainty applies to setup only.
      - flow bench (setup and hold slack with the 5 % derate)
+   * - W1
+     - With RESET held through a 10 us supply ramp, every channel fired once
+       after the release (OFF at 41.5 us at typical). The timer had never
+       been charged, so RESET got no timer width, and VSF was still slewing
+       C1 down when the switch opened.
+     - serious
+     - The timer capacitor is referred to VDDR, so the timer is full at
+       power-up, and a power-on latch holds the channel in reset with the
+       event latches clear for a first timer run on a fifth of the current,
+       about 90 us (failure note 1.36).
+     - startup_events row (startup bench, events after the release) at every
+       corner; fault power_up_sink, caught by that row
+   * - W2
+     - One millivolt on VDDA moves VDIFF by about 4.5 % of contrast, and the
+       reset loop's input inverters drew 0.8 to 1.4 uA from that rail as CON
+       or COFF crossed mid-rail.
+     - serious
+     - A switching rail VDDR at the same voltage feeds the reset loop, the
+       level-up shifters and the DAC, in n-wells of its own. VDDA feeds only
+       the photoreceptor, follower, differencer, comparators and bias
+       diodes, and the DAC's two copies of VBP_PR, which draw a steady
+       current. Every bench drives each rail through 10 ohm.
+     - vddr_disturbance and vddr_events rows (supply bench) at every corner;
+       supply.vdda_pct_per_mv, printed at every corner for the datasheet
+   * - W3
+     - The fixture's 1e15 ohm shunt on every node reversed the leakage drift
+       of FG, and the disturbance figure was that drift, not the response to
+       the VDDD step.
+     - serious
+     - No shunt. The disturbance figure is the excursion over the 20 us after
+       the step against the level just before it. A leak bench with no shunt
+       prints the drift of VDIFF and the rate of unprovoked events. The
+       reset switch's FG side is drawn at the smallest diffusion the rules
+       allow. The forced_reset bench takes Sparse, whose operating point KLU
+       did not find without the shunt (failure note 1.38).
+     - disturbance bench; leak.drift_mv_per_ms and leak.rate_hz, printed at
+       every corner
+   * - W4
+     - The DAC's start-up charge source, a copy of VBP_PR, kicked that line
+       by 1 mV when the charge stopped.
+     - moderate
+     - VH is charged through a long pFET switch from VDDR, which copies no
+       bias line (failure note 1.40).
+     - dac_test_entry row; hand runs of the startup bench (VBP_PR within
+       50 uV after 20 us at three corners, schematic)
+   * - W5
+     - The reset loop's four switched mirrors hung on VBN_DIFF, held by 1 pF
+       per channel, which an array would share and kick at every global
+       reset.
+     - serious
+     - The reset loop has its own line from IB_RST (5 nA), so VBN_DIFF
+       carries only the differencer's static sink, and the 1 pF is removed.
+     - power row with IB_RST counted; reset_width_us of the latency bench;
+       make mismatch-corners (outside CI)
+   * - W6
+     - Under a long RESET the event latch was cleared by the delayed RESET
+       about 1 us in, so a pulse that the sequencer answered with
+       channel_reset lasted 2.7 us instead of a reset width.
+     - minor
+     - Only timer expiry clears a set latch.
+     - on_width_us of the forced_reset bench
+   * - W7
+     - The differencer's loop is opened at C2's top plate, while MDP's
+       gate-drain overlap stays closed.
+     - note
+     - The stability bench and the reports give the margin as that of the
+       loop through C2 alone.
+     - stability bench (differencer_stability)

@@ -2,14 +2,14 @@
 
 gulpix is a temporal-contrast event channel on IHP SG13G2, the DVS half of a DAVIS pixel. A logarithmic photoreceptor turns the photocurrent into a voltage, a source follower drives a switched-capacitor differencing amplifier with a gain of -20, and two common-source comparators fire ON and OFF events when the light has changed by about 20 % since the last reset. Each event resets the differencer through a self-timed loop. In test mode a 6-bit current DAC with a 25 pA LSB sinks a known photocurrent from the photodiode node, so a tester without light can measure both thresholds.
 
-Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cmim. The analog section runs from VDDA (1.62 to 1.98 V) and the logic inputs and event outputs from VDDD (1.08 to 1.32 V), over 0 to 70 C. Nothing is trimmed.
+Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cmim. The analog section runs from two rails at the same voltage (1.62 to 1.98 V): a quiet VDDA for the photoreceptor, follower, differencer, comparators and bias diodes, and a switching VDDR for the reset loop, the level-up shifters and the DAC. The logic inputs and event outputs run from VDDD (1.08 to 1.32 V), over 0 to 70 C. Nothing is trimmed.
 
 ```
-            IB_PR  IB_SF          IB_DIFF          IB_ON  IB_OFF
-              |      |               |               |      |
-        +----------------------------- bias ---------------------------+
-        | VBP_PR  VBN_SF (VCAS)   VBN_DIFF            VBN_ON  VBN_OFF   |
-        +--------------------------------------------------------------+
+            IB_PR  IB_SF          IB_DIFF          IB_ON  IB_OFF  IB_RST
+              |      |               |               |      |       |
+        +----------------------------- bias -----------------------------------+
+        | VBP_PR  VBN_SF (VCAS)   VBN_DIFF            VBN_ON  VBN_OFF  VBN_RST  |
+        +----------------------------------------------------------------------+
                 +-- Cm --+                         +-> cmp_on  -+
  photodiode PD -+-> photoreceptor -VPR-> follower -VSF-> differencer |-> reset_loop -> level_down -> ON, OFF
     ^                                          VDIFF +-> cmp_off -+      |  RST, RST_B
@@ -21,9 +21,11 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 5 to 13 mV below the reset level (section 2.2), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
-The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 54 deg at 10 nA and above 80 deg at 1 nA at every corner and every crossed corner (sections 2.1 and 2.4, extracted core). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.4 to -20.0 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IDIFF discharging a 79 fF cap_cmim, so it tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls.
+The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 54 deg at 10 nA and above 80 deg at 1 nA at every corner and every crossed corner (sections 2.1 and 2.4, extracted core). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.4 to -20.0 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, so every ON or OFF pulse lasts one reset width, about 24 us, even when RESET arrives during it.
 
-The test path is quiet. The DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line VH. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge brings VH up with it, so the test current is within 1 LSB of its final value 254 to 389 us after power-up (section 2.1, extracted core).
+The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set as VDDR rises and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. The first reset after power-up therefore lasts about 90 us, with or without RESET, which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF. Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
+
+The test path is quiet. The DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line VH. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge through a long pFET switch from VDDR brings VH up with it. That switch copies no bias line, so the end of the charge moves none.
 
 The blocks are listed in the following table. Each is one hand-written subcircuit in circuits/, sized from the gm/ID tables that scripts/gmid.py makes from the kit (doc/gmid_hv.png).
 
@@ -34,28 +36,31 @@ The blocks are listed in the following table. Each is one hand-written subcircui
 | gulpix_diff | differencer.sp | C1 46 and C2 2 units of 8.3 fF, MDP 24 units of 0.75/1.5 um, reset pFET 0.30/0.40 um |
 | gulpix_cmp_on | comparator_on.sp | 9 pFET units in series against a 1 nA load |
 | gulpix_cmp_off | comparator_off.sp | 16 pFET units in parallel against a 1 nA load |
-| gulpix_reset | reset_loop.sp | two polarity latches, held clear, forced-reset latch cleared by the timer, IDIFF/5 timer on 79 fF, slew-limited release |
-| gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), unit gate line driven by a follower, saturated steering, DUMP replica |
+| gulpix_reset | reset_loop.sp | two polarity latches cleared only by the timer, forced-reset latch, power-on latch, timer on 79 fF referred to VDDR, slew-limited release, all on VDDR and VBN_RST |
+| gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), unit gate line driven by a follower, saturated steering, DUMP replica, on VDDR |
 | gulpix_dac_switch | dac_switch.sp | OUT to PD on TEST, to DUMP otherwise, dummy on PD |
-| gulpix_bias | bias.sp | one diode per bias pin, 1 pF on VBN_DIFF |
-| gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDA shifter |
+| gulpix_bias | bias.sp | one diode per bias pin |
+| gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDR shifter |
 | gulpix_level_down | level_down.sp | VDDD inverter pair |
 
-circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core holds the photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters, and is drawn by layout/core.py (section 2.3). It brings VFB and VC2 out as pins, which the top joins to VPR and VDIFF, so that a bench can open either loop on the extracted core.
+circuits/core.sp (gulpix_core) and circuits/gulpix.sp (the top) only instantiate blocks. The core is the whole in-pixel channel: the photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters. It is drawn by layout/core.py (section 2.3). It brings VFB and VC2 out as pins, which the top joins to VPR and VDIFF, so that a bench can open either loop on the extracted core, and CON, COFF and RST_B as pins for probing. The DAC, the bias block and the level-up shifters stay schematic, as the periphery that an array shares.
 
 The ports of the top subcircuit gulpix are listed in the following table.
 
 | port | type | function |
 |---|---|---|
-| VDDA, VDDD, VSS | supply | 1.8 V analog, 1.2 V logic, common ground |
+| VDDA | supply | 1.8 V quiet analog rail: photoreceptor, follower, differencer, comparators, bias diodes |
+| VDDR | supply | 1.8 V switching analog rail: reset loop, level-up shifters, DAC |
+| VDDD, VSS | supply | 1.2 V logic, common ground |
 | PD | analog | photodiode cathode, photocurrent flows out to VSS |
 | PRD | analog | feedback transistor drain, tied to VDDA |
 | IB_PR | bias | 20 nA drawn out of the pin |
 | IB_SF, IB_DIFF, IB_ON, IB_OFF | bias | 10, 20, 10 and 10 nA driven into the pins |
+| IB_RST | bias | 5 nA driven into the pin, a quarter of IB_DIFF, sets the reset timer and release currents |
 | TEST | VDDD input | DAC switched onto PD |
 | CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
-| RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event |
-| ON, OFF | VDDD output | one pulse per event, as long as the reset (about 22 us, section 2.2) |
+| RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event; not needed at power-up (section 1) |
+| ON, OFF | VDDD output | one pulse per event, one reset width long (about 24 us, section 2.2) |
 
 The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base code of 40 it holds the channel in reset, releases it with the base applied, waits 100 us, steps the code up one LSB every 100 us until ON fires, returns to the base under reset, and steps down until OFF fires. scripts/thresholds.py turns the two codes into thresholds, (on_code - 0.5) / base - 1 and (off_code + 0.5) / base - 1. A real-number SystemVerilog model of the channel (model/gulpix_model.sv) is fitted at each corner from short runs of the blocks, and serves the sequencer's benches and the records that are too long for transistors. doc/datasheet.rst describes the IP as a datasheet, with the sequencer's ports and timing and the main curves.
 
@@ -206,13 +211,13 @@ Run the tests, which is what CI runs (the unit tests, the open items, then `sign
 make ci
 ```
 
-`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, which keeps each corner's log in build/, and each block's shortest bench at the seven crossed corners of benches/crossed.toml by `make crossings` (doc/corners.rst). The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
+`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples of the ON threshold at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, those of the OFF threshold at all three corners by `make mismatch-off`, each keeping its logs in build/, and each block's shortest bench at the seven crossed corners of benches/crossed.toml by `make crossings` (doc/corners.rst). The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
 
 `make logic` runs the sequencer's two Icarus testbenches, and `make flow` runs the OpenROAD flow in build/flow and remakes doc/seq_routed.png. `make model-records` fits the model at typical (by the sequence bench, in build/model_fit) and writes the model's records that are too long for transistors: the thresholds from 10 pA to 10 nA, the 64-code DAC transfer and the sequencer's search from every even base code of 8 to 52 (build/model_*.txt). `make curves RUN=DIR` draws the datasheet's curves into doc/ from the run folder of a `signoff run` of signoff/gulpix.toml (it needs matplotlib).
 
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the five bias currents through 10 Gohm, and every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD. The whole-channel transients use KLU and a 1e15 ohm shunt on every node (benches/fixture.sp, failure notes 1.30 and 1.32); the loop-gain benches use Sparse. The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), except forced_reset, whose operating point KLU does not find without a shunt (failure note 1.38); the loop-gain benches use Sparse and hold CON, COFF and the DAC's start-up detector at their idle levels for the operating point (failure note 1.39). The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
@@ -220,12 +225,14 @@ The benches are plain ngspice decks in benches/, except the threshold search, th
 | threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, ON and OFF side by side, from a bracket of 8 to 33 % to one of 0.1 % contrast in 8 trials each; an end of the bracket is tried only if the search closes on it, so the figure always lies between a quiet and a firing trial |
 | mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each from a forced reset, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
 | latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
-| disturbance | 100 mV, 1 ns step on VDDD, referred to the input through a +5 % calibration step |
-| power | both supplies averaged over 200 us idle at 1 nA (the bias currents hang on VDDA) |
+| disturbance | 100 mV, 1 ns step on VDDD, the largest change of VDIFF over the 20 us after it against the level just before, referred to the input through a +5 % calibration step |
+| supply | the same calibration, then a 10 mV, 1 ns step on VDDR (its excursion over 20 us and any event over 100 us) and a 1 mV step of VDDA over 10 us, read as the change of VDIFF against VDDA per millivolt once settled |
+| leak | the drift of VDIFF fitted over 1 ms after a forced reset at 1 nA with no shunt, then the ON and OFF trip distances from slow light ramps (100 e-folds per second) from fresh resets, and the rate of unprovoked events that the drift gives towards the nearer trip |
+| power | the analog supply (VDDA, VDDR and the bias currents) and VDDD averaged over 200 us idle at 1 nA |
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
 | stability | loop gains opened at the feedback gate (photoreceptor, at 10 pA, 1 nA and 10 nA), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
 | forced_reset | ON at code 48 from a base of 36, then a 100 ns RESET 200 ns after the ON edge with the code back to 40, as the sequencer gives it, then a step to code 24, with windows that allow one ON event and one OFF event |
-| startup | 10 us ramp of supplies and bias currents, time until VPR is within 1 % contrast of its final level and no event is pending |
+| startup | 10 us ramp of supplies and bias currents with RESET released as it ends, time until VPR is within 1 % contrast of its final level, the reset switch has opened and no event is pending, and the number of events after the release |
 | dac_startup | the same ramp with TEST high at code 40, time until the current taken from PD is within 1 LSB of its final value |
 | core_loop | photoreceptor loop gain at 10 nA opened at VFB on the extracted core, with the differencer held in reset (signoff/gulpix_core.toml) |
 | model | fits the model at the corner from four short runs (photoreceptor operating points and AC at 1 and 10 nA, one whole-channel transient, a VDIFF sweep of the comparators, the DAC bit by bit), finds the model's ON threshold for a step in Icarus and the transistors' with the threshold bench's search, and prints their difference |
@@ -233,7 +240,7 @@ The benches are plain ngspice decks in benches/, except the threshold search, th
 | logic | the self-checking testbench of gulpix_seq around the model (searches with events at the end of SETTLE and of a dwell, rst_n in mid-search, a model that never trips, bases of 63 and 0) and the reset test with unknown inputs (tb/) |
 | flow | the kit's stock OpenROAD flow on gulpix_seq with CORNERS = slow fast, then OpenSTA on the routed design at both corners with the 5 % derate, and the router's DRC count (flow/) |
 
-benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests.
+benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linearity.py turn the simulator's output into figures, and tests/ holds their known-answer tests. The supply and leak benches compute their figures in the deck. benches/records.toml adds the OFF threshold's mismatch bench (benches/mismatch_off.sp, falling ramps), which only make mismatch-off runs.
 
 ### 4.1 Run times
 

@@ -8,6 +8,13 @@
 * fails. The loop-gain benches keep Sparse, which KLU does not match there.
 .options klu
 
+* start-up detector of the DAC, settled low
+* Every deck that includes this file names the channel xdut. Without the hint
+* the operating point of forced_reset ended in NaN with KLU at typical and
+* fell back on the transient operating point with Sparse at slow_cold, which
+* left the reset loop unsettled and gave three wrong events.
+.nodeset v(xdut.xdac.hstart)=0
+
 * bias currents with a 10 Gohm source impedance
 .subckt bench_bias IB_PR IB_SF IB_DIFF IB_ON IB_OFF IB_RST VDDA VSS
 ipr     IB_PR   VSS     20n

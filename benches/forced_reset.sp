@@ -7,9 +7,6 @@ gulpix forced reset: 100 ns RESET after an ON event at code 48, code back to 40
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* KLU found no operating point here without a shunt on every node (NaN on the
-* inner nodes of the reset loop's latch stacks), so this bench takes Sparse.
-.options sparse
 
 * supplies, each rail through 10 ohm, and bias
 vsupply supply 0 {vdd}

@@ -8,15 +8,15 @@ gulpix leak: drift of VDIFF after a forced reset at 1 nA, trip distances and the
 .include benches/fixture.sp
 
 * schedule
-* The drift is fitted over 1 ms from 200 us after the first release. The ON
-* and OFF passes then each start from a forced reset held for 100 us, as in
-* the mismatch bench, step the light by 12 % and ramp it on at 100 e-folds
-* per second until the event. At that rate the comparators' own lag adds
-* about 3 mV (ON) and 5 mV (OFF) to the trip distances at typical.
-.param rate     = 100
+* The drift is fitted over 500 us from 200 us after the first release. The
+* ON and OFF passes then each start from a forced reset held for 100 us, as
+* in the mismatch bench, step the light by 12 % and ramp it on at 300 e-folds
+* per second until the event. The comparators' own lag adds a few millivolts
+* to the trip distances at that rate, a few percent of the rate figure.
+.param rate     = 300
 .param release0 = 100u
 .param window0  = {release0 + 200u}
-.param window1  = {window0 + 1m}
+.param window1  = {window0 + 500u}
 .param release1 = {window1 + 100u}
 .param step1    = {release1 + 100u}
 .param ramp1    = {step1 + 20u}
@@ -82,9 +82,9 @@ let half = 0.5*v(vddd)[0]
 * meas rounds its results to seven digits (1 uV at VDIFF), which is too
 * coarse for a drift of a few uV/ms. V/s equals mV/ms.
 * The simulator adds a drift of its own that grows with the number of time
-* steps. At typical the figure read -0.0023, -0.0042 and -0.0100 mV/ms at
-* maximum steps of 2, 1 and 0.5 us, so a figure below about 0.01 mV/ms shows
-* that floor rather than the channel.
+* steps. At typical, over a 1 ms window, the figure read -0.0023, -0.0042 and
+* -0.0100 mV/ms at maximum steps of 2, 1 and 0.5 us, so a figure below about
+* 0.01 mV/ms shows that floor rather than the channel.
 let inside = (time ge window0) and (time le window1)
 let share = mean(inside)
 let since = time - window0

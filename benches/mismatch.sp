@@ -18,18 +18,18 @@ gulpix mismatch: ON threshold at 1 nA from exponential light ramps of three rate
 * schedule
 * Each pass holds the channel in reset at 1 nA, releases it, steps the light to
 * +10 % and ramps it from there after 20 us of settling. The later passes hold
-* the reset for 100 us, because the reset timer runs down about 45 us into a
-* forced reset and its mirror kicks VDIFF, which a release soon after that
-* would store as a threshold shift of about -0.2 %.
-.param release1 = 60u
+* the reset for 50 us, past the end of the event's own reset. Their timer runs
+* on its own bias line, so its expiry no longer kicks VDIFF, and holds of 50
+* and 100 us read ON within 0.015 % of each other at typical and fast_hot.
+.param release1 = 40u
 .param step1    = {release1 + 10u}
 .param ramp1    = {step1 + 20u}
 .param stop1    = {ramp1 + ln(top1/1.1)/rate1}
-.param release2 = {stop1 + 100u}
+.param release2 = {stop1 + 50u}
 .param step2    = {release2 + 10u}
 .param ramp2    = {step2 + 20u}
 .param stop2    = {ramp2 + ln(top2/1.1)/rate2}
-.param release3 = {stop2 + 100u}
+.param release3 = {stop2 + 50u}
 .param step3    = {release3 + 10u}
 .param ramp3    = {step3 + 20u}
 .param stop3    = {ramp3 + ln(top3/1.1)/rate3}

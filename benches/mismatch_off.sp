@@ -18,18 +18,17 @@ gulpix mismatch_off: OFF threshold at 1 nA from falling exponential light ramps 
 * schedule
 * Each pass holds the channel in reset at 1 nA, releases it, steps the light
 * to -10 % and ramps it down from there after 20 us of settling. The later
-* passes hold the reset for 100 us, because the reset timer runs down about
-* 45 us into a forced reset and its mirror kicks VDIFF, which a release soon
-* after that would store as a threshold shift.
-.param release1 = 60u
+* passes hold the reset for 50 us, past the end of the event's own reset, as
+* in the ON bench.
+.param release1 = 40u
 .param step1    = {release1 + 10u}
 .param ramp1    = {step1 + 20u}
 .param stop1    = {ramp1 + ln(0.9/bottom1)/rate1}
-.param release2 = {stop1 + 100u}
+.param release2 = {stop1 + 50u}
 .param step2    = {release2 + 10u}
 .param ramp2    = {step2 + 20u}
 .param stop2    = {ramp2 + ln(0.9/bottom2)/rate2}
-.param release3 = {stop2 + 100u}
+.param release3 = {stop2 + 50u}
 .param step3    = {release3 + 10u}
 .param ramp3    = {step3 + 20u}
 .param stop3    = {ramp3 + ln(0.9/bottom3)/rate3}

@@ -22,7 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # trial timing, seconds
 RELEASE = 60e-6
-STEP = 160e-6
+STEP = 120e-6
 WINDOW = 240e-6
 EDGE = 1e-6
 

@@ -24,8 +24,18 @@ same 0.75/1.5 um unit as the differencer's pFET MDP and loaded by a fixed
 fraction of the differencer current, so ln(1 + T) = ln(r) / (A kp) holds no
 UT and no trim is needed over temperature. The photoreceptor is
 Miller-compensated by an 85 fF cap_cmim from VPR to PD. The reset lasts at
-least eight differencer time constants, and its width comes from a copy of
-the differencer current, so it tracks that time constant at every corner.
+least eight differencer time constants, and its width comes from IB_RST, a
+fixed fraction of the differencer current, so it tracks that time constant
+at every corner.
+
+The channel is built for an array. The quiet rail VDDA feeds only the
+photoreceptor, follower, differencer, comparators and bias diodes, and a
+switching rail VDDR at the same voltage feeds the reset loop, the level-up
+shifters and the DAC. Every bias line carries static loads only, and the
+reset loop has a line of its own. The reset loop, with its power-on state,
+is drawn into the core with the rest of the in-pixel channel, so the drawn
+core (85.6 x 75.2 um) is the pixel's event channel and the DAC, the bias
+block and the level-up shifters are the periphery that an array shares.
 
 In test mode a 6-bit binary-weighted current-steering DAC with a 25 pA LSB
 sinks code x 25 pA from PD, so a tester can step the photocurrent from a
@@ -51,9 +61,16 @@ listed in the following table.
    * - Port
      - Type
      - Function
-   * - VDDA, VDDD, VSS
+   * - VDDA
      - supply
-     - 1.8 V analog, 1.2 V logic, common ground and substrate
+     - 1.8 V quiet analog rail (photoreceptor, follower, differencer,
+       comparators, bias diodes)
+   * - VDDR
+     - supply
+     - 1.8 V switching analog rail (reset loop, level-up shifters, DAC)
+   * - VDDD, VSS
+     - supply
+     - 1.2 V logic, common ground and substrate
    * - PD
      - analog
      - photodiode cathode; the photocurrent flows out of PD to VSS
@@ -66,6 +83,9 @@ listed in the following table.
    * - IB_SF, IB_DIFF, IB_ON, IB_OFF
      - bias
      - 10, 20, 10 and 10 nA driven into the pins
+   * - IB_RST
+     - bias
+     - 5 nA driven into the pin, a quarter of IB_DIFF
    * - TEST
      - VDDD input
      - DAC switched onto PD
@@ -75,10 +95,10 @@ listed in the following table.
    * - RESET
      - VDDD input
      - resets the differencer for at least one reset width and for as long
-       as it is held, with no event
+       as it is held, with no event; not needed at power-up (section 3.1)
    * - ON, OFF
      - VDDD output
-     - one pulse per event, as long as the reset (about 22 us)
+     - one pulse per event, one reset width long (about 24 us)
 
 The ports of the sequencer gulpix_seq (rtl/gulpix_seq.sv) are listed in the
 following table. Every output is a register, cleared by rst_n.

@@ -324,8 +324,8 @@ sign-off run.
        the step against the level just before it. A leak bench with no shunt
        prints the drift of VDIFF and the rate of unprovoked events. The
        reset switch's FG side is drawn at the smallest diffusion the rules
-       allow. The forced_reset bench takes Sparse, whose operating point KLU
-       did not find without the shunt (failure note 1.38).
+       allow. The operating points that the shunt had held are found with a
+       nodeset on the DAC's start-up detector (failure note 1.38).
      - disturbance bench; leak.drift_mv_per_ms and leak.rate_hz, printed at
        every corner
    * - W4

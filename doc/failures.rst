@@ -375,10 +375,13 @@ from 22 us to 15.8 us at typical, under eight differencer time constants. A
 ---------------------------------------------------
 
 Without the 1e15 ohm shunt on every node, the operating point of the
-forced_reset bench ended in NaN with KLU, on the inner nodes of the reset
-loop's latch stacks, where both devices are off. Sparse finds it, so that
-bench now uses Sparse. The other whole-channel benches found their operating
-points with KLU.
+forced_reset bench ended in NaN with KLU at typical. Sparse found it there,
+but at slow_cold, in the first whole CI run, gmin and source stepping failed
+and the transient operating point left the reset loop unsettled, so the
+bench read three wrong events. The cause was the DAC's start-up detector
+HSTART, whose loop through VH has a high gain. A nodeset of HSTART at 0 V,
+its settled level, in benches/fixture.sp lets KLU find the operating point
+at every corner, and every whole-channel bench keeps KLU.
 
 1.39 The loop-gain benches lost their operating point
 -----------------------------------------------------
@@ -405,3 +408,30 @@ bias line. The same hand runs showed that VDDR reached VBP_PR through the
 170 fF gate of the DUMP replica's load, whose source was on VDDR, by
 0.12 mV at the release of the power-up reset, so that load now sits on
 VDDA with the IB_PR diode.
+
+1.41 The power-on latch came up clear on the drawn core
+-------------------------------------------------------
+
+In the first whole CI run the startup bench gave an OFF event at 60.9 us at
+fast_hot on the extracted core, where the schematic had none. The power-on
+latch never set: PON had 3.8 fF to VDDR through its cap_cmim against about
+30 fF of wiring, 13 fF of it to EXPIRED, which stays low as the rail comes
+up, so the first reset lasted one normal width. The capacitor is now 24 fF,
+the latch devices that pull PON down and PON_B up are weak (2 um long), and
+the layout gives PON its own track between VDDR shields (note 1.42). A hand
+run of the startup bench on the extracted core then set PON at the three
+corners.
+
+1.42 The reset loop's long lines coupled into VBN_RST and PON
+-------------------------------------------------------------
+
+The first drawing of the reset loop ran the nets that leave its routing
+channels on Metal3 lines at the minimum pitch across the whole loop. The
+extraction gave 8.5 fF from FORCE_B to VBN_RST, 5.6 fF from FORCE, 2.1 fF
+from VBN_RST to COFF, and 13.4 fF from EXPIRED to PON. VBN_RST is a bias
+line that an array shares, so every forced reset would have kicked it in
+every pixel at once. VBN_RST, CON, COFF and PON now have tracks of their own
+beside each lane, between grounded shields (VDDR for PON), and the other
+long lines are ordered and shielded so that no two run side by side for
+long. VBN_RST now sees at most 0.14 fF from any switching net, and the core
+grew by 9.7 % to 85.6 x 75.2 um.

@@ -39,7 +39,7 @@ SIZE = {
     "mfb1": (0.3, 0.45), "mfb2": (0.3, 0.4), "mfl1": (0.3, 0.45), "mfl2": (0.3, 0.45),       # forced reset latch
     "mfl3": (0.3, 0.45), "mfl4": (0.3, 0.4), "mfl5": (0.3, 0.4), "mfl6": (0.3, 0.4),
     "mfl7": (0.3, 0.45), "mfl8": (0.3, 0.4), "mfl9": (0.3, 0.4),
-    "mpo1": (0.3, 0.45), "mpo2": (0.3, 2), "mpo3": (0.3, 0.45), "mpo4": (0.3, 0.4),          # power-on state
+    "mpo1": (0.3, 2), "mpo2": (0.3, 2), "mpo3": (0.3, 0.45), "mpo4": (0.3, 2),               # power-on state
     "mpo5": (0.3, 0.45),
     "mlt1": (0.3, 0.45), "mlt2": (0.3, 6), "mlt3": (0.3, 0.4), "mlt4": (0.3, 0.45),          # delayed RESET
     "mlt5": (0.3, 0.4),
@@ -58,7 +58,7 @@ SIZE = {
     "mcl5": (0.3, 0.4), "mcl6": (0.3, 0.4), "mcl7": (0.15, 2), "mcl8": (0.3, 0.4),
 }
 COUNT = {"mdp": 24, "off": 16, "on": 9}                 # pFET units: MDP, OFF pFET, ON stack
-CAP = {"unit": 2.3, "cm": 7.5, "timer": 7.25, "pon": 1.6}  # cap_cmim sides, um
+CAP = {"unit": 2.3, "cm": 7.5, "timer": 7.25, "pon": 4.0}  # cap_cmim sides, um
 ROWS = 16                                               # cap array rows of three units: C1 46, C2 2
 PITCH = 3.8                                             # cap array pitch
 ARRAY_X, ARRAY_Y = 21.3, 4.3                            # centre of the array's corner dummy
@@ -503,9 +503,19 @@ LANE = {
                     "mpo4", "mlt3", "mlt5", "mrt3", "mrt4", "mrt5", "mtpre", "mtm2"],
     "timer_right": ["mtsk", "mtsp", "mtsw", "mtpw", "mten", "mtm1"],
 }
-# nets that leave the channels, in the order of their lines below and above the lanes
-BELOW = ["EV_ON", "EV_OFF", "CON", "VBN_RST", "COFF", "FORCE_B", "EXPIRED", "PON", "RESET_A"]
-ABOVE = ["RST_B", "TIMER", "RST", "FORCE"]
+# nets that leave the channels, in the order of their lines below and above the lanes,
+# and the shield lines (VSS, VDDR) between them
+BELOW = ["EV_ON", "EV_OFF", "VSS", "VBN_RST", "VSS", "CON", "VSS", "COFF", "VSS", "FORCE_B", "VDDR", "PON",
+         "VDDR", "EXPIRED", "VSS", "RESET_A"]
+ABOVE = ["RST_B", "TIMER", "RST", "VSS", "FORCE"]
+# Quiet nets and the shield beside their tracks. VBN_RST is shared by an array and CON
+# and COFF carry 1 nA. PON must rise with VDDR through its 24 fF, so it is shielded by
+# VDDR, and a VSS shield would hold it down at power-up.
+QUIET = ("VBN_RST", "CON", "COFF", "PON")
+SHIELD = {"VBN_RST": "VSS", "CON": "VSS", "COFF": "VSS", "PON": "VDDR"}
+QUIET_GAP = 1.0                                         # QUIET track end to the next track in its column
+QUIET_PITCH = 0.84                                      # QUIET pin to the next pin in its lane
+SHIELD_RUN = 26.0                                       # side-by-side run that earns a VSS shield column
 # Magic merges via cuts closer than 0.225 um into one contact, so every via pitch
 # between different nets, along a lane as across tracks, is kept at 0.42 um.
 TRACK = 0.42
@@ -519,6 +529,9 @@ def reset_device(name, y0):
     kind, drain, gate, source = RESET[name]
     w, l = SIZE[name]
     end = 0.37 if w < 0.3 - 1e-9 else max(0.34, snap(0.57 - l / 2))
+    pins = [net for net in (source, gate, drain) if net != SUPPLY[kind]]
+    if len(pins) > 1 and set(pins) & set(QUIET):
+        end = max(end, snap(QUIET_PITCH + 0.15 - l / 2))
     length = snap(2 * end + l)
     terminals = [(source, y0 + 0.15, "sd"), (gate, y0 + end + l / 2, "gate"), (drain, y0 + length - 0.15, "sd")]
     return {"name": name, "kind": kind, "y0": y0, "end": end, "length": length, "w": w, "l": l,
@@ -527,11 +540,16 @@ def reset_device(name, y0):
 
 
 def plan_lane(names, y0):
-    """The devices of a lane stacked up from y0, with a well gap where the kind changes."""
+    """The devices of a lane stacked up from y0, with a well gap where the kind changes and QUIET_PITCH
+    between a QUIET pin and the pin across the gap to the next device."""
     out, y, kind = [], y0, None
     for name in names:
+        source = RESET[name][3]
+        top = out[-1]["pins"][-1] if out else None
         if kind and RESET[name][0] != kind:
             y += WELL_GAP - 0.21
+        elif top and top[1] > y - 0.51 and source != SUPPLY[kind] and {top[0], source} & set(QUIET):
+            y += QUIET_PITCH - 0.51
         dev = reset_device(name, snap(y))
         out.append(dev)
         y = dev["y0"] + dev["length"] + 0.21
@@ -596,68 +614,146 @@ def draw_lane(d, devices, xe, s):
     return pins, X(strap), [tuple(run) for run in runs]
 
 
-def assign_tracks(pins, ends):
-    """Left-edge assignment of one vertical Metal2 track per net segment. pins: (net, y); ends: net -> y of
-    its line outside the lanes. Returns net -> (track index, y low, y high)."""
-    span = {}
-    for net, y in list(pins) + list(ends.items()):
-        lo, hi = span.get(net, (y, y))
-        span[net] = (min(lo, y), max(hi, y))
-    tracks, out = [], {}
-    for net, (lo, hi) in sorted(span.items(), key=lambda item: item[1]):
-        lo, hi = lo - 0.145, max(hi + 0.145, lo + 0.75)
-        for k, top in enumerate(tracks):
-            if top + 0.21 <= lo + 1e-9:
-                tracks[k] = hi
+def track_key(net, side):
+    """The track that a pin of a lane on `side` of its channel joins. A QUIET net has one track by each lane,
+    so its stubs stay short, and every other net one track in the channel."""
+    return (net, side if net in QUIET else "")
+
+
+def plan_channel(pins, ends):
+    """Columns of one channel at TRACK pitch, each holding Metal2 tracks one above the other. pins: (key, y,
+    side) with key from track_key; ends: net -> y of its line outside the lanes.
+
+    The QUIET tracks take the outer columns, in the order of QUIET from each lane inward, with a shield
+    column on either side that rises from below the lanes to QUIET_GAP above their ends. The other tracks
+    are packed by left-edge assignment above those and into new columns between them, left-only nets
+    from the left and right-only nets from the right. A full-height VSS shield column goes between two
+    new columns where two of their tracks run side by side for more than SHIELD_RUN. Returns key ->
+    (column, y low, y high), the shields as (column, net, y high or None for full height) and the column
+    count."""
+    span, sides = {}, {}
+    for key, y, side in pins:
+        sides.setdefault(key, set()).add(side)
+        for v in (y, ends.get(key[0], y)):
+            lo, hi = span.get(key, (v, v))
+            span[key] = (min(lo, v), max(hi, v))
+    span = {key: (lo - 0.145, max(hi + 0.145, lo + 0.605)) for key, (lo, hi) in span.items()}
+    rank = {net: k for k, net in enumerate(QUIET)}
+    left = sorted((key for key in span if key[1] == "left"), key=lambda key: rank[key[0]])
+    right = sorted((key for key in span if key[1] == "right"), key=lambda key: rank[key[0]])
+
+    # outer columns as [key, top, net]: a QUIET track, or a shield (key None) beside it. The stack of
+    # the right lane's vias is a neighbour as well, so a shield goes there too.
+    def block(keys, stack):
+        columns = []
+        for before, key in zip([None] + keys, keys + [None]):
+            flank = [(SHIELD[other[0]], span[other][1]) for other in (before, key) if other and (before or stack)]
+            for net in dict.fromkeys(net for net, _ in flank):
+                top = max(hi for other, hi in flank if other == net)
+                columns.append([None, top + QUIET_GAP - 0.21, net])
+            if key:
+                columns.append([key, span[key][1] + QUIET_GAP - 0.21, key[0]])
+        return columns
+
+    outer_left, outer_right = block(left, False), block(right, True)[::-1]
+    reserved = {id(column): column[1] for column in outer_left + outer_right}
+    middle, column_of = [], {}
+    for key in sorted((key for key in span if not key[1]), key=lambda key: span[key]):
+        lo, hi = span[key]
+        if sides[key] == {"left"}:
+            columns = outer_left + middle
+        elif sides[key] == {"right"}:
+            columns = outer_right[::-1] + middle[::-1]
+        else:
+            columns = middle + outer_left + outer_right
+        for column in columns:
+            if column[1] + 0.21 <= lo + 1e-9:
+                column[1] = hi
                 break
         else:
-            k = len(tracks)
-            tracks.append(hi)
-        out[net] = (k, lo, hi)
-    return out
+            column = [key, hi, key[0]]
+            middle.insert(0 if sides[key] == {"left"} else len(middle), column)
+        column_of[key] = column
+
+    # new columns in the order that leaves the least run side by side, shields where it is still long
+    runs = {id(column): [span[key] for key, other in column_of.items() if other is column] for column in middle}
+
+    def side(a, b):
+        return [min(hi_a, hi_b) - max(lo_a, lo_b) for lo_a, hi_a in runs[id(a)] for lo_b, hi_b in runs[id(b)]]
+
+    middle = shortest_path(middle, lambda a, b: sum(max(0, run) for run in side(a, b)))
+    inner = []
+    for k, column in enumerate(middle):
+        if k and max(side(middle[k - 1], column)) > SHIELD_RUN:
+            inner.append([None, None, "VSS"])
+        inner.append(column)
+    columns = outer_left + inner + outer_right
+    index = {id(column): k for k, column in enumerate(columns)}
+    column_of.update({column[0]: column for column in outer_left + outer_right if column[0]})
+    tracks = {key: (index[id(column)], *span[key]) for key, column in column_of.items()}
+    shields = [(k, column[2], reserved.get(id(column))) for k, column in enumerate(columns) if not column[0]]
+    return tracks, shields, len(columns)
+
+
+def shortest_path(items, cost):
+    """The order of items that visits each once at the least summed cost(a, b) of neighbours."""
+    best = {(1 << k, k): (0, [k]) for k in range(len(items))}
+    for _ in range(len(items) - 1):
+        grown = {}
+        for (used, last), (total, path) in best.items():
+            for k in range(len(items)):
+                if not used >> k & 1:
+                    entry = (total + cost(items[last], items[k]), path + [k])
+                    if (used | 1 << k, k) not in grown or entry[0] < grown[(used | 1 << k, k)][0]:
+                        grown[(used | 1 << k, k)] = entry
+        best = grown
+    return [items[k] for k in min(best.values())[1]] if items else []
 
 
 def via_cut(d, cut, x, y):
     d.box(cut, x, y, 0.19, 0.19)
 
 
-def route_channel(d, tracks, x0, left, right, stack):
-    """Draws the tracks of one channel (track k at x0 + k TRACK), the Metal1 stubs of the left lane and the
-    Metal3 stubs of the right lane, whose Metal1 ends at the via stack at x = stack. Returns net -> x."""
-    x_of = {net: snap(x0 + k * TRACK) for net, (k, lo, hi) in tracks.items()}
-    for net, (k, lo, hi) in tracks.items():
-        d.rect("M2", x_of[net] - 0.1, lo, x_of[net] + 0.1, hi)
+def route_channel(d, tracks, x_of, left, right, stack):
+    """Draws the tracks of one channel at x_of (key -> x), the Metal1 stubs of the left lane and the Metal3
+    stubs of the right lane, whose Metal1 ends at the via stack at x = stack. A QUIET pin of the right lane
+    runs on Metal1 past the stack to its own track."""
+    for key, (k, lo, hi) in tracks.items():
+        d.rect("M2", x_of[key] - 0.1, lo, x_of[key] + 0.1, hi)
     for net, y, xs in left:
-        x = x_of[net]
+        x = x_of[track_key(net, "left")]
         d.rect("M1", xs, y - 0.105, x + 0.145, y + 0.105)
         via_cut(d, "V1", x, y)
     for net, y, xs in right:
-        x = x_of[net]
+        x = x_of[track_key(net, "right")]
+        if net in QUIET:
+            d.rect("M1", x - 0.145, y - 0.105, xs, y + 0.105)
+            via_cut(d, "V1", x, y)
+            continue
         d.rect("M1", stack - 0.145, y - 0.105, xs, y + 0.105)
         via_cut(d, "V1", stack, y)
         d.rect("M2", stack - 0.145, y - 0.1, stack + 0.585, y + 0.1)
         via_cut(d, "V2", stack, y)
         d.rect("M3", x - 0.145, y - 0.1, stack + 0.145, y + 0.1)
         via_cut(d, "V2", x, y)
-    return x_of
 
 
 def plan_reset(x0, y_below, y_above):
     """Places the lanes, assigns the tracks and lines, and sets every x from the left edge x0. The lines
     below the lanes rise from y_below, those above fall from y_above."""
-    line = {net: snap(y_below + k * TRACK) for k, net in enumerate(BELOW)}
-    line.update({net: snap(y_above - k * TRACK) for k, net in enumerate(ABOVE)})
-    y0 = snap(line[BELOW[-1]] + 0.45)
+    order = {"below": [(net, snap(y_below + k * TRACK)) for k, net in enumerate(BELOW)],
+             "above": [(net, snap(y_above - k * TRACK)) for k, net in enumerate(ABOVE)]}
+    line = {net: y for group in order.values() for net, y in group if net not in ("VSS", "VDDR")}
+    y0 = snap(max(y for _, y in order["below"]) + 0.45)
     lanes = {name: plan_lane(names, y0) for name, names in LANE.items()}
     width = {name: lane_width(devices) for name, devices in lanes.items()}
-    tracks = {}
+    tracks, shields, count = {}, {}, {}
     for channel, (left, right) in (("A", ("event_left", "event_right")), ("B", ("timer_left", "timer_right"))):
-        pins = [(net, y) for name in (left, right) for dev in lanes[name] for net, y, _ in dev["pins"]]
-        ends = {net: line[net] for net, _ in pins if net in line}
-        tracks[channel] = assign_tracks(pins, ends)
-    count = {channel: 1 + max(k for k, _, _ in t.values()) for channel, t in tracks.items()}
-    x = {"VBN_RST": x0 + 0.3, "CON": x0 + 0.9, "COFF": x0 + 1.5}           # verticals to the comparators
-    xe = {"event_left": x0 + 1.8 + width["event_left"] + 0.73}
+        pins = [(track_key(net, side), y, side) for name, side in ((left, "left"), (right, "right"))
+                for dev in lanes[name] for net, y, _ in dev["pins"]]
+        tracks[channel], shields[channel], count[channel] = plan_channel(pins, line)
+    x = {"CON": x0 + 0.3, "VBN_RST": x0 + 0.3 + TRACK, "COFF": x0 + 0.3 + 2 * TRACK}  # to the comparators
+    xe = {"event_left": x["COFF"] + width["event_left"] + 0.58}           # COFF over the tie strap
     x["A"] = xe["event_left"] + 0.65
     x["stack_A"] = x["A"] + (count["A"] - 1) * TRACK + 0.47
     xe["event_right"] = x["stack_A"] + 0.47
@@ -670,23 +766,28 @@ def plan_reset(x0, y_below, y_above):
     x["VDDR"] = spine + 0.62                                              # middle of the VDDR rail
     x["VSS"] = spine + 1.39                                               # VSS strap of timer_left
     x = {key: snap(value) for key, value in x.items()}
-    return {"lanes": lanes, "width": width, "tracks": tracks, "line": line, "y0": y0, "x": x,
-            "xe": {key: snap(value) for key, value in xe.items()},
+    track_x = {channel: {key: snap(x[channel] + k * TRACK) for key, (k, _, _) in tracks[channel].items()}
+               for channel in tracks}
+    shield_x = {channel: [(snap(x[channel] + k * TRACK), net, top) for k, net, top in shields[channel]]
+                for channel in shields}
+    return {"lanes": lanes, "width": width, "tracks": tracks, "line": line, "order": order, "y0": y0, "x": x,
+            "xe": {key: snap(value) for key, value in xe.items()}, "track_x": track_x, "shield_x": shield_x,
             "top": max(dev["y0"] + dev["length"] for devices in lanes.values() for dev in devices)}
 
 
-def draw_reset(d, plan, reach, height):
-    """Draws the planned reset loop. reach: net -> x that its line must reach for the wiring outside.
+def draw_reset(d, plan, reach, cross, height):
+    """Draws the planned reset loop. reach: net -> x that its line must reach for the wiring outside;
+    cross: Metal3 verticals of that wiring as (x, y low, y high), which the shield lines stop short of.
     Returns the places of its ports."""
     lanes, x, xe, line, y0 = plan["lanes"], plan["x"], plan["xe"], plan["line"], plan["y0"]
     side = {"event_left": 1, "event_right": -1, "timer_left": 1, "timer_right": -1}
     pins, strap, runs = {}, {}, {}
     for name, devices in lanes.items():
         pins[name], strap[name], runs[name] = draw_lane(d, devices, xe[name], side[name])
-    track_x = {}
+    track_x = plan["track_x"]
     for channel, (left, right) in (("A", ("event_left", "event_right")), ("B", ("timer_left", "timer_right"))):
-        track_x[channel] = route_channel(d, plan["tracks"][channel], x[channel], pins[left], pins[right],
-                                         x["stack_" + channel])
+        route_channel(d, plan["tracks"][channel], track_x[channel], pins[left], pins[right],
+                      x["stack_" + channel])
     reach = {net: list(xs) for net, xs in reach.items()}
 
     # ---- capacitors over the middle, plates on the VDDR rail ---------------------
@@ -711,12 +812,63 @@ def draw_reset(d, plan, reach, height):
         reach.setdefault(net, []).append(tab)
 
     # ---- lines below and above the lanes ------------------------------------------
+    span = {}
     for net, y in line.items():
-        xs = [track_x[channel][net] for channel in "AB" if net in track_x[channel]]
+        xs = [xt for channel in "AB" for key, xt in track_x[channel].items() if key[0] == net]
         for xt in xs:
             via_cut(d, "V2", xt, y)
         xs += reach.get(net, [])
-        d.rect("M3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+        # a via needs 0.145 of line beyond its centre, a Metal3 vertical that ends on the line 0.1
+        verticals = {xc for xc, lo, hi in cross if lo - 1e-6 <= y <= hi + 1e-6}
+        half = {xt: 0.1 if xt in verticals else 0.145 for xt in xs}
+        span[net] = (min(xt - half[xt] for xt in xs), max(xt + half[xt] for xt in xs))
+        d.rect("M3", span[net][0], y - 0.1, span[net][1], y + 0.1)
+
+    # ---- shields: columns in the channels, lines between the lines -----------------
+    # PON is shielded by VDDR, to which its cap lifts it at power-up, and the rest by VSS. Channel A's
+    # VSS columns drop to the VSS rail, the VDDR lines take a via up to the VDDR rail, and the shield
+    # lines cross every column of their net, which grounds them and channel B's columns.
+    columns = [xc for channel in "AB" for xc, _, _ in plan["shield_x"][channel]]
+    first, last = min(columns), max(columns)
+    sheet = (x["stack_B"] + 0.36, strap["timer_right"] + 0.3)
+    shield_lines = []
+    for name, group in plan["order"].items():
+        for k, (net, y) in enumerate(group):
+            if net in line:
+                continue
+            ends = [span[other] for other, _ in group[max(0, k - 1):k + 2] if other in span]
+            left = max(x["CON"] - 0.3, min([first - 0.145] + [lo for lo, _ in ends]))
+            right = max([last + 0.145] + [hi for _, hi in ends])
+            if name == "above":
+                right = sheet[0] + 0.2
+            for xc, lo, hi in cross:
+                if lo - 0.41 < y < hi + 0.41:
+                    if xc < first:
+                        left = max(left, xc + 0.41)
+                    else:
+                        right = min(right, xc - 0.41)
+            d.rect("M3", left, y - 0.1, right, y + 0.1)
+            if net == "VDDR":
+                via_cut(d, "V3", x["VDDR"], y)
+            shield_lines.append((net, y, left, right))
+    for channel in "AB":
+        for xc, net, top in plan["shield_x"][channel]:
+            top = top or max(y for _, y, _, _ in shield_lines) + 0.145
+            crossed = [y for other, y, left, right in shield_lines
+                       if other == net and left + 0.145 <= xc <= right - 0.145 and y < top]
+            bottom = 0.8 if channel == "A" and net == "VSS" else min(crossed) - 0.145
+            d.rect("M2", xc - 0.1, bottom, xc + 0.1, top)
+            for y in crossed:
+                via_cut(d, "V2", xc, y)
+
+    # The RESET_A strip on Metal4 runs beside the long VBN_RST gates of the timer sinks, so a VSS sheet
+    # on Metal3 covers timer_right from its via stack to its tie strap. The shield lines above the lanes
+    # end on it.
+    _, r0, _ = runs["timer_right"][0]
+    r1 = max([runs["timer_right"][-1][2]] + [y + 0.1 for net, y, _, _ in shield_lines if y > r0])
+    d.rect("M3", sheet[0], r0 - 0.1, sheet[1], r1)
+    for k in range(4):
+        d.via(strap["timer_right"], r0 + 0.4 + k * (runs["timer_right"][-1][2] - r0 - 0.8) / 3, "M1", "M3")
 
     # ---- supplies: VSS straps to the bottom rail, VDDR ties to the rail above them
     for name in ("event_left", "timer_left"):
@@ -919,6 +1071,7 @@ def build():
     rx, line = plan["x"], plan["line"]
     sx = rx["VSS"] + 0.65
     reach = {"RST_B": [g[0]], "VBN_RST": [rx["VBN_RST"]], "CON": [rx["CON"]], "COFF": [rx["COFF"]]}
+    cross = [(rx["VBN_RST"], 0.1, line["VBN_RST"])]
     d.wire("M3", [g, (g[0], line["RST_B"])])
     d.wire("M3", [(rx["VBN_RST"], line["VBN_RST"]), (rx["VBN_RST"], 0.1)])
     for name, m in (("CON", mnon), ("COFF", mnoff)):
@@ -927,6 +1080,7 @@ def build():
         d.rect("M2", x, y - 0.1, xr + 0.145, y + 0.1)
         via_cut(d, "V2", xr, y)
         d.rect("M3", xr - 0.1, min(y - 0.145, yl - 0.1), xr + 0.1, max(y + 0.145, yl + 0.1))
+        cross.append((xr, min(y, yl), max(y, yl)))
     x_reset = rx["right"] + 0.6
     d.rect("M4", x_reset - 0.2, 0.0, x_reset + 0.2, H)
     via_cut(d, "V3", x_reset, line["RESET_A"])
@@ -947,10 +1101,11 @@ def build():
         d.via(sx + 0.565, ld["in"][1], "M1", "M3")
         d.wire("M3", [(sx + 0.565, ld["in"][1]), (xin, ld["in"][1]), (xin, line[ev])])
         reach[ev] = [xin]
+        cross.append((xin, ld["in"][1], line[ev]))
         for v in ld["vss"]:
             d.wire("M1", [v, (v[0], 0.6)])
             d.via(v[0], 0.6, "M1", "M2")
-    reset = draw_reset(d, plan, reach, H)
+    reset = draw_reset(d, plan, reach, cross, H)
     W = lines["OFF"] + 0.8
     for name in ("VDDD", "ON", "OFF"):
         d.wire("M3", [(lines[name], 0.1), (lines[name], H - 0.1)])

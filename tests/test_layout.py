@@ -7,7 +7,7 @@ import re
 
 import gdstk
 
-from layout.core import CAP, COUNT, LANE, LAYER, RESET, ROWS, SIZE, build
+from layout.core import CAP, COUNT, LANE, LAYER, QUIET, RESET, ROWS, SHIELD, SIZE, TRACK, build, plan_reset
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -88,3 +88,18 @@ def test_reset_loop_follows_its_schematic():
     assert len(drawn) == 94
     assert {name: (*RESET[name], *SIZE[name]) for name in RESET} == drawn
     assert sorted(name for lane in LANE.values() for name in lane) == sorted(RESET)
+
+
+def test_quiet_tracks_are_shielded():
+    plan = plan_reset(0.0, 10.4, 73.5)
+    for channel, tracks in plan["tracks"].items():
+        shields = {round(x, 3): (net, top) for x, net, top in plan["shield_x"][channel]}
+        for (net, side), (column, lo, hi) in tracks.items():
+            if net not in QUIET:
+                continue
+            x = plan["track_x"][channel][(net, side)]
+            for dx in (-TRACK, TRACK):
+                if dx < 0 and column == 0:
+                    continue                                          # beside the left lane
+                shield, top = shields[round(x + dx, 3)]
+                assert shield == SHIELD[net] and (top is None or top >= hi), (channel, net, side)

@@ -217,7 +217,7 @@ make ci
 
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), except forced_reset, whose operating point KLU does not find without a shunt (failure note 1.38); the loop-gain benches use Sparse and hold CON, COFF and the DAC's start-up detector at their idle levels for the operating point (failure note 1.39). The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), and the loop-gain benches use Sparse. Every bench holds the DAC's start-up detector at its settled level for the operating point, and the loop-gain benches hold CON and COFF at their idle levels too (failure notes 1.38 and 1.39). The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
@@ -271,7 +271,7 @@ The benches and faults add up to about 9070 CPU seconds and the flow's 245 s on 
 
 ### 4.2 ON threshold from light ramps
 
-The mismatch bench (benches/mismatch.sp) finds the ON threshold of one sample in one ngspice run of three passes. Each pass holds the channel in reset at 1 nA and releases it, steps the light to +10 %, lets it settle for 20 us and then raises it as exp(k t) until ON fires. The rates k are 1000, 2000 and 4000 per second. The second and third passes hold the reset for 100 us, because the reset timer reaches ground about 45 us into a forced reset and its mirror kicks VDIFF. In a hand run of the schematic at typical, a release 50 us into the reset stored that kick and moved the threshold by -0.17 %.
+The mismatch bench (benches/mismatch.sp) finds the ON threshold of one sample in one ngspice run of three passes. Each pass holds the channel in reset at 1 nA and releases it, steps the light to +10 %, lets it settle for 20 us and then raises it as exp(k t) until ON fires. The rates k are 1000, 2000 and 4000 per second. The second and third passes hold the reset for 50 us, past the end of the event's own reset. Before the reset loop had its own bias line, the timer's expiry kicked VDIFF through VBN_DIFF and the holds were 100 us; hand runs of the schematic with holds of 50 and 100 us now read ON within 0.015 % of each other at typical and fast_hot.
 
 Each event comes late by two lags. The photoreceptor, follower and differencer add one in proportion to k. The comparator adds one in proportion to the square root of k, because its output charges from an overdrive that grows with time. benches/ramps.py therefore solves
 

@@ -7,6 +7,14 @@ gulpix leak: drift of VDIFF after a forced reset at 1 nA, trip distances and the
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
+* tighter tolerance
+* At the sign-off reltol of 1e-4 the simulator's own drift hid the leakage:
+* slow_cold read +0.183 mV/ms on the extracted core, and +0.020 mV/ms at
+* 1e-5. At fast_hot the junction's drift read the same within 0.1 % at both
+* on the schematic.
+* The run takes twice as long.
+.options reltol=1e-5
+
 * schedule
 * The drift is fitted over 500 us from 200 us after the first release. The
 * ON and OFF passes then each start from a forced reset held for 100 us, as
@@ -82,9 +90,8 @@ let half = 0.5*v(vddd)[0]
 * meas rounds its results to seven digits (1 uV at VDIFF), which is too
 * coarse for a drift of a few uV/ms. V/s equals mV/ms.
 * The simulator adds a drift of its own that grows with the number of time
-* steps. At typical, over a 1 ms window, the figure read -0.0023, -0.0042 and
-* -0.0100 mV/ms at maximum steps of 2, 1 and 0.5 us, so a figure below about
-* 0.01 mV/ms shows that floor rather than the channel.
+* steps. At reltol 1e-4 and typical, over a 1 ms window, the figure read
+* -0.0023, -0.0042 and -0.0100 mV/ms at maximum steps of 2, 1 and 0.5 us.
 let inside = (time ge window0) and (time le window1)
 let share = mean(inside)
 let since = time - window0

@@ -6,7 +6,7 @@ gulpix startup: 10 us supply ramp to an idle channel at 1 nA
 * the ramp ends. The post takes the time at which VPR stays within 1 % contrast
 * (0.35 mV) of its final level, the reset switch has opened (RST_B high) and
 * the last event pulse has ended, and counts the event pulses that start after
-* the release. The channel holds itself in reset for about 90 us after
+* the release. The channel holds itself in reset for well over 100 us after
 * power-up and must give no event at all.
 
 .include circuits/core.sp

@@ -18,7 +18,7 @@ xmdiff  IB_DIFF IB_DIFF VSS  VSS  sg13_hv_nmos w=2u   l=8u            $ 16 um2 f
 * reset loop reference, 5 nA
 * The line of its own takes the switched mirrors of the reset loop off
 * VBN_DIFF. The diode puts the line near the VBN_DIFF level, so the timer
-* mirror still carries IDIFF/5 and the reset width stays near 22 us.
+* mirror carries about IDIFF/5, as it did from VBN_DIFF.
 xmrst   IB_RST  IB_RST  VSS  VSS  sg13_hv_nmos w=0.7u l=8u
 
 * comparator load references, 10 nA, copied 1:10

@@ -134,7 +134,7 @@ xmtsw   SINK        PON_B       SINKM   VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmtsk   SINKM       VBN_RST     VSS     VSS  sg13_hv_nmos w=1u    l=20u    $ 20 um2, IDIFF/5
 xmtpw   SINK        PON         SINKP   VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmtsp   SINKP       VBN_RST     VSS     VSS  sg13_hv_nmos w=0.3u  l=20u    $ a fifth of that, after power-up
-xctim   TIMER       VDDR        cap_cmim w=7.25u l=7.25u                   $ 79 fF, about 22 us to mid-rail
+xctim   TIMER       VDDR        cap_cmim w=7.25u l=7.25u                   $ 79 fF, about 25 us to mid-rail
 
 * timer threshold
 * A plain inverter without hysteresis is enough. Expiry clears the latch,

@@ -98,7 +98,7 @@ listed in the following table.
        as it is held, with no event; not needed at power-up (section 3.1)
    * - ON, OFF
      - VDDD output
-     - one pulse per event, one reset width long (about 24 us)
+     - one pulse per event, one reset width long (about 26 us)
 
 The ports of the sequencer gulpix_seq (rtl/gulpix_seq.sv) are listed in the
 following table. Every output is a register, cleared by rst_n.
@@ -144,7 +144,7 @@ following table. Every output is a register, cleared by rst_n.
 The channel is specified over the conditions in the following table. The
 sign-off corners are typical (tt, 1.8 V, 1.2 V, 27 C), slow_cold (ss,
 1.62 V, 1.08 V, 0 C) and fast_hot (ff, 1.98 V, 1.32 V, 70 C), with the MIM
-and resistor corners set with the transistors.
+and resistor corners set with the transistors and VDDR equal to VDDA.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ and resistor corners set with the transistors.
      - Minimum
      - Typical
      - Maximum
-   * - VDDA
+   * - VDDA, VDDR
      - 1.62 V
      - 1.8 V
      - 1.98 V
@@ -170,24 +170,112 @@ and resistor corners set with the transistors.
      - 10 pA
      - 1 nA
      - 10 nA
-   * - Bias currents IB_PR, IB_SF, IB_DIFF, IB_ON, IB_OFF
+   * - Bias currents IB_PR, IB_SF, IB_DIFF, IB_ON, IB_OFF, IB_RST
      -
-     - 20, 10, 20, 10, 10 nA
+     - 20, 10, 20, 10, 10, 5 nA
      -
    * - Sequencer clock
      -
      - 10 MHz
      -
 
+3.1 Power-up
+------------
+
+The channel needs no RESET at power-up. As VDDR rises, a power-on latch
+sets, holds the differencer in reset with both event latches clear, and
+runs the reset timer on a fifth of its current. The first expiry clears it,
+140 to 170 us after a 10 us ramp of the supplies and bias currents begins,
+and the channel is then idle with no event pending. RESET may be held
+through the ramp and released at any time. A RESET released as the ramp
+ends gave no event at any corner, and the channel was idle 155, 168 and
+141 us after the ramp began at typical, slow_cold and fast_hot (startup
+bench, extracted core). The test current reaches 1 LSB of its final value
+257 to 371 us after the ramp (dac_startup bench), so test mode can be
+entered 0.4 ms after power-up.
+
+3.2 Supplies
+------------
+
+VDDA is the reference of the thresholds. The comparators and MDP are
+referred to it while C1 refers FG to VSS through the follower, so a slow
+change of VDDA after a reset reads as a change of light. The figures in the
+following table were printed by the supply bench on the extracted core; a
+negative contrast reads as less light.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Contrast per millivolt of a slow VDDA rise
+     - -4.18 %
+     - -4.71 %
+     - -3.66 %
+   * - Contrast from a 10 mV, 1 ns VDDR step
+     - 0.031 %
+     - 0.031 %
+     - 0.028 %
+   * - Contrast from a 100 mV, 1 ns VDDD step
+     - 0.0019 %
+     - 0.0010 %
+     - 0.0022 %
+
+VDDA must therefore stay within about 0.2 mV for each percent of contrast
+that an application can spare between two resets of a pixel, and a rise of
+6 mV fires OFF at every corner. Every load that switches draws from VDDR
+instead, whose steps reach the sensitive nodes only through the gates of
+the reset switch and the DAC switch, and the reset loop, the DAC and the level-up shifters keep
+n-wells of their own on VDDR.
+
+3.3 Leakage
+-----------
+
+After a reset FG floats, and junction leakage into it drifts VDIFF towards
+one of the comparators' trips. The leak bench, which runs with no shunt on
+any node, printed the figures in the following table on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Drift of VDIFF at 1 nA
+     - -0.018 mV/ms
+     - +0.183 mV/ms
+     - -0.267 mV/ms
+   * - ON and OFF trips from the released level
+     - -104 / +126 mV
+     - -96 / +113 mV
+     - -118 / +148 mV
+   * - Unprovoked events
+     - 0.17 Hz
+     - 1.62 Hz
+     - 2.26 Hz
+
+At fast_hot the drift is the p+ junction of the reset switch, about 5 fA,
+which is drawn at the smallest diffusion the rules allow, and it gives one
+ON event about every 0.44 s. At typical the figure is near the simulator's
+floor of about 0.01 mV/ms. At slow_cold the extracted netlist loses about
+4 fA from FG, which the schematic does not show, and lowering gmin from
+1e-15 to 1e-18 moved the figure to +0.229 mV/ms, so that figure is a model
+effect of the drawn devices whose source was not traced further.
+
 4 Results
 =========
 
 Every figure of this section comes from one whole run of .ci/run in a clean
-clone of commit ff6c6de on 2026-12-20, that is `signoff run` of
+clone of commit 93cd90c on 2026-12-20, that is `signoff run` of
 signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
 SIGNOFF PASS. The source column says "extracted core" where the bench ran
-the drawn core's C-only extraction with the reset loop, DAC, bias block and
-level-up shifters as schematics, "schematic" where the bench ran no drawn
+the drawn core's C-only extraction, reset loop included, with the DAC, bias
+block and level-up shifters as schematics, "schematic" where the bench ran no drawn
 block, "model" where the figure was judged on the real-number model fitted
 at that corner, "logic" for the sequencer's Icarus testbenches and "routed"
 for its OpenROAD flow.
@@ -197,7 +285,9 @@ for its OpenROAD flow.
 
 The rows of the specification are listed in the following table. The DAC
 rows are at 70 C at the typical process corner, the mismatch row is judged
-at typical, and the DNL row is a stretch row that gates nothing. The flow
+at typical, and the DNL row is a stretch row that gates nothing. The
+differencer's loop is opened at the top plate of C2 while MDP's gate-drain
+overlap stays closed, so its margin is that of the loop through C2 alone. The flow
 times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) library corners in one run, so its rows have one figure.
 
@@ -213,39 +303,39 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - Source
    * - ON threshold at 1 nA
      - +15 to +25 %
-     - +19.28 %
-     - +20.06 %
-     - +19.18 %
+     - +20.26 %
+     - +20.45 %
+     - +20.45 %
      - extracted core
    * - OFF threshold at 1 nA
      - -15 to -25 %
      - -20.16 %
-     - -19.28 %
-     - -21.14 %
+     - -19.57 %
+     - -21.04 %
      - extracted core
    * - ON threshold sigma, 30 samples
      - at most 3 %
-     - 0.60 %
+     - 0.93 %
      - 
      - 
      - extracted core
    * - Latency, +50 % step to ON
      - at most 100 us
-     - 9.30 us
-     - 8.97 us
-     - 10.19 us
+     - 13.01 us
+     - 12.55 us
+     - 14.28 us
      - extracted core
    * - Latency, -50 % step to OFF
      - at most 100 us
-     - 15.27 us
-     - 13.83 us
-     - 17.26 us
+     - 28.02 us
+     - 25.05 us
+     - 31.80 us
      - extracted core
    * - Disturbance, 100 mV 1 ns VDDD step
      - at most 5 %
-     - 0.032 %
-     - 0.025 %
-     - 0.034 %
+     - 0.0019 %
+     - 0.0010 %
+     - 0.0022 %
      - extracted core
    * - Events from that step
      - 0
@@ -255,25 +345,25 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - extracted core
    * - Power, 1 nA, no events
      - at most 300 nW
-     - 240.8 nW
+     - 250.0 nW
      - 
      - 
      - extracted core
    * - DAC INL at 70 C, 30 samples
      - at most 1 LSB
-     - 0.38 LSB
+     - 0.33 LSB
      - 
      - 
      - schematic
    * - DAC smallest step at 70 C (monotonic)
      - at least 0
-     - 0.52 LSB
+     - 0.38 LSB
      - 
      - 
      - schematic
    * - DAC DNL at 70 C (stretch)
      - at most 0.25 LSB
-     - 0.69 LSB, missed
+     - 0.62 LSB, missed
      - 
      - 
      - schematic
@@ -291,9 +381,9 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - extracted core
    * - Differencer phase margin
      - at least 45 deg
-     - 112.6 deg
-     - 113.8 deg
-     - 111.6 deg
+     - 112.4 deg
+     - 113.5 deg
+     - 111.4 deg
      - extracted core
    * - DUMP loop phase margin
      - at least 45 deg
@@ -303,21 +393,21 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - extracted core
    * - Start-up from a 10 us supply ramp
      - at most 1000 us
-     - 99.9 us
-     - 127.8 us
-     - 88.1 us
+     - 155.5 us
+     - 168.3 us
+     - 140.5 us
      - extracted core
    * - Model against transistors, ON threshold
      - at most 2 %
-     - 0.00 %
-     - 0.10 %
-     - 0.20 %
+     - 0.49 %
+     - 0.49 %
+     - 0.49 %
      - model and extracted core
    * - Sequencer ON threshold against a step
      - at most 2.5 %
-     - 0.53 %
+     - 1.02 %
      - 1.21 %
-     - 0.24 %
+     - 1.21 %
      - model
    * - Sequencer testbench failures
      - 0
@@ -364,20 +454,20 @@ read the codes in the following table in the same run.
      - slow_cold
      - fast_hot
    * - ON code from a base of 40
-     - 48
      - 49
-     - 48
+     - 49
+     - 49
    * - OFF code from a base of 40
      - 31
-     - 32
+     - 31
      - 31
    * - ON threshold from the codes
-     - +18.75 %
      - +21.25 %
-     - +18.75 %
+     - +21.25 %
+     - +21.25 %
    * - OFF threshold from the codes
      - -21.25 %
-     - -18.75 %
+     - -21.25 %
      - -21.25 %
 
 4.2 Model
@@ -404,7 +494,7 @@ table.
      - slow_cold
      - fast_hot
    * - VPR per e-fold of photocurrent
-     - 32.24 mV
+     - 32.29 mV
      - 29.19 mV
      - 37.48 mV
    * - Photoreceptor natural frequency, 1 nA
@@ -420,52 +510,54 @@ table.
      - 0.798
      - 0.784
    * - Differencer gain
-     - -19.89
-     - -20.10
-     - -19.58
+     - -19.93
+     - -20.14
+     - -19.57
    * - Differencer time constant
-     - 4.29 us
-     - 3.93 us
-     - 4.95 us
+     - 4.30 us
+     - 3.95 us
+     - 4.93 us
    * - Reset level of VDIFF
      - 1.312 V
      - 1.034 V
      - 1.621 V
    * - Reset offset
-     - -8.9 mV
-     - -5.2 mV
-     - -12.6 mV
+     - -6.4 mV
+     - -4.8 mV
+     - -8.0 mV
    * - ON trip from the reset level
      - -98.7 mV
      - -90.3 mV
      - -112.8 mV
    * - OFF trip from the reset level
-     - +104.7 mV
+     - +104.8 mV
      - +94.7 mV
      - +121.7 mV
    * - Reset width
-     - 22.2 us
-     - 21.8 us
-     - 22.3 us
+     - 26.2 us
+     - 25.4 us
+     - 27.5 us
    * - Release delay after RESET falls
-     - 0.70 us
-     - 0.92 us
-     - 0.65 us
+     - 1.34 us
+     - 1.14 us
+     - 1.74 us
    * - DAC LSB (bit 0)
      - 25.48 pA
      - 25.27 pA
      - 25.69 pA
 
-The model's ON threshold for a photocurrent step was +19.28, +19.96 and
-+18.99 % against +19.28, +20.06 and +19.18 % for the transistors. Both
+The model's ON threshold for a photocurrent step was +19.77, +19.96 and
++19.96 % against +20.26, +20.45 and +20.45 % for the transistors. Both
 searches bisect to 0.1 % of contrast, which bounds how well the agreement
 can be read. The fault cm_too_small (Cm entered as 20 fF) moved the fitted
 damping at 1 nA from 1.71 to 0.70 and at 10 nA from 0.64 to 0.31 (hand run
-of the sequence bench at typical with the patch applied), and the
-photoreceptor_stability row failed it with 32.95 deg at fast_hot and 10 nA.
+of the sequence bench at typical with the patch applied, at commit
+ff6c6de), and the photoreceptor_stability row failed it with 32.96 deg at
+fast_hot and 10 nA in the run of this section.
 
 Records too long for CI ran on the model by make model-records at commit
-ff6c6de, with parameters fitted at typical. The ON and OFF thresholds of the model are +19.28 %
+ff6c6de, with parameters fitted at typical, and were not repeated after the
+reset loop was drawn into the core. The ON and OFF thresholds of the model are +19.28 %
 and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction
 because the model has one log slope, fitted near 1 nA. Its 64-code DAC
 transfer has an INL of 0.0014 LSB, because the bit weights are fitted
@@ -482,7 +574,7 @@ gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells)
 and is placed and routed by the kit's stock OpenROAD flow on a die of
 166 x 166 um (flow/). Its worst setup slack is +78.1 ns at the slow library
 corner and its worst hold slack +0.114 ns at the fast one, with a 5 %
-derate, and detailed routing leaves no violation. The flow took 244 s in
+derate, and detailed routing leaves no violation. The flow took 349 s in
 the run of this section. The routed block is shown in seq_routed.png.
 
 .. image:: seq_routed.png
@@ -535,7 +627,7 @@ a pulse. Held high, it starts a new search as soon as done rises.
    * - SETTLE_CYCLES
      - 1000
      - 100 us
-     - the release ends under 1 us after channel_reset falls (section 4.2)
+     - the release ends under 2 us after channel_reset falls (section 4.2)
    * - DWELL_CYCLES
      - 1000
      - 100 us
@@ -555,8 +647,8 @@ of 40)::
     T_on  = (on_code  - 0.5) / base - 1
     T_off = (off_code + 0.5) / base - 1
 
-    python3 scripts/thresholds.py --base 40 --on 48 --off 31
-    on_pct = 18.750
+    python3 scripts/thresholds.py --base 40 --on 49 --off 31
+    on_pct = 21.250
     off_pct = -21.250
 
 6 Curves
@@ -583,7 +675,7 @@ the dac bench (schematic), are shown in the following figure.
 .. image:: dac_inl.png
 
 The sequencer's trace in the channel bench at typical is shown in the
-following figure: the code steps from the base of 40 until ON fires at 48,
+following figure: the code steps from the base of 40 until ON fires at 49,
 returns to the base under reset, and steps down until OFF fires at 31.
 
 .. image:: sequencer_trace.png

@@ -300,7 +300,7 @@ sign-off run.
      - The timer capacitor is referred to VDDR, so the timer is full at
        power-up, and a power-on latch holds the channel in reset with the
        event latches clear for a first timer run on a fifth of the current,
-       about 90 us (failure note 1.36).
+       140 to 170 us on the extracted core (failure notes 1.36 and 1.41).
      - startup_events row (startup bench, events after the release) at every
        corner; fault power_up_sink, caught by that row
    * - W2

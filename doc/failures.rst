@@ -360,8 +360,9 @@ follower's 10 nA then takes about 20 us to pull the 0.7 V back across C1. OFF
 still fired at 34.8 us at typical. A power-on latch (PON), set as VDDR rises
 and cleared by the first expiry, now holds the channel in reset with both
 event latches clear, and runs the timer on a fifth of its current, so the
-first reset lasts about 90 us. Hand runs of the startup bench on the
-schematic gave no event at the three corners.
+first reset lasts about 90 us on the schematic. Hand runs of the startup
+bench on the schematic gave no event at the three corners (see note 1.41 for
+the drawn core).
 
 1.37 Reset width of 15.8 us on the new bias line
 ------------------------------------------------

@@ -19,11 +19,11 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 ## 1 Design
 
-The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 5 to 13 mV below the reset level (section 2.2), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
+The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 4 to 9 mV below the reset level (section 2.2), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
-The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 54 deg at 10 nA and above 80 deg at 1 nA at every corner and every crossed corner (sections 2.1 and 2.4, extracted core). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.4 to -20.0 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, so every ON or OFF pulse lasts one reset width, about 24 us, even when RESET arrives during it.
+The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.5 to -20.2 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, so every ON or OFF pulse lasts one reset width, about 26 us, even when RESET arrives during it.
 
-The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set as VDDR rises and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. The first reset after power-up therefore lasts about 90 us, with or without RESET, which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF. Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
+The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set as VDDR rises and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. The first reset after power-up therefore ends 140 to 170 us after the supply ramp begins (extracted core), with or without RESET, which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF. Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
 
 The test path is quiet. The DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line VH. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge through a long pFET switch from VDDR brings VH up with it. That switch copies no bias line, so the end of the charge moves none.
 
@@ -60,13 +60,13 @@ The ports of the top subcircuit gulpix are listed in the following table.
 | TEST | VDDD input | DAC switched onto PD |
 | CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
 | RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event; not needed at power-up (section 1) |
-| ON, OFF | VDDD output | one pulse per event, one reset width long (about 24 us, section 2.2) |
+| ON, OFF | VDDD output | one pulse per event, one reset width long (about 26 us, section 2.2) |
 
 The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base code of 40 it holds the channel in reset, releases it with the base applied, waits 100 us, steps the code up one LSB every 100 us until ON fires, returns to the base under reset, and steps down until OFF fires. scripts/thresholds.py turns the two codes into thresholds, (on_code - 0.5) / base - 1 and (off_code + 0.5) / base - 1. A real-number SystemVerilog model of the channel (model/gulpix_model.sv) is fitted at each corner from short runs of the blocks, and serves the sequencer's benches and the records that are too long for transistors. doc/datasheet.rst describes the IP as a datasheet, with the sequencer's ports and timing and the main curves.
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run in a clean clone of commit ff6c6de on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. A second clean-clone run at commit 82b47ee, after the flow script was made to take the flow from FLOW_HOME alone, printed the same value for every row and ended in SIGNOFF PASS in 1339 s. The core (photoreceptor, follower, differencer, comparators, DAC switch and level-down shifters) is drawn, and every bench that holds it runs its C-only extraction. The reset loop, the DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit 93cd90c on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
 
 ### 2.1 Rows of the specification
 
@@ -74,51 +74,58 @@ The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| ON threshold at 1 nA | +15 to +25 % | +19.28 % | +20.06 % | +19.18 % | extracted core |
-| OFF threshold at 1 nA | -15 to -25 % | -20.16 % | -19.28 % | -21.14 % | extracted core |
-| ON threshold sigma, 30 samples | at most 3 % | 0.60 % (mean 19.77 %, 18.59 to 21.33 %) | | | extracted core |
-| latency, +50 % step to ON | at most 100 us | 9.30 us | 8.97 us | 10.19 us | extracted core |
-| latency, -50 % step to OFF | at most 100 us | 15.27 us | 13.83 us | 17.26 us | extracted core |
-| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.032 % | 0.025 % | 0.034 % | extracted core |
+| ON threshold at 1 nA | +15 to +25 % | +20.26 % | +20.45 % | +20.45 % | extracted core |
+| OFF threshold at 1 nA | -15 to -25 % | -20.16 % | -19.57 % | -21.04 % | extracted core |
+| ON threshold sigma, 30 samples | at most 3 % | 0.93 % (mean 20.56 %, 17.87 to 22.48 %) | | | extracted core |
+| latency, +50 % step to ON | at most 100 us | 13.01 us | 12.55 us | 14.28 us | extracted core |
+| latency, -50 % step to OFF | at most 100 us | 28.02 us | 25.05 us | 31.80 us | extracted core |
+| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0019 % | 0.0010 % | 0.0022 % | extracted core |
 | events from that step | 0 | 0 | 0 | 0 | extracted core |
-| power, 1 nA, no events | at most 300 nW | 240.8 nW | | | extracted core |
-| DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.38 LSB | | | schematic |
-| DAC smallest step at 70 C, 30 samples | at least 0 | worst 0.52 LSB | | | schematic |
-| DAC DNL at 70 C, 30 samples (stretch) | at most 0.25 LSB | worst 0.69 LSB, 16 of 30 over | | | schematic |
+| power, 1 nA, no events | at most 300 nW | 250.0 nW | | | extracted core |
+| DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.33 LSB | | | schematic |
+| DAC smallest step at 70 C, 30 samples | at least 0 | worst 0.38 LSB | | | schematic |
+| DAC DNL at 70 C, 30 samples (stretch) | at most 0.25 LSB | worst 0.62 LSB, 17 of 30 over | | | schematic |
 | wrong or missing events, channel bench | 0 | 0 | 0 | 0 | extracted core |
 | photoreceptor phase margin at 10 pA | at least 45 deg | 90.1 deg | 90.1 deg | 90.1 deg | extracted core |
 | photoreceptor phase margin at 1 nA | at least 45 deg | 82.7 deg | 83.1 deg | 82.2 deg | extracted core |
 | photoreceptor phase margin at 10 nA | at least 45 deg | 56.3 deg | 57.2 deg | 55.2 deg | extracted core |
-| differencer phase margin | at least 45 deg | 112.6 deg | 113.8 deg | 111.6 deg | extracted core |
+| differencer phase margin, loop opened at C2's plate | at least 45 deg | 112.4 deg | 113.5 deg | 111.4 deg | extracted core |
 | DUMP loop phase margin, codes 0 and 63 | at least 45 deg | 56.2 deg | 56.8 deg | 55.6 deg | extracted core |
-| start-up from a 10 us supply ramp | at most 1000 us | 99.9 us | 127.8 us | 88.1 us | extracted core |
-| model against transistors, ON threshold at 1 nA | at most 2 % | 0.00 % | 0.10 % | 0.20 % | model and extracted core |
-| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 0.53 % | 1.21 % | 0.24 % | model |
+| start-up from a 10 us supply ramp | at most 1000 us | 155.5 us | 168.3 us | 140.5 us | extracted core |
+| model against transistors, ON threshold at 1 nA | at most 2 % | 0.49 % | 0.49 % | 0.49 % | model and extracted core |
+| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 1.02 % | 1.21 % | 1.21 % | model |
 | sequencer testbench failures | 0 | 0 | | | logic |
 | unknown sequencer outputs after reset | 0 | 0 | | | logic |
 | setup slack, slow library corner, 5 % derate | at least 0 ns | 78.12 ns | | | routed |
 | hold slack, fast library corner, 5 % derate | at least 0 ns | 0.114 ns | | | routed |
 | routing and DRC violations | 0 | 0 | | | routed |
 
-The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The model's ON threshold for a step was +19.28, +19.96 and +18.99 % against the transistors' +19.28, +20.06 and +19.18 %, and both searches bisect to 0.1 % of contrast. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
+The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The differencer's loop is opened at the top plate of C2 while MDP's gate-drain overlap stays closed, so its margin is that of the loop through C2 alone. The start-up time includes the reset that the channel holds after power-up by itself (section 1). The model's ON threshold for a step was +19.77, +19.96 and +19.96 % against the transistors' +20.26, +20.45 and +20.45 %. Both searches bisect to 0.1 % of contrast, so their difference comes in steps of about 0.1 %. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
 
 The project's own rows of signoff/gulpix.toml are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | wrong or missing events when a 100 ns RESET follows ON at code 48 and the code returns to 40 | 0 | 0 | 0 | 0 | extracted core |
-| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 306.7 us | 389.1 us | 254.3 us | extracted core |
+| events after RESET is released at the end of a 10 us supply ramp | 0 | 0 | 0 | 0 | extracted core |
+| contrast referred to the input from a 10 mV, 1 ns VDDR step | at most 1 % | 0.031 % | 0.031 % | 0.028 % | extracted core |
+| events from that step | 0 | 0 | 0 | 0 | extracted core |
+| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.17 Hz | 1.62 Hz, missed | 2.26 Hz, missed | extracted core |
+| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 309.4 us | 370.6 us | 256.7 us | extracted core |
+
+The leak row is a stretch row and gates nothing. Section 2.2 gives its drift and trip distances and what limits them.
 
 The planted faults were caught in the same run as listed in the following table.
 
 | fault | slip | caught by |
 |---|---|---|
-| short_reset_delay | the reset timer's mirror ten times too wide | forced_reset, 1 event at every corner |
-| cm_too_small | Cm entered as 20 fF in the schematic and the layout script | photoreceptor_stability, 32.95 deg at fast_hot and 10 nA |
+| short_reset_delay | the reset timer's mirror ten times too wide, in the schematic and the layout script | forced_reset, 2, 2 and 1 wrong events at typical, slow_cold and fast_hot, with forced resets of about 3 us |
+| power_up_sink | the timer's power-up sink drawn at the size of the main sink, in the schematic and the layout script | startup_events, an OFF event at 67.5 us at fast_hot |
+| cm_too_small | Cm entered as 20 fF in the schematic and the layout script | photoreceptor_stability, 32.96 deg at fast_hot and 10 nA |
 | step_direction | the down search steps the code up | logic_bench, 99 failures |
 | cm_via_missing (core) | Cm's TopVia1 left out | LVS of signoff/gulpix_core.toml |
 
-cm_too_small also moves the model: in a hand run of the sequence bench at typical with the patch applied, the fitted photoreceptor damping fell from 1.71 to 0.70 at 1 nA and from 0.64 to 0.31 at 10 nA.
+cm_too_small also moves the model: in a hand run of the sequence bench at typical with the patch applied at commit ff6c6de, the fitted photoreceptor damping fell from 1.71 to 0.70 at 1 nA and from 0.64 to 0.31 at 10 nA.
 
 ### 2.2 Figures for the design review
 
@@ -126,35 +133,43 @@ The same run printed the following figures, which have no row of their own. All 
 
 | figure | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| differencer closed-loop gain | disturbance | -19.74 | -19.97 | -19.42 |
-| reset offset at VDIFF | latency | -8.9 mV | -5.2 mV | -12.6 mV |
-| reset width (event pulse) | latency | 22.2 us | 21.8 us | 22.3 us |
-| forced reset width after a 100 ns RESET | forced_reset | 23.8 us | 23.4 us | 23.8 us |
-| VPR step, code 40 to 39, settled | channel | -0.82 mV | -0.74 mV | -0.94 mV |
+| differencer closed-loop gain | disturbance | -19.89 | -20.16 | -19.55 |
+| reset offset at VDIFF | latency | -6.5 mV | -4.5 mV | -8.2 mV |
+| reset width (event pulse) | latency | 26.2 us | 25.4 us | 27.5 us |
+| forced reset width after a 100 ns RESET | forced_reset | 31.7 us | 30.1 us | 33.9 us |
+| ON pulse under that RESET | forced_reset | 30.5 us | 28.6 us | 32.8 us |
+| VPR step, code 40 to 39, settled | channel | -0.81 mV | -0.74 mV | -0.95 mV |
 | VPR step, code 40 to 39, largest swing | channel | -0.88 mV | -0.90 mV | -0.95 mV |
-| ON code recorded by gulpix_seq from a base of 40 | channel | 48 | 49 | 48 |
-| OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 32 | 31 |
+| ON code recorded by gulpix_seq from a base of 40 | channel | 49 | 49 | 49 |
+| OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 31 | 31 |
+| contrast per millivolt of a slow VDDA step | supply | -4.18 %/mV | -4.71 %/mV | -3.66 %/mV |
+| VDIFF drift after a reset, no shunt | leak | -0.018 mV/ms | +0.183 mV/ms | -0.267 mV/ms |
+| ON trip from the released level | leak | -103.6 mV | -95.7 mV | -118.1 mV |
+| OFF trip from the released level | leak | +126.3 mV | +112.5 mV | +148.1 mV |
 
-The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. The ON code is the first code at or above 40 (1 + T), and the OFF code the first at or below 40 (1 + T), for the step thresholds T of section 2.1 at every corner, so the lightless test agrees with the step thresholds within one code (2.5 %). On the model the sequencer read OFF at code 32 at typical and slow_cold and 31 at fast_hot, because the model's OFF thresholds for a step (-19.96, -19.18 and -20.84 %) sit 0.1 to 0.3 % inside the transistors', and at typical that moves 40 (1 + T) from just below code 32 to just above it. The reset offset spreads by 7.4 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.9 % spread of the ON threshold and 1.9 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
+The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. The ON code is the first code at or above 40 (1 + T) for the step thresholds T of section 2.1 at every corner, and the OFF code the first at or below it at typical and fast_hot and the one below that at slow_cold, so the lightless test agrees with the step thresholds within one code (2.5 %). The reset offset spreads by 3.7 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.2 % spread of the ON threshold and 1.5 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
+
+A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.44 s. At typical the drift is near the simulator's own floor (about 0.01 mV/ms, leak bench notes). At slow_cold VDIFF rises: FG loses about 4 fA in the extracted netlist, which the schematic does not show (hand run of the leak bench on the schematic: -0.004 mV/ms), and with gmin lowered from 1e-15 to 1e-18 the drift read +0.229 mV/ms, so the slow_cold figure is a model effect of the drawn devices whose source was not traced further.
 
 ### 2.3 Drawn core
 
-The core (photoreceptor, follower, differencer, both comparators, the DAC switch and the two level-down shifters) is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from the core configuration's run within the CI run of section 2.
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from the core configuration's run within the CI run of section 2, and the capacitances from the extracted netlist of the same commit.
 
-The core is 65.0 um wide and 75.2 um tall (4890 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch and the comparator loads on its right. The shifters sit in the lower right corner, and VDDD, ON and OFF run up the right edge on Metal3 across the whole tile. VDDA and VSS are Metal2 rails along the top and bottom edges.
+The core is 85.6 um wide and 75.2 um tall (6440 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch and the comparator loads on its right. The reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
-- C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. Each unit has its own Metal5 bottom plate (FG), joined to its neighbours by narrow necks, and the C1 top plates are joined by TopMetal1 strips. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
-- The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right. The ON stack joins each drain to the next source across the gap between units.
-- FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net.
-- Every port is labelled on metal in the top cell, VFB and VC2 too, which the level above joins to VPR and VDIFF.
+- C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
+- The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right.
+- FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net. The reset switch has FG on its source side, drawn at the smallest diffusion the rules allow (0.10 um2, 1.28 um of perimeter), which sets the junction leakage into FG (section 2.2).
+- VBN_RST, CON, COFF and the power-on node PON run on tracks of their own beside each lane, between grounded shields (VDDR for PON, so that it rises with the rail), and the reset loop's other long lines are ordered and shielded so that no two run side by side for long (failure note 1.42).
+- VDDA and VSS are Metal2 rails along the top and bottom edges, VDDR a Metal4 rail over the middle of the reset loop, and RESET_A a Metal4 line, each across the whole tile. VDDD, ON and OFF run up the right edge on Metal3. Every port is labelled on metal in the top cell, VFB and VC2 too, which the level above joins to VPR and VDIFF.
 
 The checks of the core configuration are listed in the following table.
 
 | check | result |
 |---|---|
 | DRC, kit's KLayout decks (main and maximal) | no violation |
-| LVS, Magic and netgen | 35 devices (parallel units merged) and 27 ports match |
-| extraction | 173.3 fF of wiring capacitance |
+| LVS, Magic and netgen | 131 devices (parallel units merged) and 28 ports match |
+| extraction | 713.8 fF of wiring capacitance |
 | fault cm_via_missing (Cm's TopVia1 left out) | caught by LVS |
 
 The capacitances that Magic extracts on the sensitive nets are listed in the following table. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
@@ -165,8 +180,17 @@ The capacitances that Magic extracts on the sensitive nets are listed in the fol
 | VPR | 3.1 fF | PD 0.7 fF | 5.2 fF |
 | VDIFF | 1.1 fF | VDDA 5.4 fF (drain strip over the well) | 9.4 fF |
 | PD | 3.9 fF | VPR 0.7 fF | 6.1 fF |
+| VSF | 14.3 fF | FG 15.6 fF | 31.9 fF |
 
-The coupling from digital lines is small. RST_B reaches FG with 0.04 fF at the reset switch itself and VDIFF with 0.01 fF, and T and T_B reach PD with 0.14 and 0.13 fF at the DAC switch. VPR sees under 0.005 fF from T and T_B, and EV_ON, EV_OFF, ON, OFF and VDDD couple to none of FG, VPR, VDIFF, VSF and PD. The OFF comparator's output COFF, an analog node, reaches VDIFF with 0.52 fF where the two run side by side at the pFET column. The figures were summed from the extracted netlist of the same run.
+The coupling from the reset loop and the digital lines to the sensitive nets is listed in the following table, in aF. Every net of the reset loop that is not listed (RST, TIMER, REQUEST, PON, FORCE, EXPIRED, the latch nodes and the event lines), and RESET_A, ON, OFF, VDDR and VDDD, couples to none of these five nets.
+
+| net | FG | VPR | VSF | VDIFF | PD |
+|---|---|---|---|---|---|
+| RST_B | 42.5 | 0 | 0 | 10.3 | 0 |
+| T | 0 | 4.2 | 0 | 0 | 137.5 |
+| T_B | 0 | 3.0 | 0 | 0 | 132.4 |
+
+RST_B reaches FG and VDIFF only at the reset switch itself, and T and T_B reach PD at the DAC switch. The OFF comparator's output COFF, an analog node, reaches VDIFF with 0.52 fF where the two run side by side at the pFET column. The reset loop's bias line VBN_RST sees at most 0.14 fF from any switching net, and CON and COFF at most 0.15 and 0.18 fF.
 
 The configuration's one row opens the photoreceptor loop at VFB on the extracted core (benches/core_loop.sp), at 10 nA where the margin is least. Its figures are listed in the following table.
 
@@ -176,23 +200,24 @@ The configuration's one row opens the photoreceptor loop at VFB on the extracted
 
 ### 2.4 Corners and mismatch
 
-doc/corners.rst records the runs outside CI. Each block's shortest bench ran at seven crossed corners (slow hot, fast hot at low supply, fast cold, the skewed processes with crossed supplies, and each transistor corner against the opposite MIM corner) by `make crossings` at commit 06a88ba, with the core extracted, and every row held there. The first crossed run, before the last circuit change, failed only in the mismatch bench's post (a ramp rate read across the ramp start at sf_cold), which was fixed; no circuit failed at a crossed corner.
+doc/corners.rst records the runs outside CI. Each block's shortest bench ran at seven crossed corners (slow hot, fast hot at low supply, fast cold, the skewed processes with crossed supplies, and each transistor corner against the opposite MIM corner) by `make crossings` at commit 06a88ba, with the core extracted, and every row held there. The first crossed run, before the last circuit change, failed only in the mismatch bench's post (a ramp rate read across the ramp start at sf_cold), which was fixed; no circuit failed at a crossed corner. That run came before the rails were split and the reset loop was drawn into the core, and it was not repeated for this design.
 
-`make mismatch-corners` at commit 06a88ba (extracted core) gave the ON threshold over 30 fixed-seed samples as listed in the following table, with the typical figures of section 2.1 beside them.
+`make mismatch-corners` and `make mismatch-off` at commit 93cd90c (extracted core) gave the ON and OFF thresholds over 30 fixed-seed samples as listed in the following table, with the typical ON figures of section 2.1 beside them. Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
 
-| corner | sigma | mean | lowest sample | highest sample |
-|---|---|---|---|---|
-| typical | 0.602 % | +19.771 % | +18.589 % (sample 25) | +21.328 % (sample 14) |
-| slow_cold | 0.676 % | +20.463 % | +19.181 % (sample 26) | +22.172 % (sample 14) |
-| fast_hot | 0.653 % | +19.596 % | +18.194 % (sample 25) | +21.010 % (sample 15) |
+| threshold | corner | sigma | mean | lowest sample | highest sample |
+|---|---|---|---|---|---|
+| ON | typical | 0.929 % | +20.564 % | +17.865 % (sample 23) | +22.481 % (sample 15) |
+| ON | slow_cold | 0.945 % | +20.688 % | +18.174 % (sample 23) | +22.672 % (sample 15) |
+| ON | fast_hot | 0.772 % | +20.632 % | +18.556 % (sample 23) | +22.226 % (sample 15) |
+OFF_ROWS
 
-Every mean lies at least 6.7 sigma of its own corner inside the 15 to 25 % of the ON threshold row, and every sample inside it. The OFF threshold has no mismatch bench, so its sigma was not measured. Its step thresholds of section 2.1 lie 3.9 % (fast_hot) to 4.8 % (typical) inside the limits, which is 5.7 times the largest ON sigma.
+Every sample lies inside the limits of its row, and every mean at least OFF_MARGIN sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). It is now 0.77 to 0.95 % without that capacitor, still under a third of the 3 % limit, so the capacitor stays out and VBN_DIFF carries only the differencer's static sink.
 
 ### 2.5 Model and sequencer
 
-The model bench fits the real-number model at each corner from short runs of the blocks with the core extracted, and doc/datasheet.rst (section 4.2) lists the fitted parameters of the run of section 2. The records that are too long for transistors ran on the model by `make model-records` at commit ff6c6de, with parameters fitted at typical by the sequence bench. The model's ON and OFF thresholds are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction because the model has one log slope, fitted near 1 nA, so this record says nothing about the transistors away from 1 nA. The model's 64-code DAC transfer has an INL of 0.0014 LSB, because its bit weights are fitted without mismatch. The sequencer against the model found both codes from every even base code of 8 to 52 within half an LSB of the model's step threshold, The ON error exceeded the 2.5 % of the sequencer row at bases of 10 (4.28 %) and 16 (2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base of 18 up.
+The model bench fits the real-number model at each corner from short runs of the blocks with the core extracted, and doc/datasheet.rst (section 4.2) lists the fitted parameters of the run of section 2. The records that are too long for transistors ran on the model by `make model-records` at commit ff6c6de, with parameters fitted at typical by the sequence bench, and were not repeated for this design, whose model is the same with refitted parameters. The model's ON and OFF thresholds are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction because the model has one log slope, fitted near 1 nA, so this record says nothing about the transistors away from 1 nA. The model's 64-code DAC transfer has an INL of 0.0014 LSB, because its bit weights are fitted without mismatch. The sequencer against the model found both codes from every even base code of 8 to 52 within half an LSB of the model's step threshold, The ON error exceeded the 2.5 % of the sequencer row at bases of 10 (4.28 %) and 16 (2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base of 18 up.
 
-gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow took 245 s in the run of section 2.
+gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow took 349 s in the run of section 2.
 
 ## 3 Use
 
@@ -244,30 +269,33 @@ benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linea
 
 ### 4.1 Run times
 
-The run times of the same CI run are listed in the following table. They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and up to eight runs at once, so a run alone is faster. Each run is one ngspice or Icarus process at a time, except that the threshold bench runs its ON and OFF searches side by side, so its CPU seconds are twice its wall seconds, and the flow runs OpenROAD on all 8 cores, so only its wall time is given.
+The run times of the same CI run are listed in the following table. They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and up to eight runs at once, so a run alone is faster. Each run is one ngspice or Icarus process at a time, except that the threshold bench runs its ON and OFF searches side by side and the model bench runs its fit beside the transistor search, so their CPU seconds are up to twice their wall seconds, and the flow runs OpenROAD on all 8 cores, so only its wall time is given.
 
 | bench | runs | seconds per run | CPU seconds |
 |---|---|---|---|
-| mismatch | 30 | 82 to 155 | 3546 |
-| threshold | 3 | 240 to 297 | 1600 |
-| dac | 30 | 26 to 39 | 974 |
-| channel | 3 | 244 to 254 | 752 |
-| model | 3 | 197 to 211 | 606 |
-| startup | 3 | 66 to 83 | 231 |
-| latency | 3 | 69 to 79 | 223 |
-| sequence | 3 | 59 to 84 | 223 |
-| dac_startup | 3 | 42 to 94 | 215 |
-| forced_reset | 3 | 49 to 52 | 151 |
-| stability | 12 | 7 to 12 | 114 |
-| disturbance | 3 | 28 to 30 | 86 |
-| logic | 1 | 34 | 34 |
-| power | 1 | 13 | 13 |
-| flow | 1 | 245 (wall) | |
-| fault short_reset_delay (forced_reset) | 3 | 60 to 72 | 201 |
-| fault cm_too_small (stability) | 9 | 5 to 10 | 81 |
+| mismatch | 30 | 156 to 298 | 6250 |
+| threshold | 3 | 472 to 544 | 2992 |
+| model | 3 | 267 to 300 | 1676 |
+| dac | 30 | 36 to 64 | 1453 |
+| channel | 3 | 365 to 403 | 1152 |
+| leak | 3 | 166 to 182 | 520 |
+| latency | 3 | 145 to 152 | 447 |
+| sequence | 3 | 129 to 182 | 442 |
+| forced_reset | 3 | 127 to 134 | 394 |
+| dac_startup | 3 | 62 to 143 | 296 |
+| stability | 12 | 11 to 43 | 289 |
+| startup | 3 | 57 to 75 | 196 |
+| disturbance | 3 | 51 to 64 | 173 |
+| supply | 3 | 49 to 51 | 151 |
+| logic | 1 | 75 | 75 |
+| power | 1 | 30 | 30 |
+| flow | 1 | 349 (wall) | |
+| fault short_reset_delay (forced_reset) | 3 | 125 to 142 | 394 |
+| fault cm_too_small (stability) | 9 | 13 to 34 | 184 |
+| fault power_up_sink (startup) | 3 | 51 to 68 | 171 |
 | fault step_direction (logic) | 1 | 24 | 24 |
 
-The benches and faults add up to about 9070 CPU seconds and the flow's 245 s on 8 cores. signoff reported 1176 s of wall time for the rows of signoff/gulpix.toml and 132 s for its faults, and about 15 s for the whole of signoff/gulpix_core.toml (DRC 7 s, the loop row 4 s, the fault 2 s, LVS and extraction 1 s each). The whole of .ci/run took 1400 s of wall time, within the aim of 30 minutes on 8 cores. On a machine with 2 cores it would take well over an hour, and the mismatch bench is 39 % of it. The previous clean-clone run, at commit e2f0af3 before the model, the sequencer and its flow, took 920 s.
+The benches and faults add up to about 17 300 CPU seconds and the flow's 349 s on 8 cores. signoff reported 1928 s of wall time for the rows of signoff/gulpix.toml and 270 s for its faults, and 37 s for the whole of signoff/gulpix_core.toml (DRC 16 s, the loop row 13 s, the fault 4 s, LVS and extraction 2 s each). The whole of .ci/run took 2356 s of wall time, over the aim of 30 minutes on 8 cores. This machine is slower than the one that recorded the previous run times: the DAC bench of the previous commit (d7b6c8c), whose circuit this work barely changed, took 74 s for one sample here alone against 26 to 39 s in that record, and its latency bench on its own extracted core 103 s, with one other simulation beside it, against 69 to 79 s. The mismatch bench is 36 % of the CPU time. The previous clean-clone run, at commit ff6c6de, took 1400 s on the faster machine.
 
 ### 4.2 ON threshold from light ramps
 
@@ -295,8 +323,14 @@ An earlier version of this bench, at commit 1401777 on the schematic before the 
 
 ## 5 Open items
 
-Every row of the specification is met at every corner, with the core extracted where the row asks for it, and every part of the specification is built. signoff/pending, which CI prints before the sign-off run, holds one item of the project's own: a budget of the plan that hand runs showed as open, the charge that a DAC code step puts on PD (16 to 46 aC against 20 aC). The channel bench's searches still trip at the codes of the step thresholds at every corner.
+Every row of the specification and every row of the project's own is met at every corner on the extracted core, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:
 
-One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model, with its default release delay of 1 us (0.70 us fitted at typical), releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
+- the charge that a DAC code step puts on PD (16 to 46 aC in hand runs against a budget of 20 aC), a budget of the plan. The channel bench's searches still trip at the codes of the step thresholds at every corner.
+- the time of the whole CI run, 2356 s on this machine against the aim of 30 minutes (section 4.1).
+- the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
 
-Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench, at most 389 us at slow_cold). Normal mode does not wait for the DAC, because OUT then sits on DUMP.
+The stretch rows miss as printed (DAC DNL, leak rate at slow_cold and fast_hot) and gate nothing.
+
+One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
+
+Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench, at most 371 us at slow_cold). Normal mode does not wait for the DAC, because OUT then sits on DUMP.

@@ -440,10 +440,12 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - 
      - routed
 
-The ON threshold has a sigma of 0.68 % at slow_cold and 0.65 % at fast_hot
-over the same 30 samples (make mismatch-corners at commit 06a88ba, extracted
-core). The lightless test of the channel bench, run by the sequencer itself,
-read the codes in the following table in the same run.
+The ON threshold has a sigma of 0.95 % at slow_cold and 0.77 % at fast_hot
+over the same 30 samples, and the OFF threshold 0.51, 0.57 and 0.47 % at
+typical, slow_cold and fast_hot (make mismatch-corners and make
+mismatch-off at commit 93cd90c, extracted core). The lightless test of the
+channel bench, run by the sequencer itself, read the codes in the following
+table in the same run.
 
 .. list-table::
    :header-rows: 1

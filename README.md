@@ -202,16 +202,18 @@ The configuration's one row opens the photoreceptor loop at VFB on the extracted
 
 doc/corners.rst records the runs outside CI. Each block's shortest bench ran at seven crossed corners (slow hot, fast hot at low supply, fast cold, the skewed processes with crossed supplies, and each transistor corner against the opposite MIM corner) by `make crossings` at commit 06a88ba, with the core extracted, and every row held there. The first crossed run, before the last circuit change, failed only in the mismatch bench's post (a ramp rate read across the ramp start at sf_cold), which was fixed; no circuit failed at a crossed corner. That run came before the rails were split and the reset loop was drawn into the core, and it was not repeated for this design.
 
-`make mismatch-corners` and `make mismatch-off` at commit 93cd90c (extracted core) gave the ON and OFF thresholds over 30 fixed-seed samples as listed in the following table, with the typical ON figures of section 2.1 beside them. Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
+`make mismatch-corners` and `make mismatch-off` at commit 93cd90c (extracted core) gave the ON and OFF thresholds over 30 fixed-seed samples as listed in the following table. The ON figures at typical are those of the CI run of section 2. Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
 
 | threshold | corner | sigma | mean | lowest sample | highest sample |
 |---|---|---|---|---|---|
 | ON | typical | 0.929 % | +20.564 % | +17.865 % (sample 23) | +22.481 % (sample 15) |
 | ON | slow_cold | 0.945 % | +20.688 % | +18.174 % (sample 23) | +22.672 % (sample 15) |
 | ON | fast_hot | 0.772 % | +20.632 % | +18.556 % (sample 23) | +22.226 % (sample 15) |
-OFF_ROWS
+| OFF | typical | 0.513 % | -19.985 % | -21.141 % (sample 10) | -19.104 % (sample 22) |
+| OFF | slow_cold | 0.574 % | -19.502 % | -20.658 % (sample 27) | -18.480 % (sample 22) |
+| OFF | fast_hot | 0.467 % | -20.895 % | -22.066 % (sample 10) | -20.094 % (sample 22) |
 
-Every sample lies inside the limits of its row, and every mean at least OFF_MARGIN sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). It is now 0.77 to 0.95 % without that capacitor, still under a third of the 3 % limit, so the capacitor stays out and VBN_DIFF carries only the differencer's static sink.
+Every sample lies inside the limits of its row, and every mean at least 4.5 sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). It is now 0.77 to 0.95 % without that capacitor, still under a third of the 3 % limit, so the capacitor stays out and VBN_DIFF carries only the differencer's static sink.
 
 ### 2.5 Model and sequencer
 

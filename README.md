@@ -311,15 +311,15 @@ ln(1 + c) = ln(1 + T) + a sqrt(k) + b k
 
 for the contrasts c of the three events. A straight line through two rates would keep 0.6 a sqrt(k), which in hand runs of the schematic at typical put the threshold 1.4 to 1.9 % of contrast too high. The threshold bench counts a step only when ON rises within its 240 us window W, so its figure lies a^2 / 2W above the zero-rate threshold T, and the mismatch bench adds that term. Any OFF event, an ON event outside the ramps, or a ramp without an ON event fails the run.
 
-The two benches agree as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of section 2 (commit e2f0af3), and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0` at commit 06a88ba, whose circuits and benches are the same.
+The two benches compare as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of section 2 (commit 93cd90c), and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0`, one corner a run, at commit 59c6914, whose circuits and benches are those of 93cd90c.
 
 | corner | threshold bench | mismatch bench | difference | zero-rate T |
 |---|---|---|---|---|
-| typical | +19.279 % | +19.250 % | -0.029 % | +19.135 % |
-| slow_cold | +20.061 % | +19.936 % | -0.125 % | +19.835 % |
-| fast_hot | +19.182 % | +19.084 % | -0.098 % | +18.953 % |
+| typical | +20.256 % | +19.918 % | -0.338 % | +19.370 % |
+| slow_cold | +20.451 % | +20.411 % | -0.040 % | +19.986 % |
+| fast_hot | +20.451 % | +20.435 % | -0.016 % | +19.934 % |
 
-Both benches read the channel to about 0.1 % of contrast and no better: in the hand runs of failure note 1.32, five numerical variants of one fast_hot sample (solver, RESET edge, gmin, maximum step, node shunt) gave 19.01 to 19.28 %.
+Both benches read the channel to about 0.3 % of contrast and no better. At typical the threshold bench steps the light 60 us after the release; a hand run of its ON search with the step 100 us after the release gave +20.158 %, so about 0.1 % of the gap is the shorter settle, and the rest lies inside the spread of numerical variants that failure note 1.32 records: five variants of one fast_hot sample (solver, RESET edge, gmin, maximum step, node shunt) gave 19.01 to 19.28 %. Before the rails were split (commit 06a88ba) the two benches differed by -0.029 to -0.125 %.
 
 An earlier version of this bench, at commit 1401777 on the schematic before the repairs of the design review, gave a sigma of 1.148 % at fast_hot with 11 of 30 samples above +25 %. Section 2.4 gives the figures of the current design.
 

@@ -200,8 +200,9 @@ entered 0.4 ms after power-up.
 VDDA is the reference of the thresholds. The comparators and MDP are
 referred to it while C1 refers FG to VSS through the follower, so a slow
 change of VDDA after a reset reads as a change of light. The figures in the
-following table were printed by the supply bench on the extracted core; a
-negative contrast reads as less light.
+following table were printed by the supply bench on the extracted core in
+the CI run of commit 5486945 (section 4); a negative contrast reads as less
+light.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +236,10 @@ n-wells of their own on VDDR.
 -----------
 
 After a reset FG floats, and junction leakage into it drifts VDIFF towards
-one of the comparators' trips. The leak bench, which runs with no shunt on
-any node, printed the figures in the following table on the extracted core.
+one of the comparators' trips, about 0.05 mV/ms for each femtoampere. The
+leak bench, which runs with no shunt on any node and at reltol 1e-5,
+printed the figures in the following table on the extracted core (CI run of
+commit 5486945, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -247,31 +250,34 @@ any node, printed the figures in the following table on the extracted core.
      - slow_cold
      - fast_hot
    * - Drift of VDIFF at 1 nA
-     - -0.018 mV/ms
-     - +0.183 mV/ms
-     - -0.267 mV/ms
+     - -0.041 mV/ms
+     - +0.020 mV/ms
+     - -0.261 mV/ms
    * - ON and OFF trips from the released level
      - -104 / +126 mV
      - -96 / +113 mV
      - -118 / +148 mV
    * - Unprovoked events
-     - 0.17 Hz
-     - 1.62 Hz
-     - 2.26 Hz
+     - 0.40 Hz
+     - 0.18 Hz
+     - 2.21 Hz
 
 At fast_hot the drift is the p+ junction of the reset switch, about 5 fA,
 which is drawn at the smallest diffusion the rules allow, and it gives one
-ON event about every 0.44 s. At typical the figure is near the simulator's
-floor of about 0.01 mV/ms. At slow_cold the extracted netlist loses about
-4 fA from FG, which the schematic does not show, and lowering gmin from
-1e-15 to 1e-18 moved the figure to +0.229 mV/ms, so that figure is a model
-effect of the drawn devices whose source was not traced further.
+ON event about every 0.45 s, against the 1 Hz aim of the stretch row. At
+typical and slow_cold the figure is of the order of the simulator's own
+drift and not a measurement of the leakage: with reltol at the sign-off
+1e-4 the same bench printed -0.018 and +0.183 mV/ms there (CI run of commit
+93cd90c), while fast_hot moved by 2 % between the two tolerances. Junction
+leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own
+rate there is likely below the printed one; how much of the printed drift
+is the simulator's was not separated.
 
 4 Results
 =========
 
 Every figure of this section comes from one whole run of .ci/run in a clean
-clone of commit 93cd90c on 2026-12-20, that is `signoff run` of
+clone of commit 5486945 on 2026-12-20, that is `signoff run` of
 signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
 SIGNOFF PASS. The source column says "extracted core" where the bench ran
 the drawn core's C-only extraction, reset loop included, with the DAC, bias

@@ -66,7 +66,7 @@ The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base c
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run in a clean clone of commit 93cd90c on 2026-12-20, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit 5486945 on 2026-12-20, whose circuits and layout are those of commit 93cd90c (only the leak bench's tolerance and the documents changed since), that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
 
 ### 2.1 Rows of the specification
 
@@ -110,7 +110,7 @@ The project's own rows of signoff/gulpix.toml are listed in the following table.
 | events after RESET is released at the end of a 10 us supply ramp | 0 | 0 | 0 | 0 | extracted core |
 | contrast referred to the input from a 10 mV, 1 ns VDDR step | at most 1 % | 0.031 % | 0.031 % | 0.028 % | extracted core |
 | events from that step | 0 | 0 | 0 | 0 | extracted core |
-| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.17 Hz | 1.62 Hz, missed | 2.26 Hz, missed | extracted core |
+| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.40 Hz | 0.18 Hz | 2.21 Hz, missed | extracted core |
 | supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 309.4 us | 370.6 us | 256.7 us | extracted core |
 
 The leak row is a stretch row and gates nothing. Section 2.2 gives its drift and trip distances and what limits them.
@@ -143,13 +143,13 @@ The same run printed the following figures, which have no row of their own. All 
 | ON code recorded by gulpix_seq from a base of 40 | channel | 49 | 49 | 49 |
 | OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 31 | 31 |
 | contrast per millivolt of a slow VDDA step | supply | -4.18 %/mV | -4.71 %/mV | -3.66 %/mV |
-| VDIFF drift after a reset, no shunt | leak | -0.018 mV/ms | +0.183 mV/ms | -0.267 mV/ms |
+| VDIFF drift after a reset, no shunt | leak | -0.041 mV/ms | +0.020 mV/ms | -0.261 mV/ms |
 | ON trip from the released level | leak | -103.6 mV | -95.7 mV | -118.1 mV |
-| OFF trip from the released level | leak | +126.3 mV | +112.5 mV | +148.1 mV |
+| OFF trip from the released level | leak | +126.3 mV | +112.5 mV | +148.0 mV |
 
 The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. The ON code is the first code at or above 40 (1 + T) for the step thresholds T of section 2.1 at every corner, and the OFF code the first at or below it at typical and fast_hot and the one below that at slow_cold, so the lightless test agrees with the step thresholds within one code (2.5 %). The reset offset spreads by 3.7 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.2 % spread of the ON threshold and 1.5 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
 
-A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.44 s. At typical the drift is near the simulator's own floor (about 0.01 mV/ms, leak bench notes). At slow_cold VDIFF rises: FG loses about 4 fA in the extracted netlist, which the schematic does not show (hand run of the leak bench on the schematic: -0.004 mV/ms), and with gmin lowered from 1e-15 to 1e-18 the drift read +0.229 mV/ms, so the slow_cold figure is a model effect of the drawn devices whose source was not traced further.
+A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG, about 0.05 mV/ms for each femtoampere. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.45 s. At typical and slow_cold the figure is of the order of the simulator's own drift and not a measurement of the leakage: when the leak bench's reltol went from the sign-off 1e-4 to 1e-5, typical moved from -0.018 to -0.041 mV/ms and slow_cold from +0.183 to +0.020 mV/ms (CI runs of 93cd90c and 5486945), while fast_hot moved by 2 %, from -0.267 to -0.261 mV/ms. Junction leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own rate there is likely below the printed one; how much of the printed drift is the simulator's was not separated.
 
 ### 2.3 Drawn core
 
@@ -254,7 +254,7 @@ The benches are plain ngspice decks in benches/, except the threshold search, th
 | latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
 | disturbance | 100 mV, 1 ns step on VDDD, the largest change of VDIFF over the 20 us after it against the level just before, referred to the input through a +5 % calibration step |
 | supply | the same calibration, then a 10 mV, 1 ns step on VDDR (its excursion over 20 us and any event over 100 us) and a 1 mV step of VDDA over 10 us, read as the change of VDIFF against VDDA per millivolt once settled |
-| leak | the drift of VDIFF fitted over 1 ms after a forced reset at 1 nA with no shunt, then the ON and OFF trip distances from slow light ramps (100 e-folds per second) from fresh resets, and the rate of unprovoked events that the drift gives towards the nearer trip |
+| leak | at reltol 1e-5, the drift of VDIFF fitted over 500 us from 200 us after a forced reset at 1 nA with no shunt, then the ON and OFF trip distances from a 12 % light step and a ramp of 300 e-folds per second from fresh resets, and the rate of unprovoked events that the drift gives towards the trip it moves to |
 | power | the analog supply (VDDA, VDDR and the bias currents) and VDDD averaged over 200 us idle at 1 nA |
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
 | stability | loop gains opened at the feedback gate (photoreceptor, at 10 pA, 1 nA and 10 nA), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
@@ -275,29 +275,29 @@ The run times of the same CI run are listed in the following table. They were re
 
 | bench | runs | seconds per run | CPU seconds |
 |---|---|---|---|
-| mismatch | 30 | 156 to 298 | 6250 |
-| threshold | 3 | 472 to 544 | 2992 |
-| model | 3 | 267 to 300 | 1676 |
-| dac | 30 | 36 to 64 | 1453 |
-| channel | 3 | 365 to 403 | 1152 |
-| leak | 3 | 166 to 182 | 520 |
-| latency | 3 | 145 to 152 | 447 |
-| sequence | 3 | 129 to 182 | 442 |
-| forced_reset | 3 | 127 to 134 | 394 |
-| dac_startup | 3 | 62 to 143 | 296 |
-| stability | 12 | 11 to 43 | 289 |
-| startup | 3 | 57 to 75 | 196 |
-| disturbance | 3 | 51 to 64 | 173 |
-| supply | 3 | 49 to 51 | 151 |
-| logic | 1 | 75 | 75 |
-| power | 1 | 30 | 30 |
-| flow | 1 | 349 (wall) | |
-| fault short_reset_delay (forced_reset) | 3 | 125 to 142 | 394 |
-| fault cm_too_small (stability) | 9 | 13 to 34 | 184 |
-| fault power_up_sink (startup) | 3 | 51 to 68 | 171 |
-| fault step_direction (logic) | 1 | 24 | 24 |
+| mismatch | 30 | 161 to 272 | 6091 |
+| threshold | 3 | 442 to 492 | 2537 |
+| dac | 30 | 42 to 63 | 1584 |
+| model | 3 | 296 to 364 | 1540 |
+| channel | 3 | 466 to 490 | 1441 |
+| leak | 3 | 268 to 293 | 845 |
+| sequence | 3 | 106 to 218 | 501 |
+| latency | 3 | 151 to 158 | 464 |
+| stability | 12 | 19 to 52 | 358 |
+| forced_reset | 3 | 104 to 113 | 323 |
+| startup | 3 | 93 to 112 | 313 |
+| dac_startup | 3 | 52 to 139 | 274 |
+| disturbance | 3 | 57 to 62 | 177 |
+| supply | 3 | 37 to 40 | 117 |
+| logic | 1 | 41 | 41 |
+| power | 1 | 28 | 28 |
+| flow | 1 | 362 (wall) | |
+| fault short_reset_delay (forced_reset) | 3 | 145 to 212 | 566 |
+| fault cm_too_small (stability) | 9 | 20 to 53 | 310 |
+| fault power_up_sink (startup) | 3 | 90 to 104 | 293 |
+| fault step_direction (logic) | 1 | 55 | 55 |
 
-The benches and faults add up to about 17 300 CPU seconds and the flow's 349 s on 8 cores. signoff reported 1928 s of wall time for the rows of signoff/gulpix.toml and 270 s for its faults, and 37 s for the whole of signoff/gulpix_core.toml (DRC 16 s, the loop row 13 s, the fault 4 s, LVS and extraction 2 s each). The whole of .ci/run took 2356 s of wall time, over the aim of 30 minutes on 8 cores. This machine is slower than the one that recorded the previous run times: the DAC bench of the previous commit (d7b6c8c), whose circuit this work barely changed, took 74 s for one sample here alone against 26 to 39 s in that record, and its latency bench on its own extracted core 103 s, with one other simulation beside it, against 69 to 79 s. The mismatch bench is 36 % of the CPU time. The previous clean-clone run, at commit ff6c6de, took 1400 s on the faster machine.
+The benches and faults add up to about 17 900 CPU seconds and the flow's 362 s on 8 cores. signoff reported 2011 s of wall time for the rows of signoff/gulpix.toml and 361 s for its faults, and 42 s for the whole of signoff/gulpix_core.toml (DRC 16 s, its rows 15 s, the fault 5 s, LVS and extraction 3 s each). The whole of .ci/run took 2546 s of wall time, over the aim of 30 minutes on 8 cores; the run of 93cd90c, with the leak bench at reltol 1e-4, took 2356 s. This machine is slower than the one that recorded the previous run times: the DAC bench of the previous commit (d7b6c8c), whose circuit this work barely changed, took 74 s for one sample here alone against 26 to 39 s in that record, and its latency bench on its own extracted core 103 s, with one other simulation beside it, against 69 to 79 s. The mismatch bench is 34 % of the CPU time. The previous clean-clone run, at commit ff6c6de, took 1400 s on the faster machine.
 
 ### 4.2 ON threshold from light ramps
 
@@ -325,13 +325,12 @@ An earlier version of this bench, at commit 1401777 on the schematic before the 
 
 ## 5 Open items
 
-Every row of the specification and every row of the project's own is met at every corner on the extracted core, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:
+Every row of the specification and every row of the project's own is met at every corner on the extracted core, except the two stretch rows, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:
 
 - the charge that a DAC code step puts on PD (16 to 46 aC in hand runs against a budget of 20 aC), a budget of the plan. The channel bench's searches still trip at the codes of the step thresholds at every corner.
-- the time of the whole CI run, 2356 s on this machine against the aim of 30 minutes (section 4.1).
+- the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.21 Hz against 1 Hz, section 2.2).
+- the time of the whole CI run, 2546 s on this machine against the aim of 30 minutes (section 4.1).
 - the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
-
-The stretch rows miss as printed (DAC DNL, leak rate at slow_cold and fast_hot) and gate nothing.
 
 One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
 

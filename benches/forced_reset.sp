@@ -7,7 +7,6 @@ gulpix forced reset: 100 ns RESET after an ON event at code 48, code back to 40
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-
 * supplies, each rail through 10 ohm, and bias
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vddd}

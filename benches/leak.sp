@@ -9,9 +9,10 @@ gulpix leak: drift of VDIFF after a forced reset at 1 nA, trip distances and the
 
 * tighter tolerance
 * At the sign-off reltol of 1e-4 the simulator's own drift hid the leakage:
-* slow_cold read +0.183 mV/ms on the extracted core, and +0.020 mV/ms at
-* 1e-5. At fast_hot the junction's drift read the same within 0.1 % at both
-* on the schematic.
+* on the extracted core slow_cold read +0.183 mV/ms and typical -0.018 mV/ms,
+* and at 1e-5 +0.020 and -0.041 mV/ms, so at those two corners the figure is
+* still of the order of the simulator's drift. At fast_hot the junction's
+* drift moved by 2 % between the two.
 * The run takes twice as long.
 .options reltol=1e-5
 

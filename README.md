@@ -23,7 +23,7 @@ The thresholds are ratio-referenced. At reset the differencer output sits at the
 
 The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.5 to -20.2 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, so every ON or OFF pulse lasts one reset width, about 26 us, even when RESET arrives during it.
 
-The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set as VDDR rises and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. The first reset after power-up therefore ends 140 to 170 us after the supply ramp begins (extracted core), with or without RESET, which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF. Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
+The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set as VDDR rises and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. The first reset after power-up therefore ends 140 to 170 us after the supply ramp begins (section 2.1, extracted core), with or without RESET, which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF (section 2.2, extracted core). Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
 
 The test path is quiet. The DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line VH. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge through a long pFET switch from VDDR brings VH up with it. That switch copies no bias line, so the end of the charge moves none.
 

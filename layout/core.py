@@ -492,27 +492,34 @@ RESET = {
 # and in timer_left pFETs above nFETs. The event lanes face channel A, the timer
 # lanes channel B.
 LANE = {
-    "event_left":  ["mon1", "moff1", "moff3", "mcl1", "mcl2", "mcl3", "mcl4", "mlon1", "mlon9", "mlon2",
-                    "mlon5", "mlon6", "mev1", "mev3", "mlof1", "mlof9", "mlof2", "mlof5", "mlof6", "mrq1",
-                    "mrq2", "mrq3", "mrq7", "mrs2", "mrs3", "mpb1", "mpb2", "mrb1", "mdn1", "mdn3"],
-    "event_right": ["mon2", "moff2", "moff4", "mcl5", "mcl6", "mcl7", "mcl8", "mlon3", "mlon10", "mlon4",
-                    "mlon7", "mlon8", "mev2", "mev4", "mlof3", "mlof10", "mlof4", "mlof7", "mlof8", "mrq4",
-                    "mrq5", "mrq6", "mrq8", "mrs1", "mpb3", "mrb2", "mrb3", "mrb4", "mdn2", "mdn4"],
+    "event_left":  ["mcl1", "mcl2", "mcl3", "mcl4", "mlon1", "mlon9", "mlon2", "mlon5", "mlon6", "mev1",
+                    "mev3", "mlof1", "mlof9", "mlof2", "mlof5", "mlof6", "mrq1", "mrq2", "mrq3", "mrq7",
+                    "mrs2", "mrs3", "mpb1", "mpb2", "mrb1", "mdn1", "mdn3"],
+    "event_right": ["mcl5", "mcl6", "mcl7", "mcl8", "mlon3", "mlon10", "mlon4", "mlon7", "mlon8", "mev2",
+                    "mev4", "mlof3", "mlof10", "mlof4", "mlof7", "mlof8", "mrq4", "mrq5", "mrq6", "mrq8",
+                    "mrs1", "mpb3", "mrb2", "mrb3", "mrb4", "mdn2", "mdn4"],
     "timer_left":  ["mfb1", "mfl1", "mfl2", "mfl3", "mfl7", "mpo1", "mpo3", "mpo5", "mlt1", "mlt2",
                     "mlt4", "mrt1", "mrt2", "mfb2", "mfl4", "mfl5", "mfl6", "mfl8", "mfl9", "mpo2",
                     "mpo4", "mlt3", "mlt5", "mrt3", "mrt4", "mrt5", "mtpre", "mtm2"],
     "timer_right": ["mtsk", "mtsp", "mtsw", "mtpw", "mten", "mtm1"],
 }
+# Input stage beside the comparator loads: each stack bottom to top, and its Metal2
+# columns from the Activ edge out (None leaves a column free between CON or COFF
+# and a switching net).
+STAGE = {
+    "CON":  (["mon1", "mon2"], ["CON", None, "SET_ON_B"]),
+    "COFF": (["moff3", "moff1", "moff2", "moff4"], ["COFF", None, "TRIP_OFF", "SET_OFF_B"]),
+}
 # nets that leave the channels, in the order of their lines below and above the lanes,
 # and the shield lines (VSS, VDDR) between them
-BELOW = ["EV_ON", "EV_OFF", "VSS", "VBN_RST", "VSS", "CON", "VSS", "COFF", "VSS", "FORCE_B", "VDDR", "PON",
-         "VDDR", "EXPIRED", "VSS", "RESET_A"]
+BELOW = ["EV_ON", "EV_OFF", "VSS", "VBN_RST", "VSS", "FORCE_B", "VDDR", "PON", "VDDR", "EXPIRED", "VSS",
+         "RESET_A"]
 ABOVE = ["RST_B", "TIMER", "RST", "VSS", "FORCE"]
-# Quiet nets and the shield beside their tracks. VBN_RST is shared by an array and CON
-# and COFF carry 1 nA. PON must rise with VDDR through its 24 fF, so it is shielded by
-# VDDR, and a VSS shield would hold it down at power-up.
-QUIET = ("VBN_RST", "CON", "COFF", "PON")
-SHIELD = {"VBN_RST": "VSS", "CON": "VSS", "COFF": "VSS", "PON": "VDDR"}
+# Quiet nets and the shield beside their tracks. VBN_RST is shared by an array. PON
+# must rise with VDDR through its 24 fF, so it is shielded by VDDR, and a VSS shield
+# would hold it down at power-up.
+QUIET = ("VBN_RST", "PON")
+SHIELD = {"VBN_RST": "VSS", "PON": "VDDR"}
 QUIET_GAP = 1.0                                         # QUIET track end to the next track in its column
 QUIET_PITCH = 0.84                                      # QUIET pin to the next pin in its lane
 SHIELD_RUN = 26.0                                       # side-by-side run that earns a VSS shield column
@@ -738,22 +745,30 @@ def route_channel(d, tracks, x_of, left, right, stack):
         via_cut(d, "V2", x, y)
 
 
-def plan_reset(x0, y_below, y_above):
+def plan_reset(x0, y_below, y_above, entries):
     """Places the lanes, assigns the tracks and lines, and sets every x from the left edge x0. The lines
-    below the lanes rise from y_below, those above fall from y_above."""
+    below the lanes rise from y_below, those above fall from y_above. entries: net -> y near which that
+    net comes in from the left on a Metal3 line of its own across event_left."""
     order = {"below": [(net, snap(y_below + k * TRACK)) for k, net in enumerate(BELOW)],
              "above": [(net, snap(y_above - k * TRACK)) for k, net in enumerate(ABOVE)]}
     line = {net: y for group in order.values() for net, y in group if net not in ("VSS", "VDDR")}
     y0 = snap(max(y for _, y in order["below"]) + 0.45)
     lanes = {name: plan_lane(names, y0) for name, names in LANE.items()}
     width = {name: lane_width(devices) for name, devices in lanes.items()}
+
+    # An entry line crosses the Metal3 stubs of event_right, so it keeps a track pitch from their pins.
+    stubs = [y for dev in lanes["event_right"] for _, y, _ in dev["pins"]]
+    for net, y in entries.items():
+        free = (snap(max(y, y0) + k * sign * 0.05) for k in range(200) for sign in (1, -1))
+        line[net] = next(v for v in free if v >= y0 and min(abs(v - other) for other in stubs) >= TRACK)
+
     tracks, shields, count = {}, {}, {}
     for channel, (left, right) in (("A", ("event_left", "event_right")), ("B", ("timer_left", "timer_right"))):
         pins = [(track_key(net, side), y, side) for name, side in ((left, "left"), (right, "right"))
                 for dev in lanes[name] for net, y, _ in dev["pins"]]
         tracks[channel], shields[channel], count[channel] = plan_channel(pins, line)
-    x = {"CON": x0 + 0.3, "VBN_RST": x0 + 0.3 + TRACK, "COFF": x0 + 0.3 + 2 * TRACK}  # to the comparators
-    xe = {"event_left": x["COFF"] + width["event_left"] + 0.58}           # COFF over the tie strap
+    x = {"left": x0, "VBN_RST": x0 + 0.3}
+    xe = {"event_left": x["VBN_RST"] + width["event_left"] + 0.58}        # VBN_RST over the tie strap
     x["A"] = xe["event_left"] + 0.65
     x["stack_A"] = x["A"] + (count["A"] - 1) * TRACK + 0.47
     xe["event_right"] = x["stack_A"] + 0.47
@@ -837,7 +852,7 @@ def draw_reset(d, plan, reach, cross, height):
             if net in line:
                 continue
             ends = [span[other] for other, _ in group[max(0, k - 1):k + 2] if other in span]
-            left = max(x["CON"] - 0.3, min([first - 0.145] + [lo for lo, _ in ends]))
+            left = max(x["left"], min([first - 0.145] + [lo for lo, _ in ends]))
             right = max([last + 0.145] + [hi for _, hi in ends])
             if name == "above":
                 right = sheet[0] + 0.2
@@ -888,6 +903,36 @@ def draw_reset(d, plan, reach, cross, height):
                     via_cut(d, "V1", strap[name], y)
                     d.via(strap[name], y, "M2", "M4")
     return {"VDDR": (xv, height / 2), "VBN_RST": (x["VBN_RST"], 0.3)}
+
+
+# ============================================================================
+# Input stage: the inverters on CON and COFF, beside the comparator loads
+# ============================================================================
+
+def plan_stage(net, y_in):
+    """The stack of the input stage on `net`, placed so that its lowest gate on that net lies at y_in."""
+    names, _ = STAGE[net]
+    trial = plan_lane(names, 0.0)
+    y_gate = min(y for dev in trial for other, y, _ in dev["pins"] if other == net)
+    return plan_lane(names, snap(y_in - y_gate))
+
+
+def draw_stage(d, net, devices, xe, line):
+    """Draws one stack with its tie straps to the left of the Activ edge xe and its nets on Metal2 columns
+    to the right. The output, the last column, runs on to its line into the reset loop. Returns the x of
+    each column, the strap and the runs."""
+    _, columns = STAGE[net]
+    pins, strap, runs = draw_lane(d, devices, xe, 1)
+    x_of = {(name, ""): snap(xe + 0.65 + k * TRACK) for k, name in enumerate(columns) if name}
+    ys = {}
+    for name, y, _ in pins:
+        ys.setdefault((name, ""), []).append(y)
+    out = columns[-1]
+    ys[(out, "")].append(line[out])
+    tracks = {key: (0, min(values) - 0.145, max(values) + 0.145) for key, values in ys.items()}
+    route_channel(d, tracks, x_of, pins, [], None)
+    via_cut(d, "V2", x_of[(out, "")], line[out])
+    return {name: x for (name, _), x in x_of.items()}, strap, runs
 
 
 # ============================================================================
@@ -1059,28 +1104,42 @@ def build():
     d.wire("M1", [uc["con"], (xd, mnon["sd"][0][1]), mnon["sd"][0]])     # CON
     bias = {}
     for k, (name, m) in enumerate((("VBN_DIFF", mskd), ("VBN_OFF", mnoff), ("VBN_ON", mnon))):
-        x = tx + 1.0 + 0.6 * k
+        x = nx + 1.4 + 0.6 * k
         d.via(*m["gate"], "M1", "M2")
         d.via(x, m["gate"][1], "M2", "M3")
         d.wire("M2", [m["gate"], (x, m["gate"][1])])
         d.wire("M3", [(x, m["gate"][1]), (x, 0.1)])
         bias[name] = x
 
-    # ---- reset loop beside the comparators, shifters below it ------------------
-    plan = plan_reset(tx + 2.8, 10.4, H - 1.7)                        # lowest line just above the shifters
+    # ---- input stage beside the loads, reset loop beside it, shifters below ------
+    # The stage takes CON and COFF at the load drains, so only its rail-to-rail
+    # outputs run into the reset loop.
+    stage = {net: plan_stage(net, m["sd"][0][1]) for net, m in (("CON", mnon), ("COFF", mnoff))}
+    entries = {STAGE[net][1][-1]: max(y for dev in devices for other, y, _ in dev["pins"]
+                                      if other == STAGE[net][1][-1]) for net, devices in stage.items()}
+    xs = tx + 2.8                                                     # stage Activ edge, well clear of the tie
+    plan = plan_reset(xs + 2.1, 10.4, H - 1.7, entries)              # lowest line just above the shifters
     rx, line = plan["x"], plan["line"]
     sx = rx["VSS"] + 0.65
-    reach = {"RST_B": [g[0]], "VBN_RST": [rx["VBN_RST"]], "CON": [rx["CON"]], "COFF": [rx["COFF"]]}
+    reach = {"RST_B": [g[0]], "VBN_RST": [rx["VBN_RST"]]}
     cross = [(rx["VBN_RST"], 0.1, line["VBN_RST"])]
     d.wire("M3", [g, (g[0], line["RST_B"])])
     d.wire("M3", [(rx["VBN_RST"], line["VBN_RST"]), (rx["VBN_RST"], 0.1)])
-    for name, m in (("CON", mnon), ("COFF", mnoff)):
-        (x, y), xr, yl = m["sd"][0], rx[name], line[name]
+    for net, m in (("CON", mnon), ("COFF", mnoff)):
+        columns, strap, runs = draw_stage(d, net, stage[net], xs, line)
+        out = STAGE[net][1][-1]
+        reach[out] = [columns[out]]
+        (x, y) = m["sd"][0]
         d.via(x, y, "M1", "M2")
-        d.rect("M2", x, y - 0.1, xr + 0.145, y + 0.1)
-        via_cut(d, "V2", xr, y)
-        d.rect("M3", xr - 0.1, min(y - 0.145, yl - 0.1), xr + 0.1, max(y + 0.145, yl + 0.1))
-        cross.append((xr, min(y, yl), max(y, yl)))
+        d.rect("M2", x, y - 0.1, columns[net] + 0.145, y + 0.1)
+        for kind, y0, y1 in runs:
+            if kind == "n":
+                d.rect("M1", tx + 0.07, y0 + 0.045, strap, y0 + 0.255)
+            else:
+                y = snap((y0 + y1) / 2)
+                via_cut(d, "V1", strap, y)
+                d.via(strap, y, "M2", "M4")
+                d.rect("M4", strap - 0.25, y - 0.25, rx["VDDR"], y + 0.25)
     x_reset = rx["right"] + 0.6
     d.rect("M4", x_reset - 0.2, 0.0, x_reset + 0.2, H)
     via_cut(d, "V3", x_reset, line["RESET_A"])

@@ -7,7 +7,7 @@ import re
 
 import gdstk
 
-from layout.core import CAP, COUNT, LANE, LAYER, QUIET, RESET, ROWS, SHIELD, SIZE, TRACK, build, plan_reset
+from layout.core import CAP, COUNT, LANE, LAYER, QUIET, RESET, ROWS, SHIELD, SIZE, STAGE, TRACK, build, plan_reset
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -87,11 +87,12 @@ def test_reset_loop_follows_its_schematic():
             drawn[words[0][1:].lower()] = (words[5][8], *words[1:4], w, l)
     assert len(drawn) == 94
     assert {name: (*RESET[name], *SIZE[name]) for name in RESET} == drawn
-    assert sorted(name for lane in LANE.values() for name in lane) == sorted(RESET)
+    placed = [name for lane in LANE.values() for name in lane] + [name for names, _ in STAGE.values() for name in names]
+    assert sorted(placed) == sorted(RESET)
 
 
 def test_quiet_tracks_are_shielded():
-    plan = plan_reset(0.0, 10.4, 73.5)
+    plan = plan_reset(0.0, 10.4, 73.5, {"SET_ON_B": 14.9, "SET_OFF_B": 42.7})
     for channel, tracks in plan["tracks"].items():
         shields = {round(x, 3): (net, top) for x, net, top in plan["shield_x"][channel]}
         for (net, side), (column, lo, hi) in tracks.items():
@@ -103,3 +104,24 @@ def test_quiet_tracks_are_shielded():
                     continue                                          # beside the left lane
                 shield, top = shields[round(x + dx, 3)]
                 assert shield == SHIELD[net] and (top is None or top >= hi), (channel, net, side)
+
+
+def test_comparator_outputs_stay_at_the_stage():
+    """CON and COFF end at the input stage, and only its outputs enter the reset loop."""
+    plan = plan_reset(0.0, 10.4, 73.5, {"SET_ON_B": 14.9, "SET_OFF_B": 42.7})
+    nets = {net for tracks in plan["tracks"].values() for net, _ in tracks} | set(plan["line"])
+    assert not nets & {"CON", "COFF", "TRIP_OFF"}
+    assert {"SET_ON_B", "SET_OFF_B"} <= nets
+    for net, (names, columns) in STAGE.items():
+        gates = {RESET[name][2] for name in names}
+        drains = {RESET[name][1] for name in names}
+        assert columns[0] == net and net in gates and net not in drains
+        assert columns[-1] in drains and columns[-1] not in gates
+
+
+def test_entry_lines_clear_the_stubs_of_event_right():
+    plan = plan_reset(0.0, 10.4, 73.5, {"SET_ON_B": 14.9, "SET_OFF_B": 42.7})
+    stubs = [y for dev in plan["lanes"]["event_right"] for _, y, _ in dev["pins"]]
+    for net in ("SET_ON_B", "SET_OFF_B"):
+        assert plan["line"][net] >= plan["y0"]
+        assert min(abs(plan["line"][net] - y) for y in stubs) >= TRACK - 1e-9

@@ -5,10 +5,13 @@
 .subckt gulpix_reset CON COFF RESET_A VBN_RST RST RST_B EV_ON EV_OFF VDDR VSS
 
 * input thresholds
-xmon1   SET_ON_B    CON         VSS     VSS  sg13_hv_nmos w=0.15u l=1u     $ small gate on the 1 nA comparator node
-xmon2   SET_ON_B    CON         VDDR    VDDR sg13_hv_pmos w=0.4u  l=1u     $ trips near mid-rail
-xmoff1  TRIP_OFF    COFF        VSS     VSS  sg13_hv_nmos w=0.15u l=1u
-xmoff2  TRIP_OFF    COFF        VDDR    VDDR sg13_hv_pmos w=0.4u  l=1u
+* CON and COFF slew at about 0.1 V/us on their 1 nA loads, so each inverter
+* trips early on its own edge and keeps its gate small: CON rises to a low
+* trip, COFF falls to a high one.
+xmon1   SET_ON_B    CON         VSS     VSS  sg13_hv_nmos w=0.15u l=0.45u  $ trips at 0.68 to 0.79 V
+xmon2   SET_ON_B    CON         VDDR    VDDR sg13_hv_pmos w=0.15u l=1u     $ weak, small gate on CON
+xmoff1  TRIP_OFF    COFF        VSS     VSS  sg13_hv_nmos w=0.15u l=1u     $ weak, small gate on COFF
+xmoff2  TRIP_OFF    COFF        VDDR    VDDR sg13_hv_pmos w=0.3u  l=0.4u   $ trips at 0.84 to 1.05 V
 xmoff3  SET_OFF_B   TRIP_OFF    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmoff4  SET_OFF_B   TRIP_OFF    VDDR    VDDR sg13_hv_pmos w=0.3u  l=0.4u
 

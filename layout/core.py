@@ -27,7 +27,7 @@ SIZE = {
     "msp": (0.3, 0.45), "msd": (0.3, 0.45), "mdp_dac": (0.15, 0.45),        # DAC switch
     "mn1": (0.3, 0.45), "mp1": (0.6, 0.4), "mn2": (0.6, 0.45), "mp2": (1.2, 0.4),   # level-down
     # reset loop
-    "mon1": (0.15, 1), "mon2": (0.4, 1), "moff1": (0.15, 1), "moff2": (0.4, 1),              # input thresholds
+    "mon1": (0.15, 0.45), "mon2": (0.15, 1), "moff1": (0.15, 1), "moff2": (0.3, 0.4),        # input thresholds
     "moff3": (0.3, 0.45), "moff4": (0.3, 0.4),
     "mlon1": (0.3, 0.45), "mlon9": (0.3, 0.45), "mlon2": (0.3, 0.45), "mlon3": (0.3, 0.4),   # ON latch
     "mlon10": (0.3, 0.4), "mlon4": (0.3, 0.4), "mlon5": (0.3, 0.45), "mlon6": (0.3, 0.45),
@@ -530,14 +530,15 @@ WELL_GAP = 1.3                                          # Activ to Activ across 
 SUPPLY = {"n": "VSS", "p": "VDDR"}
 
 
-def reset_device(name, y0):
+def reset_device(name, y0, quiet=QUIET):
     """A reset loop device with its Activ from y0 up: source at the bottom, drain at the top. Its pins go
-    to the channel, its supply terminals to the tie strap."""
+    to the channel, its supply terminals to the tie strap. A pin on a quiet net keeps QUIET_PITCH from
+    the device's other pins."""
     kind, drain, gate, source = RESET[name]
     w, l = SIZE[name]
     end = 0.37 if w < 0.3 - 1e-9 else max(0.34, snap(0.57 - l / 2))
     pins = [net for net in (source, gate, drain) if net != SUPPLY[kind]]
-    if len(pins) > 1 and set(pins) & set(QUIET):
+    if len(pins) > 1 and set(pins) & set(quiet):
         end = max(end, snap(QUIET_PITCH + 0.15 - l / 2))
     length = snap(2 * end + l)
     terminals = [(source, y0 + 0.15, "sd"), (gate, y0 + end + l / 2, "gate"), (drain, y0 + length - 0.15, "sd")]
@@ -546,18 +547,18 @@ def reset_device(name, y0):
             "supply": [y for net, y, _ in terminals if net == SUPPLY[kind]]}
 
 
-def plan_lane(names, y0):
+def plan_lane(names, y0, quiet=QUIET):
     """The devices of a lane stacked up from y0, with a well gap where the kind changes and QUIET_PITCH
-    between a QUIET pin and the pin across the gap to the next device."""
+    between a pin on a quiet net and the pin across the gap to the next device."""
     out, y, kind = [], y0, None
     for name in names:
         source = RESET[name][3]
         top = out[-1]["pins"][-1] if out else None
         if kind and RESET[name][0] != kind:
             y += WELL_GAP - 0.21
-        elif top and top[1] > y - 0.51 and source != SUPPLY[kind] and {top[0], source} & set(QUIET):
+        elif top and top[1] > y - 0.51 and source != SUPPLY[kind] and {top[0], source} & set(quiet):
             y += QUIET_PITCH - 0.51
-        dev = reset_device(name, snap(y))
+        dev = reset_device(name, snap(y), quiet)
         out.append(dev)
         y = dev["y0"] + dev["length"] + 0.21
         kind = dev["kind"]
@@ -890,6 +891,8 @@ def draw_reset(d, plan, reach, cross, height):
         _, r0, _ = runs[name][0]
         d.rect("M1", strap[name] - 0.15, 0.45, strap[name] + 0.15, r0)
         d.via(strap[name], 0.6, "M1", "M2")
+    # A VSS column on Metal2 over the event_left strap screens channel A from the input stage's outputs.
+    d.rect("M2", strap["event_left"] - 0.1, 0.6, strap["event_left"] + 0.1, runs["event_left"][-1][2])
     # The shifters sit under timer_right, so its strap joins that of timer_left below the lanes.
     _, r0, _ = runs["timer_right"][0]
     d.rect("M1", strap["timer_right"] - 0.15, y0 - 0.505, strap["timer_right"] + 0.15, r0)
@@ -912,9 +915,9 @@ def draw_reset(d, plan, reach, cross, height):
 def plan_stage(net, y_in):
     """The stack of the input stage on `net`, placed so that its lowest gate on that net lies at y_in."""
     names, _ = STAGE[net]
-    trial = plan_lane(names, 0.0)
+    trial = plan_lane(names, 0.0, (net,))
     y_gate = min(y for dev in trial for other, y, _ in dev["pins"] if other == net)
-    return plan_lane(names, snap(y_in - y_gate))
+    return plan_lane(names, snap(y_in - y_gate), (net,))
 
 
 def draw_stage(d, net, devices, xe, line):

@@ -436,3 +436,34 @@ beside each lane, between grounded shields (VDDR for PON), and the other
 long lines are ordered and shielded so that no two run side by side for
 long. VBN_RST now sees at most 0.14 fF from any switching net, and the core
 grew by 9.7 % to 85.6 x 75.2 um.
+
+1.43 The input stage's outputs reached VBN_RST across event_left
+----------------------------------------------------------------
+
+With the reset loop's input stage drawn beside the comparator loads, the
+first extraction gave 0.18 fF from SET_OFF_B and 0.15 fF from SET_ON_B to
+VBN_RST, above the 0.14 fF that any switching net gave before. Moving the
+entry line of SET_OFF_B up by about 9 um raised it to 0.32 fF, so the
+coupling came from the Metal2 output columns of the stage, which faced the
+VBN_RST track of channel A across event_left with no Metal2 between them.
+A VSS column on Metal2 now runs over the event_left tie strap, and both
+outputs give VBN_RST 0.07 fF or less.
+
+1.44 COFF still slewed too far at fast_hot
+------------------------------------------
+
+With CON and COFF short (2.2 and 3.5 fF of wiring), the latency bench on
+the extracted core gave 10.24 and 16.92 us at typical but 11.29 and
+19.02 us at fast_hot, against 11 and 18 us. Both input inverters were
+0.15/1 um nFETs against 0.4/1 um pFETs, which trip at 46 % of VDDR
+(0.91 V at fast_hot), so COFF had to fall 1.07 V from its idle level at
+about 0.1 V/us (1 nA on about 10 fF of drains, gates and wiring), and the
+inverters' own gate-drain coupling stalled CON and COFF at the trip. Hand
+runs of the extracted core at fast_hot gave 10.05 and 14.93 us with no
+wiring on CON and COFF, and 10.97 and 18.23 us with only the two couplings
+to SET_ON_B and TRIP_OFF removed, so no layout of these wires alone
+brought OFF under 18 us. The OFF inverter's pFET is now 0.3/0.4 um, which
+trips at 0.84 to 1.05 V over the corners, and the ON inverter is a
+0.15/0.45 um nFET against a 0.15/1 um pFET, which trips at 0.68 to 0.79 V.
+Each has half or less of its former gate area. A hand run with these sizes on
+the same extraction gave 10.26 and 17.00 us at fast_hot.

@@ -1106,7 +1106,7 @@ def build():
     d.wire("M1", [mnoff["sd"][0], (xd, mnoff["sd"][0][1])])               # COFF
     d.wire("M1", [uc["con"], (xd, mnon["sd"][0][1]), mnon["sd"][0]])     # CON
     bias = {}
-    for k, (name, m) in enumerate((("VBN_DIFF", mskd), ("VBN_OFF", mnoff), ("VBN_ON", mnon))):
+    for k, (name, m) in enumerate((("VBN_ON", mnon), ("VBN_OFF", mnoff), ("VBN_DIFF", mskd))):
         x = nx + 1.4 + 0.6 * k
         d.via(*m["gate"], "M1", "M2")
         d.via(x, m["gate"][1], "M2", "M3")

@@ -1135,6 +1135,7 @@ def build():
         (x, y) = m["sd"][0]
         d.via(x, y, "M1", "M2")
         d.rect("M2", x, y - 0.1, columns[net] + 0.145, y + 0.1)
+        # nFET ties to the VSS tie column, n-wells to the VDDR rail on Metal4
         for kind, y0, y1 in runs:
             if kind == "n":
                 d.rect("M1", tx + 0.07, y0 + 0.045, strap, y0 + 0.255)

@@ -153,14 +153,16 @@ A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a ri
 
 ### 2.3 Drawn core
 
-The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from the core configuration's run within the CI run of section 2, and the capacitances from the extracted netlist of the same commit.
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit d6fb569, the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of section 2.
 
-The core is 85.6 um wide and 75.2 um tall (6440 um2), and its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch and the comparator loads on its right. The reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
+The core is 83.96 um wide and 75.2 um tall (6314 um2). It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, the comparator loads and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
 - C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
 - The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right.
 - FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net. The reset switch has FG on its source side, drawn at the smallest diffusion the rules allow (0.10 um2, 1.28 um of perimeter), which sets the junction leakage into FG (section 2.2).
-- VBN_RST, CON, COFF and the power-on node PON run on tracks of their own beside each lane, between grounded shields (VDDR for PON, so that it rises with the rail), and the reset loop's other long lines are ordered and shielded so that no two run side by side for long (failure note 1.42).
+- The reset loop's input stage is two stacks beside the comparator loads, each on VDDR with an n-well of its own, which a Metal4 strap ties to the VDDR rail. The ON inverter sits at the drain of the ON load and the OFF inverter pair at the drain of the OFF load, so CON and COFF run about 7 um on Metal2. Only the rail-to-rail outputs SET_ON_B and SET_OFF_B enter the reset loop, each on a Metal3 line of its own across the first lane into its channel. A VSS column on Metal2 over that lane's tie strap screens the channel from the stage (failure note 1.43).
+- The bias lines VBN_ON, VBN_OFF and VBN_DIFF run down to the bottom edge on Metal3 between the comparator loads and their tie column, in the order of their gates, so none crosses another and no switching net crosses them.
+- VBN_RST and the power-on node PON run on tracks of their own beside each lane, between grounded shields (VDDR for PON, so that it rises with the rail), and the reset loop's other long lines are ordered and shielded so that no two run side by side for long (failure note 1.42).
 - VDDA and VSS are Metal2 rails along the top and bottom edges, VDDR a Metal4 rail over the middle of the reset loop, and RESET_A a Metal4 line, each across the whole tile. VDDD, ON and OFF run up the right edge on Metal3. Every port is labelled on metal in the top cell, VFB and VC2 too, which the level above joins to VPR and VDIFF.
 
 The checks of the core configuration are listed in the following table.
@@ -169,7 +171,7 @@ The checks of the core configuration are listed in the following table.
 |---|---|
 | DRC, kit's KLayout decks (main and maximal) | no violation |
 | LVS, Magic and netgen | 131 devices (parallel units merged) and 28 ports match |
-| extraction | 713.8 fF of wiring capacitance |
+| extraction | 659.5 fF of wiring capacitance (713.8 fF at 263edba) |
 | fault cm_via_missing (Cm's TopVia1 left out) | caught by LVS |
 
 The capacitances that Magic extracts on the sensitive nets are listed in the following table. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
@@ -178,9 +180,21 @@ The capacitances that Magic extracts on the sensitive nets are listed in the fol
 |---|---|---|---|
 | FG | 37.0 fF | VSF 15.6 fF (MIM perimeter), VDDA 4.7 fF | 59.1 fF |
 | VPR | 3.1 fF | PD 0.7 fF | 5.2 fF |
-| VDIFF | 1.1 fF | VDDA 5.4 fF (drain strip over the well) | 9.4 fF |
+| VDIFF | 1.1 fF | VDDA 5.4 fF (drain strip over the well) | 9.5 fF |
 | PD | 3.9 fF | VPR 0.7 fF | 6.1 fF |
 | VSF | 14.3 fF | FG 15.6 fF | 31.9 fF |
+
+The capacitances of the comparator outputs and of the nets that moved with the input stage are listed in the following table, before and after the move.
+
+| net | 263edba | d6fb569 | largest parts at d6fb569 |
+|---|---|---|---|
+| CON | 12.5 fF | 2.1 fF | VSS 1.22 fF, SET_ON_B 0.32 fF, VDDR 0.30 fF |
+| COFF | 15.9 fF | 3.3 fF | VSS 1.30 fF, VDDA 0.59 fF, VDIFF 0.52 fF, TRIP_OFF 0.39 fF |
+| SET_ON_B | 11.0 fF | 7.4 fF | CLEAR_B 1.77 fF, VSS 1.50 fF, HOLD_ON 1.28 fF |
+| SET_OFF_B | 14.0 fF | 11.9 fF | HOLD_OFF 2.82 fF, VSS 2.25 fF, TRIP_OFF 2.06 fF |
+| TRIP_OFF | 4.2 fF | 3.4 fF | SET_OFF_B 2.06 fF, VSS 0.66 fF, COFF 0.39 fF |
+
+Of the 3.3 fF on COFF, the 1.1 fF to VDDA and VDIFF lies on the OFF pFET's own drain strip in the unit column, as it did before the reset loop was drawn. The largest coupling into CON or COFF from a switching net is that of its own inverter's output, and every other switching net gives them at most 0.03 fF.
 
 The coupling from the reset loop and the digital lines to the sensitive nets is listed in the following table, in aF. Every net of the reset loop that is not listed (RST, TIMER, REQUEST, PON, FORCE, EXPIRED, the latch nodes and the event lines), and RESET_A, ON, OFF, VDDR and VDDD, couples to none of these five nets.
 
@@ -189,14 +203,59 @@ The coupling from the reset loop and the digital lines to the sensitive nets is 
 | RST_B | 42.5 | 0 | 0 | 10.3 | 0 |
 | T | 0 | 4.2 | 0 | 0 | 137.5 |
 | T_B | 0 | 3.0 | 0 | 0 | 132.4 |
+| SET_ON_B | 0 | 0 | 0 | 0 | 0 |
+| SET_OFF_B | 0 | 0 | 0 | 0 | 0 |
+| TRIP_OFF | 0 | 0 | 0 | 0 | 0 |
 
-RST_B reaches FG and VDIFF only at the reset switch itself, and T and T_B reach PD at the DAC switch. The OFF comparator's output COFF, an analog node, reaches VDIFF with 0.52 fF where the two run side by side at the pFET column. The reset loop's bias line VBN_RST sees at most 0.14 fF from any switching net, and CON and COFF at most 0.15 and 0.18 fF.
+RST_B reaches FG and VDIFF only at the reset switch itself, and T and T_B reach PD at the DAC switch. The OFF comparator's output COFF, an analog node, reaches VDIFF with 0.52 fF where the two run side by side at the pFET column, and CON reaches it with 0.02 fF.
+
+The coupling from the nets of the input stage to the reset loop's quiet lines and to the bias lines is listed in the following table, in aF.
+
+| net | VBN_RST | PON | VBN_ON | VBN_OFF | VBN_DIFF |
+|---|---|---|---|---|---|
+| SET_ON_B | 64.4 | 26.2 | 3.1 | 0 | 5.8 |
+| SET_OFF_B | 52.0 | 0 | 0 | 1.4 | 5.8 |
+| TRIP_OFF | 0 | 0 | 1.1 | 2.8 | 7.0 |
+| CON | 3.8 | 0 | 110.9 | 24.4 | 32.8 |
+| COFF | 0 | 0 | 129.6 | 106.8 | 36.9 |
+
+VBN_RST sees at most 0.13 fF from any switching net (RESET_A), as before the move. CON and COFF reach the bias lines of the comparator loads where their Metal2 crosses them, by at most 0.13 fF, where COFF gave VBN_ON 0.40 fF before the move.
 
 The configuration's one row opens the photoreceptor loop at VFB on the extracted core (benches/core_loop.sp), at 10 nA where the margin is least. Its figures are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | photoreceptor phase margin at 10 nA, extracted | at least 45 deg | 56.31 deg | 57.29 deg | 55.30 deg |
+
+The input stage moved together with a change of its sizes (failure note 1.44). Each inverter now trips early on its own edge, the ON inverter low for the rising CON and the OFF inverter high for the falling COFF, with half or less of its former gate area. The latency at 1 nA and the project's rows latency_on_short and latency_off_short are listed in the following table, beside the core before the move (CI run of section 2, commit 5486945) and the channel whose reset loop was still schematic (clean-clone CI run of ff6c6de).
+
+| figure | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| latency, +50 % step to ON | at most 11 us | 9.44 us | 9.24 us | 10.17 us |
+| latency, -50 % step to OFF | at most 18 us | 15.48 us | 14.52 us | 16.85 us |
+| ON, input stage in the lanes (5486945) | | 13.01 us | 12.55 us | 14.28 us |
+| OFF, input stage in the lanes (5486945) | | 28.02 us | 25.05 us | 31.80 us |
+| ON, reset loop schematic (ff6c6de) | | 9.30 us | 8.97 us | 10.19 us |
+| OFF, reset loop schematic (ff6c6de) | | 15.27 us | 13.83 us | 17.26 us |
+
+The benches of the rows that the move could disturb gave the figures listed in the following table, beside the CI run of section 2.
+
+| row | bench and corner | d6fb569 | 5486945 |
+|---|---|---|---|
+| wrong or missing events when a 100 ns RESET follows ON at code 48 | forced_reset, typical | 0 | 0 |
+| forced reset width after a 100 ns RESET | forced_reset, typical | 31.6 us | 31.7 us |
+| start-up from a 10 us supply ramp | startup, typical | 154.6 us | 155.5 us |
+| start-up from a 10 us supply ramp | startup, fast_hot | 140.1 us | 140.5 us |
+| events after RESET is released at the end of the ramp | startup, typical and fast_hot | 0 and 0 | 0 and 0 |
+| disturbance from a 100 mV, 1 ns VDDD step | disturbance, typical | 0.0058 % | 0.0019 % |
+| events from that step | disturbance, typical | 0 | 0 |
+| contrast referred to the input from a 10 mV, 1 ns VDDR step | supply, typical | 0.031 % | 0.031 % |
+| events from that step | supply, typical | 0 | 0 |
+| contrast per millivolt of a slow VDDA step | supply, typical | -4.18 %/mV | -4.18 %/mV |
+| reset offset at VDIFF | latency, typical | -6.6 mV | -6.5 mV |
+| reset width (event pulse) | latency, typical | 26.2 us | 26.2 us |
+
+The disturbance figure is the only one that moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
 
 ### 2.4 Corners and mismatch
 

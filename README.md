@@ -153,7 +153,7 @@ A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a ri
 
 ### 2.3 Drawn core
 
-The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit d6fb569, the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of section 2.
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit d6fb569, the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Later commits change no circuit and no shape. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of section 2.
 
 The core is 83.96 um wide and 75.2 um tall (6314 um2). It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, the comparator loads and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
@@ -219,7 +219,7 @@ The coupling from the nets of the input stage to the reset loop's quiet lines an
 | CON | 3.8 | 0 | 110.9 | 24.4 | 32.8 |
 | COFF | 0 | 0 | 129.6 | 106.8 | 36.9 |
 
-VBN_RST sees at most 0.13 fF from any switching net (RESET_A), as before the move. CON and COFF reach the bias lines of the comparator loads where their Metal2 crosses them, by at most 0.13 fF, where COFF gave VBN_ON 0.40 fF before the move.
+VBN_RST sees at most 0.13 fF from any switching net (RESET_A), as before the move. CON and COFF reach the bias lines of the comparator loads where their Metal2 crosses them, by at most 0.13 fF against 0.40 fF from COFF to VBN_ON before the move.
 
 The configuration's one row opens the photoreceptor loop at VFB on the extracted core (benches/core_loop.sp), at 10 nA where the margin is least. Its figures are listed in the following table.
 
@@ -242,6 +242,8 @@ The benches of the rows that the move could disturb gave the figures listed in t
 
 | row | bench and corner | d6fb569 | 5486945 |
 |---|---|---|---|
+| ON threshold at 1 nA | threshold, typical | +19.77 % | +20.26 % |
+| OFF threshold at 1 nA | threshold, typical | -19.77 % | -20.16 % |
 | wrong or missing events when a 100 ns RESET follows ON at code 48 | forced_reset, typical | 0 | 0 |
 | forced reset width after a 100 ns RESET | forced_reset, typical | 31.6 us | 31.7 us |
 | start-up from a 10 us supply ramp | startup, typical | 154.6 us | 155.5 us |
@@ -255,7 +257,7 @@ The benches of the rows that the move could disturb gave the figures listed in t
 | reset offset at VDIFF | latency, typical | -6.6 mV | -6.5 mV |
 | reset width (event pulse) | latency, typical | 26.2 us | 26.2 us |
 
-The disturbance figure is the only one that moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
+Both thresholds moved by about 0.4 % towards zero. The threshold bench counts a step only when the event comes within its window, and the heavier comparator outputs needed a larger overdrive to reach the inverter's trip in that time. Beside the thresholds, only the disturbance figure moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
 
 ### 2.4 Corners and mismatch
 

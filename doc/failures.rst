@@ -436,3 +436,132 @@ beside each lane, between grounded shields (VDDR for PON), and the other
 long lines are ordered and shielded so that no two run side by side for
 long. VBN_RST now sees at most 0.14 fF from any switching net, and the core
 grew by 9.7 % to 85.6 x 75.2 um.
+
+1.43 ON sigma of 0.93 % after the reset loop got its own line
+-------------------------------------------------------------
+
+The CI run of 93cd90c gave an ON sigma of 0.93 % at typical over the 30
+samples of the mismatch bench, where make mismatch-corners at 06a88ba had
+given 0.60 %. Between the two, the reset loop moved to its own line VBN_RST,
+the 1 pF on VBN_DIFF was removed and the loop was drawn into the core. Hand
+runs of the mismatch bench at typical on the extracted core of 93cd90c, and
+on that of d7b6c8c (the circuits of 06a88ba), found no cause in that change.
+Both figures are draws of one spread of about 0.8 %, which the channel's own
+sink, load and pFET units set.
+
+The candidates moved the ON threshold of seeds 15 and 23, the extreme
+samples, and of seed 1 as listed in the following table. The capacitors were
+ideal ones added to the deck, and the holds were those of the second and
+third ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Run
+     - Seed 15
+     - Seed 23
+     - Seed 1
+   * - As built
+     - 22.48 %
+     - 17.87 %
+     - 21.04 %
+   * - 1 pF on VBN_DIFF
+     - 22.36 %
+     - 17.60 %
+     - 20.95 %
+   * - 1 pF on VBN_RST
+     - 22.60 %
+     - 17.94 %
+     - 21.12 %
+   * - Holds of 100 us
+     - 22.67 %
+     - 17.93 %
+     - 21.05 %
+
+No run narrowed the 4.6 % between seeds 15 and 23. The reset offset at
+VDIFF, read 9 us after each release against the level just before it, was
+-5.4 and -5.2 mV for seeds 15 and 23 and -5.6 to -6.0 mV for seeds 4 to 6,
+whose thresholds span 19.4 to 21.2 %, so the release does not set the
+spread.
+
+Runs without mismatch, each with the VT of one device shifted by one sigma
+through the delvto of the kit's model, moved the ON event of the slow ramp
+(1000 per second) as listed in the following table. The bench's zero-rate
+figure followed it within 0.16 % rms at 93cd90c and 0.04 % at d7b6c8c,
+whose comparator lag was smaller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 14 14
+
+   * - Device
+     - Size
+     - Sigma of VT
+     - 93cd90c
+     - d7b6c8c
+   * - Differencer sink
+     - 2/8 um
+     - 1.75 mV
+     - +0.39 %
+     - +0.37 %
+   * - ON comparator load
+     - 0.4/25 um
+     - 2.21 mV
+     - -0.42 %
+     - -0.48 %
+   * - IB_DIFF diode
+     - 2/8 um
+     - 1.75 mV
+     - -0.34 %
+     - -0.39 %
+   * - IB_ON diode
+     - ten 0.4/25 um
+     - 0.70 mV
+     - +0.14 %
+     - +0.15 %
+   * - ON pFET stack, all 9 units
+     - 0.75/1.5 um
+     - 4.24 mV
+     - +1.04 %
+     - +1.03 %
+   * - MDP, all 24 units
+     - 0.75/1.5 um
+     - 4.24 mV
+     - -1.06 %
+     - -1.02 %
+
+Of the reset loop, the release bias sink mpb1 moved it by +0.12 % and its
+diode mpb3 by -0.07 %. The RST sink mrs3, the RST_B driver mrb2 and its
+source mrb3, the reset switch, the IB_RST diode and the ON input inverter
+each moved it by less than 0.05 %.
+
+The sensitivities are the same in both designs. Taken as independent, with
+the stack's shift divided by 3 and MDP's by the square root of 24, they add
+up to an expected sigma of 0.81 % for 93cd90c and 0.84 % for d7b6c8c.
+ngspice draws the mismatch in netlist order, so each extracted netlist gives
+a seed's numbers to other devices. With the draws of each netlist, read from
+the sample decks, these devices predict the slow ramp of seeds 1 to 6, 15
+and 23 of 93cd90c within 0.21 % rms. Over seeds 1 to 30 they predict a sigma
+of 0.79 % for 93cd90c (0.93 % measured) and 0.64 % for d7b6c8c (0.60 %
+measured). They also pick seeds 15 and 23 as the highest and lowest samples
+of 93cd90c and seed 14 as the highest of d7b6c8c, as measured. Seed 15 draws
+the sink and the mean of the stack 1.3 sigma high, and seed 23 the mean of
+the stack 3.3 sigma low and the load 1.7 sigma high.
+
+The circuit is unchanged. A sigma near 0.6 % needs four times the area in the
+differencer sink (4/16 um) and in the ON load (0.8/50 um), with the IB_DIFF
+diode and the IB_ON units at the same sizes so that each mirror keeps its
+geometry. A hand copy of the extracted netlist of 93cd90c with those four
+sizes keeps every draw on its device. It gave an ON sigma of 0.63 % over
+seeds 1 to 30 (mean +20.31 %, +18.59 % at seed 23 to +21.57 % at seed 15)
+and +19.85 % without mismatch, against 0.93 % and +19.92 % as built. The
+latency and forced_reset benches at typical on the same copy gave ON and OFF
+latencies of 13.20 and 28.08 us (13.01 and 28.02 us as built), a reset
+offset of -7.3 mV (-6.5 mV), the same reset widths of 26.2 and 31.7 us, and
+no wrong event. The comparator column of the core has no room for these
+lengths, so the change waits for a new placement.
+
+A change that adds an instance ahead of the core, or redraws the core, deals
+every seed new numbers, so a sigma over 30 samples can move by its standard
+error of about 13 % (0.1 % here) with no change in the circuit.

@@ -213,7 +213,7 @@ doc/corners.rst records the runs outside CI. Each block's shortest bench ran at 
 | OFF | slow_cold | 0.574 % | -19.502 % | -20.658 % (sample 27) | -18.480 % (sample 22) |
 | OFF | fast_hot | 0.467 % | -20.895 % | -22.066 % (sample 10) | -20.094 % (sample 22) |
 
-Every sample lies inside the limits of its row, and every mean at least 4.5 sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). It is now 0.77 to 0.95 % without that capacitor, still under a third of the 3 % limit, so the capacitor stays out and VBN_DIFF carries only the differencer's static sink.
+Every sample lies inside the limits of its row, and every mean at least 4.5 sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). Hand runs on fixed seeds at typical (failure note 1.43, extracted cores of 93cd90c and d7b6c8c) showed both typical figures to be draws of one spread of about 0.8 %. It is set by the differencer's sink, the ON comparator's load and pFET stack, MDP and the IB_DIFF diode, whose sensitivities are the same in both designs, and the reset loop, its bias line, the 1 pF and the holds of the mismatch bench moved no sample by more than 0.3 %. The capacitor therefore stays out. A sigma near 0.6 % needs four times the area in the differencer's sink and the ON load, with the IB_DIFF and IB_ON diodes at the same sizes, which gave 0.63 % over the same 30 seeds in a hand copy of the extracted netlist, but the drawn comparator column has no room for these devices yet.
 
 ### 2.5 Model and sequencer
 

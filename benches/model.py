@@ -8,7 +8,7 @@ import os
 import sys
 import threading
 
-from benches.threshold import BRACKETS, RESOLUTION, Channel, SearchError, bisect
+from benches.threshold import BRACKETS, GUESSES, RESOLUTION, Channel, SearchError, search
 from model.fit import FitError, figures, fit, write_parameters
 from model.icarus import ModelError, step_threshold
 
@@ -36,7 +36,7 @@ def main():
                 raise SearchError("stopped after a failure of the fit")
             return channel.fires("on", contrast)
 
-        return bisect(fires, *BRACKETS["on"], RESOLUTION)
+        return search(fires, GUESSES["on"], BRACKETS["on"], RESOLUTION)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         transistor = pool.submit(transistor_search)

@@ -7,8 +7,9 @@
 Each trial is one ngspice run from a fresh reset: the channel settles under a
 forced reset, is released, and then sees one photocurrent step. A trial fires
 when the event of the searched polarity appears before the window ends, and
-fails if any event appears before the step. The threshold is the middle of the
-last bracket, so its error is half the final bracket width.
+fails if any event appears before the step. The run stops at its first event.
+The threshold is the middle of the last bracket, so its error is half the
+final bracket width.
 """
 
 import argparse
@@ -27,8 +28,11 @@ WINDOW = 240e-6
 EDGE = 1e-6
 
 # bisection brackets, contrast as a fraction
-# Both reach far beyond the 15 to 25 % of the threshold rows, and a width of
-# 0.25 closes to the resolution in eight trials.
+# A search starts in the narrow bracket about the thresholds of the design,
+# 32 resolutions wide, which closes in five trials. A threshold outside it
+# moves the search on into the rest of the wide bracket, which reaches far
+# beyond the 15 to 25 % of the threshold rows, at a cost of eight trials more.
+GUESSES = {"on": (0.186, 0.218), "off": (-0.218, -0.186)}
 BRACKETS = {"on": (0.08, 0.33), "off": (-0.33, -0.08)}
 RESOLUTION = 0.001
 
@@ -41,6 +45,27 @@ class SearchError(Exception):
 # Bisection
 # ----------------------------------------------------------------------------
 
+def by_size(low, high):
+    return (low, high) if abs(low) <= abs(high) else (high, low)
+
+
+def halve(fires, low, high, resolution):
+    """Halves a bracket, ordered by size of contrast, down to `resolution`
+    without trying its ends. Returns the last bracket and whether its smaller
+    and its larger end were tried on the way."""
+    low_tried = high_tried = False
+
+    # The margin absorbs rounding, so a width of 32 resolutions takes exactly
+    # five trials.
+    while abs(high - low) > resolution * (1 + 1e-9):
+        middle = 0.5 * (low + high)
+        if fires(middle):
+            high, high_tried = middle, True
+        else:
+            low, low_tried = middle, True
+    return low, high, low_tried, high_tried
+
+
 def bisect(fires, low, high, resolution):
     """The step size where `fires` changes, for steps that fire above it in size.
 
@@ -50,19 +75,37 @@ def bisect(fires, low, high, resolution):
     tried and stayed quiet and one that was tried and fired, and a threshold
     outside the bracket is an error and never a figure.
     """
-    if abs(low) > abs(high):
-        low, high = high, low
-    quiet, fired = None, None
-    while abs(high - low) > resolution:
-        middle = 0.5 * (low + high)
-        if fires(middle):
-            high = fired = middle
-        else:
-            low = quiet = middle
-    if quiet is None and fires(low):
+    low, high = by_size(low, high)
+    low, high, low_tried, high_tried = halve(fires, low, high, resolution)
+    if not low_tried and fires(low):
         raise SearchError(f"a step of {low:+.3f} already fires: threshold below the bracket")
-    if fired is None and not fires(high):
+    if not high_tried and not fires(high):
         raise SearchError(f"a step of {high:+.3f} does not fire: threshold above the bracket")
+    return 0.5 * (low + high)
+
+
+def search(fires, guess, limits, resolution):
+    """As bisect over `limits`, but halving the narrow bracket `guess` first.
+
+    If the search closes on an end of the guess, that end is tried, and if
+    the threshold lies beyond it, the part of `limits` on that side is
+    bisected with the end as its known bound. The answer always lies between
+    a quiet and a firing trial.
+    """
+    low, high = by_size(*guess)
+    outer_low, outer_high = by_size(*limits)
+    if not abs(outer_low) <= abs(low) < abs(high) <= abs(outer_high):
+        raise SearchError(f"bracket {low:+.3f} to {high:+.3f} does not lie inside {outer_low:+.3f} to {outer_high:+.3f}")
+
+    low, high, low_tried, high_tried = halve(fires, low, high, resolution)
+    if not low_tried and fires(low):
+        low, high, low_tried, _ = halve(fires, outer_low, low, resolution)
+        if not low_tried and fires(low):
+            raise SearchError(f"a step of {low:+.3f} already fires: threshold below the bracket")
+    elif not high_tried and not fires(high):
+        low, high, _, high_tried = halve(fires, high, outer_high, resolution)
+        if not high_tried and not fires(high):
+            raise SearchError(f"a step of {high:+.3f} does not fire: threshold above the bracket")
     return 0.5 * (low + high)
 
 
@@ -102,14 +145,24 @@ def trial_deck(contrast, header, netlist):
     level = 1.0 + contrast
     return f"""gulpix threshold trial, step {contrast:+.5f}
 {channel_bench(header, netlist, f"0 1 {STEP} 1 {STEP + EDGE} {level}")}
+.csparam half = {{0.5*vddd}}
 .control
 save v(on) v(off) v(vddd)
+
+* The run stops at the first event after the step, so a firing trial ends at
+* its event. An event before the step fails the trial, and so does one of the
+* other polarity.
+stop when time > {STEP} when v(on) > $&half
+stop when time > {STEP} when v(off) > $&half
 tran 0.5u {STEP + WINDOW}
-meas tran before_on  max v(on)  from={RELEASE + 20e-6} to={STEP}
-meas tran before_off max v(off) from={RELEASE + 20e-6} to={STEP}
-meas tran after_on   max v(on)  from={STEP} to={STEP + WINDOW}
-meas tran after_off  max v(off) from={STEP} to={STEP + WINDOW}
-meas tran rail       avg v(vddd) from=0 to={STEP}
+
+let settled = time ge {RELEASE + 20e-6} and time le {STEP}
+let stepped = time ge {STEP}
+let before_on = vecmax(v(on)*settled)
+let before_off = vecmax(v(off)*settled)
+let after_on = vecmax(v(on)*stepped)
+let after_off = vecmax(v(off)*stepped)
+let rail = mean(v(vddd))
 print before_on before_off after_on after_off rail
 .endc
 .end
@@ -187,13 +240,13 @@ def main(arguments):
 
     # The ON and OFF searches share nothing, so they run side by side, each
     # with one ngspice run at a time, to halve the bench's wall time.
-    def search(polarity):
+    def threshold(polarity):
         channel = Channel(folder, header, netlist)
-        low, high = BRACKETS[polarity]
-        return bisect(lambda contrast: channel.fires(polarity, contrast), low, high, RESOLUTION)
+        return search(lambda contrast: channel.fires(polarity, contrast), GUESSES[polarity], BRACKETS[polarity],
+                      RESOLUTION)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(polarities)) as pool:
-        found = list(pool.map(search, polarities))
+        found = list(pool.map(threshold, polarities))
     for polarity, value in zip(polarities, found):
         print(f"{polarity}_pct = {100 * value:.3f}")
 

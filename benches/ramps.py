@@ -14,7 +14,7 @@ import numpy
 from benches.measure import MeasureError, read_columns, rising_edges
 from benches.threshold import WINDOW
 
-Ramp = namedtuple("Ramp", "name rate release start stop")
+Ramp = namedtuple("Ramp", "name rate release start stop data")
 
 RAMPS = 3
 RATE_TOLERANCE = 0.01
@@ -28,32 +28,34 @@ SIGNS = {"on": 1, "off": -1}
 # ----------------------------------------------------------------------------
 
 def read_ramps(text):
-    """Lines "ramp: NAME RATE RELEASE START STOP" of the deck's log, in time order."""
+    """Lines "ramp: NAME RATE RELEASE START STOP DATA" of the deck's log, slowest first.
+
+    Each ramp is one transient of its own, from the operating point, whose
+    waveforms are in the file DATA.
+    """
     ramps = []
     for line in text.splitlines():
         if not line.startswith("ramp:"):
             continue
         words = line.split()
-        if len(words) != 6:
+        if len(words) != 7:
             raise MeasureError(f"bad ramp line: {line}")
         try:
-            rate, release, start, stop = (float(word) for word in words[2:])
+            rate, release, start, stop = (float(word) for word in words[2:6])
         except ValueError:
             raise MeasureError(f"bad ramp line: {line}") from None
         if not all(math.isfinite(value) for value in (rate, release, start, stop)):
             raise MeasureError(f"bad ramp line: {line}")
-        if rate <= 0 or not release < start < stop:
+        if rate <= 0 or not 0 <= release < start < stop:
             raise MeasureError(f"ramp out of order: {line}")
-        ramps.append(Ramp(words[1], rate, release, start, stop))
+        ramps.append(Ramp(words[1], rate, release, start, stop, words[6]))
     if len(ramps) != RAMPS:
         raise MeasureError(f"{len(ramps)} ramp lines, expected {RAMPS}")
     if len({ramp.rate for ramp in ramps}) != RAMPS:
         raise MeasureError("the ramps need three different rates")
-    ramps.sort(key=lambda ramp: ramp.start)
-    for before, after in zip(ramps, ramps[1:]):
-        if after.release < before.stop:
-            raise MeasureError(f"ramps {before.name} and {after.name} overlap")
-    return ramps
+    if len({ramp.data for ramp in ramps}) != RAMPS or len({ramp.name for ramp in ramps}) != RAMPS:
+        raise MeasureError("every ramp needs a name and a data file of its own")
+    return sorted(ramps, key=lambda ramp: ramp.rate)
 
 
 # ----------------------------------------------------------------------------
@@ -66,12 +68,13 @@ def polarity_sign(polarity):
     return SIGNS[polarity]
 
 
-def event_contrasts(time, light, on, off, rail, ramps, polarity="on"):
-    """ln(I / I_reset) at the first event of each ramp, I_reset being the light at its release.
+def event_contrast(time, light, on, off, rail, ramp, polarity="on"):
+    """ln(I / I_reset) at the first event of one ramp's run, I_reset being the light at its release.
 
-    ON ramps rise and OFF ramps fall. An event of the other polarity anywhere,
-    an event outside every ramp or a ramp without an event is an error, and
-    so is a ramp whose light does not move at the rate that its line gives.
+    ON ramps rise and OFF ramps fall. The run may stop at its event. An event
+    of the other polarity, an event before the ramp, a run that ends early
+    without an event, or a ramp without an event is an error, and so is a
+    ramp whose light does not move at the rate that its line gives.
     """
     sign = polarity_sign(polarity)
     name, other = polarity.upper(), "OFF" if polarity == "on" else "ON"
@@ -82,38 +85,35 @@ def event_contrasts(time, light, on, off, rail, ramps, polarity="on"):
     if rail < 0.5:
         raise MeasureError(f"logic rail {rail:.3f} V is too low to judge events")
     if numpy.any(numpy.asarray(unwanted, float) > half):
-        raise MeasureError(f"an {other} event fired")
+        raise MeasureError(f"an {other} event fired in the {ramp.name} ramp's run")
     if wanted[0] > half:
-        raise MeasureError(f"{name} is asserted at the start")
-    if ramps[0].release < time[0] or ramps[-1].stop > time[-1]:
-        raise MeasureError("the data do not cover every ramp")
+        raise MeasureError(f"{name} is asserted at the start of the {ramp.name} ramp's run")
+    if ramp.release < time[0]:
+        raise MeasureError(f"the data of the {ramp.name} ramp start after its release")
     if numpy.any(light <= 0):
         raise MeasureError("the light is not positive")
 
     edges = rising_edges(time, wanted, half)
     for edge in edges:
-        if not any(ramp.start <= edge < ramp.stop for ramp in ramps):
-            raise MeasureError(f"{name} event at {1e6 * edge:.2f} us outside every ramp")
+        if not ramp.start <= edge < ramp.stop:
+            raise MeasureError(f"{name} event at {1e6 * edge:.2f} us outside the {ramp.name} ramp")
+    if not edges:
+        if time[-1] < ramp.stop:
+            raise MeasureError(f"the data of the {ramp.name} ramp end before its stop, without an event")
+        raise MeasureError(f"no {name} event in the {ramp.name} ramp")
+    event = edges[0]
+    at_event = numpy.interp(event, time, light)
 
-    contrasts = []
-    for ramp in ramps:
-        inside = [edge for edge in edges if ramp.start <= edge < ramp.stop]
-        if not inside:
-            raise MeasureError(f"no {name} event in the {ramp.name} ramp")
-        event = inside[0]
-        at_event = numpy.interp(event, time, light)
-
-        # The rate comes from the samples after the ramp's start, because a
-        # time step that straddles the start would bend a straight line.
-        moving = (time > ramp.start) & (time <= event)
-        if numpy.count_nonzero(moving) < 2:
-            raise MeasureError(f"too few points in the {ramp.name} ramp to read its rate")
-        rate = sign * numpy.polyfit(time[moving], numpy.log(light[moving]), 1)[0]
-        if abs(rate / ramp.rate - 1) > RATE_TOLERANCE:
-            verb = "rises" if polarity == "on" else "falls"
-            raise MeasureError(f"the {ramp.name} ramp {verb} at {rate:.4g} /s, its line gives {ramp.rate:.4g} /s")
-        contrasts.append(math.log(at_event / numpy.interp(ramp.release, time, light)))
-    return contrasts
+    # The rate comes from the samples after the ramp's start, because a time
+    # step that straddles the start would bend a straight line.
+    moving = (time > ramp.start) & (time <= event)
+    if numpy.count_nonzero(moving) < 2:
+        raise MeasureError(f"too few points in the {ramp.name} ramp to read its rate")
+    rate = sign * numpy.polyfit(time[moving], numpy.log(light[moving]), 1)[0]
+    if abs(rate / ramp.rate - 1) > RATE_TOLERANCE:
+        verb = "rises" if polarity == "on" else "falls"
+        raise MeasureError(f"the {ramp.name} ramp {verb} at {rate:.4g} /s, its line gives {ramp.rate:.4g} /s")
+    return math.log(at_event / numpy.interp(ramp.release, time, light))
 
 
 # ----------------------------------------------------------------------------
@@ -161,15 +161,21 @@ def extrapolate(rates, contrasts, window, polarity="on"):
     return sign * (zero_rate + root ** 2 / (2 * window)), sign * zero_rate, root, linear
 
 
-def threshold(data_path, log_path, polarity="on"):
-    """The ON or OFF threshold in percent, with lines for the report."""
-    data = read_columns(data_path, 5)
+def threshold(log_path, polarity="on"):
+    """The ON or OFF threshold in percent, with lines for the report.
+
+    The data files that the ramp lines name are read from the log's folder.
+    """
     if not os.path.isfile(log_path):
         raise MeasureError(f"{log_path}: no such file")
     with open(log_path) as handle:
         ramps = read_ramps(handle.read())
-    rail = float(numpy.median(data[:, 4]))
-    contrasts = event_contrasts(data[:, 0], data[:, 1], data[:, 2], data[:, 3], rail, ramps, polarity)
+    folder = os.path.dirname(log_path)
+    contrasts = []
+    for ramp in ramps:
+        data = read_columns(os.path.join(folder, ramp.data), 5)
+        rail = float(numpy.median(data[:, 4]))
+        contrasts.append(event_contrast(data[:, 0], data[:, 1], data[:, 2], data[:, 3], rail, ramp, polarity))
     figure, zero_rate, root, linear = extrapolate([ramp.rate for ramp in ramps], contrasts, WINDOW, polarity)
 
     name = polarity.upper()
@@ -180,8 +186,8 @@ def threshold(data_path, log_path, polarity="on"):
     return 100 * math.expm1(figure), report
 
 
-def on_threshold(data_path, log_path):
-    return threshold(data_path, log_path, "on")
+def on_threshold(log_path):
+    return threshold(log_path, "on")
 
 
 # ----------------------------------------------------------------------------
@@ -246,7 +252,7 @@ def summary_line(corner, values, unit="%"):
 # Command line
 # ----------------------------------------------------------------------------
 
-USAGE = ("usage: python3 -m benches.ramps [--polarity on|off] DATA LOG\n"
+USAGE = ("usage: python3 -m benches.ramps [--polarity on|off] LOG\n"
          "       python3 -m benches.ramps samples FOLDER BENCH CORNER NAME COUNT")
 
 
@@ -267,10 +273,10 @@ def main(arguments):
         if len(arguments) < 2 or arguments[1] not in SIGNS:
             raise MeasureError(USAGE)
         polarity, arguments = arguments[1], arguments[2:]
-    if len(arguments) != 2:
+    if len(arguments) != 1:
         raise MeasureError(USAGE)
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    figure, report = threshold(os.path.join(folder, arguments[0]), os.path.join(folder, arguments[1]), polarity)
+    figure, report = threshold(os.path.join(folder, arguments[0]), polarity)
     for line in report:
         print(f"# {line}")
     print(f"{polarity}_pct = {figure:.3f}")

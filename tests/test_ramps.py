@@ -4,28 +4,28 @@
 
 import math
 import os
-import shutil
 
 import numpy
 import pytest
 
 from benches import ramps
 from benches.measure import MeasureError
-from benches.ramps import event_contrasts, extrapolate, on_threshold, read_ramps
+from benches.ramps import event_contrast, extrapolate, on_threshold, read_ramps
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-DATA = os.path.join(CASES, "ramps_data.txt")
 LOG = os.path.join(CASES, "ramps_run.log")
+NAMES = ("slow", "middle", "fast")
 
-# the case files follow ln(1 + c) = ln 1.2 + 9e-4 sqrt(rate) + 8e-6 rate
+# the case files follow ln(1 + c) = ln 1.2 + 9e-4 sqrt(rate) + 8e-6 rate, each
+# ramp's run stopping at its event
 THRESHOLD = math.log(1.2)
 ROOT = 9e-4
 LINEAR = 8e-6
 EXPECTED_PCT = 100 * (1.2 * math.exp(ROOT ** 2 / (2 * ramps.WINDOW)) - 1)
 
 
-def case_data():
-    return numpy.loadtxt(DATA)
+def case_data(name):
+    return numpy.loadtxt(os.path.join(CASES, f"ramps_{name}.txt"))
 
 
 def case_log():
@@ -33,11 +33,13 @@ def case_log():
         return handle.read()
 
 
-def write_case(folder, data=None, log=None):
-    data_path, log_path = folder / "data.txt", folder / "run.log"
-    numpy.savetxt(data_path, case_data() if data is None else data)
+def write_case(folder, log=None, **changed):
+    """The case files in `folder`, with the data of the ramps named in `changed` replaced."""
+    for name in NAMES:
+        numpy.savetxt(folder / f"ramps_{name}.txt", changed.get(name, case_data(name)))
+    log_path = folder / "run.log"
     log_path.write_text(case_log() if log is None else log)
-    return str(data_path), str(log_path)
+    return str(log_path)
 
 
 def model(rates, threshold=THRESHOLD, root=ROOT, linear=LINEAR):
@@ -99,14 +101,14 @@ def test_unphysical_contrasts_fail(rates, contrasts):
 # ----------------------------------------------------------------------------
 
 def test_known_answer_from_the_case_files():
-    figure, report = on_threshold(DATA, LOG)
+    figure, report = on_threshold(LOG)
     assert figure == pytest.approx(EXPECTED_PCT, abs=0.002)
     assert len(report) == 4
 
 
 def test_main_prints_the_figure(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
-    ramps.main(["ramps_data.txt", "ramps_run.log"])
+    ramps.main(["ramps_run.log"])
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == f"on_pct = {EXPECTED_PCT:.3f}"
     assert all(line.startswith("# ") for line in lines[:-1])
@@ -116,35 +118,41 @@ def test_ramp_lines_in_any_order(tmp_path):
     lines = case_log().splitlines()
     shuffled = [line for line in lines if not line.startswith("ramp:")]
     shuffled += [line for line in lines if line.startswith("ramp:")][::-1]
-    data_path, log_path = write_case(tmp_path, log="\n".join(shuffled) + "\n")
-    assert on_threshold(data_path, log_path)[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
+    assert on_threshold(write_case(tmp_path, log="\n".join(shuffled) + "\n"))[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
 
 
 def test_contrast_is_taken_from_the_release_level():
-    data = case_data()
     ramp_list = read_ramps(case_log())
-    contrasts = event_contrasts(data[:, 0], data[:, 1], data[:, 2], data[:, 3], 1.2, ramp_list)
+    contrasts, doubled = [], []
+    for ramp in ramp_list:
+        data = case_data(ramp.name)
+        contrasts.append(event_contrast(data[:, 0], data[:, 1], data[:, 2], data[:, 3], 1.2, ramp))
+        doubled.append(event_contrast(data[:, 0], 2 * data[:, 1], data[:, 2], data[:, 3], 1.2, ramp))
     assert contrasts == pytest.approx(model([1000, 2000, 4000]), abs=1e-6)
-    doubled = event_contrasts(data[:, 0], 2 * data[:, 1], data[:, 2], data[:, 3], 1.2, ramp_list)
     assert doubled == pytest.approx(contrasts, abs=1e-12)
 
 
-def test_time_steps_across_the_ramp_starts(tmp_path):
-    data = case_data()
-    starts = [ramp.start for ramp in read_ramps(case_log())]
-    keep = numpy.all([numpy.abs(data[:, 0] - start) > 1.5e-6 for start in starts], axis=0)
-    assert numpy.count_nonzero(~keep) >= 3
-    data_path, log_path = write_case(tmp_path, data=data[keep])
-    assert on_threshold(data_path, log_path)[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
+def test_time_steps_across_the_ramp_start(tmp_path):
+    changed = {}
+    for name in NAMES:
+        data = case_data(name)
+        keep = numpy.abs(data[:, 0] - 70e-6) > 1.5e-6
+        assert numpy.count_nonzero(~keep) >= 1
+        changed[name] = data[keep]
+    assert on_threshold(write_case(tmp_path, **changed))[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
 
 
-def test_later_events_in_a_ramp_are_ignored(tmp_path):
-    data = case_data()
-    second = (data[:, 0] > 270e-6) & (data[:, 0] < 290e-6)
-    assert numpy.any(second)
-    data[second, 2] = 1.2
-    data_path, log_path = write_case(tmp_path, data=data)
-    assert on_threshold(data_path, log_path)[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
+def test_a_run_that_goes_on_after_its_event_reads_the_first(tmp_path):
+    data = case_data("slow")
+    event = data[-1, 0]
+    later = numpy.array([[event + 10e-6 * step, 1.1 * math.exp(1000 * (event + 10e-6 * step - 70e-6)),
+                          1.2 if step in (1, 4) else 0.0, 0.0, 1.2] for step in range(1, 6)])
+    assert on_threshold(write_case(tmp_path, slow=numpy.vstack([data, later])))[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
+
+
+def test_ramp_end_does_not_move_the_figure(tmp_path):
+    log = case_log().replace("0.000311162057 ramps_slow.txt", "0.0004 ramps_slow.txt")
+    assert on_threshold(write_case(tmp_path, log=log))[0] == pytest.approx(EXPECTED_PCT, abs=0.002)
 
 
 # ----------------------------------------------------------------------------
@@ -152,90 +160,118 @@ def test_later_events_in_a_ramp_are_ignored(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_off_event_fails(tmp_path):
-    data = case_data()
-    data[(data[:, 0] > 280e-6) & (data[:, 0] < 300e-6), 3] = 1.2
+    data = case_data("middle")
+    data[-3:, 3] = 1.2
     with pytest.raises(MeasureError, match="OFF"):
-        on_threshold(*write_case(tmp_path, data=data))
+        on_threshold(write_case(tmp_path, middle=data))
 
 
 def test_swapped_columns_fail(tmp_path):
-    data = case_data()
+    data = case_data("fast")
     data[:, [2, 3]] = data[:, [3, 2]]
     with pytest.raises(MeasureError):
-        on_threshold(*write_case(tmp_path, data=data))
+        on_threshold(write_case(tmp_path, fast=data))
 
 
 def test_inverted_event_line_fails(tmp_path):
-    data = case_data()
+    data = case_data("slow")
     data[:, 2] = 1.2 - data[:, 2]
     with pytest.raises(MeasureError):
-        on_threshold(*write_case(tmp_path, data=data))
+        on_threshold(write_case(tmp_path, slow=data))
 
 
 def test_event_before_the_ramp_fails(tmp_path):
-    data = case_data()
-    data[(data[:, 0] > 60e-6) & (data[:, 0] < 80e-6), 2] = 1.2
-    with pytest.raises(MeasureError, match="outside every ramp"):
-        on_threshold(*write_case(tmp_path, data=data))
+    data = case_data("slow")
+    data[(data[:, 0] > 55e-6) & (data[:, 0] < 65e-6), 2] = 1.2
+    with pytest.raises(MeasureError, match="outside the slow ramp"):
+        on_threshold(write_case(tmp_path, slow=data))
 
 
 def test_pulse_that_starts_before_the_ramp_fails(tmp_path):
-    data = case_data()
-    data[(data[:, 0] > 80e-6) & (data[:, 0] < 100e-6), 2] = 1.2
-    with pytest.raises(MeasureError, match="outside every ramp"):
-        on_threshold(*write_case(tmp_path, data=data))
+    data = case_data("middle")
+    data[(data[:, 0] > 62e-6) & (data[:, 0] < 80e-6), 2] = 1.2
+    with pytest.raises(MeasureError, match="outside the middle ramp"):
+        on_threshold(write_case(tmp_path, middle=data))
+
+
+def test_event_after_the_ramp_end_fails(tmp_path):
+    log = case_log().replace("0.000144182977 ramps_fast.txt", "0.00011 ramps_fast.txt")
+    with pytest.raises(MeasureError, match="outside the fast ramp"):
+        on_threshold(write_case(tmp_path, log=log))
 
 
 def test_ramp_without_event_fails(tmp_path):
-    data = case_data()
-    data[data[:, 0] > 690e-6, 2] = 0.0
-    with pytest.raises(MeasureError, match="no ON event in the fast ramp"):
-        on_threshold(*write_case(tmp_path, data=data))
-
-
-def test_no_event_at_all_fails(tmp_path):
-    data = case_data()
+    data = case_data("fast")
     data[:, 2] = 0.0
-    with pytest.raises(MeasureError, match="no ON event"):
-        on_threshold(*write_case(tmp_path, data=data))
+    ramp_end = float(case_log().split("ramps_fast.txt")[0].split()[-1])
+    tail = numpy.array([[ramp_end, 1.1 * math.exp(4000 * (ramp_end - 70e-6)), 0.0, 0.0, 1.2]])
+    with pytest.raises(MeasureError, match="no ON event in the fast ramp"):
+        on_threshold(write_case(tmp_path, fast=numpy.vstack([data, tail])))
+
+
+def test_run_that_ends_early_without_event_fails(tmp_path):
+    data = case_data("slow")
+    data[:, 2] = 0.0
+    with pytest.raises(MeasureError, match="end before its stop"):
+        on_threshold(write_case(tmp_path, slow=data))
 
 
 def test_wrong_rate_in_the_log_fails(tmp_path):
     log = case_log().replace("ramp: middle 2000", "ramp: middle 4000").replace("ramp: fast 4000", "ramp: fast 2000")
     with pytest.raises(MeasureError, match="rises at"):
-        on_threshold(*write_case(tmp_path, log=log))
+        on_threshold(write_case(tmp_path, log=log))
     log = case_log().replace("ramp: slow 1000", "ramp: slow 500")
     with pytest.raises(MeasureError, match="rises at"):
-        on_threshold(*write_case(tmp_path, log=log))
+        on_threshold(write_case(tmp_path, log=log))
+
+
+def test_data_files_swapped_in_the_log_fail(tmp_path):
+    log = case_log().replace("ramps_slow.txt", "swap").replace("ramps_fast.txt", "ramps_slow.txt")
+    log = log.replace("swap", "ramps_fast.txt")
+    with pytest.raises(MeasureError):
+        on_threshold(write_case(tmp_path, log=log))
 
 
 def test_falling_light_fails(tmp_path):
-    data = case_data()
+    data = case_data("slow")
     data[:, 1] = 1 / data[:, 1]
     with pytest.raises(MeasureError):
-        on_threshold(*write_case(tmp_path, data=data))
+        on_threshold(write_case(tmp_path, slow=data))
 
 
 def test_low_rail_fails(tmp_path):
-    data = case_data()
+    data = case_data("middle")
     data[:, 4] = 0.1
     with pytest.raises(MeasureError, match="rail"):
-        on_threshold(*write_case(tmp_path, data=data))
+        on_threshold(write_case(tmp_path, middle=data))
 
 
 # ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
 
+GOOD = ("ramp: slow 1000 4e-05 7e-05 0.0003 a.txt\nramp: middle 2000 4e-05 7e-05 0.0002 b.txt\n"
+        "ramp: fast 4000 4e-05 7e-05 0.00014 c.txt\n")
+
+
+def test_good_ramp_lines_are_read_slowest_first():
+    found = read_ramps("\n".join(GOOD.splitlines()[::-1]))
+    assert [ramp.rate for ramp in found] == [1000, 2000, 4000]
+    assert [ramp.data for ramp in found] == ["a.txt", "b.txt", "c.txt"]
+
+
 @pytest.mark.parametrize("log", [
     "",
-    "ramp: slow 1000 6e-05 9e-05 0.0003\nramp: middle 2000 0.0004 0.00043 0.00056\n",
-    "ramp: slow 1000 6e-05 9e-05\nramp: middle 2000 0.0004 0.00043 0.00056\nramp: fast 4000 0.00066 0.00069 0.00077\n",
-    "ramp: slow 1000 6e-05 x 0.0003\nramp: middle 2000 0.0004 0.00043 0.00056\nramp: fast 4000 0.00066 0.00069 0.00077\n",
-    "ramp: slow 1000 6e-05 9e-05 0.0003\nramp: middle 1000 0.0004 0.00043 0.00056\nramp: fast 4000 0.00066 0.00069 0.00077\n",
-    "ramp: slow 1000 6e-05 9e-05 0.0005\nramp: middle 2000 0.0004 0.00043 0.00056\nramp: fast 4000 0.00066 0.00069 0.00077\n",
-    "ramp: slow 1000 9e-05 6e-05 0.0003\nramp: middle 2000 0.0004 0.00043 0.00056\nramp: fast 4000 0.00066 0.00069 0.00077\n",
-    "ramp: slow nan 6e-05 9e-05 0.0003\nramp: middle 2000 0.0004 0.00043 0.00056\nramp: fast 4000 0.00066 0.00069 0.00077\n",
+    "\n".join(GOOD.splitlines()[:2]),
+    GOOD.replace(" a.txt", ""),
+    GOOD.replace("7e-05 0.0003", "x 0.0003"),
+    GOOD.replace("middle 2000", "middle 1000"),
+    GOOD.replace("b.txt", "a.txt"),
+    GOOD.replace("ramp: middle", "ramp: slow"),
+    GOOD.replace("4e-05 7e-05 0.0003", "7e-05 4e-05 0.0003"),
+    GOOD.replace("7e-05 0.00014", "7e-05 6e-05"),
+    GOOD.replace("slow 1000", "slow nan"),
+    GOOD.replace("slow 1000 4e-05", "slow 1000 -4e-05"),
 ])
 def test_bad_ramp_lines_fail(log):
     with pytest.raises(MeasureError):
@@ -244,29 +280,32 @@ def test_bad_ramp_lines_fail(log):
 
 def test_missing_files_fail(tmp_path):
     with pytest.raises(MeasureError):
-        on_threshold(str(tmp_path / "absent.txt"), LOG)
-    with pytest.raises(MeasureError):
-        on_threshold(DATA, str(tmp_path / "absent.log"))
+        on_threshold(str(tmp_path / "absent.log"))
+    log_path = write_case(tmp_path)
+    os.remove(tmp_path / "ramps_middle.txt")
+    with pytest.raises(MeasureError, match="no such file"):
+        on_threshold(log_path)
 
 
 def test_garbled_data_fails(tmp_path):
-    text = (tmp_path / "data.txt")
-    shutil.copy(DATA, text)
-    with open(text, "a") as handle:
+    log_path = write_case(tmp_path)
+    with open(tmp_path / "ramps_fast.txt", "a") as handle:
         handle.write("8.1e-04 1.0 0.0 x 1.2\n")
     with pytest.raises(MeasureError):
-        on_threshold(str(text), LOG)
-    numpy.savetxt(text, case_data()[:, :4])
+        on_threshold(log_path)
+    numpy.savetxt(tmp_path / "ramps_fast.txt", case_data("fast")[:, :4])
     with pytest.raises(MeasureError):
-        on_threshold(str(text), LOG)
+        on_threshold(log_path)
 
 
-def test_data_that_stop_early_fail(tmp_path):
-    data = case_data()
-    with pytest.raises(MeasureError, match="cover"):
-        on_threshold(*write_case(tmp_path, data=data[data[:, 0] < 750e-6]))
+def test_data_that_start_after_the_release_fail(tmp_path):
+    data = case_data("slow")
+    with pytest.raises(MeasureError, match="start after its release"):
+        on_threshold(write_case(tmp_path, slow=data[data[:, 0] > 45e-6]))
 
 
 def test_missing_arguments_fail():
     with pytest.raises(MeasureError):
-        ramps.main(["ramps_data.txt"])
+        ramps.main([])
+    with pytest.raises(MeasureError):
+        ramps.main(["ramps_slow.txt", "ramps_run.log"])

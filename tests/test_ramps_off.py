@@ -12,15 +12,13 @@ import pytest
 
 from benches import ramps
 from benches.measure import MeasureError
-from benches.ramps import (event_contrasts, extrapolate, read_ramps, read_samples, sample_summary, summary_line,
-                           threshold)
+from benches.ramps import event_contrast, extrapolate, read_ramps, read_samples, sample_summary, summary_line, threshold
 
 ROOT_DIR = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT_DIR, "tests", "cases")
-DATA = os.path.join(CASES, "ramps_off_data.txt")
 LOG = os.path.join(CASES, "ramps_off_run.log")
-ON_DATA = os.path.join(CASES, "ramps_data.txt")
 ON_LOG = os.path.join(CASES, "ramps_run.log")
+NAMES = ("slow", "middle", "fast")
 
 # the OFF case files follow ln(1 + c) = ln 0.8 - 9e-4 sqrt(rate) - 8e-6 rate
 THRESHOLD = math.log(0.8)
@@ -30,8 +28,8 @@ EXPECTED_PCT = 100 * (0.8 * math.exp(-ROOT ** 2 / (2 * ramps.WINDOW)) - 1)
 RATES = [1000, 2000, 4000]
 
 
-def case_data():
-    return numpy.loadtxt(DATA)
+def case_data(name):
+    return numpy.loadtxt(os.path.join(CASES, f"ramps_off_{name}.txt"))
 
 
 def case_log():
@@ -39,11 +37,12 @@ def case_log():
         return handle.read()
 
 
-def write_case(folder, data=None, log=None):
-    data_path, log_path = folder / "data.txt", folder / "run.log"
-    numpy.savetxt(data_path, case_data() if data is None else data)
+def write_case(folder, log=None, **changed):
+    for name in NAMES:
+        numpy.savetxt(folder / f"ramps_off_{name}.txt", changed.get(name, case_data(name)))
+    log_path = folder / "run.log"
     log_path.write_text(case_log() if log is None else log)
-    return str(data_path), str(log_path)
+    return str(log_path)
 
 
 def falling(rates, threshold=THRESHOLD, root=ROOT, linear=LINEAR):
@@ -106,21 +105,23 @@ def test_unknown_polarity_fails():
 # ----------------------------------------------------------------------------
 
 def test_known_answer_from_the_off_case_files():
-    figure, report = threshold(DATA, LOG, "off")
+    figure, report = threshold(LOG, "off")
     assert figure == pytest.approx(EXPECTED_PCT, abs=0.002)
     assert len(report) == 4
     assert "OFF at" in report[0]
 
 
 def test_off_contrasts_from_the_release_level():
-    data = case_data()
-    contrasts = event_contrasts(data[:, 0], data[:, 1], data[:, 2], data[:, 3], 1.2, read_ramps(case_log()), "off")
+    contrasts = []
+    for ramp in read_ramps(case_log()):
+        data = case_data(ramp.name)
+        contrasts.append(event_contrast(data[:, 0], data[:, 1], data[:, 2], data[:, 3], 1.2, ramp, "off"))
     assert contrasts == pytest.approx(falling(RATES), abs=1e-6)
 
 
 def test_main_prints_the_off_figure(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
-    ramps.main(["--polarity", "off", "ramps_off_data.txt", "ramps_off_run.log"])
+    ramps.main(["--polarity", "off", "ramps_off_run.log"])
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == f"off_pct = {EXPECTED_PCT:.3f}"
     assert all(line.startswith("# ") for line in lines[:-1])
@@ -129,17 +130,17 @@ def test_main_prints_the_off_figure(monkeypatch, capsys):
 def test_on_is_still_the_default(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
     expected = f"on_pct = {100 * (1.2 * math.exp(ROOT ** 2 / (2 * ramps.WINDOW)) - 1):.3f}"
-    ramps.main(["ramps_data.txt", "ramps_run.log"])
+    ramps.main(["ramps_run.log"])
     assert capsys.readouterr().out.splitlines()[-1] == expected
-    ramps.main(["--polarity", "on", "ramps_data.txt", "ramps_run.log"])
+    ramps.main(["--polarity", "on", "ramps_run.log"])
     assert capsys.readouterr().out.splitlines()[-1] == expected
 
 
 @pytest.mark.parametrize("arguments", [
     ["--polarity"],
-    ["--polarity", "up", "ramps_off_data.txt", "ramps_off_run.log"],
-    ["--polarity", "off", "ramps_off_data.txt"],
-    ["ramps_off_data.txt", "ramps_off_run.log", "off"],
+    ["--polarity", "up", "ramps_off_run.log"],
+    ["--polarity", "off"],
+    ["ramps_off_run.log", "off"],
 ])
 def test_bad_arguments_fail(arguments, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
@@ -153,68 +154,68 @@ def test_bad_arguments_fail(arguments, monkeypatch):
 
 def test_on_run_read_as_off_fails():
     with pytest.raises(MeasureError, match="ON event fired"):
-        threshold(ON_DATA, ON_LOG, "off")
+        threshold(ON_LOG, "off")
 
 
 def test_off_run_read_as_on_fails():
     with pytest.raises(MeasureError, match="OFF event fired"):
-        threshold(DATA, LOG, "on")
+        threshold(LOG, "on")
 
 
 def test_swapped_event_columns_fail(tmp_path):
-    data = case_data()
+    data = case_data("middle")
     data[:, [2, 3]] = data[:, [3, 2]]
     with pytest.raises(MeasureError):
-        threshold(*write_case(tmp_path, data=data), "off")
+        threshold(write_case(tmp_path, middle=data), "off")
 
 
 def test_on_event_in_an_off_run_fails(tmp_path):
-    data = case_data()
-    data[(data[:, 0] > 280e-6) & (data[:, 0] < 300e-6), 2] = 1.2
+    data = case_data("slow")
+    data[(data[:, 0] > 100e-6) & (data[:, 0] < 120e-6), 2] = 1.2
     with pytest.raises(MeasureError, match="ON event fired"):
-        threshold(*write_case(tmp_path, data=data), "off")
+        threshold(write_case(tmp_path, slow=data), "off")
 
 
 def test_off_event_before_its_ramp_fails(tmp_path):
-    data = case_data()
-    data[(data[:, 0] > 415e-6) & (data[:, 0] < 425e-6), 3] = 1.2
-    with pytest.raises(MeasureError, match="outside every ramp"):
-        threshold(*write_case(tmp_path, data=data), "off")
+    data = case_data("middle")
+    data[(data[:, 0] > 55e-6) & (data[:, 0] < 65e-6), 3] = 1.2
+    with pytest.raises(MeasureError, match="outside the middle ramp"):
+        threshold(write_case(tmp_path, middle=data), "off")
 
 
 def test_off_ramp_without_event_fails(tmp_path):
-    data = case_data()
-    data[data[:, 0] > 690e-6, 3] = 0.0
+    data = case_data("fast")
+    data[:, 3] = 0.0
+    ramp_end = float(case_log().split("ramps_off_fast.txt")[0].split()[-1])
+    tail = numpy.array([[ramp_end, 0.9 * math.exp(-4000 * (ramp_end - 70e-6)), 0.0, 0.0, 1.2]])
     with pytest.raises(MeasureError, match="no OFF event in the fast ramp"):
-        threshold(*write_case(tmp_path, data=data), "off")
+        threshold(write_case(tmp_path, fast=numpy.vstack([data, tail])), "off")
 
 
 def test_rising_light_in_an_off_run_fails(tmp_path):
-    data = case_data()
+    data = case_data("slow")
     data[:, 1] = 1 / data[:, 1]
     with pytest.raises(MeasureError, match="falls at"):
-        threshold(*write_case(tmp_path, data=data), "off")
+        threshold(write_case(tmp_path, slow=data), "off")
 
 
 def test_wrong_off_rate_in_the_log_fails(tmp_path):
     log = case_log().replace("ramp: slow 1000", "ramp: slow 2000").replace("ramp: middle 2000", "ramp: middle 1000")
     with pytest.raises(MeasureError, match="falls at"):
-        threshold(*write_case(tmp_path, log=log), "off")
+        threshold(write_case(tmp_path, log=log), "off")
 
 
 def test_missing_and_garbled_off_input_fails(tmp_path):
     with pytest.raises(MeasureError):
-        threshold(str(tmp_path / "absent.txt"), LOG, "off")
-    with pytest.raises(MeasureError):
-        threshold(DATA, str(tmp_path / "absent.log"), "off")
-    data_path, log_path = write_case(tmp_path)
-    with open(data_path, "a") as handle:
+        threshold(str(tmp_path / "absent.log"), "off")
+    log_path = write_case(tmp_path)
+    with open(tmp_path / "ramps_off_slow.txt", "a") as handle:
         handle.write("8.1e-04 1.0 0.0 x 1.2\n")
     with pytest.raises(MeasureError):
-        threshold(data_path, log_path, "off")
-    data_path, log_path = write_case(tmp_path, log="ramp: slow 1000 6e-05 9e-05 0.0003\n")
+        threshold(log_path, "off")
+    log_path = write_case(tmp_path, log="ramp: slow 1000 4e-05 7e-05 0.0003 ramps_off_slow.txt\n")
     with pytest.raises(MeasureError):
-        threshold(data_path, log_path, "off")
+        threshold(log_path, "off")
 
 
 # ----------------------------------------------------------------------------

@@ -15,12 +15,12 @@ rvddr   supply vddr 10
 rvddd   logic  vddd 10
 xbias   ib_pr ib_sf ib_diff ib_on ib_off ib_rst vdda 0 bench_bias
 
-* light in nA: +50 % at 200 us, back to 1 under reset, -50 % at 700 us
-vlight  light 0 pwl(0 1 200u 1 201u 1.5 500u 1.5 501u 1 700u 1 701u 0.5)
+* light in nA: +50 % at 200 us, back to 1 under reset, -50 % at 500 us
+vlight  light 0 pwl(0 1 200u 1 201u 1.5 300u 1.5 301u 1 500u 1 501u 0.5)
 xpd     pd light 0 bench_photodiode
 
-* forced reset before each step
-vreset  reset_in 0 pwl(0 {vddd} 100u {vddd} 100.01u 0 500u 0 500.01u {vddd} 600u {vddd} 600.01u 0)
+* forced reset before each step, the second at 300 us once the ON pulse has ended
+vreset  reset_in 0 pwl(0 {vddd} 100u {vddd} 100.01u 0 300u 0 300.01u {vddd} 400u {vddd} 400.01u 0)
 
 * logic inputs on VDDD, only RESET moving
 vzero   zero_in  0 0
@@ -33,9 +33,14 @@ xdut    vdda vddr vddd 0 pd vdda ib_pr ib_sf ib_diff ib_on ib_off ib_rst
 con     on  0 5f
 coff    off 0 5f
 
+.csparam half = {0.5*vddd}
+
 .control
 save v(on) v(off) v(light) v(vddd) v(xdut.vpr) v(xdut.vdiff)
-tran 0.2u 1000u
+
+* The run stops at the OFF edge, which ends the last measure.
+stop when time > 500u when v(off) > $&half
+tran 0.2u 700u
 let half = v(vddd)[0]/2
 meas tran on_s  trig v(light) val=1.25 rise=1 targ v(on)  val=$&half rise=1
 meas tran off_s trig v(light) val=0.75 fall=1 targ v(off) val=$&half rise=1

@@ -67,8 +67,8 @@ save v(light) v(on) v(off) v(vddd)
 set wr_singlescale
 
 * ramps for the post: name, rate, release, ramp start, ramp end, data
-* The sample keeps its mismatch over the three runs. A reset clears the
-* breakpoints, so each run sets its own: it stops at the first event.
+* Each run sets its breakpoints afresh and stops at its first event. The
+* sample keeps its mismatch over the three runs.
 stop when v(on) > $&half
 stop when v(off) > $&half
 tran 0.5u $&end1 0 2u

@@ -436,3 +436,30 @@ beside each lane, between grounded shields (VDDR for PON), and the other
 long lines are ordered and shielded so that no two run side by side for
 long. VBN_RST now sees at most 0.14 fF from any switching net, and the core
 grew by 9.7 % to 85.6 x 75.2 um.
+
+1.43 Mismatch ramps read under two start conditions
+---------------------------------------------------
+
+When each ramp of the mismatch bench became a run of its own from the
+operating point, samples 2 and 4 at typical moved by -0.40 and -0.39 % and
+the other four by less than 0.07 %. In those two samples the middle and fast
+ramps had read 0.095 % of contrast lower in the single run, where they
+followed a forced reset after the slow ramp's event, while the slow ramp had
+started from the operating point. A probe of sample 2 put VDIFF 0.23 mV lower
+just after such a release than after the first release from the operating
+point, and a hand run that gave the middle ramp a forced reset 60 us after a
+first release matched the single run within 0.01 % of contrast. The
+extrapolation weighs the three contrasts by about +5.4, -6.0 and +1.7, so it
+turned that difference into 0.4 %. Every ramp now starts from the operating
+point, as every trial of the threshold bench does (README section 4.2).
+
+1.44 A DC sweep could not step the DAC codes
+--------------------------------------------
+
+A DC sweep of the code, each point starting from the solution of the last,
+was meant to replace the gmin stepping that solves every code of the dac
+bench from scratch. Newton failed at every code step and ngspice fell back on
+gmin stepping at each point, also with an iteration limit of 500, with ideal
+drivers in place of the level-up shifters, and with each bit moved over six
+points of the sweep. The codes are still solved one at a time, about 400
+Newton iterations each.

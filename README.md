@@ -249,12 +249,12 @@ The benches are plain ngspice decks in benches/, except the threshold search, th
 | bench | what it does |
 |---|---|
 | channel | +50 % and -50 % light steps, then test mode run by gulpix_seq itself (d_cosim of rtl/gulpix_seq.sv in Icarus, with its 10 MHz clock inside the co-simulation), with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, one ON and one OFF event in the searches and nothing else, and that check the recorded codes (ON 46 to 50, OFF 30 to 34, both found, done) |
-| threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial, ON and OFF side by side, from a bracket of 8 to 33 % to one of 0.1 % contrast in 8 trials each; an end of the bracket is tried only if the search closes on it, so the figure always lies between a quiet and a firing trial |
-| mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each from a forced reset, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
-| latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width |
+| threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial that stops at its first event after the step, ON and OFF side by side. Each search halves a bracket of +18.6 to +21.8 % (ON) or -21.8 to -18.6 % (OFF) to one of 0.1 % contrast in 5 trials, and a threshold outside it moves the search into the rest of 8 to 33 % for 8 trials more. An end of a bracket is tried only if the search closes on it, so the figure always lies between a quiet and a firing trial |
+| mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run at trtol 7, each a transient from the operating point that stops at its ON event, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
+| latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width, in a run that stops at the OFF edge |
 | disturbance | 100 mV, 1 ns step on VDDD, the largest change of VDIFF over the 20 us after it against the level just before, referred to the input through a +5 % calibration step |
 | supply | the same calibration, then a 10 mV, 1 ns step on VDDR (its excursion over 20 us and any event over 100 us) and a 1 mV step of VDDA over 10 us, read as the change of VDIFF against VDDA per millivolt once settled |
-| leak | at reltol 1e-5, the drift of VDIFF fitted over 500 us from 200 us after a forced reset at 1 nA with no shunt, then the ON and OFF trip distances from a 12 % light step and a ramp of 300 e-folds per second from fresh resets, and the rate of unprovoked events that the drift gives towards the trip it moves to |
+| leak | at reltol 1e-5, the drift of VDIFF fitted over 500 us from 200 us after a forced reset at 1 nA with no shunt, then at the sign-off reltol the ON and OFF trip distances from a 12 % light step and a ramp of 300 e-folds per second, each in a run of its own from the operating point that stops at its event, and the rate of unprovoked events that the drift gives towards the trip it moves to |
 | power | the analog supply (VDDA, VDDR and the bias currents) and VDDD averaged over 200 us idle at 1 nA |
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
 | stability | loop gains opened at the feedback gate (photoreceptor, at 10 pA, 1 nA and 10 nA), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
@@ -299,9 +299,11 @@ The run times of the same CI run are listed in the following table. They were re
 
 The benches and faults add up to about 17 900 CPU seconds and the flow's 362 s on 8 cores. signoff reported 2011 s of wall time for the rows of signoff/gulpix.toml and 361 s for its faults, and 42 s for the whole of signoff/gulpix_core.toml (DRC 16 s, its rows 15 s, the fault 5 s, LVS and extraction 3 s each). The whole of .ci/run took 2546 s of wall time, over the aim of 30 minutes on 8 cores; the run of 93cd90c, with the leak bench at reltol 1e-4, took 2356 s. This machine is slower than the one that recorded the previous run times: the DAC bench of the previous commit (d7b6c8c), whose circuit this work barely changed, took 74 s for one sample here alone against 26 to 39 s in that record, and its latency bench on its own extracted core 103 s, with one other simulation beside it, against 69 to 79 s. The mismatch bench is 34 % of the CPU time. The previous clean-clone run, at commit ff6c6de, took 1400 s on the faster machine.
 
+Section 4.3 gives the CPU time of the benches that were made cheaper after this run.
+
 ### 4.2 ON threshold from light ramps
 
-The mismatch bench (benches/mismatch.sp) finds the ON threshold of one sample in one ngspice run of three passes. Each pass holds the channel in reset at 1 nA and releases it, steps the light to +10 %, lets it settle for 20 us and then raises it as exp(k t) until ON fires. The rates k are 1000, 2000 and 4000 per second. The second and third passes hold the reset for 50 us, past the end of the event's own reset. Before the reset loop had its own bias line, the timer's expiry kicked VDIFF through VBN_DIFF and the holds were 100 us; hand runs of the schematic with holds of 50 and 100 us now read ON within 0.015 % of each other at typical and fast_hot.
+The mismatch bench (benches/mismatch.sp) finds the ON threshold of one sample from three light ramps in one ngspice run, at the default trtol of 7 in place of the sign-off 1. Each ramp is a transient of its own from the operating point, and signoff keeps the sample's mismatch across them. Each holds the channel in reset at 1 nA, releases it at 40 us, steps the light to +10 %, lets it settle for 20 us and then raises it as exp(k t), and it stops at the ON event. The rates k are 1000, 2000 and 4000 per second. A ramp ends a little beyond the event of a +30 % threshold, so a sample with a higher threshold gives no event and fails the run.
 
 Each event comes late by two lags. The photoreceptor, follower and differencer add one in proportion to k. The comparator adds one in proportion to the square root of k, because its output charges from an overdrive that grows with time. benches/ramps.py therefore solves
 
@@ -311,7 +313,7 @@ ln(1 + c) = ln(1 + T) + a sqrt(k) + b k
 
 for the contrasts c of the three events. A straight line through two rates would keep 0.6 a sqrt(k), which in hand runs of the schematic at typical put the threshold 1.4 to 1.9 % of contrast too high. The threshold bench counts a step only when ON rises within its 240 us window W, so its figure lies a^2 / 2W above the zero-rate threshold T, and the mismatch bench adds that term. Any OFF event, an ON event outside the ramps, or a ramp without an ON event fails the run.
 
-The two benches compare as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of section 2 (commit 93cd90c), and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0`, one corner a run, at commit 59c6914, whose circuits and benches are those of 93cd90c.
+The two benches compare as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of section 2 (commit 93cd90c), and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0`, one corner a run, at commit 59c6914, whose circuits and benches are those of 93cd90c. That mismatch bench ran its three ramps in one transient, the later two each after a forced reset of 50 us.
 
 | corner | threshold bench | mismatch bench | difference | zero-rate T |
 |---|---|---|---|---|
@@ -323,13 +325,49 @@ Both benches read the channel to about 0.3 % of contrast and no better. At typic
 
 An earlier version of this bench, at commit 1401777 on the schematic before the repairs of the design review, gave a sigma of 1.148 % at fast_hot with 11 of 30 samples above +25 %. Section 2.4 gives the figures of the current design.
 
+A single sample's figure is reproducible to about 0.35 % and no better. With a comparator lag a near 0.0013, the extrapolation weighs the three event contrasts by about +5.4, -6.0 and +1.7, so an error of 0.05 % of contrast in one event moves the figure by up to 0.3 %. At 1000 per second, 0.1 % of contrast is 1 us of ramp, half the maximum time step. The former single-run bench with its maximum step cut from 2 to 1.8 us moved samples 1 to 6 at typical by -0.35 to +0.27 % (section 4.3). Those six moves have an rms of 0.25 %, so each run carries about 0.18 % rms of such error. It adds to the spread of 30 samples in quadrature and raises a sigma of 0.9 % by about 0.02 %.
+
+### 4.3 CPU time of the benches
+
+CI must also end within 2 hours on a machine of 2 cores. The benches and faults together are therefore held to 9000 CPU seconds, counted as in section 4.1, which keeps the whole run under 30 minutes on 8 cores and leaves about 1500 s for the APS readout. Five benches were made cheaper without a change of circuit, row, corner or sample count. Each was run at typical on the extracted core, once at commit 263edba and once at the commit that changed it, by `signoff sim signoff/gulpix.toml BENCH --corner typical` (the mismatch bench with `--samples 6 -j 3`, seeds 1 to 6). The CPU seconds are the user and system time that /usr/bin/time -v gave for the whole command. Each run shared the 8 cores with up to two other runs of this work and up to five runs of other work. The runs are listed in the following table.
+
+| bench | change | commit | CPU s at 263edba | CPU s after | figures at 263edba | figures after |
+|---|---|---|---|---|---|---|
+| mismatch, samples 1 to 6 | each ramp a transient of its own from the operating point, stopped at its ON event | 51a4088 | 1129 | 634 | sigma 0.698 %, mean +20.323 % | sigma 0.673 %, mean +20.175 % |
+| mismatch, samples 1 to 6 | trtol 7 in place of 1 | 89d3334 | 1129 | 433 | sigma 0.698 %, mean +20.323 % | sigma 0.715 %, mean +20.170 % |
+| threshold | first bracket of 3.2 % about the design's thresholds, 5 trials a polarity, each trial stopped at its first event | d5780d2 | 726 | 362 | ON +20.256 %, OFF -20.158 % | ON +20.150 %, OFF -20.150 % |
+| model | the same search for the transistors' ON threshold | d5780d2 | 475 | 299 | transistors +20.256 %, model +19.768 %, error 0.488 % | +20.150 %, +19.768 %, 0.382 % |
+| leak | drift from a run of its own at reltol 1e-5, each trip from a run at reltol 1e-4 stopped at its event | da22e38 | 333 | 206 | -0.0411 mV/ms, ON trip -103.60 mV, OFF trip +126.34 mV, 0.397 Hz | -0.0412 mV/ms, -103.61 mV, +126.34 mV, 0.398 Hz |
+| latency | second reset at 300 us in place of 500 us, run stopped at the OFF edge | bcc37d0 | 186 | 123 | ON 13.014 us, OFF 28.019 us, offset -6.54 mV, width 26.21 us | 13.014 us, 28.018 us, -6.54 mV, 26.21 us |
+
+The leak and latency figures moved by less than the resolution at which the rows and section 2.2 print them, and the model's own fit did not move. The threshold figure moved by 0.106 %, within the reproducibility of its trials. The mismatch samples moved by up to 0.50 %, two of them for a cause in the former bench, and the sigma of the six samples by +0.017 %. Both are explained below.
+
+The threshold bench's trials are not monotonic within 0.1 % of the threshold. At typical, a step of +20.200 % fired at 347.4 us, one of +20.207 % stayed quiet to the end of the window at 360 us, and one of +20.305 % fired at 349.0 us, in trial decks of either commit (hand runs of the trial decks that the two runs wrote). The former search tried +20.207 % and +20.305 % last, and the new one +20.100 % and +20.200 %, so each figure lies between a quiet and a firing trial of its own, 0.106 % apart. The OFF figure moved by 0.008 %.
+
+The per-sample ON figures of the mismatch bench are listed in the following table, with a run of the former bench whose maximum time step was cut from 2 to 1.8 us (a hand change of commit 263edba, same command).
+
+| sample | 263edba | 51a4088 | 89d3334 | 263edba, maximum step 1.8 us |
+|---|---|---|---|---|
+| 1 | +21.044 % | +21.076 % | +21.176 % | +20.761 % |
+| 2 | +20.056 % | +19.652 % | +19.555 % | +19.708 % |
+| 3 | +20.307 % | +20.239 % | +20.153 % | +20.424 % |
+| 4 | +21.224 % | +20.832 % | +20.790 % | +21.234 % |
+| 5 | +19.391 % | +19.362 % | +19.296 % | +19.047 % |
+| 6 | +19.918 % | +19.887 % | +20.052 % | +20.188 % |
+| sigma | 0.698 % | 0.673 % | 0.715 % | 0.775 % |
+| CPU s | 1129 | 634 | 433 | 1125 |
+
+At 51a4088, samples 1, 3, 5 and 6 moved by less than 0.07 %. Samples 2 and 4 moved by -0.40 and -0.39 %, because their middle and fast ramps had followed a forced reset in the single run and read 0.095 % lower there (failure note 1.43). The slow ramp's contrast did not move in any sample. The new bench reads all three ramps under the same start, the one that every trial of the threshold bench has. The looser trtol of 89d3334 then moved the six samples by -0.10 to +0.17 %, inside the bench's own reproducibility. The nominal run at typical (`--samples 0`) of 51a4088 gave +19.876 % against +19.918 % of section 4.2.
+
+Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 11 800 CPU seconds: mismatch 2340, threshold 1260, model 970, leak 520 and latency 310, with the other benches and the faults unchanged at 6380. That is still about 2800 s over the budget. The dac bench (1584 s) could not be made cheaper, because a DC sweep over the codes failed to converge at every code step (failure note 1.44). Every code is still solved from scratch by gmin stepping, in about 400 Newton iterations and 0.9 s.
+
 ## 5 Open items
 
 Every row of the specification and every row of the project's own is met at every corner on the extracted core, except the two stretch rows, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:
 
 - the charge that a DAC code step puts on PD (16 to 46 aC in hand runs against a budget of 20 aC), a budget of the plan. The channel bench's searches still trip at the codes of the step thresholds at every corner.
 - the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.21 Hz against 1 Hz, section 2.2).
-- the time of the whole CI run, 2546 s on this machine against the aim of 30 minutes (section 4.1).
+- the time of the whole CI run, 2546 s on this machine against the aim of 30 minutes (section 4.1), and its CPU time, about 11 800 s with the cheaper benches of section 4.3 against a budget of 9000 s.
 - the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
 
 One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).

@@ -342,7 +342,7 @@ CI must also end within 2 hours on a machine of 2 cores. The benches and faults 
 
 The leak and latency figures moved by less than the resolution at which the rows and section 2.2 print them, and the model's own fit did not move. The threshold figure moved by 0.106 %, within the reproducibility of its trials. The mismatch samples moved by up to 0.50 %, two of them for a cause in the former bench, and the sigma of the six samples by +0.017 %. Both are explained below.
 
-The threshold bench's trials are not monotonic within 0.1 % of the threshold. At typical, a step of +20.200 % fired at 347.4 us, one of +20.207 % stayed quiet to the end of the window at 360 us, and one of +20.305 % fired at 349.0 us, in trial decks of either commit (hand runs of the trial decks that the two runs wrote). The former search tried +20.207 % and +20.305 % last, and the new one +20.100 % and +20.200 %, so each figure lies between a quiet and a firing trial of its own, 0.106 % apart. The OFF figure moved by 0.008 %.
+The threshold bench's trials are not monotonic within 0.1 % of the threshold. At typical, a step of +20.200 % fired at 347.4 us in the trial decks of both commits (hand runs of the decks that the two runs wrote), while in the run of 263edba a step of +20.207 % stayed quiet to the end of the window at 360 us and one of +20.305 % fired at 349.0 us. The former search tried +20.207 % and +20.305 % last, and the new one +20.100 % and +20.200 %, so each figure lies between a quiet and a firing trial of its own, 0.106 % apart. The OFF figure moved by 0.008 %.
 
 The per-sample ON figures of the mismatch bench are listed in the following table, with a run of the former bench whose maximum time step was cut from 2 to 1.8 us (a hand change of commit 263edba, same command).
 

@@ -359,6 +359,8 @@ The per-sample ON figures of the mismatch bench are listed in the following tabl
 
 At 51a4088, samples 1, 3, 5 and 6 moved by less than 0.07 %. Samples 2 and 4 moved by -0.40 and -0.39 %, because their middle and fast ramps had followed a forced reset in the single run and read 0.095 % lower there (failure note 1.43). The slow ramp's contrast did not move in any sample. The new bench reads all three ramps under the same start, the one that every trial of the threshold bench has. The looser trtol of 89d3334 then moved the six samples by -0.10 to +0.17 %, inside the bench's own reproducibility. The nominal run at typical (`--samples 0`) of 51a4088 gave +19.876 % against +19.918 % of section 4.2.
 
+The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` at 89d3334) gave a sigma of 0.929 %, a mean of +20.437 %, +17.938 % at the lowest (sample 23) and +22.592 % at the highest (sample 15), against 0.929 %, +20.564 %, +17.865 % and +22.481 % for the same samples in the CI run of section 2. That run took 2160 CPU seconds, 72 s a sample, with two other samples of it and up to five runs of other work on the 8 cores.
+
 Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 11 800 CPU seconds: mismatch 2340, threshold 1260, model 970, leak 520 and latency 310, with the other benches and the faults unchanged at 6380. That is still about 2800 s over the budget. The dac bench (1584 s) could not be made cheaper, because a DC sweep over the codes failed to converge at every code step (failure note 1.44). Every code is still solved from scratch by gmin stepping, in about 400 Newton iterations and 0.9 s.
 
 ## 5 Open items

@@ -9,12 +9,6 @@ gulpix DAC start-up: 10 us supply ramp in test mode at code 40, dark
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* truncation error control
-* The sign-off trtol of 1 is loosened to the default of 7. At typical the
-* ready time moved by 0.9 us, within one maximum step, and the run took a
-* quarter less time.
-.options trtol=7
-
 * supplies and bias currents, ramped together, each rail through 10 ohm
 vsupply supply  0       pwl(0 0 10u {vdd})
 vlogic  logic   0       pwl(0 0 10u {vddd})

@@ -7,11 +7,6 @@ gulpix forced reset: 100 ns RESET after an ON event at code 48, code back to 40
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* truncation error control
-* The sign-off trtol of 1 is loosened to the default of 7. At typical the
-* reset and ON pulse widths did not move, and the run took a third less time.
-.options trtol=7
-
 * supplies, each rail through 10 ohm, and bias
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vddd}

@@ -7,13 +7,6 @@ gulpix mismatch_off: OFF threshold at 1 nA from falling exponential light ramps 
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* truncation error control
-* The sign-off trtol of 1 (failure note 1.13) is loosened to the default of 7.
-* Six samples of the ON bench at typical then read within 0.17 % of their
-* figures at 1, inside the 0.35 % to which the bench reproduces a sample
-* (README section 4.2), and took a third less time.
-.options trtol=7
-
 * schedule of one ramp
 * Each ramp is a transient of its own from the operating point, with the
 * channel held in reset at 1 nA. It is released at 40 us, the light steps to

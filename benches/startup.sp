@@ -14,8 +14,9 @@ gulpix startup: 10 us supply ramp to an idle channel at 1 nA
 .include benches/fixture.sp
 
 * truncation error control
-* The sign-off trtol of 1 is loosened to the default of 7. At typical the
-* ready time moved by 0.02 us, and the run took a quarter less time.
+* The sign-off trtol of 1 is loosened to the default of 7. The ready time
+* moved by 0.02 us at typical and read within 0.1 us of the sign-off figures
+* at slow_cold and fast_hot, and the run took a quarter less time.
 .options trtol=7
 
 * supplies and bias currents, ramped together, each rail through 10 ohm

@@ -463,3 +463,16 @@ gmin stepping at each point, also with an iteration limit of 500, with ideal
 drivers in place of the level-up shifters, and with each bit moved over six
 points of the sweep. The codes are still solved one at a time, about 400
 Newton iterations each.
+
+1.45 The default trtol failed two benches at slow_cold
+-----------------------------------------------------
+
+With the mismatch bench at the default trtol of 7, six samples at typical
+ran through in a third less time and moved by -0.10 to +0.17 %, but at
+slow_cold three of four samples stopped with a time step too small on VDDA,
+each at the ON event of the middle or fast ramp, as in note 1.13. The same
+four samples ran through at the sign-off trtol of 1. The forced_reset bench
+at trtol 7 kept its figures at typical and fast_hot, but at slow_cold it
+counted an ON event in the window of the step to code 24, where the CI run
+of section 2 of the README counted none at 1. Both benches keep the sign-off
+trtol.

@@ -244,7 +244,7 @@ make ci
 
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), and the loop-gain benches use Sparse. Every bench holds the DAC's start-up detector at its settled level for the operating point, and the loop-gain benches hold CON and COFF at their idle levels too (failure notes 1.38 and 1.39). The mismatch, forced_reset, startup and dac_startup benches set the default trtol of 7 in place of the sign-off 1 (section 4.3). The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), and the loop-gain benches use Sparse. Every bench holds the DAC's start-up detector at its settled level for the operating point, and the loop-gain benches hold CON and COFF at their idle levels too (failure notes 1.38 and 1.39). The startup bench sets the default trtol of 7 in place of the sign-off 1 (section 4.3). The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
@@ -329,44 +329,40 @@ A single sample's figure is reproducible to about 0.35 % and no better. With a c
 
 ### 4.3 CPU time of the benches
 
-CI must also end within 2 hours on a machine of 2 cores. The benches and faults together are therefore held to 9000 CPU seconds, counted as in section 4.1, which keeps the whole run under 30 minutes on 8 cores and leaves about 1500 s for the APS readout. Eight benches and two faults were made cheaper without a change of circuit, row, corner or sample count. Each was run at typical on the extracted core unless the table names another corner, once at commit 263edba and once at the commit that changed it, by `signoff sim signoff/gulpix.toml BENCH --corner typical` (the mismatch bench with `--samples 6 -j 3`, seeds 1 to 6). The CPU seconds are the user and system time that /usr/bin/time -v gave for the whole command. Each run shared the 8 cores with up to two other runs of this work and up to five runs of other work. The runs are listed in the following table.
+CI must also end within 2 hours on a machine of 2 cores. The benches and faults together are therefore held to 9000 CPU seconds, counted as in section 4.1, which keeps the whole run under 30 minutes on 8 cores and leaves about 1500 s for the APS readout. Six benches and one fault were made cheaper without a change of circuit, row, corner or sample count. Each was run at typical on the extracted core unless the table names another corner, once at commit 263edba and once at the commit that changed it, by `signoff sim signoff/gulpix.toml BENCH --corner typical` (the mismatch bench with `--samples 6 -j 3`, seeds 1 to 6). The CPU seconds are the user and system time that /usr/bin/time -v gave for the whole command. Each run shared the 8 cores with up to two other runs of this work and up to five runs of other work. The runs are listed in the following table.
 
 | bench | change | commit | CPU s at 263edba | CPU s after | figures at 263edba | figures after |
 |---|---|---|---|---|---|---|
 | mismatch, samples 1 to 6 | each ramp a transient of its own from the operating point, stopped at its ON event | 51a4088 | 1129 | 634 | sigma 0.698 %, mean +20.323 % | sigma 0.673 %, mean +20.175 % |
-| mismatch, samples 1 to 6 | trtol 7 in place of 1 | 89d3334 | 1129 | 433 | sigma 0.698 %, mean +20.323 % | sigma 0.715 %, mean +20.170 % |
 | threshold | first bracket of 3.2 % about the design's thresholds, 5 trials a polarity, each trial stopped at its first event | d5780d2 | 726 | 362 | ON +20.256 %, OFF -20.158 % | ON +20.150 %, OFF -20.150 % |
 | model | the same search for the transistors' ON threshold | d5780d2 | 475 | 299 | transistors +20.256 %, model +19.768 %, error 0.488 % | +20.150 %, +19.768 %, 0.382 % |
 | leak | drift from a run of its own at reltol 1e-5, each trip from a run at reltol 1e-4 stopped at its event | da22e38 | 333 | 206 | -0.0411 mV/ms, ON trip -103.60 mV, OFF trip +126.34 mV, 0.397 Hz | -0.0412 mV/ms, -103.61 mV, +126.34 mV, 0.398 Hz |
 | latency | second reset at 300 us in place of 500 us, run stopped at the OFF edge | bcc37d0 | 186 | 123 | ON 13.014 us, OFF 28.019 us, offset -6.54 mV, width 26.21 us | 13.014 us, 28.018 us, -6.54 mV, 26.21 us |
-| forced_reset | trtol 7 in place of 1 | c677cd2 | 134 | 90 | reset 31.728 us, ON pulse 30.46 us, 0 wrong events | 31.728 us, 30.46 us, 0 |
 | startup | trtol 7 in place of 1 | c677cd2 | 90 | 68 | ready 155.47 us, 0 events | 155.49 us, 0 |
-| dac_startup | trtol 7 in place of 1 | c677cd2 | 82 | 62 | ready 309.35 us | 308.44 us |
-| fault short_reset_delay (forced_reset) | trtol 7 in place of 1 | c677cd2 | 195 | 132 | 2 wrong events, reset 2.873 us | 2 wrong events, 2.872 us |
 | fault power_up_sink (startup), at fast_hot | trtol 7 in place of 1 | c677cd2 | 102 | 71 | 1 event, ready 96.32 us | 1 event, 96.35 us |
 
-The leak, latency, forced_reset and startup figures moved by less than the resolution at which the rows and section 2.2 print them, the dac_startup figure by less than its maximum time step of 1 us, and the model's own fit did not move. Both faults were still caught. The faults ran with their patches applied to copies of the two commits, at the corner where CI catches them. A trtol of 7 changed neither the figures nor the time points of the channel bench, whose steps are held to 0.5 us for the co-simulation, nor the CPU time of the latency bench, so both keep the sign-off trtol. The threshold figure moved by 0.106 %, within the reproducibility of its trials. The mismatch samples moved by up to 0.50 %, two of them for a cause in the former bench, and the sigma of the six samples by +0.017 %. Both are explained below.
+The leak, latency and startup figures moved by less than the resolution at which the rows and section 2.2 print them, and the model's own fit did not move. The startup bench at trtol 7 also read 168.38 us at slow_cold and 140.39 us at fast_hot, within 0.1 us of section 2.1, and the fault was still caught. It ran with its patch applied to copies of the two commits, at fast_hot, where CI catches it. The forced_reset and dac_startup benches were tried at trtol 7 as well and keep 1. The first counted a wrong event at slow_cold (failure note 1.45), and the second read 367.69 us at slow_cold against 370.61 us at 1, three maximum steps apart. A trtol of 7 changed neither the figures nor the time points of the channel bench, whose steps are held to 0.5 us for the co-simulation, nor the CPU time of the latency bench, so both keep the sign-off trtol. The threshold figure moved by 0.106 %, within the reproducibility of its trials. The mismatch samples moved by up to 0.40 %, two of them for a cause in the former bench, and the sigma of the six samples by -0.025 %. Both are explained below.
 
 The threshold bench's trials are not monotonic within 0.1 % of the threshold. At typical, a step of +20.200 % fired at 347.4 us in the trial decks of both commits (hand runs of the decks that the two runs wrote), while in the run of 263edba a step of +20.207 % stayed quiet to the end of the window at 360 us and one of +20.305 % fired at 349.0 us. The former search tried +20.207 % and +20.305 % last, and the new one +20.100 % and +20.200 %, so each figure lies between a quiet and a firing trial of its own, 0.106 % apart. The OFF figure moved by 0.008 %.
 
 The per-sample ON figures of the mismatch bench are listed in the following table, with a run of the former bench whose maximum time step was cut from 2 to 1.8 us (a hand change of commit 263edba, same command).
 
-| sample | 263edba | 51a4088 | 89d3334 | 263edba, maximum step 1.8 us |
-|---|---|---|---|---|
-| 1 | +21.044 % | +21.076 % | +21.176 % | +20.761 % |
-| 2 | +20.056 % | +19.652 % | +19.555 % | +19.708 % |
-| 3 | +20.307 % | +20.239 % | +20.153 % | +20.424 % |
-| 4 | +21.224 % | +20.832 % | +20.790 % | +21.234 % |
-| 5 | +19.391 % | +19.362 % | +19.296 % | +19.047 % |
-| 6 | +19.918 % | +19.887 % | +20.052 % | +20.188 % |
-| sigma | 0.698 % | 0.673 % | 0.715 % | 0.775 % |
-| CPU s | 1129 | 634 | 433 | 1125 |
+| sample | 263edba | 51a4088 | 263edba, maximum step 1.8 us |
+|---|---|---|---|
+| 1 | +21.044 % | +21.076 % | +20.761 % |
+| 2 | +20.056 % | +19.652 % | +19.708 % |
+| 3 | +20.307 % | +20.239 % | +20.424 % |
+| 4 | +21.224 % | +20.832 % | +21.234 % |
+| 5 | +19.391 % | +19.362 % | +19.047 % |
+| 6 | +19.918 % | +19.887 % | +20.188 % |
+| sigma | 0.698 % | 0.673 % | 0.775 % |
+| CPU s | 1129 | 634 | 1125 |
 
-At 51a4088, samples 1, 3, 5 and 6 moved by less than 0.07 %. Samples 2 and 4 moved by -0.40 and -0.39 %, because their middle and fast ramps had followed a forced reset in the single run and read 0.095 % lower there (failure note 1.43). The slow ramp's contrast did not move in any sample. The new bench reads all three ramps under the same start, the one that every trial of the threshold bench has. The looser trtol of 89d3334 then moved the six samples by -0.10 to +0.17 %, inside the bench's own reproducibility. The nominal run at typical (`--samples 0`) of 51a4088 gave +19.876 % against +19.918 % of section 4.2.
+At 51a4088, samples 1, 3, 5 and 6 moved by less than 0.07 %. Samples 2 and 4 moved by -0.40 and -0.39 %, because their middle and fast ramps had followed a forced reset in the single run and read 0.095 % lower there (failure note 1.43). The slow ramp's contrast did not move in any sample. The new bench reads all three ramps under the same start, the one that every trial of the threshold bench has. The bench keeps the sign-off trtol of 1, because at 7 three of four samples at slow_cold stopped with a time step too small (failure note 1.45). The nominal run at typical (`--samples 0`) of 51a4088 gave +19.876 % against +19.918 % of section 4.2.
 
-The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` at 89d3334) gave a sigma of 0.929 %, a mean of +20.437 %, +17.938 % at the lowest (sample 23) and +22.592 % at the highest (sample 15), against 0.929 %, +20.564 %, +17.865 % and +22.481 % for the same samples in the CI run of section 2. That run took 2160 CPU seconds, 72 s a sample, with two other samples of it and up to five runs of other work on the 8 cores.
+The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` at e8ffae7, whose mismatch bench is that of 51a4088) gave a sigma of 0.909 %, a mean of +20.415 %, +17.925 % at the lowest (sample 23) and +22.423 % at the highest (sample 15), against 0.929 %, +20.564 %, +17.865 % and +22.481 % for the same samples in the CI run of section 2. That run took 3302 CPU seconds, 110 s a sample, with two other samples of it and up to five runs of other work on the 8 cores.
 
-Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 11 300 CPU seconds: mismatch 2340, threshold 1260, model 970, leak 520, latency 310, fault short_reset_delay 380, startup 240, forced_reset 220, dac_startup 210 and fault power_up_sink 200, with the other benches and faults unchanged at 4610. That is still about 2300 s over the budget. The largest items left are listed below.
+Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 12 700 CPU seconds: mismatch 3420, threshold 1260, model 970, leak 520, latency 310, startup 240 and fault power_up_sink 200, with the other benches and faults unchanged at 5780. That is still about 3700 s over the budget. The largest items left are listed below.
 
 - The dac bench (1584 s) still solves every code from scratch by gmin stepping, in about 400 Newton iterations and 0.9 s, because a DC sweep over the codes failed to converge at every code step (failure note 1.44). Ideal drivers in place of the level-up shifters and their buffers cut a sample from 57 to 33 s, but seed 1 then read an INL of 0.237 LSB against 0.103 LSB, probably because the mismatch draws follow the devices of the netlist, so the samples could not be compared.
 - The channel bench (1441 s) holds its time steps to 0.5 us for the co-simulation.
@@ -379,7 +375,7 @@ Every row of the specification and every row of the project's own is met at ever
 
 - the charge that a DAC code step puts on PD (16 to 46 aC in hand runs against a budget of 20 aC), a budget of the plan. The channel bench's searches still trip at the codes of the step thresholds at every corner.
 - the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.21 Hz against 1 Hz, section 2.2).
-- the time of the whole CI run, 2546 s on this machine against the aim of 30 minutes (section 4.1), and its CPU time, about 11 300 s with the cheaper benches of section 4.3 against a budget of 9000 s.
+- the time of the whole CI run, 2546 s on this machine against the aim of 30 minutes (section 4.1), and its CPU time, about 12 700 s with the cheaper benches of section 4.3 against a budget of 9000 s.
 - the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
 
 One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).

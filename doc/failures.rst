@@ -596,3 +596,43 @@ lengths, so the change waits for a new placement.
 A change that adds an instance ahead of the core, or redraws the core, deals
 every seed new numbers, so a sigma over 30 samples can move by its standard
 error of about 13 % (0.1 % here) with no change in the circuit.
+
+1.46 Mismatch ramps read under two start conditions
+---------------------------------------------------
+
+When each ramp of the mismatch bench became a run of its own from the
+operating point, samples 2 and 4 at typical moved by -0.40 and -0.39 % and
+the other four by less than 0.07 %. In those two samples the middle and fast
+ramps had read 0.095 % of contrast lower in the single run, where they
+followed a forced reset after the slow ramp's event, while the slow ramp had
+started from the operating point. A probe of sample 2 put VDIFF 0.23 mV lower
+just after such a release than after the first release from the operating
+point, and a hand run that gave the middle ramp a forced reset 60 us after a
+first release matched the single run within 0.01 % of contrast. The
+extrapolation weighs the three contrasts by about +5.4, -6.0 and +1.7, so it
+turned that difference into 0.4 %. Every ramp now starts from the operating
+point, as every trial of the threshold bench does (README section 4.2).
+
+1.47 A DC sweep could not step the DAC codes
+--------------------------------------------
+
+A DC sweep of the code, each point starting from the solution of the last,
+was meant to replace the gmin stepping that solves every code of the dac
+bench from scratch. Newton failed at every code step and ngspice fell back on
+gmin stepping at each point, also with an iteration limit of 500, with ideal
+drivers in place of the level-up shifters, and with each bit moved over six
+points of the sweep. The codes are still solved one at a time, about 400
+Newton iterations each.
+
+1.48 The default trtol failed two benches at slow_cold
+-----------------------------------------------------
+
+With the mismatch bench at the default trtol of 7, six samples at typical
+ran through in a third less time and moved by -0.10 to +0.17 %, but at
+slow_cold three of four samples stopped with a time step too small on VDDA,
+each at the ON event of the middle or fast ramp, as in note 1.13. The same
+four samples ran through at the sign-off trtol of 1. The forced_reset bench
+at trtol 7 kept its figures at typical and fast_hot, but at slow_cold it
+counted an ON event in the window of the step to code 24, where the CI run
+of section 2 of the README counted none at 1. Both benches keep the sign-off
+trtol.

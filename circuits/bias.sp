@@ -13,7 +13,7 @@ xmpr    IB_PR   IB_PR   VDDA VDDA sg13_hv_pmos w=1u   l=4u            $ 80 nA/sq
 xmsf    IB_SF   IB_SF   VSS  VSS  sg13_hv_nmos w=0.3u l=10u           $ moderate inversion, about 0.7 V
 
 * differencer sink reference, 20 nA
-xmdiff  IB_DIFF IB_DIFF VSS  VSS  sg13_hv_nmos w=2u   l=8u            $ 16 um2 for matching
+xmdiff  IB_DIFF IB_DIFF VSS  VSS  sg13_hv_nmos w=4u   l=16u           $ as the sink, 64 um2 for the ON spread (failure note 1.45)
 
 * reset loop reference, 5 nA
 * The line of its own takes the switched mirrors of the reset loop off
@@ -22,7 +22,7 @@ xmdiff  IB_DIFF IB_DIFF VSS  VSS  sg13_hv_nmos w=2u   l=8u            $ 16 um2 f
 xmrst   IB_RST  IB_RST  VSS  VSS  sg13_hv_nmos w=0.7u l=8u
 
 * comparator load references, 10 nA, copied 1:10
-xmon    IB_ON   IB_ON   VSS  VSS  sg13_hv_nmos w=0.4u l=25u   m=10    $ ten 10 um2 units, pin above 0.4 V
+xmon    IB_ON   IB_ON   VSS  VSS  sg13_hv_nmos w=0.8u l=50u   m=10    $ ten units as the ON load, 40 um2 for the ON spread (failure note 1.45)
 xmoff   IB_OFF  IB_OFF  VSS  VSS  sg13_hv_nmos w=0.4u l=25u   m=10    $ ten 10 um2 units, pin above 0.4 V
 
 * wire loads (estimates)

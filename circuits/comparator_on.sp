@@ -18,6 +18,6 @@ xmp8    S8   VDIFF  S7   VDDA sg13_hv_pmos w=0.75u l=1.5u
 xmp9    CON  VDIFF  S8   VDDA sg13_hv_pmos w=0.75u l=1.5u
 
 * load
-xmn     CON  VBN_ON VSS  VSS  sg13_hv_nmos w=0.4u  l=25u          $ 1 nA, one unit of the IB_ON diode
+xmn     CON  VBN_ON VSS  VSS  sg13_hv_nmos w=0.8u  l=50u          $ 1 nA, one IB_ON unit, 40 um2 for the ON spread (failure note 1.45)
 
 .ends gulpix_cmp_on

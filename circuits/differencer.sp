@@ -15,7 +15,7 @@ xc2     VC2  FG   cap_cmim w=2.3u l=2.3u m=2                    $ 17 fF, plus MD
 * MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the
 * kit scales the pFET threshold and its temperature drift with W and L.
 xmdp    VDIFF FG       VDDA VDDA sg13_hv_pmos w=0.75u l=1.5u m=24 $ 18/1.5 um, IC 0.02, gain near 600
-xmsk    VDIFF VBN_DIFF VSS  VSS  sg13_hv_nmos w=2u  l=8u          $ 16 um2 copy of the IB_DIFF diode
+xmsk    VDIFF VBN_DIFF VSS  VSS  sg13_hv_nmos w=4u  l=16u         $ copy of the IB_DIFF diode, 64 um2 for the ON spread (failure note 1.45)
 
 * reset switch
 * RST_B rises slowly, so the switch gives up most of its channel charge while

@@ -22,8 +22,8 @@ import gdstk
 SIZE = {
     "mfb": (0.5, 1), "min": (2, 1), "mcas": (10, 0.5), "mload": (1, 4),      # photoreceptor
     "msf": (5, 1), "msk_sf": (0.3, 10),                                     # follower
-    "unit": (0.75, 1.5), "msk_diff": (2, 8), "mrs": (0.3, 0.4),                        # differencer
-    "mn_on": (0.4, 25), "mn_off": (0.4, 25),                                # comparator loads
+    "unit": (0.75, 1.5), "msk_diff": (4, 16), "mrs": (0.3, 0.4),                       # differencer
+    "mn_on": (0.8, 50), "mn_off": (0.4, 25),                                # comparator loads
     "msp": (0.3, 0.45), "msd": (0.3, 0.45), "mdp_dac": (0.15, 0.45),        # DAC switch
     "mn1": (0.3, 0.45), "mp1": (0.6, 0.4), "mn2": (0.6, 0.45), "mp2": (1.2, 0.4),   # level-down
     # reset loop
@@ -1089,35 +1089,36 @@ def build():
     d.wire("M1", [(ux - 0.4, ytop - 0.7), (ux - 0.9, ytop - 0.7), (ux - 0.9, H - 0.6)])
     d.via(ux - 0.9, H - 0.6, "M1", "M2")
     # comparator loads and the differencer's current sink, sources to a tie column
+    # The 50 um ON load takes a column of its own. The OFF load and the sink keep the first column with
+    # their drains up, so VDIFF leaves above the VBN_DIFF line's top and crosses no bias line.
     nx = ux + uc["ln"] + 1.32
-    mnon = mos(d, nx, 11.0, *SIZE["mn_on"], "n", orient="E")
-    mnoff = mos(d, nx, mnon["box"][1][1] + 0.82, *SIZE["mn_off"], "n", orient="E")
+    mx = nx + SIZE["msk_diff"][0] + 1.0
+    mnoff = mos(d, nx, 12.1, *SIZE["mn_off"], "n", orient="E")
     mskd = mos(d, nx, mnoff["box"][1][1] + 0.82, *SIZE["msk_diff"], "n", orient="E")
-    tx = nx + 3.2
+    mnon = mos(d, mx, 11.0, *SIZE["mn_on"], "n", orient="E")
+    tx = mx + 1.9
     d.rect("Activ", tx, 2.0, tx + 0.3, 73.0)
     d.rect("pSD", tx - 0.03, 1.97, tx + 0.33, 73.03)
     tap_contacts(d, tx + 0.15, 2.0, 73.0)
     d.wire("M1", [(tx + 0.15, 2.2), (tx + 0.15, 0.6)])
     d.via(tx + 0.15, 0.6, "M1", "M2")
-    for m in (mskd, mnoff, mnon):
-        ys = m["sd"][1][1]
-        d.wire("M1", [(m["sd"][1][0], ys), (tx + 0.15, ys)])
-    d.wire("M1", [mskd["sd"][0], (xd, mskd["sd"][0][1])])                 # VDIFF
-    d.wire("M1", [mnoff["sd"][0], (xd, mnoff["sd"][0][1])])               # COFF
-    d.wire("M1", [uc["con"], (xd, mnon["sd"][0][1]), mnon["sd"][0]])     # CON
+    for source in (mskd["sd"][0], mnoff["sd"][0], mnon["sd"][1]):
+        d.wire("M1", [source, (tx + 0.15, source[1])])
+    drain = {"VDIFF": mskd["sd"][1], "COFF": mnoff["sd"][1], "CON": mnon["sd"][0]}
+    d.wire("M1", [drain["VDIFF"], (xd, drain["VDIFF"][1])])
+    d.wire("M1", [drain["COFF"], (xd, drain["COFF"][1])])
+    d.wire("M1", [uc["con"], (xd, drain["CON"][1]), drain["CON"]])
     bias = {}
-    for k, (name, m) in enumerate((("VBN_ON", mnon), ("VBN_OFF", mnoff), ("VBN_DIFF", mskd))):
-        x = nx + 1.4 + 0.6 * k
+    for name, m, x in (("VBN_OFF", mnoff, nx + 1.4), ("VBN_DIFF", mskd, nx + 2.0), ("VBN_ON", mnon, mx + 0.4)):
         d.via(*m["gate"], "M1", "M2")
         d.via(x, m["gate"][1], "M2", "M3")
         d.wire("M2", [m["gate"], (x, m["gate"][1])])
         d.wire("M3", [(x, m["gate"][1]), (x, 0.1)])
         bias[name] = x
-
     # ---- input stage beside the loads, reset loop beside it, shifters below ------
     # The stage takes CON and COFF at the load drains, so only its rail-to-rail
     # outputs run into the reset loop.
-    stage = {net: plan_stage(net, m["sd"][0][1]) for net, m in (("CON", mnon), ("COFF", mnoff))}
+    stage = {net: plan_stage(net, drain[net][1]) for net in ("CON", "COFF")}
     entries = {STAGE[net][1][-1]: max(y for dev in devices for other, y, _ in dev["pins"]
                                       if other == STAGE[net][1][-1]) for net, devices in stage.items()}
     xs = tx + 2.8                                                     # stage Activ edge, well clear of the tie
@@ -1128,11 +1129,11 @@ def build():
     cross = [(rx["VBN_RST"], 0.1, line["VBN_RST"])]
     d.wire("M3", [g, (g[0], line["RST_B"])])
     d.wire("M3", [(rx["VBN_RST"], line["VBN_RST"]), (rx["VBN_RST"], 0.1)])
-    for net, m in (("CON", mnon), ("COFF", mnoff)):
+    for net in ("CON", "COFF"):
         columns, strap, runs = draw_stage(d, net, stage[net], xs, line)
         out = STAGE[net][1][-1]
         reach[out] = [columns[out]]
-        (x, y) = m["sd"][0]
+        (x, y) = drain[net]
         d.via(x, y, "M1", "M2")
         d.rect("M2", x, y - 0.1, columns[net] + 0.145, y + 0.1)
         # nFET ties to the VSS tie column, n-wells to the VDDR rail on Metal4

@@ -79,6 +79,31 @@ def test_every_transistor_is_drawn():
     assert len(gates) == transistors("gulpix_core", subcircuits()) == 164
 
 
+
+def device_size(cell, name, cells):
+    for words in cells[cell]:
+        if words and words[0].lower() == name:
+            return tuple(float(re.search(rf"\b{key}=([\d.]+)u", " ".join(words))[1]) for key in ("w", "l"))
+    raise KeyError(f"{name} not in {cell}")
+
+
+def test_loads_and_sink_follow_their_schematics():
+    cells = subcircuits()
+    for key, cell in (("msk_diff", "gulpix_diff"), ("mn_on", "gulpix_cmp_on"), ("mn_off", "gulpix_cmp_off")):
+        name = "xmsk" if cell == "gulpix_diff" else "xmn"
+        assert SIZE[key] == device_size(cell, name, cells), key
+    drawing, _ = build()
+    gates = gdstk.boolean(shapes(drawing.cell, "Activ"), shapes(drawing.cell, "GatPoly"), "and")
+    for key in ("msk_diff", "mn_on"):
+        assert [size(gate) for gate in gates].count(SIZE[key]) == 1, key
+
+
+def test_bias_diodes_keep_the_geometry_of_their_copies():
+    cells = subcircuits()
+    for diode, cell, name in (("xmdiff", "gulpix_diff", "xmsk"), ("xmon", "gulpix_cmp_on", "xmn"),
+                              ("xmoff", "gulpix_cmp_off", "xmn")):
+        assert device_size("gulpix_bias", diode, cells) == device_size(cell, name, cells), diode
+
 def test_reset_loop_follows_its_schematic():
     drawn = {}
     for words in subcircuits()["gulpix_reset"]:

@@ -34,7 +34,7 @@ switching rail VDDR at the same voltage feeds the reset loop, the level-up
 shifters and the DAC. Every bias line carries static loads only, and the
 reset loop has a line of its own. The reset loop, with its power-on state,
 is drawn into the core with the rest of the in-pixel channel, so the drawn
-core (85.6 x 75.2 um) is the pixel's event channel and the DAC, the bias
+core (87.7 x 75.2 um) is the pixel's event channel and the DAC, the bias
 block and the level-up shifters are the periphery that an array shares.
 
 In test mode a 6-bit binary-weighted current-steering DAC with a 25 pA LSB

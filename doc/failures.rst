@@ -580,18 +580,23 @@ of 93cd90c and seed 14 as the highest of d7b6c8c, as measured. Seed 15 draws
 the sink and the mean of the stack 1.3 sigma high, and seed 23 the mean of
 the stack 3.3 sigma low and the load 1.7 sigma high.
 
-The circuit is unchanged. A sigma near 0.6 % needs four times the area in the
-differencer sink (4/16 um) and in the ON load (0.8/50 um), with the IB_DIFF
-diode and the IB_ON units at the same sizes so that each mirror keeps its
-geometry. A hand copy of the extracted netlist of 93cd90c with those four
-sizes keeps every draw on its device. It gave an ON sigma of 0.63 % over
-seeds 1 to 30 (mean +20.31 %, +18.59 % at seed 23 to +21.57 % at seed 15)
-and +19.85 % without mismatch, against 0.93 % and +19.92 % as built. The
-latency and forced_reset benches at typical on the same copy gave ON and OFF
-latencies of 13.20 and 28.08 us (13.01 and 28.02 us as built), a reset
-offset of -7.3 mV (-6.5 mV), the same reset widths of 26.2 and 31.7 us, and
-no wrong event. The comparator column of the core has no room for these
-lengths, so the change waits for a new placement.
+A sigma near 0.6 % needs four times the area in the differencer sink (4/16
+um) and in the ON load (0.8/50 um), with the IB_DIFF diode and the IB_ON
+units at the same sizes so that each mirror keeps its geometry. A hand copy
+of the extracted netlist of 93cd90c with those four sizes keeps every draw
+on its device. It gave an ON sigma of 0.63 % over seeds 1 to 30 (mean +20.31
+%, +18.59 % at seed 23 to +21.57 % at seed 15) and +19.85 % without
+mismatch, against 0.93 % and +19.92 % as built. The latency and forced_reset
+benches at typical on the same copy gave ON and OFF latencies of 13.20 and
+28.08 us (13.01 and 28.02 us as built), a reset offset of -7.3 mV (-6.5 mV),
+the same reset widths of 26.2 and 31.7 us, and no wrong event. Commit
+4a823a3 made that change in the schematics and in the drawn core, where the
+ON load has a column of its own (README section 2.3). On its extracted core,
+``signoff sim signoff/gulpix.toml mismatch --corner typical -j 3`` gave an
+ON sigma of 0.57 % over the 30 samples (mean +19.41 %, +18.08 % at sample 10
+to +20.53 % at sample 22), and the latency and forced_reset benches at
+typical gave ON and OFF latencies of 9.83 and 15.84 us, a reset offset of
+-8.3 mV, reset widths of 26.2 and 31.9 us and no wrong event.
 
 A change that adds an instance ahead of the core, or redraws the core, deals
 every seed new numbers, so a sigma over 30 samples can move by its standard

@@ -19,7 +19,7 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 ## 1 Design
 
-The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 4 to 9 mV below the reset level (section 2.2), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
+The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 5 to 12 mV below the reset level (section 2.3), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
 The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.5 to -20.2 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, so every ON or OFF pulse lasts one reset width, about 26 us, even when RESET arrives during it.
 
@@ -33,13 +33,13 @@ The blocks are listed in the following table. Each is one hand-written subcircui
 |---|---|---|
 | gulpix_pr | photoreceptor.sp | nFET feedback MFB, cascoded nFET input MIN (2/1 um, 20 nA), pFET load, Cm of 85 fF |
 | gulpix_sf | follower.sp | nFET follower at ten times the MFB current density, so VSF sits at PD |
-| gulpix_diff | differencer.sp | C1 46 and C2 2 units of 8.3 fF, MDP 24 units of 0.75/1.5 um, reset pFET 0.30/0.40 um |
-| gulpix_cmp_on | comparator_on.sp | 9 pFET units in series against a 1 nA load |
-| gulpix_cmp_off | comparator_off.sp | 16 pFET units in parallel against a 1 nA load |
+| gulpix_diff | differencer.sp | C1 46 and C2 2 units of 8.3 fF, MDP 24 units of 0.75/1.5 um, sink 4/16 um, reset pFET 0.30/0.40 um |
+| gulpix_cmp_on | comparator_on.sp | 9 pFET units in series against a 1 nA load of 0.8/50 um |
+| gulpix_cmp_off | comparator_off.sp | 16 pFET units in parallel against a 1 nA load of 0.4/25 um |
 | gulpix_reset | reset_loop.sp | two polarity latches cleared only by the timer, forced-reset latch, power-on latch, timer on 79 fF referred to VDDR, slew-limited release, all on VDDR and VBN_RST |
 | gulpix_dac | dac.sp | 63 units of 25 pA (0.75/33 um), unit gate line driven by a follower, saturated steering, DUMP replica, on VDDR |
 | gulpix_dac_switch | dac_switch.sp | OUT to PD on TEST, to DUMP otherwise, dummy on PD |
-| gulpix_bias | bias.sp | one diode per bias pin |
+| gulpix_bias | bias.sp | one diode per bias pin, the IB_DIFF diode as the sink (4/16 um), the IB_ON and IB_OFF diodes ten units of their loads |
 | gulpix_level_up | level_up.sp | VDDD inverter and cross-coupled VDDR shifter |
 | gulpix_level_down | level_down.sp | VDDD inverter pair |
 
@@ -153,15 +153,16 @@ A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a ri
 
 ### 2.3 Drawn core
 
-The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit d6fb569, the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Later commits change no circuit and no shape. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of section 2.
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Later commits change no circuit and no shape. The figures before that change come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of section 2.
 
-The core is 83.96 um wide and 75.2 um tall (6314 um2). It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, the comparator loads and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
+The core is 87.66 um wide and 75.2 um tall (6592 um2). It was 83.96 um wide (6314 um2) before the sink and the ON load were lengthened, which took 3.70 um for the ON load's own column and the sink's extra width. It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, two columns of comparator loads and the differencer's sink, and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
 - C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
 - The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right.
 - FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net. The reset switch has FG on its source side, drawn at the smallest diffusion the rules allow (0.10 um2, 1.28 um of perimeter), which sets the junction leakage into FG (section 2.2).
-- The reset loop's input stage is two stacks beside the comparator loads, each on VDDR with an n-well of its own, which a Metal4 strap ties to the VDDR rail. The ON inverter sits at the drain of the ON load and the OFF inverter pair at the drain of the OFF load, so CON and COFF run about 7 um on Metal2. Only the rail-to-rail outputs SET_ON_B and SET_OFF_B enter the reset loop, each on a Metal3 line of its own across the first lane into its channel. A VSS column on Metal2 over that lane's tie strap screens the channel from the stage (failure note 1.43).
-- The bias lines VBN_ON, VBN_OFF and VBN_DIFF run down to the bottom edge on Metal3 between the comparator loads and their tie column, in the order of their gates, so none crosses another and no switching net crosses them.
+- The OFF load (0.4/25 um) and the differencer's sink (4/16 um) stand in one column beside the pFET units, with their drains at the top on the units' COFF and VDIFF strips. The ON load (0.8/50 um) is one straight device in a column of its own beyond them, with its drain at the bottom beside the end of the ON stack. Its 50.7 um of Activ fits the tile's height, so it is not split into a series pair of 0.8/25 um devices, and it keeps the geometry of the IB_ON units.
+- The reset loop's input stage is two stacks beside the comparator loads, each on VDDR with an n-well of its own, which a Metal4 strap ties to the VDDR rail. The ON inverter sits at the height of the ON load's drain and the OFF inverter pair at that of the OFF load's drain, so CON runs about 6 um on Metal1 under the first column and 6 um on Metal2, and COFF about 11 um on Metal2. Only the rail-to-rail outputs SET_ON_B and SET_OFF_B enter the reset loop, each on a Metal3 line of its own across the first lane into its channel. A VSS column on Metal2 over that lane's tie strap screens the channel from the stage (failure note 1.43).
+- The bias lines VBN_OFF and VBN_DIFF run down to the bottom edge on Metal3 over the first column, and VBN_ON over the ON load, each from the middle of its own gate, so none crosses another and no switching net crosses them. VDIFF leaves the sink above the top of the VBN_DIFF line and crosses no bias line.
 - VBN_RST and the power-on node PON run on tracks of their own beside each lane, between grounded shields (VDDR for PON, so that it rises with the rail), and the reset loop's other long lines are ordered and shielded so that no two run side by side for long (failure note 1.42).
 - VDDA and VSS are Metal2 rails along the top and bottom edges, VDDR a Metal4 rail over the middle of the reset loop, and RESET_A a Metal4 line, each across the whole tile. VDDD, ON and OFF run up the right edge on Metal3. Every port is labelled on metal in the top cell, VFB and VC2 too, which the level above joins to VPR and VDIFF.
 
@@ -170,8 +171,8 @@ The checks of the core configuration are listed in the following table.
 | check | result |
 |---|---|
 | DRC, kit's KLayout decks (main and maximal) | no violation |
-| LVS, Magic and netgen | 131 devices (parallel units merged) and 28 ports match |
-| extraction | 659.5 fF of wiring capacitance (713.8 fF at 263edba) |
+| LVS, Magic and netgen | 159 devices and 28 ports match |
+| extraction | 667.6 fF of wiring capacitance (659.5 fF at d6fb569, 713.8 fF at 263edba) |
 | fault cm_via_missing (Cm's TopVia1 left out) | caught by LVS |
 
 The capacitances that Magic extracts on the sensitive nets are listed in the following table. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
@@ -180,19 +181,29 @@ The capacitances that Magic extracts on the sensitive nets are listed in the fol
 |---|---|---|---|
 | FG | 37.0 fF | VSF 15.6 fF (MIM perimeter), VDDA 4.7 fF | 59.1 fF |
 | VPR | 3.1 fF | PD 0.7 fF | 5.2 fF |
-| VDIFF | 1.1 fF | VDDA 5.4 fF (drain strip over the well) | 9.5 fF |
+| VDIFF | 1.0 fF | VDDA 5.4 fF (drain strip over the well), VBN_DIFF 0.43 fF (the sink's drain contacts beside its gate) | 9.5 fF |
 | PD | 3.9 fF | VPR 0.7 fF | 6.1 fF |
 | VSF | 14.3 fF | FG 15.6 fF | 31.9 fF |
 
-The capacitances of the comparator outputs and of the nets that moved with the input stage are listed in the following table, before and after the move.
+The capacitances of the comparator outputs and of the nets that moved with the input stage are listed in the following table, before the move (263edba), after it (d6fb569) and after the resize (4a823a3).
 
-| net | 263edba | d6fb569 | largest parts at d6fb569 |
+| net | 263edba | d6fb569 | 4a823a3 | largest parts at 4a823a3 |
+|---|---|---|---|---|
+| CON | 12.5 fF | 2.1 fF | 2.5 fF | VSS 1.63 fF, SET_ON_B 0.32 fF, VDDR 0.30 fF |
+| COFF | 15.9 fF | 3.3 fF | 3.6 fF | VSS 1.41 fF, VDDA 0.58 fF, VDIFF 0.52 fF, TRIP_OFF 0.39 fF |
+| SET_ON_B | 11.0 fF | 7.4 fF | 7.4 fF | CLEAR_B 1.77 fF, VSS 1.48 fF, HOLD_ON 1.43 fF |
+| SET_OFF_B | 14.0 fF | 11.9 fF | 11.6 fF | HOLD_OFF 2.79 fF, VSS 2.32 fF, TRIP_OFF 2.06 fF |
+| TRIP_OFF | 4.2 fF | 3.4 fF | 3.4 fF | SET_OFF_B 2.06 fF, VSS 0.64 fF, COFF 0.39 fF |
+
+CON and COFF gained 0.4 and 0.3 fF, almost all of it to VSS, over the 3.7 um of the new column. The wiring of the bias lines of the resized devices is listed in the following table.
+
+| net | d6fb569 | 4a823a3 | largest parts at 4a823a3 |
 |---|---|---|---|
-| CON | 12.5 fF | 2.1 fF | VSS 1.22 fF, SET_ON_B 0.32 fF, VDDR 0.30 fF |
-| COFF | 15.9 fF | 3.3 fF | VSS 1.30 fF, VDDA 0.59 fF, VDIFF 0.52 fF, TRIP_OFF 0.39 fF |
-| SET_ON_B | 11.0 fF | 7.4 fF | CLEAR_B 1.77 fF, VSS 1.50 fF, HOLD_ON 1.28 fF |
-| SET_OFF_B | 14.0 fF | 11.9 fF | HOLD_OFF 2.82 fF, VSS 2.25 fF, TRIP_OFF 2.06 fF |
-| TRIP_OFF | 4.2 fF | 3.4 fF | SET_OFF_B 2.06 fF, VSS 0.66 fF, COFF 0.39 fF |
+| VBN_ON | 8.4 fF | 14.7 fF | VSS 12.97 fF, VBN_DIFF 1.13 fF, COFF 0.15 fF, CON 0.12 fF |
+| VBN_OFF | 14.1 fF | 8.4 fF | VSS 4.88 fF, VBN_DIFF 2.72 fF, VDDA 0.39 fF, COFF 0.17 fF |
+| VBN_DIFF | 11.7 fF | 13.6 fF | VSS 8.72 fF, VBN_OFF 2.72 fF, VBN_ON 1.13 fF, VDIFF 0.43 fF |
+
+The longer gates put more of VBN_ON and VBN_DIFF on VSS. VBN_OFF and VBN_DIFF, which ran side by side on Metal3 for about 50 um, now share about 25 um, and RST_B, which reached VBN_DIFF with 0.18 fF near the top of the former load column, no longer reaches it.
 
 Of the 3.3 fF on COFF, the 1.1 fF to VDDA and VDIFF lies on the OFF pFET's own drain strip in the unit column, as it did before the reset loop was drawn. The largest coupling into CON or COFF from a switching net is that of its own inverter's output, and every other switching net gives them at most 0.03 fF.
 
@@ -200,7 +211,7 @@ The coupling from the reset loop and the digital lines to the sensitive nets is 
 
 | net | FG | VPR | VSF | VDIFF | PD |
 |---|---|---|---|---|---|
-| RST_B | 42.5 | 0 | 0 | 10.3 | 0 |
+| RST_B | 42.5 | 0 | 0 | 7.9 | 0 |
 | T | 0 | 4.2 | 0 | 0 | 137.5 |
 | T_B | 0 | 3.0 | 0 | 0 | 132.4 |
 | SET_ON_B | 0 | 0 | 0 | 0 | 0 |
@@ -209,17 +220,17 @@ The coupling from the reset loop and the digital lines to the sensitive nets is 
 
 RST_B reaches FG and VDIFF only at the reset switch itself, and T and T_B reach PD at the DAC switch. The OFF comparator's output COFF, an analog node, reaches VDIFF with 0.52 fF where the two run side by side at the pFET column, and CON reaches it with 0.02 fF.
 
-The coupling from the nets of the input stage to the reset loop's quiet lines and to the bias lines is listed in the following table, in aF.
+The coupling from the nets of the input stage to the reset loop's quiet lines and to the bias lines is listed in the following table, in aF, at 4a823a3 and, after a slash, at d6fb569.
 
 | net | VBN_RST | PON | VBN_ON | VBN_OFF | VBN_DIFF |
 |---|---|---|---|---|---|
-| SET_ON_B | 64.4 | 26.2 | 3.1 | 0 | 5.8 |
-| SET_OFF_B | 52.0 | 0 | 0 | 1.4 | 5.8 |
-| TRIP_OFF | 0 | 0 | 1.1 | 2.8 | 7.0 |
-| CON | 3.8 | 0 | 110.9 | 24.4 | 32.8 |
-| COFF | 0 | 0 | 129.6 | 106.8 | 36.9 |
+| SET_ON_B | 64.4 / 64.4 | 26.2 / 26.2 | 10.9 / 3.1 | 0 / 0 | 0 / 5.8 |
+| SET_OFF_B | 52.0 / 52.0 | 0 / 0 | 5.7 / 0 | 0 / 1.4 | 1.1 / 5.8 |
+| TRIP_OFF | 0 / 0 | 0 / 0 | 13.3 / 1.1 | 0 / 2.8 | 2.3 / 7.0 |
+| CON | 3.9 / 3.8 | 0 / 0 | 120.8 / 110.9 | 22.4 / 24.4 | 10.2 / 32.8 |
+| COFF | 0 / 0 | 0 / 0 | 151.4 / 129.6 | 174.3 / 106.8 | 144.1 / 36.9 |
 
-VBN_RST sees at most 0.13 fF from any switching net (RESET_A), as before the move. CON and COFF reach the bias lines of the comparator loads where their Metal2 crosses them, by at most 0.13 fF against 0.40 fF from COFF to VBN_ON before the move.
+VBN_RST sees at most 0.13 fF from any switching net (RESET_A), as before the move. The ON load's gate now spans the height of both stacks of the input stage, and their nets reach VBN_ON by up to 13 aF, where they reached VBN_DIFF by up to 7 aF at d6fb569. CON and COFF reach the bias lines of the comparator loads and the sink by at most 0.17 fF (COFF to VBN_OFF), against 0.13 fF at d6fb569 and 0.40 fF from COFF to VBN_ON before the move.
 
 The configuration's one row opens the photoreceptor loop at VFB on the extracted core (benches/core_loop.sp), at 10 nA where the margin is least. Its figures are listed in the following table.
 
@@ -227,37 +238,49 @@ The configuration's one row opens the photoreceptor loop at VFB on the extracted
 |---|---|---|---|---|
 | photoreceptor phase margin at 10 nA, extracted | at least 45 deg | 56.31 deg | 57.29 deg | 55.30 deg |
 
-The input stage moved together with a change of its sizes (failure note 1.44). Each inverter now trips early on its own edge, the ON inverter low for the rising CON and the OFF inverter high for the falling COFF, with half or less of its former gate area. The latency at 1 nA and the project's rows latency_on_short and latency_off_short are listed in the following table, beside the core before the move (CI run of section 2, commit 5486945) and the channel whose reset loop was still schematic (clean-clone CI run of ff6c6de).
+The input stage moved together with a change of its sizes (failure note 1.44). Each inverter now trips early on its own edge, the ON inverter low for the rising CON and the OFF inverter high for the falling COFF, with half or less of its former gate area. The latency at 1 nA and the project's rows latency_on_short and latency_off_short are listed in the following table at 4a823a3, beside the core before the resize (d6fb569), the core before the move (CI run of section 2, commit 5486945) and the channel whose reset loop was still schematic (clean-clone CI run of ff6c6de).
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| latency, +50 % step to ON | at most 11 us | 9.44 us | 9.24 us | 10.17 us |
-| latency, -50 % step to OFF | at most 18 us | 15.48 us | 14.52 us | 16.85 us |
+| latency, +50 % step to ON | at most 11 us | 9.83 us | 9.72 us | 10.48 us |
+| latency, -50 % step to OFF | at most 18 us | 15.84 us | 14.80 us | 17.31 us |
+| ON, before the resize (d6fb569) | | 9.44 us | 9.24 us | 10.17 us |
+| OFF, before the resize (d6fb569) | | 15.48 us | 14.52 us | 16.85 us |
 | ON, input stage in the lanes (5486945) | | 13.01 us | 12.55 us | 14.28 us |
 | OFF, input stage in the lanes (5486945) | | 28.02 us | 25.05 us | 31.80 us |
 | ON, reset loop schematic (ff6c6de) | | 9.30 us | 8.97 us | 10.19 us |
 | OFF, reset loop schematic (ff6c6de) | | 15.27 us | 13.83 us | 17.26 us |
 
-The benches of the rows that the move could disturb gave the figures listed in the following table, beside the CI run of section 2.
+The resize added 0.3 to 0.5 us to each latency, and OFF at fast_hot keeps 0.69 us to its limit.
 
-| row | bench and corner | d6fb569 | 5486945 |
-|---|---|---|---|
-| ON threshold at 1 nA | threshold, typical | +19.77 % | +20.26 % |
-| OFF threshold at 1 nA | threshold, typical | -19.77 % | -20.16 % |
-| wrong or missing events when a 100 ns RESET follows ON at code 48 | forced_reset, typical | 0 | 0 |
-| forced reset width after a 100 ns RESET | forced_reset, typical | 31.6 us | 31.7 us |
-| start-up from a 10 us supply ramp | startup, typical | 154.6 us | 155.5 us |
-| start-up from a 10 us supply ramp | startup, fast_hot | 140.1 us | 140.5 us |
-| events after RESET is released at the end of the ramp | startup, typical and fast_hot | 0 and 0 | 0 and 0 |
-| disturbance from a 100 mV, 1 ns VDDD step | disturbance, typical | 0.0058 % | 0.0019 % |
-| events from that step | disturbance, typical | 0 | 0 |
-| contrast referred to the input from a 10 mV, 1 ns VDDR step | supply, typical | 0.031 % | 0.031 % |
-| events from that step | supply, typical | 0 | 0 |
-| contrast per millivolt of a slow VDDA step | supply, typical | -4.18 %/mV | -4.18 %/mV |
-| reset offset at VDIFF | latency, typical | -6.6 mV | -6.5 mV |
-| reset width (event pulse) | latency, typical | 26.2 us | 26.2 us |
+The benches of the rows that the move or the resize could disturb gave the figures listed in the following table, beside the CI run of section 2. A blank cell is a bench that was not run at that commit.
 
-Both thresholds moved by about 0.4 % towards zero. The threshold bench counts a step only when the event comes within its window, and the heavier comparator outputs needed a larger overdrive to reach the inverter's trip in that time. Beside the thresholds, only the disturbance figure moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
+| row | bench and corner | 4a823a3 | d6fb569 | 5486945 |
+|---|---|---|---|---|
+| ON threshold at 1 nA | threshold, typical | +19.28 % | +19.77 % | +20.26 % |
+| OFF threshold at 1 nA | threshold, typical | -19.87 % | -19.77 % | -20.16 % |
+| wrong or missing events when a 100 ns RESET follows ON at code 48 | forced_reset, typical | 0 | 0 | 0 |
+| forced reset width after a 100 ns RESET | forced_reset, typical | 31.9 us | 31.6 us | 31.7 us |
+| start-up from a 10 us supply ramp | startup, typical | 154.9 us | 154.6 us | 155.5 us |
+| start-up from a 10 us supply ramp | startup, fast_hot | | 140.1 us | 140.5 us |
+| events after RESET is released at the end of the ramp | startup, typical | 0 | 0 | 0 |
+| events after RESET is released at the end of the ramp | startup, fast_hot | | 0 | 0 |
+| disturbance from a 100 mV, 1 ns VDDD step | disturbance, typical | | 0.0058 % | 0.0019 % |
+| events from that step | disturbance, typical | | 0 | 0 |
+| contrast referred to the input from a 10 mV, 1 ns VDDR step | supply, typical | | 0.031 % | 0.031 % |
+| events from that step | supply, typical | | 0 | 0 |
+| contrast per millivolt of a slow VDDA step | supply, typical | | -4.18 %/mV | -4.18 %/mV |
+| power, 1 nA, no events | power, typical | 249.8 nW | | 250.0 nW |
+| reset offset at VDIFF | latency, typical | -8.3 mV | -6.6 mV | -6.5 mV |
+| reset offset at VDIFF | latency, slow_cold | -5.0 mV | | -4.5 mV |
+| reset offset at VDIFF | latency, fast_hot | -11.5 mV | | -8.2 mV |
+| reset width (event pulse) | latency, typical | 26.2 us | 26.2 us | 26.2 us |
+| reset width (event pulse) | latency, slow_cold | 25.3 us | | 25.4 us |
+| reset width (event pulse) | latency, fast_hot | 27.5 us | | 27.5 us |
+
+At the move both thresholds moved by about 0.4 % towards zero. The threshold bench counts a step only when the event comes within its window, and the heavier comparator outputs needed a larger overdrive to reach the inverter's trip in that time. Beside the thresholds, only the disturbance figure moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
+
+The resize deepened the reset offset by 1.7 mV at typical and by 3.3 mV at fast_hot, so it now spreads by 6.6 mV over the corners (3.7 mV in section 2.2), and the ON threshold at typical fell by 0.49 %, because a deeper offset lowers the ON trip (section 1). The hand copy of failure note 1.45 had moved the offset the same way at typical (-7.3 against -6.5 mV). The cause was not separated, and the threshold bench was not run at slow_cold and fast_hot at 4a823a3.
 
 ### 2.4 Corners and mismatch
 
@@ -274,7 +297,7 @@ doc/corners.rst records the runs outside CI. Each block's shortest bench ran at 
 | OFF | slow_cold | 0.574 % | -19.502 % | -20.658 % (sample 27) | -18.480 % (sample 22) |
 | OFF | fast_hot | 0.467 % | -20.895 % | -22.066 % (sample 10) | -20.094 % (sample 22) |
 
-Every sample lies inside the limits of its row, and every mean at least 4.5 sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd90c and d7b6c8c) showed both typical figures to be draws of one spread of about 0.8 %. It is set by the differencer's sink, the ON comparator's load and pFET stack, MDP and the IB_DIFF diode, whose sensitivities are the same in both designs, and the reset loop, its bias line, the 1 pF and the holds of the mismatch bench moved no sample by more than 0.3 %. The capacitor therefore stays out. A sigma near 0.6 % needs four times the area in the differencer's sink and the ON load, with the IB_DIFF and IB_ON diodes at the same sizes, which gave 0.63 % over the same 30 seeds in a hand copy of the extracted netlist, but the drawn comparator column has no room for these devices yet.
+Every sample lies inside the limits of its row, and every mean at least 4.5 sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd90c and d7b6c8c) showed both typical figures to be draws of one spread of about 0.8 %. It is set by the differencer's sink, the ON comparator's load and pFET stack, MDP and the IB_DIFF diode, whose sensitivities are the same in both designs, and the reset loop, its bias line, the 1 pF and the holds of the mismatch bench moved no sample by more than 0.3 %. The capacitor therefore stays out. Four times the area in the differencer's sink and the ON load, with the IB_DIFF and IB_ON diodes at the same sizes, gave 0.63 % over the same 30 seeds in a hand copy of the extracted netlist. Commit 4a823a3 draws these sizes (section 2.3), and on its extracted core `signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` gave an ON sigma of 0.57 % over 30 samples at typical (mean +19.41 %, +18.08 % at sample 10 to +20.53 % at sample 22), 7.7 sigma inside the +15 % limit. The ON spread at slow_cold and fast_hot and the OFF spread were not run again for this design.
 
 ### 2.5 Model and sequencer
 

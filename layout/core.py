@@ -1115,6 +1115,7 @@ def build():
         d.wire("M2", [m["gate"], (x, m["gate"][1])])
         d.wire("M3", [(x, m["gate"][1]), (x, 0.1)])
         bias[name] = x
+
     # ---- input stage beside the loads, reset loop beside it, shifters below ------
     # The stage takes CON and COFF at the load drains, so only its rail-to-rail
     # outputs run into the reset loop.

@@ -7,6 +7,8 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typical
+JOBS    ?=
+SIMJOBS := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all ci test layout cosim plot curves signoff pending channel bench mismatch-corners mismatch-off crossings gmid logic flow lock clean
 .PHONY: model-fit model-records model-thresholds model-dac model-staircase
@@ -74,7 +76,7 @@ mismatch-corners: layout
 	@mkdir -p build
 	@for corner in slow_cold fast_hot; do \
 	    echo "mismatch at $$corner, log in build/mismatch_$$corner.log"; \
-	    signoff sim signoff/gulpix.toml mismatch --corner $$corner --out build/mismatch_$$corner \
+	    signoff sim signoff/gulpix.toml mismatch $(SIMJOBS) --corner $$corner --out build/mismatch_$$corner \
 	        > build/mismatch_$$corner.log 2>&1; \
 	    status=$$?; tail -n 4 build/mismatch_$$corner.log; \
 	    [ $$status -eq 0 ] || exit $$status; \
@@ -92,7 +94,7 @@ mismatch-off: layout
 	@mkdir -p build
 	@for corner in $(OFF_CORNERS); do \
 	    echo "OFF mismatch at $$corner, log in build/mismatch_off_$$corner.log"; \
-	    signoff sim benches/records.toml mismatch_off --corner $$corner --samples $(OFF_SAMPLES) \
+	    signoff sim benches/records.toml mismatch_off $(SIMJOBS) --corner $$corner --samples $(OFF_SAMPLES) \
 	        --out build/mismatch_off_$$corner > build/mismatch_off_$$corner.log 2>&1; \
 	    status=$$?; tail -n 2 build/mismatch_off_$$corner.log; \
 	    [ $$status -eq 0 ] || exit $$status; \
@@ -111,7 +113,7 @@ BLOCK_BENCHES := stability startup dac_startup disturbance latency forced_reset 
 
 crossings: layout cosim
 	@mkdir -p build
-	signoff sim benches/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 0 \
+	signoff sim benches/crossed.toml $(BLOCK_BENCHES) $(SIMJOBS) --corner $(CROSSED) --samples 0 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
 	    grep -E "^(row|[a-z_]+ [a-z_]+:)" build/crossings.log; exit $$status
 

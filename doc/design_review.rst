@@ -15,7 +15,9 @@ S2. The first landing was then reviewed from its netlists and from single
 bench runs, which added T1 to T8, and the repairs of that review added U1 to
 U4. The model, the sequencer and its flow added V1 to V6. The signed-off
 channel was then reviewed as an array would use it, from its netlists and the
-waveforms of a whole sign-off run, which added W1 to W7. The following table
+waveforms of a whole sign-off run, which added W1 to W7. The array-ready pixel,
+with its reset loop drawn, was read the same way and added X1 to X6. The
+following table
 gives each finding, its severity, the fix, and the bench or run that covers
 it. Figures quoted as covering a finding are printed by that bench in every
 sign-off run.
@@ -359,3 +361,66 @@ sign-off run.
      - The stability bench and the reports give the margin as that of the
        loop through C2 alone.
      - stability bench (differencer_stability)
+   * - X1
+     - The drawn reset loop put 12.5 fF on CON and 15.9 fF on COFF, mostly to
+       the shields of their long tracks, so the comparators' small overdrive
+       currents took longer to flip them. Latency at typical rose from 9.3 to
+       13.0 us (ON) and from 15.3 to 28.0 us (OFF).
+     - serious
+     - The reset loop's input stage sits at the drains of the comparator
+       loads on VDDR, in n-wells of its own, so CON and COFF carry about
+       2.5 and 3.6 fF. Only the rail-to-rail outputs SET_ON_B and SET_OFF_B
+       cross the tile. The input inverters trip early on their own edge with
+       smaller gates (failure notes 1.43 and 1.44).
+     - latency_on_short (at most 11 us) and latency_off_short (at most
+       18 us) at every corner, beside the locked latency rows
+   * - X2
+     - The ON sigma at typical rose from 0.60 to 0.93 % with no recorded
+       cause.
+     - moderate
+     - Fixed-seed runs found one spread of about 0.8 %, set by the
+       differencer's sink, the ON load, the pFET units and the IB_DIFF
+       diode; the two figures were draws of it on different netlists. The
+       sink and the IB_DIFF diode are now 4/16 um and the ON load and the
+       IB_ON units 0.8/50 um, which gave 0.57 % over 30 samples at typical
+       on the extracted core (failure note 1.45). No capacitor was added to
+       a shared bias line.
+     - on_mismatch (30 samples at typical); make mismatch-corners and make
+       mismatch-off outside CI
+   * - X3
+     - The benches and faults took about 17 900 CPU seconds, and a whole
+       run held to two cores took 8356 s, past a 2-hour CI limit.
+     - serious
+     - A budget of 9 000 CPU seconds for both configurations. The
+       threshold, model, mismatch, leak, latency, startup, stability and
+       other benches stop at their events or run fewer or shorter passes,
+       each shown at one corner to move its figures by less than their
+       resolution (README section 4.3), with no row, sample or corner
+       dropped.
+     - run times of the CI run (README section 4.1)
+   * - X4
+     - FG lies on the Metal5 bottom plates of the MIM array, which face the
+       substrate, so 37 fF of its 59 fF goes to VSS.
+     - note
+     - Kept as drawn. The gain rows and the thresholds hold with it. A
+       denser tile that puts the MIM over devices should put FG on the top
+       plates and VSF on the bottom plates.
+     - diff_gain, printed by the disturbance bench at every corner;
+       threshold rows
+   * - X5
+     - A millivolt on VDDA is about 4 % of contrast, because MDP and the
+       comparators are referred to VDDA while C1 holds FG to VSF.
+     - note
+     - Kept as a figure of the operating conditions in the datasheet. An
+       nFET differencer and comparators referred to VSS would remove most
+       of it, at the cost of the nFET's larger mismatch (7 against
+       4.5 mV um), and were not taken up.
+     - supply.vdda_pct_per_mv, printed at every corner
+   * - X6
+     - The layout script was turning into a router, with an exact search
+       over column orders that is exponential in the number of columns.
+     - note
+     - The input stage and the resized loads are drawn by explicit
+       placement, and CON and COFF left the channel planner, which did not
+       grow. The search still orders the middle columns of two channels.
+     - tests/test_layout.py

@@ -93,6 +93,40 @@ def worst_margin(paths):
     return min(loop_margin(path) for path in paths)
 
 
+def margin_pairs(words, environment):
+    """The FILES NAME pairs that this run must judge.
+
+    Pairs after "--at PARAMETER" belong to the runs that set the parameter
+    (SIGNOFF_PARAMETER in the environment), pairs after "--plain" to the runs
+    that do not, and pairs ahead of both to every run.
+    """
+    pairs, group, words = [], None, list(words)
+    while words:
+        word = words.pop(0)
+        if word == "--at":
+            if not words or words[0].startswith("--"):
+                raise MeasureError("--at needs a parameter name")
+            group = ("at", words.pop(0))
+        elif word == "--plain":
+            if group is None:
+                raise MeasureError("--plain must follow --at PARAMETER")
+            group = ("plain", group[1])
+        else:
+            if not words or words[0].startswith("--"):
+                raise MeasureError("margin takes pairs of FILE NAME")
+            pairs.append((group, word, words.pop(0)))
+    chosen = []
+    for group, files, name in pairs:
+        if group is not None:
+            is_set = f"SIGNOFF_{group[1].upper()}" in environment
+            if is_set != (group[0] == "at"):
+                continue
+        chosen.append((files, name))
+    if not chosen:
+        raise MeasureError("no loop-gain file for this run")
+    return chosen
+
+
 # ----------------------------------------------------------------------------
 # Events
 # ----------------------------------------------------------------------------
@@ -530,12 +564,10 @@ def startup_events(data_path, log_path):
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not arguments:
-        raise MeasureError("usage: measure.py margin FILE[,FILE ...] NAME [FILE[,FILE ...] NAME ...]")
+        raise MeasureError("usage: measure.py margin [--at PARAMETER] FILE[,FILE ...] NAME ... [--plain FILE[,FILE ...] NAME ...]")
     command, rest = arguments[0], arguments[1:]
     if command == "margin":
-        if not rest or len(rest) % 2:
-            raise MeasureError("margin takes pairs of FILE NAME")
-        for files, name in zip(rest[::2], rest[1::2]):
+        for files, name in margin_pairs(rest, os.environ):
             paths = [os.path.join(folder, path) for path in files.split(",")]
             print(f"{name} = {worst_margin(paths):.2f}")
     elif command == "channel":

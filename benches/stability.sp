@@ -30,8 +30,11 @@ irst    vdda   ib_rst 5n
 rrst    vdda   ib_rst 10g
 
 * photodiode
-.param iph=1n
-iph     pd  0   {iph}
+* Only the photoreceptor row sets iph, and it reads only its own loop. The
+* default of 0 marks the plain run, which holds 1 nA and opens the other two.
+.param iph=0
+.csparam photocurrent = {iph}
+iph     pd  0   {iph > 0 ? iph : 1n}
 cpd     pd  0   100f
 
 * core in normal mode, RESET low, so the reset loop rests with the switch open
@@ -80,33 +83,36 @@ cdump   dump_fb injdump 1
 vinjdump injdump 0 dc 0 ac 0
 
 .control
-* one loop at a time
-alter @vinjdiff[acmag] = 0
-ac dec 40 10 100meg
-let pr_loop = -v(vpr)/v(vfb)
-wrdata pr_loop.txt pr_loop
+if photocurrent > 0
+* photoreceptor loop alone in a run with a photocurrent
+  alter @vinjdiff[acmag] = 0
+  ac dec 40 10 100meg
+  let pr_loop = -v(vpr)/v(vfb)
+  wrdata pr_loop.txt pr_loop
+else
+* differencer and DUMP loops in the plain run, one at a time
+  alter @vinjpr[acmag] = 0
+  alter @vinjdiff[acmag] = 1
+  ac dec 40 1k 100meg
+  let diff_loop = -v(vdiff)/v(vc2)
+  wrdata diff_loop.txt diff_loop
 
-alter @vinjpr[acmag] = 0
-alter @vinjdiff[acmag] = 1
-ac dec 40 1k 100meg
-let diff_loop = -v(vdiff)/v(vc2)
-wrdata diff_loop.txt diff_loop
-
-alter @vinjdiff[acmag] = 0
-alter @vinjdump[acmag] = 1
-ac dec 40 1 100meg
-let dump_loop = -v(ramp)/v(dump_fb)
-wrdata dump_code0.txt dump_loop
+  alter @vinjdiff[acmag] = 0
+  alter @vinjdump[acmag] = 1
+  ac dec 40 1 100meg
+  let dump_loop = -v(ramp)/v(dump_fb)
+  wrdata dump_code0.txt dump_loop
 
 * every unit onto PD, only the keep-alive sink left on DUMP
-alterparam code = 63
-reset
-alter @vinjpr[acmag] = 0
-alter @vinjdiff[acmag] = 0
-alter @vinjdump[acmag] = 1
-ac dec 40 1 100meg
-let dump_loop = -v(ramp)/v(dump_fb)
-wrdata dump_code63.txt dump_loop
+  alterparam code = 63
+  reset
+  alter @vinjpr[acmag] = 0
+  alter @vinjdiff[acmag] = 0
+  alter @vinjdump[acmag] = 1
+  ac dec 40 1 100meg
+  let dump_loop = -v(ramp)/v(dump_fb)
+  wrdata dump_code63.txt dump_loop
+end
 .endc
 
 .end

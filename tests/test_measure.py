@@ -9,8 +9,8 @@ import shutil
 import numpy
 import pytest
 
-from benches.measure import (MeasureError, channel_errors, event_errors, first_step_down, main, phase_margin,
-                             read_columns, read_record, read_release, read_settings, read_windows, ready_time,
+from benches.measure import (MeasureError, channel_errors, event_errors, first_step_down, main, margin_pairs,
+                             phase_margin, read_columns, read_record, read_release, read_settings, read_windows, ready_time,
                              rising_edges, sequencer_errors, sequencer_windows, settle_time, startup_events,
                              steady_time, vpr_step, worst_margin)
 
@@ -108,6 +108,38 @@ def test_margin_command_prints_the_worst(tmp_path, monkeypatch, capsys):
     assert lines[0].startswith("dump_margin_deg = ")
     assert float(lines[0].split("=")[1]) == pytest.approx(exact_margin(1000, 10, 1e4), abs=0.5)
     assert float(lines[1].split("=")[1]) == pytest.approx(exact_margin(1000, 10, 2e4), abs=0.5)
+
+
+STABILITY = ["--at", "iph", "pr.txt", "pr_deg", "--plain", "diff.txt", "diff_deg", "code0.txt,code63.txt", "dump_deg"]
+
+
+def test_margin_pairs_follow_the_parameter():
+    assert margin_pairs(STABILITY, {"SIGNOFF_IPH": "1e-11"}) == [("pr.txt", "pr_deg")]
+    assert margin_pairs(STABILITY, {"SIGNOFF_VDDD": "1.2"}) == [("diff.txt", "diff_deg"),
+                                                               ("code0.txt,code63.txt", "dump_deg")]
+    assert margin_pairs(["a.txt", "a_deg"] + STABILITY, {}) == [("a.txt", "a_deg"), ("diff.txt", "diff_deg"),
+                                                              ("code0.txt,code63.txt", "dump_deg")]
+
+
+@pytest.mark.parametrize("words", [[], ["a.txt"], ["--at"], ["--at", "iph", "a.txt"], ["--plain", "a.txt", "a_deg"],
+                                   ["--at", "--plain", "a.txt", "a_deg"], ["--at", "iph", "a.txt", "a_deg"]])
+def test_margin_pairs_fail_without_a_pair_for_the_run(words):
+    with pytest.raises(MeasureError):
+        margin_pairs(words, {})
+
+
+def test_margin_command_judges_only_its_own_loops(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path / "pr.txt", 2e4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IPH", "1e-08")
+    main(["margin"] + STABILITY)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["pr_deg"]
+    assert float(lines[0].split("=")[1]) == pytest.approx(exact_margin(1000, 10, 2e4), abs=0.5)
+
+    monkeypatch.delenv("SIGNOFF_IPH")
+    with pytest.raises(MeasureError):
+        main(["margin"] + STABILITY)
 
 
 # ----------------------------------------------------------------------------

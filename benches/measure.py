@@ -564,7 +564,7 @@ def startup_events(data_path, log_path):
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not arguments:
-        raise MeasureError("usage: measure.py margin [--at PARAMETER] FILE[,FILE ...] NAME ... [--plain FILE[,FILE ...] NAME ...]")
+        raise MeasureError("usage: measure.py margin [--at PARAMETER] FILES NAME ... [--plain FILES NAME ...]")
     command, rest = arguments[0], arguments[1:]
     if command == "margin":
         for files, name in margin_pairs(rest, os.environ):

@@ -10,9 +10,9 @@ import numpy
 import pytest
 
 from benches.measure import (MeasureError, channel_errors, event_errors, first_step_down, main, margin_pairs,
-                             phase_margin, read_columns, read_record, read_release, read_settings, read_windows, ready_time,
-                             rising_edges, sequencer_errors, sequencer_windows, settle_time, startup_events,
-                             steady_time, vpr_step, worst_margin)
+                             phase_margin, read_columns, read_record, read_release, read_settings, read_windows,
+                             ready_time, rising_edges, sequencer_errors, sequencer_windows, settle_time,
+                             startup_events, steady_time, vpr_step, worst_margin)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

@@ -636,3 +636,24 @@ at trtol 7 kept its figures at typical and fast_hot, but at slow_cold it
 counted an ON event in the window of the step to code 24, where the CI run
 of section 2 of the README counted none at 1. Both benches keep the sign-off
 trtol.
+
+1.49 A Gray-order transient cost more than the DAC's operating points
+---------------------------------------------------------------------
+
+A transient that stepped the dac bench through the 64 codes in Gray order,
+40 us a code, read seed 1 at 70 C within 0.012 LSB of its operating points
+(the mean of the last 10 us of each code), but it took 163 CPU seconds
+against 62 s. Each code step cost about 250 time points in the first 100 ns,
+where the buffer and level shifter switch, which is 83 % of all points, and
+the run still took 122 s at a trtol of 7. Each operating point takes about
+450 Newton iterations of dynamic gmin stepping, two or three of whose steps
+fail near 1e-9 S. A DC sweep of one bit over 20 points, each from the last
+solution, converged at every point but the one where the bit switched,
+which fell back on gmin stepping from scratch. A pull of B and B_B towards
+their new levels around the switch gave four such fallbacks in 20 points. Ideal sources on B and B_B, with the shifters and buffers left in
+the netlist so that the mismatch draws stay, read the same currents in as
+many iterations (29 700 against 29 400 for the 65 operating points), so the
+level shifters are not what makes the operating point slow. A gmin factor of
+100 in place of 10 cut the iterations of seed 1 by 10 % and raised those of
+seed 2 by 15 %, and KLU saved about 3 %. The bench keeps one operating point
+a code.

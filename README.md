@@ -425,10 +425,27 @@ The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch -
 
 Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 12 700 CPU seconds: mismatch 3420, threshold 1260, model 970, leak 520, latency 310, startup 240 and fault power_up_sink 200, with the other benches and faults unchanged at 5780. That is still about 3700 s over the budget. The largest items left are listed below.
 
-- The dac bench (1584 s) still solves every code from scratch by gmin stepping, in about 400 Newton iterations and 0.9 s, because a DC sweep over the codes failed to converge at every code step (failure note 1.47). Ideal drivers in place of the level-up shifters and their buffers cut a sample from 57 to 33 s, but seed 1 then read an INL of 0.237 LSB against 0.103 LSB, probably because the mismatch draws follow the devices of the netlist, so the samples could not be compared.
+The stability bench now opens only the loops that the rows of a run read (commit f13569f). A run of the photoreceptor_stability row sets iph and opens the photoreceptor loop alone. The plain run keeps the deck's default iph of 0, which the deck reads as 1 nA, and opens the differencer and DUMP loops. Its post, `benches/measure.py margin --at iph ... --plain ...`, expects the loop files of one group or the other by whether signoff set SIGNOFF_IPH, so a run that lacks a file it should have written fails. The fault cm_too_small reruns the photoreceptor row alone, so each of its runs now opens one loop in place of four. The bench was run on the extracted core by `signoff sim signoff/gulpix.toml stability --corner CORNER -j 1`, once at commit 6545147 and once at f13569f. Each command ran two of its four runs at once, beside up to six simulations of other work on the 8 cores, and the run at typical of f13569f beside one other run of this work. The margins in degrees and the CPU seconds of the whole command are listed in the following table.
+
+| corner | commit | CPU s | photoreceptor, 10 pA | 1 nA | 10 nA | differencer | DUMP |
+|---|---|---|---|---|---|---|---|
+| typical | 6545147 | 123 | 90.05 | 82.67 | 56.25 | 112.34 | 56.18 |
+| typical | f13569f | 54 | 90.05 | 82.67 | 56.25 | 112.34 | 56.18 |
+| slow_cold | 6545147 | 176 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
+| slow_cold | f13569f | 71 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
+
+Every margin is unchanged to 0.01 deg, because each AC analysis solves its own operating point from scratch as before. With the patch of cm_too_small applied to a copy of f13569f, the same command at fast_hot missed photoreceptor_stability with 32.96 deg at 10 nA, as the CI run of section 2 did, in 42 CPU seconds for all four runs. In the runs at typical, a run with a photocurrent took 9 to 17 s against 30 to 60 s, so the bench would take about 160 s and the fault about 80 s in the CI run of section 4.1, against 358 and 310 s.
+
+The dac bench keeps one operating point a code, because no cheaper route gave the same currents in less time (failure note 1.49). Its three samples at typical and 70 C (`signoff sim signoff/gulpix.toml dac --corner typical --samples 3 -j 2` at 6545147, schematic, 193 CPU seconds) read INLs of 0.1032, 0.2487 and 0.2561 LSB, smallest steps of 0.8744, 0.5461 and 0.4905 LSB and DNLs of 0.1256, 0.4539 and 0.5095 LSB. The hand runs of failure note 1.49 used the deck of seed 1 that this command wrote.
+
+The forced_reset bench keeps its timeline. In its run at typical (`signoff sim signoff/gulpix.toml forced_reset --corner typical` at 6545147, extracted core, 126 CPU seconds, event_errors 0, forced reset 31.62 us, ON pulse 30.46 us), ngspice accepted 6776 time points and rejected 2298 (hand run of the deck that this command wrote, with rusage added, 142 CPU seconds). The stretches without an edge, held to the maximum step of 0.5 us, take about 560 of the accepted points. The release at 50 us, the code steps and the events take the rest, because each logic edge costs some hundreds of points at the sign-off trtol of 1. A timeline shortened by 150 us would therefore save about 5 %. With the patch of short_reset_delay applied to a copy of 6545147 (200 CPU seconds at typical), the wrong events came 47 us after the 2.8 us forced reset ended (OFF at 214.1 us) and 29 us after the OFF edge (ON at 353.9 us), so windows shortened by 50 us would hold them with little margin at corners that were not run.
+
+With the stability bench and its fault at about 240 s, the benches and faults of the CI run would take about 12 300 CPU seconds, still about 3300 s over the budget. The largest items left are listed below.
+
+- The dac bench (1584 s) solves every code from scratch by gmin stepping, about 450 Newton iterations and 0.9 s a code (failure notes 1.47 and 1.49). Ideal drivers in place of the level-up shifters and their buffers cut a sample from 57 to 33 s, but seed 1 then read an INL of 0.237 LSB against 0.103 LSB, because the mismatch draws follow the order of the devices in the netlist, so the samples could not be compared. With the shifters left in the netlist and B and B_B driven ideally, the currents agree and the time does not fall.
 - The channel bench (1441 s) holds its time steps to 0.5 us for the co-simulation.
 - The trials of the threshold and model benches keep the sign-off trtol, because a time step too small stopped such a trial at the default one (failure note 1.13).
-- The stability bench and its fault (668 s) compute the differencer and DUMP loops also in the runs at 10 pA and 10 nA, whose row reads only the photoreceptor loop. Leaving them out there would save about 290 s, but the post would then have to tell a run that may omit them from one that must not.
+- The forced_reset bench and its fault (889 s) spend their time on logic edges at the sign-off trtol, which the default trtol of 7 cannot replace there (failure note 1.48).
 
 ## 5 Open items
 

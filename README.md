@@ -425,16 +425,16 @@ The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch -
 
 Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 12 700 CPU seconds: mismatch 3420, threshold 1260, model 970, leak 520, latency 310, startup 240 and fault power_up_sink 200, with the other benches and faults unchanged at 5780. That is still about 3700 s over the budget. The largest items left are listed below.
 
-The stability bench now opens only the loops that the rows of a run read (commit f13569f). A run of the photoreceptor_stability row sets iph and opens the photoreceptor loop alone. The plain run keeps the deck's default iph of 0, which the deck reads as 1 nA, and opens the differencer and DUMP loops. Its post, `benches/measure.py margin --at iph ... --plain ...`, expects the loop files of one group or the other by whether signoff set SIGNOFF_IPH, so a run that lacks a file it should have written fails. The fault cm_too_small reruns the photoreceptor row alone, so each of its runs now opens one loop in place of four. The bench was run on the extracted core by `signoff sim signoff/gulpix.toml stability --corner CORNER -j 1`, once at commit 6545147 and once at f13569f. Each command ran two of its four runs at once, beside up to six simulations of other work on the 8 cores, and the run at typical of f13569f beside one other run of this work. The margins in degrees and the CPU seconds of the whole command are listed in the following table.
+The stability bench now opens only the loops that the rows of a run read (commit f13569f). A run of the photoreceptor_stability row sets iph and opens the photoreceptor loop alone. The plain run keeps the deck's default iph of 0, which the deck reads as 1 nA, and opens the differencer and DUMP loops. Its post, `benches/measure.py margin --at iph ... --plain ...`, expects the loop files of one group or the other by whether signoff set SIGNOFF_IPH, so a run that lacks a file it should have written fails. The fault cm_too_small reruns the photoreceptor row alone, so each of its runs now opens one loop in place of four. The bench was run on the extracted core by `signoff sim signoff/gulpix.toml stability --corner CORNER -j 1`, once at commit 6545147 and once with the new bench (f13569f at typical, e0e5b2f at slow_cold, which changed only a usage message). Each command ran two of its four runs at once, beside up to six simulations of other work on the 8 cores, and the run at typical of f13569f beside one other run of this work. The margins in degrees and the CPU seconds of the whole command are listed in the following table.
 
 | corner | commit | CPU s | photoreceptor, 10 pA | 1 nA | 10 nA | differencer | DUMP |
 |---|---|---|---|---|---|---|---|
 | typical | 6545147 | 123 | 90.05 | 82.67 | 56.25 | 112.34 | 56.18 |
 | typical | f13569f | 54 | 90.05 | 82.67 | 56.25 | 112.34 | 56.18 |
 | slow_cold | 6545147 | 176 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
-| slow_cold | f13569f | 71 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
+| slow_cold | e0e5b2f | 71 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
 
-Every margin is unchanged to 0.01 deg, because each AC analysis solves its own operating point from scratch as before. With the patch of cm_too_small applied to a copy of f13569f, the same command at fast_hot missed photoreceptor_stability with 32.96 deg at 10 nA, as the CI run of section 2 did, in 42 CPU seconds for all four runs. In the runs at typical, a run with a photocurrent took 9 to 17 s against 30 to 60 s, so the bench would take about 160 s and the fault about 80 s in the CI run of section 4.1, against 358 and 310 s.
+Every margin is unchanged to 0.01 deg, because each AC analysis solves its own operating point from scratch as before. With the patch of cm_too_small applied to a copy of e0e5b2f, the same command at fast_hot missed photoreceptor_stability with 32.96 deg at 10 nA, as the CI run of section 2 did, in 42 CPU seconds for all four runs. In the runs at typical, a run with a photocurrent took 9 to 17 s against 30 to 60 s, so the bench would take about 160 s and the fault about 80 s in the CI run of section 4.1, against 358 and 310 s.
 
 The dac bench keeps one operating point a code, because no cheaper route gave the same currents in less time (failure note 1.49). Its three samples at typical and 70 C (`signoff sim signoff/gulpix.toml dac --corner typical --samples 3 -j 2` at 6545147, schematic, 193 CPU seconds) read INLs of 0.1032, 0.2487 and 0.2561 LSB, smallest steps of 0.8744, 0.5461 and 0.4905 LSB and DNLs of 0.1256, 0.4539 and 0.5095 LSB. The hand runs of failure note 1.49 used the deck of seed 1 that this command wrote.
 

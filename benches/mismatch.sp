@@ -54,6 +54,7 @@ coff    off 0 5f
 .csparam end2    = {ramp + ln(1.43/1.1)/2000}
 .csparam end3    = {ramp + ln(1.48/1.1)/4000}
 .csparam half    = {0.5*vddd}
+.csparam settled = {step + 1u}
 
 .control
 save v(light) v(on) v(off) v(vddd)
@@ -62,27 +63,46 @@ set wr_singlescale
 * ramps for the post: name, rate, release, ramp start, ramp end, data
 * Each run sets its breakpoints afresh and stops at its first event. The
 * sample keeps its mismatch over the three runs.
+* The hold, the release and the light step run at the default trtol of 7,
+* which halves their time points, and the run resumes at the sign-off trtol
+* of 1 once the light has stepped, because the time step at the ON event
+* failed at slow_cold with 7.
+option trtol=7
+stop when time > $&settled
+tran 0.5u $&end1 0 2u
+option trtol=1
+delete all
 stop when v(on) > $&half
 stop when v(off) > $&half
-tran 0.5u $&end1 0 2u
+resume
 wrdata mismatch_slow.txt v(light) v(on) v(off) v(vddd)
 echo "ramp: slow 1000 $&release $&ramp $&end1 mismatch_slow.txt"
 
 alterparam rate = 2000
 reset
 delete all
+option trtol=7
+stop when time > $&settled
+tran 0.5u $&end2 0 2u
+option trtol=1
+delete all
 stop when v(on) > $&half
 stop when v(off) > $&half
-tran 0.5u $&end2 0 2u
+resume
 wrdata mismatch_middle.txt v(light) v(on) v(off) v(vddd)
 echo "ramp: middle 2000 $&release $&ramp $&end2 mismatch_middle.txt"
 
 alterparam rate = 4000
 reset
 delete all
+option trtol=7
+stop when time > $&settled
+tran 0.5u $&end3 0 2u
+option trtol=1
+delete all
 stop when v(on) > $&half
 stop when v(off) > $&half
-tran 0.5u $&end3 0 2u
+resume
 wrdata mismatch_fast.txt v(light) v(on) v(off) v(vddd)
 echo "ramp: fast 4000 $&release $&ramp $&end3 mismatch_fast.txt"
 .endc

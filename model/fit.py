@@ -38,6 +38,11 @@ LEVELS = (1.0, 1.1, 1.1 * 1.14, 1.1 * 1.14 * 1.5)
 EDGE = 1e-6
 SAMPLE = 0.1e-6
 
+# The run stops just after the ON pulse, which is high at PULSE_HIGH at every
+# corner, so no time point is spent on the release that follows it.
+PULSE_HIGH = LARGE_STEP + 20e-6
+TAIL = 0.5e-6
+
 # The switch counts as open once VDIFF and FG part by this much.
 OPEN_SPLIT = 1e-3
 
@@ -378,9 +383,25 @@ def channel_deck(header, netlist):
     points = " ".join(f"{moment:.6g} {level:.6f}" for moment, level in light)
     return f"""gulpix model fit: whole channel through reset, release, a small step and an event
 {channel_bench(header, netlist, points)}
+.csparam half = {{0.5*vddd}}
 .control
 save v(reset) v(xdut.vsf) v(xdut.fg) v(xdut.vdiff) v(on) v(off) v(vddd)
+
+* end of the ON pulse
+* The first stop comes at the first time point past the falling edge. The
+* run goes on for a few samples more, so the sample grid holds the edge.
+stop when time > {PULSE_HIGH:g} when v(on) < $&half
 tran {SAMPLE:g} {CHANNEL_END:g}
+let tail = time[length(time) - 1] + {TAIL:g}
+delete all
+stop when time > $&tail
+resume
+
+* linearize fills its grid up to the analysis end with zeros, so the run's
+* own end is printed for the fit, which drops that padding.
+let run_end = time[length(time) - 1]
+print run_end
+unlet tail run_end
 linearize
 set wr_singlescale
 wrdata channel.txt v(reset) v(xdut.vsf) v(xdut.fg) v(xdut.vdiff) v(on) v(off) v(vddd)
@@ -479,10 +500,15 @@ def fit_dac(log):
     return weights
 
 
-def fit_channel(folder):
+def fit_channel(folder, end):
+    """Parameters of the channel run, whose sample grid is read up to one
+    sample short of `end`, the last time point of the run."""
     data = read_table(os.path.join(folder, "channel.txt"), 8)
+    data = data[data[:, 0] <= end - SAMPLE]
     time, reset, vsf, fg, vdiff, on, off, vddd = data.T
     half = 0.5 * float(numpy.median(vddd))
+    if numpy.any(vddd < half):
+        raise FitError("the logic rail drops out in the channel run")
 
     # events: none before the large step, then exactly one ON pulse
     if crossings(time, off, half):
@@ -531,8 +557,8 @@ def fit(folder, header, netlist, report=None):
     parameters.update(photoreceptor)
     report("fit: photoreceptor and follower done")
 
-    run_deck(folder, "fit_channel", channel_deck(header, netlist))
-    parameters.update(fit_channel(folder))
+    log = run_deck(folder, "fit_channel", channel_deck(header, netlist))
+    parameters.update(fit_channel(folder, read_values(log, ["run_end"])["run_end"]))
     report("fit: channel done")
 
     run_deck(folder, "fit_comparators", comparator_deck(header, netlist, levels["diode_level"]))

@@ -209,6 +209,86 @@ def channel_case(on_pulses=((330e-6, 352.2e-6),), off_pulses=()):
     return numpy.vstack([time, reset, 0.5 * flat, 1.31 * flat, 1.31 * flat, on, off, 1.2 * flat]).T
 
 
+def channel_run(end=fit.CHANNEL_END, fall=352.2e-6):
+    """A channel run with known parameters: coupling 0.71 and 1.08 us under
+    reset, a release that opens the switch 1.355 us after RESET falls and
+    leaves VDIFF 6.7 mV low, a gain of -19.9 with 4.3 us, and one ON pulse
+    from 330 us to `fall`."""
+    time = numpy.arange(0, end, fit.SAMPLE)
+    fine = 10e-9
+    opening = fit.RELEASE + 1.35e-6
+    vsf, fg, vdiff = (numpy.empty_like(time) for _ in range(3))
+    follower, output, stored = 0.505, 1.3116, None
+    for index, moment in enumerate(time):
+        vsf[index], vdiff[index] = follower, output
+        fg[index] = output if moment < opening else output - 0.02
+        for _ in range(10):
+            target = 0.505 + 0.026 * sum(math.log(ratio) for step, ratio in
+                                         ((fit.LIGHT_STEP, 1.1), (fit.SMALL_STEP, 1.14), (fit.LARGE_STEP, 1.5))
+                                         if moment >= step)
+            change = fine / 2e-6 * (target - follower)
+            follower += change
+            if moment < opening:
+                output += 0.71 * change - fine / 1.08e-6 * (output - 1.3116)
+            else:
+                if stored is None:
+                    stored, output = follower, 1.3116 - 6.7e-3
+                output += fine / 4.3e-6 * (1.3049 - 19.9 * (follower - stored) - output)
+            moment += fine
+    reset = numpy.where(time < fit.RELEASE, 1.2, 0.0)
+    on = numpy.where((time >= 330e-6) & (time < fall), 1.2, 0.0)
+    flat = numpy.ones_like(time)
+    return numpy.vstack([time, reset, vsf, fg, vdiff, on, 0 * flat, 1.2 * flat]).T
+
+
+def test_channel_run_gives_its_parameters(tmp_path):
+    numpy.savetxt(tmp_path / "channel.txt", channel_run())
+    found = fit.fit_channel(str(tmp_path), fit.CHANNEL_END)
+    assert found["DIFF_GAIN"] == pytest.approx(-19.9, rel=0.01)
+    assert found["DIFF_TAU"] == pytest.approx(4.3e-6, rel=0.02)
+    assert found["RESET_COUPLING"] == pytest.approx(0.71, rel=0.02)
+    assert found["RESET_TAU"] == pytest.approx(1.08e-6, rel=0.05)
+    assert found["RESET_LEVEL"] == pytest.approx(1.3116, abs=1e-4)
+    assert found["RESET_OFFSET"] == pytest.approx(-6.7e-3, abs=1e-4)
+    assert found["RESET_WIDTH"] == pytest.approx(22.2e-6, abs=0.1e-6)
+    assert found["RELEASE_DELAY"] == pytest.approx(1.355e-6, abs=0.1e-6)
+
+
+def padded(run, end):
+    """The run as linearize leaves it when the simulation stopped at `end`."""
+    run = run.copy()
+    run[run[:, 0] > end, 1:] = 0.0
+    return run
+
+
+def test_channel_run_stopped_after_the_pulse_gives_the_same_parameters(tmp_path):
+    numpy.savetxt(tmp_path / "channel.txt", channel_run())
+    whole = fit.fit_channel(str(tmp_path), fit.CHANNEL_END)
+    end = 352.2e-6 + fit.TAIL + 0.037e-6
+    numpy.savetxt(tmp_path / "channel.txt", padded(channel_run(), end))
+    assert fit.fit_channel(str(tmp_path), end) == whole
+
+
+def test_channel_run_read_into_its_padding_fails(tmp_path):
+    end = 352.2e-6 + fit.TAIL + 0.037e-6
+    numpy.savetxt(tmp_path / "channel.txt", padded(channel_run(), end))
+    with pytest.raises(FitError):
+        fit.fit_channel(str(tmp_path), fit.CHANNEL_END)
+
+
+def test_channel_run_stopped_inside_the_pulse_fails(tmp_path):
+    numpy.savetxt(tmp_path / "channel.txt", padded(channel_run(), 351e-6))
+    with pytest.raises(FitError):
+        fit.fit_channel(str(tmp_path), 351e-6)
+
+
+def test_channel_deck_stops_after_the_pulse():
+    deck = fit.channel_deck("header.spice", "netlist.spice")
+    assert fit.LARGE_STEP < fit.PULSE_HIGH < fit.CHANNEL_END
+    assert f"stop when time > {fit.PULSE_HIGH:g} when v(on) < $&half" in deck
+    assert deck.index("\nresume\n") < deck.index("\nprint run_end\n") < deck.index("\nlinearize\n")
+
+
 @pytest.mark.parametrize("pulses", [
     {"on_pulses": ()},
     {"on_pulses": ((330e-6, 352e-6), (370e-6, 392e-6))},
@@ -218,7 +298,7 @@ def channel_case(on_pulses=((330e-6, 352.2e-6),), off_pulses=()):
 def test_channel_run_with_wrong_events_fails(tmp_path, pulses):
     numpy.savetxt(tmp_path / "channel.txt", channel_case(**pulses))
     with pytest.raises(FitError):
-        fit.fit_channel(str(tmp_path))
+        fit.fit_channel(str(tmp_path), fit.CHANNEL_END)
 
 
 # ----------------------------------------------------------------------------

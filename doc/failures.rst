@@ -636,3 +636,29 @@ at trtol 7 kept its figures at typical and fast_hot, but at slow_cold it
 counted an ON event in the window of the step to code 24, where the CI run
 of section 2 of the README counted none at 1. Both benches keep the sign-off
 trtol.
+
+1.52 A snapshot of the release could not be loaded
+--------------------------------------------------
+
+The three ramps of a mismatch sample repeat the same 51 us of hold, RESET
+edge, release and light step, which take about 1100 of the 1460 time points
+of each ramp at typical. ngspice's snsave wrote the state at the end of the
+light step, but snload of that snapshot stopped with a segmentation fault
+whenever the deck set KLU, also for a single inverter, and ran only with
+Sparse, which the whole-channel transients do not use (note 1.30). A stop
+and resume within one run also moved the slow ramp's event by 37 ns, from
+rounding alone. Each ramp still runs its own release, and the hold, release
+and light step now run at the default trtol of 7 (README section 4.3).
+
+1.53 linearize padded a stopped run with zeros
+----------------------------------------------
+
+When the fit's channel run was made to stop just after the ON pulse,
+ngspice's linearize still filled its sample grid up to the analysis end of
+400 us, with zeros after the stop. The fit reads nothing there, so no
+parameter moved, but channel.txt held 473 rows of false data. Writing the
+run at its own time points and putting it on the grid in model/fit.py moved
+diff_tau_us from 4.3194 to 4.3195 and reset_offset_mv from -6.7357 to
+-6.7358, because wrdata keeps ten digits, so the grid stays ngspice's. The
+deck now prints the run's last time point, and the fit reads the grid up to
+one sample short of it.

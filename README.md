@@ -430,6 +430,47 @@ Scaled by the ratios of the table, the benches and faults of the CI run of secti
 - The trials of the threshold and model benches keep the sign-off trtol, because a time step too small stopped such a trial at the default one (failure note 1.13).
 - The stability bench and its fault (668 s) compute the differencer and DUMP loops also in the runs at 10 pA and 10 nA, whose row reads only the photoreceptor loop. Leaving them out there would save about 290 s, but the post would then have to tell a run that may omit them from one that must not.
 
+The channel and mismatch benches and the fit of the model and sequence benches were then made cheaper as well, again without a change of circuit, row, corner or sample count. Each was run once at commit 6545147, from a clean copy of that commit, and once at the commit that changed it, by `signoff sim signoff/gulpix.toml BENCH --corner NAME` on the extracted core (the mismatch bench with `--samples 6 -j 1`, seeds 1 to 6). The CPU seconds are the user and system time that /usr/bin/time -v gave for the whole command. Each run shared the 8 cores with at most one other run of this work and up to six runs of other work, and two runs of the sequence bench at 6545147 took 126 and 143 s, so the CPU seconds compare to about 10 % and the time points exactly. The runs are listed in the following table.
+
+| bench | change | corner | commit | CPU s at 6545147 | CPU s after | figures at 6545147 | figures after |
+|---|---|---|---|---|---|---|---|
+| channel | maximum step 2 us, co-simulation output delay 2.5 us | typical | 6c3e125 | 424 | 389 | 0 errors, ON 48, OFF 31, VPR -0.8144 and -0.8797 mV, 22 856 time points | 0, 48, 31, -0.8145 and -0.8798 mV, 19 112 |
+| channel | the same | slow_cold | 6c3e125 | 415 | 384 | 0, 49, 32, -0.7371 and -0.9022 mV, 22 842 | 0, 49, 32, -0.7371 and -0.9025 mV, 19 017 |
+| channel | the same | fast_hot | 6c3e125 | 403 | 395 | 0, 49, 31, -0.9448 and -0.9464 mV, 22 603 | 0, 49, 31, -0.9447 and -0.9467 mV, 18 752 |
+| mismatch, samples 1 to 6 | hold, release and light step at trtol 7, ramp at 1 | typical | 6aa3eb3 | 635 | 450 | sigma 0.949 %, mean +19.372 %, 4298 to 4402 time points a sample | 0.921 %, +19.386 %, 2402 to 2447 |
+| mismatch, samples 1 to 6 | the same | slow_cold | 6aa3eb3 | 666 | 489 | 0.790 %, +19.707 %, 4248 to 4436 | 0.863 %, +19.649 %, 2370 to 2500 |
+| sequence | the fit's channel run stops 0.5 us after the ON pulse | typical | 2091d76 | 143 | 132 | ON code 48, OFF code 32, error 0.920 %, 27 fitted figures | every figure the same to its last digit, parameter files identical |
+| model | the same | typical | 2091d76 | 339 | 318 | model +19.670 %, transistors +19.750 %, error 0.080 %, 27 fitted figures | the same to their last digits, parameter files identical |
+
+The VPR figures are the settled step and the largest swing at the step from code 40 to 39. The two sequence runs ran beside each other, and the two model runs one after the other, each with its fit beside its transistor search.
+
+The channel run at typical shows what sets its step. Of its 22 856 time points at 6545147, 12 004 are shorter than 1 ns and together span 0.9 us. They lie in the digital edges of the bench's drivers, the kit buffers and the level-up shifters: every code step costs 240 to 340 time points within about 30 ns, and every RESET edge or event, with the reset release that follows it, about 500 to 1500. Another 5309 were held to the maximum step of 0.5 us in the quiet parts of the dwells and of the light steps. The sequencer's clock adds no time point. With the maximum step at 2 us the quiet parts take a quarter as many points, which removed 16 to 17 % of the time points but only 2 to 8 % of the CPU time, because a quiet point takes one or two Newton iterations and a point in an edge more. The d_cosim output delay must stay above the maximum step (failure note 1.35), so the codes now reach the channel 2.52 us after the sequencer's clock edge, and the deck's record latency follows. The edges stay, because they are those of the bench's drivers and the VPR swing of a code step is read from them.
+
+The recorded codes lie close to their thresholds. At typical the ON event at code 48 came 76 us after the code reached the channel at 6545147 and 54 us after it at 6c3e125, because code 48 is only about 0.2 % of contrast above the step threshold (+19.77 % at d6fb569, section 2.3), so the event's latency follows changes of VDIFF of a few microvolts. An event later than the dwell of 100 us would be recorded against code 49, so a later change of the bench's numerics should compare the event times as well as the codes.
+
+Each ramp of the mismatch bench took about 1460 time points at typical at 6545147. The hold of 40 us took 29 of them, the RESET edge, the release and the light step from 40 to 51 us about 1065, the settling to the ramp 82 and the ramp to its event about 300. Halving the hold and the settling would save about 20 of the 1460 points, so both were left as they are, and no saved node or output costs time. The first 51 us are the same in the three runs of a sample, but ngspice could not load a snapshot of them (failure note 1.52). The bench now runs the hold, the release and the light step at the default trtol of 7 and resumes at the sign-off trtol of 1 from 51 us, so the ON event, where the default trtol failed at slow_cold (failure note 1.48), is still solved at 1. A ramp then takes about 810 time points, and every sample ran through at both corners. The per-sample figures are listed in the following table.
+
+| sample | typical, 6545147 | typical, 6aa3eb3 | move | slow_cold, 6545147 | slow_cold, 6aa3eb3 | move |
+|---|---|---|---|---|---|---|
+| 1 | +20.786 % | +20.847 % | +0.061 % | +20.848 % | +20.891 % | +0.043 % |
+| 2 | +19.102 % | +19.148 % | +0.046 % | +19.754 % | +19.548 % | -0.206 % |
+| 3 | +20.186 % | +20.067 % | -0.119 % | +20.370 % | +20.477 % | +0.107 % |
+| 4 | +19.220 % | +19.200 % | -0.020 % | +19.482 % | +19.347 % | -0.135 % |
+| 5 | +18.228 % | +18.338 % | +0.110 % | +18.843 % | +18.769 % | -0.074 % |
+| 6 | +18.709 % | +18.716 % | +0.007 % | +18.947 % | +18.862 % | -0.085 % |
+| sigma | 0.949 % | 0.921 % | -0.028 % | 0.790 % | 0.863 % | +0.073 % |
+
+The samples moved by -0.21 to +0.11 %, and their means by +0.014 % at typical and -0.058 % at slow_cold. That lies within the reproducibility of about 0.35 % of a single sample (section 4.2), and below the moves of -0.35 to +0.27 % that a maximum step of 1.8 us in place of 2 us gave in the former bench. Sample 2 at slow_cold moved most, because its middle ramp's event moved by 0.033 % of contrast, which the extrapolation weighs by about -6. The row's 30 samples were not run at 6aa3eb3, so its sigma at typical is still to be compared with a run of 6545147.
+
+The fit of the model and sequence benches took about 113 s at typical: the channel run about 80 s, the photoreceptor runs 15 s, the comparator sweep 14 s and the DAC 5 s. The channel run solved 6244 time points, 4000 of them at the maximum step of 0.1 us that its tstep sets, and the 48 us after the ON pulse, with the reset release that follows it, took 1157 points that no fit reads. It now stops 0.5 us after the pulse has fallen and takes 5390 time points and 15 006 Newton iterations against 17 717, and the parameter files of the runs at both commits are identical (failure note 1.53).
+
+Scaled by the ratios of the table, with the channel's three corners averaged, the benches and faults of section 4.1 would now take about 11 600 CPU seconds: mismatch 2470, channel 1360, model 910 and sequence 460. That is about 2600 s over the budget. The items of this work that are left are listed below.
+
+- The comparator sweep of the fit solves 801 points about both trip points, 14 s in each of the six fits of a CI run. A coarse sweep that finds the two crossings, and a fine one about each on the same 0.5 mV grid, would take about a sixth of them.
+- The photoreceptor runs of the fit compute their AC responses up to 100 MHz, and the fits read them only up to a few MHz.
+- The edges of the channel bench cost more than half of its time points, and the bench's drivers set them.
+- A run of the mismatch row's 30 samples at typical on the bench of 6aa3eb3, against one of 6545147.
+
 ## 5 Open items
 
 Every row of the specification and every row of the project's own is met at every corner on the extracted core, except the two stretch rows, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:

@@ -630,7 +630,7 @@ points of the sweep. The codes are still solved one at a time, about 400
 Newton iterations each.
 
 1.48 The default trtol failed two benches at slow_cold
------------------------------------------------------
+------------------------------------------------------
 
 With the mismatch bench at the default trtol of 7, six samples at typical
 ran through in a third less time and moved by -0.10 to +0.17 %, but at

@@ -26,11 +26,11 @@ vreset  reset_start 0 pwl(0 {vddd} 100u {vddd} 100.01u 0)
 * Sequencer
 * ============================================================================
 * gulpix_seq runs in Icarus from 900 us with a base of 40 and records its
-* outputs in sequencer.txt. They reach the bridges 2.52 us after the clock
-* edge, 20 ns from the wrapper and 2.5 us from d_cosim. The d_cosim delay must
-* exceed the 2 us maximum step, or d_cosim cuts back steps already taken,
+* outputs in sequencer.txt. They reach the bridges 1.02 us after the clock
+* edge, 20 ns from the wrapper and 1 us from d_cosim. The d_cosim delay must
+* exceed the 0.5 us maximum step, or d_cosim cuts back steps already taken,
 * and a step redone short of the edge makes Icarus report a time reversal.
-.model  seq_rtl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/channel_seq.vvp"] delay=2.5u
+.model  seq_rtl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/channel_seq.vvp"] delay=1u
 aseq    [on_d off_d]
 +       [mark_d test_d code5_d code4_d code3_d code2_d code1_d code0_d seq_reset_d done_d] seq_rtl
 
@@ -73,7 +73,7 @@ save v(on) v(off) v(vddd) v(done) v(xdut.vpr)
 * normal mode in the dark, which this bench does not judge. 3500 us covers
 * an ON code of 50 and an OFF code of 30.
 stop when v(done) > 0.9
-tran 0.5u 3500u 0 2u
+tran 0.5u 3500u 0 0.5u
 set wr_singlescale
 wrdata channel.txt v(on) v(off) v(vddd)
 wrdata channel_vpr.txt v(xdut.vpr)
@@ -83,12 +83,12 @@ print time_points
 * windows for the post: name, polarity, fewest and most events, start, end
 * A +50 % step gives one or two ON events and a -50 % step one to four OFF
 * events for thresholds of 15 to 25 %. Test mode is judged from the
-* sequencer's record, moved by the 2.52 us to the bridges, and its codes
+* sequencer's record, moved by the 1.02 us to the bridges, and its codes
 * must lie in the ranges below.
 echo "window: release none 0 0 100e-6 200e-6"
 echo "window: light_up on 1 2 200e-6 500e-6"
 echo "window: light_down off 1 4 500e-6 900e-6"
-echo "record: sequencer.txt 2.52e-6"
+echo "record: sequencer.txt 1.02e-6"
 echo "codes: on 46 50"
 echo "codes: off 30 34"
 

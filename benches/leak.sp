@@ -12,9 +12,17 @@ gulpix leak: drift of VDIFF after a forced reset at 1 nA, trip distances and the
 * on the extracted core slow_cold read +0.183 mV/ms and typical -0.018 mV/ms,
 * and at 1e-5 +0.020 and -0.041 mV/ms, so at those two corners the figure is
 * still of the order of the simulator's drift. At fast_hot the junction's
-* drift moved by 2 % between the two. The drift run takes twice as long as at
-* 1e-4, and the two trip runs go back to 1e-4.
+* drift moved by 2 % between the two. Each run takes about twice as long as
+* at 1e-4. A reset reloads the deck's options, so the trip runs keep 1e-5 as
+* well (failure note 1.55).
 .options reltol=1e-5
+
+* solver
+* With KLU the drift run at slow_cold read +2.2 mV/ms after a transient
+* operating point, and +3.0 mV/ms at reltol 2e-5, where the operating point
+* converged, against +0.0012 mV/ms with Sparse. Sparse solves the operating
+* point at 1e-5 at every corner (failure note 1.55).
+.options sparse
 
 * schedule
 * The drift is fitted over 500 us from 200 us after the release, in a run
@@ -93,9 +101,7 @@ let drift_events = vecmax(v(on)) gt half or vecmax(v(off)) gt half
 
 * ON trip from the released level
 * VDIFF is read 1 us before each event, because the latch kicks VDIFF by
-* about 3 mV as it sets, just ahead of the event edge. The trip runs keep
-* the sign-off reltol, which moves the trip distances by less than 0.1 mV.
-option reltol=1e-4
+* about 3 mV as it sets, just ahead of the event edge.
 alterparam sign = 1
 reset
 delete all

@@ -63,14 +63,12 @@ set wr_singlescale
 * ramps for the post: name, rate, release, ramp start, ramp end, data
 * Each run sets its breakpoints afresh and stops at its first event. The
 * sample keeps its mismatch over the three runs.
-* The hold, the release and the light step run at the default trtol of 7,
-* which halves their time points, and the run resumes at the sign-off trtol
-* of 1 once the light has stepped, because the time step at the ON event
-* failed at slow_cold with 7.
+* Each ramp runs at the default trtol of 7, which halves its time points.
+* An analysis keeps the tolerances that it started with, so no option line
+* before resume can change them for the ramp (failure note 1.52).
 option trtol=7
 stop when time > $&settled
 tran 0.5u $&end1 0 2u
-option trtol=1
 delete all
 stop when v(on) > $&half
 stop when v(off) > $&half
@@ -84,7 +82,6 @@ delete all
 option trtol=7
 stop when time > $&settled
 tran 0.5u $&end2 0 2u
-option trtol=1
 delete all
 stop when v(on) > $&half
 stop when v(off) > $&half
@@ -98,7 +95,6 @@ delete all
 option trtol=7
 stop when time > $&settled
 tran 0.5u $&end3 0 2u
-option trtol=1
 delete all
 stop when v(on) > $&half
 stop when v(off) > $&half

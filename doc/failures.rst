@@ -688,3 +688,73 @@ diff_tau_us from 4.3194 to 4.3195 and reset_offset_mv from -6.7357 to
 -6.7358, because wrdata keeps ten digits, so the grid stays ngspice's. The
 deck now prints the run's last time point, and the fit reads the grid up to
 one sample short of it.
+
+1.52 An option line before resume kept the old trtol
+----------------------------------------------------
+
+The mismatch ramps were to run their hold, release and light step at the
+default trtol of 7 and resume at the sign-off trtol of 1 once the light had
+stepped (commit 6aa3eb3). ngspice takes the tolerances of an analysis when it
+starts, and an option line changes only the analyses that start after it, so
+the resumed ramp kept trtol 7. A small RC and diode deck showed it: a run at
+7 that resumed after `option trtol=1` took 143 time points, as one at 7
+throughout, against 167 at 1 throughout. The ramps have therefore run at 7
+from 6aa3eb3 on, which is the bench that the comparison of README section
+4.3 ran and that ran 30 samples through at typical, slow_cold and fast_hot.
+The ineffective lines are gone, and the nominal run at typical wrote ramp
+files identical to those of the former deck, byte for byte (+19.293 %). The
+time steps too small of note 1.48 came from an earlier form of the deck, and
+none came in the 30 samples at slow_cold or at fast_hot of README section
+2.4.
+
+1.53 Coarse and fine comparator sweeps saved no time
+----------------------------------------------------
+
+The fit's 801-point comparator sweep was split into a sweep at 10 mV steps
+that finds both trips and a 31-point sweep at 0.5 mV on the same grid about
+each. The parameter files stayed identical, but each DC sweep starts from an
+operating point that takes 908 Newton iterations of dynamic gmin stepping on
+the extracted core at typical, a 10 mV step takes about 35 iterations, and
+one of them fell back on gmin stepping. The two runs took 2310 and 2907
+iterations against 5357 for the single sweep, and steps of 5 mV gave 1533
+and 2907. The photoreceptor run spends 0.3 s of its 15 s in its two AC
+analyses, so their range was left as it is. The fit keeps its single sweep.
+
+1.54 A 2 us maximum step stopped the channel bench at a code step
+------------------------------------------------------------------
+
+The channel bench's maximum step of 2 us, with the co-simulation's output
+delay raised to 2.5 us to stay above it (commit 6c3e125), had run through at
+all three corners on the channel of commit 6545147. On the channel with the
+larger differencer sink and ON load it stopped with a time step too small at
+typical (1402.67 us) and at fast_hot (1102.67 us), each at a code step of
+test mode, in a run of the sign-off rows at 9e18c0c (`signoff run
+signoff/gulpix.toml --only spec`), so both function rows failed; the spec
+check of CI's run of that commit failed as well. The bench is back at its maximum step of 0.5 us and delay of
+1 us, which ran through at every corner on the same channel with the same
+codes as before (ON 48, 49 and 48, OFF 31, 32 and 31), in 328 to 350 CPU
+seconds a corner. It saved only 2 to 8 % of the bench's time.
+
+1.55 KLU gave the leak bench a drift of its own at slow_cold
+------------------------------------------------------------
+
+In the run of the sign-off rows at 9e18c0c the leak bench read +2.16 mV/ms
+at slow_cold, 20.0 Hz of unprovoked OFF events, against +0.020 mV/ms before
+the differencer sink and ON load were enlarged. At reltol 1e-5 no operating
+point converged at slow_cold with KLU, neither by gmin nor by source
+stepping, and the run went on from ngspice's transient operating point. At
+reltol 2e-5 dynamic gmin stepping converged, but the drift read +3.05 mV/ms.
+With Sparse the operating point converged at 1e-5 and the drift read
++0.0012 mV/ms, in hand runs of the deck that signoff wrote (356 CPU seconds
+at slow_cold, 170 and 174 s at typical and fast_hot, which read -0.016 and
+-0.237 mV/ms against -0.038 and -0.267 with KLU). The trip distances moved by
+less than 0.03 mV at typical and fast_hot and by 0.06 and 0.12 mV at
+slow_cold. The leak bench now uses Sparse.
+
+The deck's trip runs were meant to go back to the sign-off reltol of 1e-4
+after the drift run (commit da22e38), by an option line before `reset`. A
+reset reloads the circuit with the deck's own options, so they ran at 1e-5,
+as a small RC and diode deck showed (507 time points at 1e-5 before and
+after `option reltol=1e-2` and `reset`, 254 without the reset). The
+ineffective line is gone. The figures of README section 4.3 for commit
+da22e38 are of trip runs at 1e-5.

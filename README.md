@@ -477,7 +477,7 @@ The channel and mismatch benches and the fit of the model and sequence benches w
 | channel | maximum step 2 us, co-simulation output delay 2.5 us | typical | 6c3e125 | 424 | 389 | 0 errors, ON 48, OFF 31, VPR -0.8144 and -0.8797 mV, 22 856 time points | 0, 48, 31, -0.8145 and -0.8798 mV, 19 112 |
 | channel | the same | slow_cold | 6c3e125 | 415 | 384 | 0, 49, 32, -0.7371 and -0.9022 mV, 22 842 | 0, 49, 32, -0.7371 and -0.9025 mV, 19 017 |
 | channel | the same | fast_hot | 6c3e125 | 403 | 395 | 0, 49, 31, -0.9448 and -0.9464 mV, 22 603 | 0, 49, 31, -0.9447 and -0.9467 mV, 18 752 |
-| mismatch, samples 1 to 6 | hold, release and light step at trtol 7, ramp at 1 | typical | 6aa3eb3 | 635 | 450 | sigma 0.949 %, mean +19.372 %, 4298 to 4402 time points a sample | 0.921 %, +19.386 %, 2402 to 2447 |
+| mismatch, samples 1 to 6 | each ramp at the default trtol of 7 (failure note 1.52) | typical | 6aa3eb3 | 635 | 450 | sigma 0.949 %, mean +19.372 %, 4298 to 4402 time points a sample | 0.921 %, +19.386 %, 2402 to 2447 |
 | mismatch, samples 1 to 6 | the same | slow_cold | 6aa3eb3 | 666 | 489 | 0.790 %, +19.707 %, 4248 to 4436 | 0.863 %, +19.649 %, 2370 to 2500 |
 | sequence | the fit's channel run stops 0.5 us after the ON pulse | typical | 2091d76 | 143 | 132 | ON code 48, OFF code 32, error 0.920 %, 27 fitted figures | every figure the same to its last digit, parameter files identical |
 | model | the same | typical | 2091d76 | 339 | 318 | model +19.670 %, transistors +19.750 %, error 0.080 %, 27 fitted figures | the same to their last digits, parameter files identical |
@@ -488,7 +488,7 @@ The channel run at typical shows what sets its step. Of its 22 856 time points a
 
 The recorded codes lie close to their thresholds. At typical the ON event at code 48 came 76 us after the code reached the channel at 6545147 and 54 us after it at 6c3e125, because code 48 is only about 0.2 % of contrast above the step threshold (+19.77 % at d6fb569, section 2.3), so the event's latency follows changes of VDIFF of a few microvolts. An event later than the dwell of 100 us would be recorded against code 49, so a later change of the bench's numerics should compare the event times as well as the codes.
 
-Each ramp of the mismatch bench took about 1460 time points at typical at 6545147. The hold of 40 us took 29 of them, the RESET edge, the release and the light step from 40 to 51 us about 1065, the settling to the ramp 82 and the ramp to its event about 300. Halving the hold and the settling would save about 20 of the 1460 points, so both were left as they are, and no saved node or output costs time. The first 51 us are the same in the three runs of a sample, but ngspice could not load a snapshot of them (failure note 1.50). The bench now runs the hold, the release and the light step at the default trtol of 7 and resumes at the sign-off trtol of 1 from 51 us, so the ON event, where the default trtol failed at slow_cold (failure note 1.48), is still solved at 1. A ramp then takes about 810 time points, and every sample ran through at both corners. The per-sample figures are listed in the following table.
+Each ramp of the mismatch bench took about 1460 time points at typical at 6545147. The hold of 40 us took 29 of them, the RESET edge, the release and the light step from 40 to 51 us about 1065, the settling to the ramp 82 and the ramp to its event about 300. Halving the hold and the settling would save about 20 of the 1460 points, so both were left as they are, and no saved node or output costs time. The first 51 us are the same in the three runs of a sample, but ngspice could not load a snapshot of them (failure note 1.50). The bench now runs each ramp at the default trtol of 7. It was meant to resume at the sign-off trtol of 1 from 51 us, but an option line before resume leaves the resumed analysis at its first trtol, so the whole ramp runs at 7, and so did every run of this table at 6aa3eb3 (failure note 1.52). A ramp then takes about 810 time points, and every sample ran through at both corners, as did the 30 samples at each corner of section 2.4. The per-sample figures are listed in the following table.
 
 | sample | typical, 6545147 | typical, 6aa3eb3 | move | slow_cold, 6545147 | slow_cold, 6aa3eb3 | move |
 |---|---|---|---|---|---|---|
@@ -506,8 +506,8 @@ The fit of the model and sequence benches took about 113 s at typical: the chann
 
 Scaled by the ratios of the table, with the channel's three corners averaged, the benches and faults of section 4.1 would now take about 11 600 CPU seconds: mismatch 2470, channel 1360, model 910 and sequence 460. That is about 2600 s over the budget. The items of this work that are left are listed below.
 
-- The comparator sweep of the fit solves 801 points about both trip points, 14 s in each of the six fits of a CI run. A coarse sweep that finds the two crossings, and a fine one about each on the same 0.5 mV grid, would take about a sixth of them.
-- The photoreceptor runs of the fit compute their AC responses up to 100 MHz, and the fits read them only up to a few MHz.
+- The comparator sweep of the fit solves 801 points about both trip points, 14 s in each of the six fits of a CI run. A coarse sweep that finds the two crossings, with a fine one about each on the same 0.5 mV grid, took as many Newton iterations, because each sweep starts from an operating point of about 900 iterations (failure note 1.53), so the fit keeps its single sweep.
+- The photoreceptor runs of the fit spend 0.3 s of their 15 s in their AC analyses, so their range stays as it is (failure note 1.53).
 - The edges of the channel bench cost more than half of its time points, and the bench's drivers set them.
 - A run of the mismatch row's 30 samples at typical on the bench of 6aa3eb3, against one of 6545147.
 

@@ -420,7 +420,7 @@ CI must also end within 2 hours on a machine of 2 cores. The benches and faults 
 | mismatch, samples 1 to 6 | each ramp a transient of its own from the operating point, stopped at its ON event | 51a4088 | 1129 | 634 | sigma 0.698 %, mean +20.323 % | sigma 0.673 %, mean +20.175 % |
 | threshold | first bracket of 3.2 % about the design's thresholds, 5 trials a polarity, each trial stopped at its first event | d5780d2 | 726 | 362 | ON +20.256 %, OFF -20.158 % | ON +20.150 %, OFF -20.150 % |
 | model | the same search for the transistors' ON threshold | d5780d2 | 475 | 299 | transistors +20.256 %, model +19.768 %, error 0.488 % | +20.150 %, +19.768 %, 0.382 % |
-| leak | drift from a run of its own at reltol 1e-5, each trip from a run at reltol 1e-4 stopped at its event | da22e38 | 333 | 206 | -0.0411 mV/ms, ON trip -103.60 mV, OFF trip +126.34 mV, 0.397 Hz | -0.0412 mV/ms, -103.61 mV, +126.34 mV, 0.398 Hz |
+| leak | drift from a run of its own, each trip from a run of its own stopped at its event, all at reltol 1e-5 (failure note 1.55) | da22e38 | 333 | 206 | -0.0411 mV/ms, ON trip -103.60 mV, OFF trip +126.34 mV, 0.397 Hz | -0.0412 mV/ms, -103.61 mV, +126.34 mV, 0.398 Hz |
 | latency | second reset at 300 us in place of 500 us, run stopped at the OFF edge | bcc37d0 | 186 | 123 | ON 13.014 us, OFF 28.019 us, offset -6.54 mV, width 26.21 us | 13.014 us, 28.018 us, -6.54 mV, 26.21 us |
 | startup | trtol 7 in place of 1 | c677cd2 | 90 | 68 | ready 155.47 us, 0 events | 155.49 us, 0 |
 | fault power_up_sink (startup), at fast_hot | trtol 7 in place of 1 | c677cd2 | 102 | 71 | 1 event, ready 96.32 us | 1 event, 96.35 us |
@@ -482,9 +482,9 @@ The channel and mismatch benches and the fit of the model and sequence benches w
 | sequence | the fit's channel run stops 0.5 us after the ON pulse | typical | 2091d76 | 143 | 132 | ON code 48, OFF code 32, error 0.920 %, 27 fitted figures | every figure the same to its last digit, parameter files identical |
 | model | the same | typical | 2091d76 | 339 | 318 | model +19.670 %, transistors +19.750 %, error 0.080 %, 27 fitted figures | the same to their last digits, parameter files identical |
 
-The VPR figures are the settled step and the largest swing at the step from code 40 to 39. The two sequence runs ran beside each other, and the two model runs one after the other, each with its fit beside its transistor search.
+The VPR figures are the settled step and the largest swing at the step from code 40 to 39. The channel bench's change was withdrawn: on the channel with the larger differencer sink and ON load, which came after these runs, the 2 us step stopped the bench at a code step at typical and fast_hot (failure note 1.54), so it is back at its maximum step of 0.5 us and output delay of 1 us, with which it read the same codes as before at every corner (ON 48, 49 and 48, OFF 31, 32 and 31) in 328 to 350 CPU seconds a corner (`signoff sim signoff/gulpix.toml channel --corner NAME` at 9e18c0c with the change reverted). The two sequence runs ran beside each other, and the two model runs one after the other, each with its fit beside its transistor search.
 
-The channel run at typical shows what sets its step. Of its 22 856 time points at 6545147, 12 004 are shorter than 1 ns and together span 0.9 us. They lie in the digital edges of the bench's drivers, the kit buffers and the level-up shifters: every code step costs 240 to 340 time points within about 30 ns, and every RESET edge or event, with the reset release that follows it, about 500 to 1500. Another 5309 were held to the maximum step of 0.5 us in the quiet parts of the dwells and of the light steps. The sequencer's clock adds no time point. With the maximum step at 2 us the quiet parts take a quarter as many points, which removed 16 to 17 % of the time points but only 2 to 8 % of the CPU time, because a quiet point takes one or two Newton iterations and a point in an edge more. The d_cosim output delay must stay above the maximum step (failure note 1.35), so the codes now reach the channel 2.52 us after the sequencer's clock edge, and the deck's record latency follows. The edges stay, because they are those of the bench's drivers and the VPR swing of a code step is read from them.
+The channel run at typical shows what sets its step. Of its 22 856 time points at 6545147, 12 004 are shorter than 1 ns and together span 0.9 us. They lie in the digital edges of the bench's drivers, the kit buffers and the level-up shifters: every code step costs 240 to 340 time points within about 30 ns, and every RESET edge or event, with the reset release that follows it, about 500 to 1500. Another 5309 were held to the maximum step of 0.5 us in the quiet parts of the dwells and of the light steps. The sequencer's clock adds no time point. With the maximum step at 2 us the quiet parts took a quarter as many points, which removed 16 to 17 % of the time points but only 2 to 8 % of the CPU time, because a quiet point takes one or two Newton iterations and a point in an edge more. The d_cosim output delay must stay above the maximum step (failure note 1.35), so at 2 us the codes reached the channel 2.52 us after the sequencer's clock edge; with the step back at 0.5 us they reach it 1.02 us after the edge. The edges stay, because they are those of the bench's drivers and the VPR swing of a code step is read from them.
 
 The recorded codes lie close to their thresholds. At typical the ON event at code 48 came 76 us after the code reached the channel at 6545147 and 54 us after it at 6c3e125, because code 48 is only about 0.2 % of contrast above the step threshold (+19.77 % at d6fb569, section 2.3), so the event's latency follows changes of VDIFF of a few microvolts. An event later than the dwell of 100 us would be recorded against code 49, so a later change of the bench's numerics should compare the event times as well as the codes.
 

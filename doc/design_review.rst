@@ -382,9 +382,10 @@ sign-off run.
        differencer's sink, the ON load, the pFET units and the IB_DIFF
        diode; the two figures were draws of it on different netlists. The
        sink and the IB_DIFF diode are now 4/16 um and the ON load and the
-       IB_ON units 0.8/50 um, which gave 0.57 % over 30 samples at typical
-       on the extracted core (failure note 1.45). No capacitor was added to
-       a shared bias line.
+       IB_ON units 0.8/50 um, which gave 0.565 % over 30 samples at
+       typical on the extracted core in the CI run of 73dd4b7, and 0.609
+       and 0.508 % at slow_cold and fast_hot (failure note 1.45, README
+       section 2.4). No capacitor was added to a shared bias line.
      - on_mismatch (30 samples at typical); make mismatch-corners and make
        mismatch-off outside CI
    * - X3
@@ -396,7 +397,9 @@ sign-off run.
        other benches stop at their events or run fewer or shorter passes,
        each shown at one corner to move its figures by less than their
        resolution (README section 4.3), with no row, sample or corner
-       dropped.
+       dropped. The CI run of 73dd4b7 counted 11 350 CPU seconds, so the
+       budget is still missed after three rounds and stays on the pending
+       list (ci_time).
      - run times of the CI run (README section 4.1)
    * - X4
      - FG lies on the Metal5 bottom plates of the MIM array, which face the

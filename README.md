@@ -66,7 +66,7 @@ The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base c
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run in a clean clone of commit 5486945 on 2026-12-20, whose circuits and layout are those of commit 93cd90c (only the leak bench's tolerance and the documents changed since), that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit 73dd4b7 on 2026-12-21, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
 
 ### 2.1 Rows of the specification
 
@@ -74,14 +74,14 @@ The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| ON threshold at 1 nA | +15 to +25 % | +20.26 % | +20.45 % | +20.45 % | extracted core |
-| OFF threshold at 1 nA | -15 to -25 % | -20.16 % | -19.57 % | -21.04 % | extracted core |
-| ON threshold sigma, 30 samples | at most 3 % | 0.93 % (mean 20.56 %, 17.87 to 22.48 %) | | | extracted core |
-| latency, +50 % step to ON | at most 100 us | 13.01 us | 12.55 us | 14.28 us | extracted core |
-| latency, -50 % step to OFF | at most 100 us | 28.02 us | 25.05 us | 31.80 us | extracted core |
-| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0019 % | 0.0010 % | 0.0022 % | extracted core |
+| ON threshold at 1 nA | +15 to +25 % | +19.35 % | +19.85 % | +19.25 % | extracted core |
+| OFF threshold at 1 nA | -15 to -25 % | -19.85 % | -19.15 % | -20.75 % | extracted core |
+| ON threshold sigma, 30 samples | at most 3 % | 0.56 % (mean 19.36 %, 18.14 to 20.50 %) | | | extracted core |
+| latency, +50 % step to ON | at most 100 us | 9.83 us | 9.72 us | 10.48 us | extracted core |
+| latency, -50 % step to OFF | at most 100 us | 15.84 us | 14.80 us | 17.30 us | extracted core |
+| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0039 % | 0.0053 % | 0.0110 % | extracted core |
 | events from that step | 0 | 0 | 0 | 0 | extracted core |
-| power, 1 nA, no events | at most 300 nW | 250.0 nW | | | extracted core |
+| power, 1 nA, no events | at most 300 nW | 249.8 nW | | | extracted core |
 | DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.33 LSB | | | schematic |
 | DAC smallest step at 70 C, 30 samples | at least 0 | worst 0.38 LSB | | | schematic |
 | DAC DNL at 70 C, 30 samples (stretch) | at most 0.25 LSB | worst 0.62 LSB, 17 of 30 over | | | schematic |
@@ -89,38 +89,40 @@ The rows of the specification are listed in the following table.
 | photoreceptor phase margin at 10 pA | at least 45 deg | 90.1 deg | 90.1 deg | 90.1 deg | extracted core |
 | photoreceptor phase margin at 1 nA | at least 45 deg | 82.7 deg | 83.1 deg | 82.2 deg | extracted core |
 | photoreceptor phase margin at 10 nA | at least 45 deg | 56.3 deg | 57.2 deg | 55.2 deg | extracted core |
-| differencer phase margin, loop opened at C2's plate | at least 45 deg | 112.4 deg | 113.5 deg | 111.4 deg | extracted core |
+| differencer phase margin, loop opened at C2's plate | at least 45 deg | 111.6 deg | 112.6 deg | 110.7 deg | extracted core |
 | DUMP loop phase margin, codes 0 and 63 | at least 45 deg | 56.2 deg | 56.8 deg | 55.6 deg | extracted core |
-| start-up from a 10 us supply ramp | at most 1000 us | 155.5 us | 168.3 us | 140.5 us | extracted core |
-| model against transistors, ON threshold at 1 nA | at most 2 % | 0.49 % | 0.49 % | 0.49 % | model and extracted core |
-| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 1.02 % | 1.21 % | 1.21 % | model |
+| start-up from a 10 us supply ramp | at most 1000 us | 154.9 us | 167.5 us | 140.3 us | extracted core |
+| model against transistors, ON threshold at 1 nA | at most 2 % | 0.27 % | 0.28 % | 0.07 % | model and extracted core |
+| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 0.33 % | 0.82 % | 0.43 % | model |
 | sequencer testbench failures | 0 | 0 | | | logic |
 | unknown sequencer outputs after reset | 0 | 0 | | | logic |
 | setup slack, slow library corner, 5 % derate | at least 0 ns | 78.12 ns | | | routed |
 | hold slack, fast library corner, 5 % derate | at least 0 ns | 0.114 ns | | | routed |
 | routing and DRC violations | 0 | 0 | | | routed |
 
-The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The differencer's loop is opened at the top plate of C2 while MDP's gate-drain overlap stays closed, so its margin is that of the loop through C2 alone. The start-up time includes the reset that the channel holds after power-up by itself (section 1). The model's ON threshold for a step was +19.77, +19.96 and +19.96 % against the transistors' +20.26, +20.45 and +20.45 %. Both searches bisect to 0.1 % of contrast, so their difference comes in steps of about 0.1 %. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
+The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The differencer's loop is opened at the top plate of C2 while MDP's gate-drain overlap stays closed, so its margin is that of the loop through C2 alone. The start-up time includes the reset that the channel holds after power-up by itself (section 1). The model's ON threshold for a step was +19.08, +19.57 and +19.18 % against the transistors' +19.35, +19.85 and +19.25 %. The transistors' figure is the middle of a final bracket 0.1 % of contrast wide. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
 
 The project's own rows of signoff/gulpix.toml are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
+| latency, +50 % step to ON, held to the channel before its reset loop was drawn | at most 11 us | 9.83 us | 9.72 us | 10.48 us | extracted core |
+| latency, -50 % step to OFF, held the same way | at most 18 us | 15.84 us | 14.80 us | 17.30 us | extracted core |
 | wrong or missing events when a 100 ns RESET follows ON at code 48 and the code returns to 40 | 0 | 0 | 0 | 0 | extracted core |
 | events after RESET is released at the end of a 10 us supply ramp | 0 | 0 | 0 | 0 | extracted core |
-| contrast referred to the input from a 10 mV, 1 ns VDDR step | at most 1 % | 0.031 % | 0.031 % | 0.028 % | extracted core |
+| contrast referred to the input from a 10 mV, 1 ns VDDR step | at most 1 % | 0.032 % | 0.034 % | 0.029 % | extracted core |
 | events from that step | 0 | 0 | 0 | 0 | extracted core |
-| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.40 Hz | 0.18 Hz | 2.21 Hz, missed | extracted core |
-| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 309.4 us | 370.6 us | 256.7 us | extracted core |
+| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.16 Hz | 0.011 Hz | 2.19 Hz, missed | extracted core |
+| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 308.5 us | 363.8 us | 257.3 us | extracted core |
 
-The leak row is a stretch row and gates nothing. Section 2.2 gives its drift and trip distances and what limits them.
+The two latency rows hold the comparator outputs short (section 2.3). OFF at fast_hot keeps 0.70 us to its limit. The leak row is a stretch row and gates nothing. Section 2.2 gives its drift and trip distances and what limits them.
 
 The planted faults were caught in the same run as listed in the following table.
 
 | fault | slip | caught by |
 |---|---|---|
 | short_reset_delay | the reset timer's mirror ten times too wide, in the schematic and the layout script | forced_reset, 2, 2 and 1 wrong events at typical, slow_cold and fast_hot, with forced resets of about 3 us |
-| power_up_sink | the timer's power-up sink drawn at the size of the main sink, in the schematic and the layout script | startup_events, an OFF event at 67.5 us at fast_hot |
+| power_up_sink | the timer's power-up sink drawn at the size of the main sink, in the schematic and the layout script | startup_events, an OFF event at 52.7 us at fast_hot |
 | cm_too_small | Cm entered as 20 fF in the schematic and the layout script | photoreceptor_stability, 32.96 deg at fast_hot and 10 nA |
 | step_direction | the down search steps the code up | logic_bench, 99 failures |
 | cm_via_missing (core) | Cm's TopVia1 left out | LVS of signoff/gulpix_core.toml |
@@ -133,27 +135,27 @@ The same run printed the following figures, which have no row of their own. All 
 
 | figure | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| differencer closed-loop gain | disturbance | -19.89 | -20.16 | -19.55 |
-| reset offset at VDIFF | latency | -6.5 mV | -4.5 mV | -8.2 mV |
-| reset width (event pulse) | latency | 26.2 us | 25.4 us | 27.5 us |
-| forced reset width after a 100 ns RESET | forced_reset | 31.7 us | 30.1 us | 33.9 us |
+| differencer closed-loop gain | disturbance | -20.21 | -20.53 | -19.39 |
+| reset offset at VDIFF | latency | -8.3 mV | -5.0 mV | -11.5 mV |
+| reset width (event pulse) | latency | 26.2 us | 25.3 us | 27.5 us |
+| forced reset width after a 100 ns RESET | forced_reset | 31.9 us | 30.3 us | 34.1 us |
 | ON pulse under that RESET | forced_reset | 30.5 us | 28.6 us | 32.8 us |
-| VPR step, code 40 to 39, settled | channel | -0.81 mV | -0.74 mV | -0.95 mV |
+| VPR step, code 40 to 39, settled | channel | -0.81 mV | -0.74 mV | -0.94 mV |
 | VPR step, code 40 to 39, largest swing | channel | -0.88 mV | -0.90 mV | -0.95 mV |
-| ON code recorded by gulpix_seq from a base of 40 | channel | 49 | 49 | 49 |
-| OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 31 | 31 |
-| contrast per millivolt of a slow VDDA step | supply | -4.18 %/mV | -4.71 %/mV | -3.66 %/mV |
-| VDIFF drift after a reset, no shunt | leak | -0.041 mV/ms | +0.020 mV/ms | -0.261 mV/ms |
-| ON trip from the released level | leak | -103.6 mV | -95.7 mV | -118.1 mV |
-| OFF trip from the released level | leak | +126.3 mV | +112.5 mV | +148.0 mV |
+| ON code recorded by gulpix_seq from a base of 40 | channel | 48 | 49 | 48 |
+| OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 32 | 31 |
+| contrast per millivolt of a slow VDDA step | supply | -4.18 %/mV | -4.71 %/mV | -3.67 %/mV |
+| VDIFF drift after a reset, no shunt | leak | -0.016 mV/ms | +0.0012 mV/ms | -0.237 mV/ms |
+| ON trip from the released level | leak | -96.5 mV | -90.9 mV | -108.1 mV |
+| OFF trip from the released level | leak | +121.6 mV | +107.8 mV | +142.9 mV |
 
-The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. The ON code is the first code at or above 40 (1 + T) for the step thresholds T of section 2.1 at every corner, and the OFF code the first at or below it at typical and fast_hot and the one below that at slow_cold, so the lightless test agrees with the step thresholds within one code (2.5 %). The reset offset spreads by 3.7 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.2 % spread of the ON threshold and 1.5 % of the OFF threshold. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
+The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. Read by scripts/thresholds.py they give ON thresholds of +18.75, +20.00 and +18.75 % and OFF thresholds of -21.25, -18.75 and -21.25 %, each within one code (2.5 %) of the step threshold of section 2.1 at its corner. The reset offset spreads by 6.6 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.6 % spread of the ON threshold and 1.6 % of the OFF threshold over the corners. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
 
-A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG, about 0.05 mV/ms for each femtoampere. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.45 s. At typical and slow_cold the figure is of the order of the simulator's own drift and not a measurement of the leakage: when the leak bench's reltol went from the sign-off 1e-4 to 1e-5, typical moved from -0.018 to -0.041 mV/ms and slow_cold from +0.183 to +0.020 mV/ms (CI runs of 93cd90c and 5486945), while fast_hot moved by 2 %, from -0.267 to -0.261 mV/ms. Junction leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own rate there is likely below the printed one; how much of the printed drift is the simulator's was not separated.
+A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG, about 0.05 mV/ms for each femtoampere. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.46 s. At typical and slow_cold the figure is of the order of the simulator's own drift and not a measurement of the leakage. On the former core, typical read -0.018 and -0.041 mV/ms and slow_cold +0.183 and +0.020 mV/ms at reltol 1e-4 and 1e-5 (CI runs of 93cd90c and 5486945), and on the present core the solver alone moved them from -0.038 to -0.016 mV/ms and from +2.16 to +0.0012 mV/ms (KLU against Sparse, failure note 1.55), while fast_hot moved by 11 %, from -0.267 to -0.237 mV/ms. Junction leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own rate there is likely below the printed one; how much of the printed drift is the simulator's was not separated.
 
 ### 2.3 Drawn core
 
-The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Later commits change no circuit and no shape. The figures before that change come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of section 2.
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Later commits change no circuit and no shape. The figures before that change come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of commit 5486945. The CI run of section 2, whose circuits and shapes are those of 4a823a3, printed the same figures as these runs to the digits given here, except the thresholds at typical (+19.35 and -19.85 % against +19.28 and -19.87 %), which lie within the resolution of the threshold search (section 4.3), and the OFF latency at fast_hot (17.30 against 17.31 us).
 
 The core is 87.66 um wide and 75.2 um tall (6592 um2). It was 83.96 um wide (6314 um2) before the sink and the ON load were lengthened, which took 3.70 um for the ON load's own column and the sink's extra width. It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, two columns of comparator loads and the differencer's sink, and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
@@ -238,7 +240,7 @@ The configuration's one row opens the photoreceptor loop at VFB on the extracted
 |---|---|---|---|---|
 | photoreceptor phase margin at 10 nA, extracted | at least 45 deg | 56.31 deg | 57.29 deg | 55.30 deg |
 
-The input stage moved together with a change of its sizes (failure note 1.44). Each inverter now trips early on its own edge, the ON inverter low for the rising CON and the OFF inverter high for the falling COFF, with half or less of its former gate area. The latency at 1 nA and the project's rows latency_on_short and latency_off_short are listed in the following table at 4a823a3, beside the core before the resize (d6fb569), the core before the move (CI run of section 2, commit 5486945) and the channel whose reset loop was still schematic (clean-clone CI run of ff6c6de).
+The input stage moved together with a change of its sizes (failure note 1.44). Each inverter now trips early on its own edge, the ON inverter low for the rising CON and the OFF inverter high for the falling COFF, with half or less of its former gate area. The latency at 1 nA and the project's rows latency_on_short and latency_off_short are listed in the following table at 4a823a3, beside the core before the resize (d6fb569), the core before the move (clean-clone CI run of commit 5486945) and the channel whose reset loop was still schematic (clean-clone CI run of ff6c6de).
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -253,7 +255,7 @@ The input stage moved together with a change of its sizes (failure note 1.44). E
 
 The resize added 0.3 to 0.5 us to each latency, and OFF at fast_hot keeps 0.69 us to its limit.
 
-The benches of the rows that the move or the resize could disturb gave the figures listed in the following table, beside the CI run of section 2. A blank cell is a bench that was not run at that commit.
+The benches of the rows that the move or the resize could disturb gave the figures listed in the following table, beside the CI run of 5486945. A blank cell is a bench that was not run at that commit.
 
 | row | bench and corner | 4a823a3 | d6fb569 | 5486945 |
 |---|---|---|---|---|
@@ -280,30 +282,32 @@ The benches of the rows that the move or the resize could disturb gave the figur
 
 At the move both thresholds moved by about 0.4 % towards zero. The threshold bench counts a step only when the event comes within its window, and the heavier comparator outputs needed a larger overdrive to reach the inverter's trip in that time. Beside the thresholds, only the disturbance figure moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
 
-The resize deepened the reset offset by 1.7 mV at typical and by 3.3 mV at fast_hot, so it now spreads by 6.6 mV over the corners (3.7 mV in section 2.2), and the ON threshold at typical fell by 0.49 %, because a deeper offset lowers the ON trip (section 1). The hand copy of failure note 1.45 had moved the offset the same way at typical (-7.3 against -6.5 mV). The cause was not separated, and the threshold bench was not run at slow_cold and fast_hot at 4a823a3.
+The resize deepened the reset offset by 1.7 mV at typical and by 3.3 mV at fast_hot, so it now spreads by 6.6 mV over the corners (3.7 mV in section 2.2), and the ON threshold at typical fell by 0.49 %, because a deeper offset lowers the ON trip (section 1). The hand copy of failure note 1.45 had moved the offset the same way at typical (-7.3 against -6.5 mV). The cause was not separated. In the CI run of section 2 the ON threshold fell by 0.60 % at slow_cold and 1.20 % at fast_hot and the OFF threshold rose by 0.42 % at slow_cold and 0.29 % at fast_hot against the run of 5486945, so every threshold still lies at least 4.15 % inside its limits.
 
 ### 2.4 Corners and mismatch
 
 doc/corners.rst records the runs outside CI. Each block's shortest bench ran at seven crossed corners (slow hot, fast hot at low supply, fast cold, the skewed processes with crossed supplies, and each transistor corner against the opposite MIM corner) by `make crossings` at commit 06a88ba, with the core extracted, and every row held there. The first crossed run, before the last circuit change, failed only in the mismatch bench's post (a ramp rate read across the ramp start at sf_cold), which was fixed; no circuit failed at a crossed corner. That run came before the rails were split and the reset loop was drawn into the core, and it was not repeated for this design.
 
-`make mismatch-corners` and `make mismatch-off` at commit 93cd90c (extracted core) gave the ON and OFF thresholds over 30 fixed-seed samples as listed in the following table. The ON figures at typical are those of the CI run of section 2. Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
+The ON and OFF thresholds over 30 fixed-seed samples on the extracted core are listed in the following table. The ON figures at typical are those of the CI run of section 2, and the others come from `make mismatch-corners JOBS=3` and `make mismatch-off JOBS=3` at commit 029c3db, whose circuits and shapes are those of section 2 and whose ON mismatch bench runs each ramp from the operating point at the sign-off trtol of 1 (commit 51a4088). Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
 
 | threshold | corner | sigma | mean | lowest sample | highest sample |
 |---|---|---|---|---|---|
-| ON | typical | 0.929 % | +20.564 % | +17.865 % (sample 23) | +22.481 % (sample 15) |
-| ON | slow_cold | 0.945 % | +20.688 % | +18.174 % (sample 23) | +22.672 % (sample 15) |
-| ON | fast_hot | 0.772 % | +20.632 % | +18.556 % (sample 23) | +22.226 % (sample 15) |
-| OFF | typical | 0.513 % | -19.985 % | -21.141 % (sample 10) | -19.104 % (sample 22) |
-| OFF | slow_cold | 0.574 % | -19.502 % | -20.658 % (sample 27) | -18.480 % (sample 22) |
-| OFF | fast_hot | 0.467 % | -20.895 % | -22.066 % (sample 10) | -20.094 % (sample 22) |
+| ON | typical | 0.565 % | +19.358 % | +18.138 % (sample 10) | +20.503 % (sample 22) |
+| ON | slow_cold | 0.609 % | +19.890 % | +18.631 % (sample 10) | +20.969 % (sample 22) |
+| ON | fast_hot | 0.508 % | +19.195 % | +18.049 % (sample 10) | +19.866 % (sample 24) |
+| OFF | typical | 0.533 % | -19.885 % | -20.864 % (sample 11) | -18.973 % (sample 4) |
+| OFF | slow_cold | 0.581 % | -19.212 % | -20.277 % (sample 2) | -18.194 % (sample 4) |
+| OFF | fast_hot | 0.477 % | -20.829 % | -21.772 % (sample 2) | -19.969 % (sample 4) |
 
-Every sample lies inside the limits of its row, and every mean at least 4.5 sigma of its own corner inside them. Before the reset loop had its own bias line, the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba). Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd90c and d7b6c8c) showed both typical figures to be draws of one spread of about 0.8 %. It is set by the differencer's sink, the ON comparator's load and pFET stack, MDP and the IB_DIFF diode, whose sensitivities are the same in both designs, and the reset loop, its bias line, the 1 pF and the holds of the mismatch bench moved no sample by more than 0.3 %. The capacitor therefore stays out. Four times the area in the differencer's sink and the ON load, with the IB_DIFF and IB_ON diodes at the same sizes, gave 0.63 % over the same 30 seeds in a hand copy of the extracted netlist. Commit 4a823a3 draws these sizes (section 2.3), and on its extracted core `signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` gave an ON sigma of 0.57 % over 30 samples at typical (mean +19.41 %, +18.08 % at sample 10 to +20.53 % at sample 22), 7.7 sigma inside the +15 % limit. The ON spread at slow_cold and fast_hot and the OFF spread were not run again for this design.
+Every sample lies inside the limits of its row, and every mean at least 7 sigma of its own corner inside them (OFF at slow_cold, 4.21 % from -15 % with a sigma of 0.581 %). Before the larger differencer sink and ON load, the ON sigma was 0.93, 0.95 and 0.77 % and the OFF sigma 0.51, 0.57 and 0.47 % at the three corners (make mismatch-corners and make mismatch-off at commit 93cd90c, the ON figure at typical from the CI run of 5486945), and before the reset loop had its own bias line the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba).
+
+Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd90c and d7b6c8c) showed the 0.60 and 0.93 % to be draws of one spread of about 0.8 %. It is set by the differencer's sink, the ON comparator's load and pFET stack, MDP and the IB_DIFF diode, whose sensitivities are the same in both designs, and the reset loop, its bias line, the 1 pF and the holds of the mismatch bench moved no sample by more than 0.3 %. The capacitor therefore stays out. Four times the area in the differencer's sink and the ON load, with the IB_DIFF and IB_ON diodes at the same sizes, gave 0.63 % over the same 30 seeds in a hand copy of the extracted netlist, and commit 4a823a3 draws these sizes (section 2.3). The ON spread is now 0.51 to 0.61 % at the three corners, and the OFF spread, which these devices do not set, did not move by more than 0.03 %.
 
 ### 2.5 Model and sequencer
 
 The model bench fits the real-number model at each corner from short runs of the blocks with the core extracted, and doc/datasheet.rst (section 4.2) lists the fitted parameters of the run of section 2. The records that are too long for transistors ran on the model by `make model-records` at commit ff6c6de, with parameters fitted at typical by the sequence bench, and were not repeated for this design, whose model is the same with refitted parameters. The model's ON and OFF thresholds are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction because the model has one log slope, fitted near 1 nA, so this record says nothing about the transistors away from 1 nA. The model's 64-code DAC transfer has an INL of 0.0014 LSB, because its bit weights are fitted without mismatch. The sequencer against the model found both codes from every even base code of 8 to 52 within half an LSB of the model's step threshold, The ON error exceeded the 2.5 % of the sequencer row at bases of 10 (4.28 %) and 16 (2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base of 18 up.
 
-gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow took 349 s in the run of section 2.
+gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow took 352 s in the run of section 2.
 
 ## 3 Use
 
@@ -322,23 +326,23 @@ Run the tests, which is what CI runs (the unit tests, the open items, then `sign
 make ci
 ```
 
-`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples of the ON threshold at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, those of the OFF threshold at all three corners by `make mismatch-off`, each keeping its logs in build/, and each block's shortest bench at the seven crossed corners of benches/crossed.toml by `make crossings` (doc/corners.rst). The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
+`make layout` writes build/layout/gulpix_core.gds, and `make ci` runs it before the sign-off. `make plot` remakes doc/core_layout.png with KLayout's Python module ($PYTHON_EXE). `signoff extract signoff/gulpix_core.toml` runs the core's LVS and writes build/extracted/gulpix_core.spice in a few seconds. One bench at one corner is `make bench BENCH=latency CORNER=slow_cold`. The 30 mismatch samples of the ON threshold at slow_cold and fast_hot, which CI leaves out, are run by `make mismatch-corners`, those of the OFF threshold at all three corners by `make mismatch-off`, each keeping its logs in build/ and running at most JOBS simulations at once when JOBS=N is given, and each block's shortest bench at the seven crossed corners of benches/crossed.toml by `make crossings` (doc/corners.rst). The gm/ID tables and doc/gmid_hv.png are remade by `make gmid` (it needs matplotlib).
 
 `make logic` runs the sequencer's two Icarus testbenches, and `make flow` runs the OpenROAD flow in build/flow and remakes doc/seq_routed.png. `make model-records` fits the model at typical (by the sequence bench, in build/model_fit) and writes the model's records that are too long for transistors: the thresholds from 10 pA to 10 nA, the 64-code DAC transfer and the sequencer's search from every even base code of 8 to 52 (build/model_*.txt). `make curves RUN=DIR` draws the datasheet's curves into doc/ from the run folder of a `signoff run` of signoff/gulpix.toml (it needs matplotlib).
 
 ## 4 Benches
 
-The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), and the loop-gain benches use Sparse. Every bench holds the DAC's start-up detector at its settled level for the operating point, and the loop-gain benches hold CON and COFF at their idle levels too (failure notes 1.38 and 1.39). The startup bench sets the default trtol of 7 in place of the sign-off 1 (section 4.3). The contrast of a figure is the photocurrent change from its level at the last reset.
+The benches are plain ngspice decks in benches/, except the threshold search, the model and sequence benches, and the sequencer's logic and flow benches, which are command benches. Each feeds the photodiode model (a current source beside 100 fF), the six bias currents through 10 Gohm, every logic input through 1 kohm and a kit buffer (sg13g2_buf_1) on VDDD, and each of VDDA, VDDR and VDDD through its own 10 ohm from the corner's supply. No bench puts a shunt on every node, because a shunt on FG reverses its leakage drift. The whole-channel transients use KLU (benches/fixture.sp, failure note 1.30), except the leak bench, and the loop-gain benches use Sparse. With KLU the leak bench read a drift of its own at slow_cold (failure note 1.55). Every bench holds the DAC's start-up detector at its settled level for the operating point, and the loop-gain benches hold CON and COFF at their idle levels too (failure notes 1.38 and 1.39). The startup bench sets the default trtol of 7 in place of the sign-off 1 (section 4.3). The contrast of a figure is the photocurrent change from its level at the last reset.
 
 | bench | what it does |
 |---|---|
 | channel | +50 % and -50 % light steps, then test mode run by gulpix_seq itself (d_cosim of rtl/gulpix_seq.sv in Icarus, with its 10 MHz clock inside the co-simulation), with windows that allow 1 to 2 ON events for +50 %, 1 to 4 OFF events for -50 %, one ON and one OFF event in the searches and nothing else, and that check the recorded codes (ON 46 to 50, OFF 30 to 34, both found, done) |
 | threshold | bisection of photocurrent steps from a fresh reset, one ngspice run per trial that stops at its first event after the step, ON and OFF side by side. Each search halves a bracket of +18.6 to +21.8 % (ON) or -21.8 to -18.6 % (OFF) to one of 0.1 % contrast in 5 trials, and a threshold outside it moves the search into the rest of 8 to 33 % for 8 trials more. An end of a bracket is tried only if the search closes on it, so the figure always lies between a quiet and a firing trial |
-| mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each a transient from the operating point that stops at its ON event, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
+| mismatch | ON threshold at 1 nA from three exponential light ramps in one ngspice run, each a transient from the operating point at the default trtol of 7 that stops at its ON event, extrapolated to zero rate (section 4.2), for 30 fixed-seed samples |
 | latency | +50 % and -50 % steps at 1 nA to the ON and OFF outputs, with reset offset and width, in a run that stops at the OFF edge |
 | disturbance | 100 mV, 1 ns step on VDDD, the largest change of VDIFF over the 20 us after it against the level just before, referred to the input through a +5 % calibration step |
 | supply | the same calibration, then a 10 mV, 1 ns step on VDDR (its excursion over 20 us and any event over 100 us) and a 1 mV step of VDDA over 10 us, read as the change of VDIFF against VDDA per millivolt once settled |
-| leak | at reltol 1e-5, the drift of VDIFF fitted over 500 us from 200 us after a forced reset at 1 nA with no shunt, then at the sign-off reltol the ON and OFF trip distances from a 12 % light step and a ramp of 300 e-folds per second, each in a run of its own from the operating point that stops at its event, and the rate of unprovoked events that the drift gives towards the trip it moves to |
+| leak | at reltol 1e-5 and with Sparse, the drift of VDIFF fitted over 500 us from 200 us after a forced reset at 1 nA with no shunt, then the ON and OFF trip distances from a 12 % light step and a ramp of 300 e-folds per second, each in a run of its own from the operating point that stops at its event, and the rate of unprovoked events that the drift gives towards the trip it moves to |
 | power | the analog supply (VDDA, VDDR and the bias currents) and VDDD averaged over 200 us idle at 1 nA |
 | dac | current taken from PD at all 64 codes at 70 C, endpoint INL, DNL and smallest step |
 | stability | loop gains opened at the feedback gate (photoreceptor, at 10 pA, 1 nA and 10 nA), at the top plate of C2 (differencer) and at the gate of the DUMP follower (DAC at code 0 in normal mode and at code 63 in test mode) |
@@ -355,35 +359,33 @@ benches/measure.py, benches/ramps.py, benches/threshold.py and benches/dac_linea
 
 ### 4.1 Run times
 
-The run times of the same CI run are listed in the following table. They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and up to eight runs at once, so a run alone is faster. Each run is one ngspice or Icarus process at a time, except that the threshold bench runs its ON and OFF searches side by side and the model bench runs its fit beside the transistor search, so their CPU seconds are up to twice their wall seconds, and the flow runs OpenROAD on all 8 cores, so only its wall time is given.
+The run times of the CI run of section 2 are listed in the following table, beside those of the clean-clone CI run of commit 5486945, which came before the benches were made cheaper (section 4.3). They were read from the times of the files in each run folder of build/signoff/, on this machine with 8 cores and up to eight runs at once, so a run alone is faster. Each run is one ngspice or Icarus process at a time, except that the threshold bench runs its ON and OFF searches side by side and the model bench runs its fit beside the transistor search, so their CPU seconds are up to twice their wall seconds, and the flow runs OpenROAD on all 8 cores, so only its wall time is given.
 
-| bench | runs | seconds per run | CPU seconds |
-|---|---|---|---|
-| mismatch | 30 | 161 to 272 | 6091 |
-| threshold | 3 | 442 to 492 | 2537 |
-| dac | 30 | 42 to 63 | 1584 |
-| model | 3 | 296 to 364 | 1540 |
-| channel | 3 | 466 to 490 | 1441 |
-| leak | 3 | 268 to 293 | 845 |
-| sequence | 3 | 106 to 218 | 501 |
-| latency | 3 | 151 to 158 | 464 |
-| stability | 12 | 19 to 52 | 358 |
-| forced_reset | 3 | 104 to 113 | 323 |
-| startup | 3 | 93 to 112 | 313 |
-| dac_startup | 3 | 52 to 139 | 274 |
-| disturbance | 3 | 57 to 62 | 177 |
-| supply | 3 | 37 to 40 | 117 |
-| logic | 1 | 41 | 41 |
-| power | 1 | 28 | 28 |
-| flow | 1 | 362 (wall) | |
-| fault short_reset_delay (forced_reset) | 3 | 145 to 212 | 566 |
-| fault cm_too_small (stability) | 9 | 20 to 53 | 310 |
-| fault power_up_sink (startup) | 3 | 90 to 104 | 293 |
-| fault step_direction (logic) | 1 | 55 | 55 |
+| bench | runs | seconds per run | CPU seconds | CPU seconds at 5486945 |
+|---|---|---|---|---|
+| mismatch | 30 | 65 to 120 | 2513 | 6091 |
+| dac | 30 | 45 to 74 | 1682 | 1584 |
+| threshold | 3 | 472 to 487 | 1446 | 2537 |
+| channel | 3 | 413 to 424 | 1258 | 1441 |
+| model | 3 | 325 to 362 | 1034 | 1540 |
+| leak | 3 | 153 to 331 | 646 | 845 |
+| latency | 3 | 108 to 133 | 364 | 464 |
+| sequence | 3 | 95 to 140 | 362 | 501 |
+| forced_reset | 3 | 113 to 120 | 351 | 323 |
+| dac_startup | 3 | 47 to 139 | 263 | 274 |
+| startup | 3 | 60 to 78 | 206 | 313 |
+| disturbance | 3 | 58 to 62 | 178 | 177 |
+| supply | 3 | 43 to 46 | 134 | 117 |
+| stability | 12 | 4 to 34 | 126 | 358 |
+| logic | 1 | 53 | 53 | 41 |
+| power | 1 | 34 | 34 | 28 |
+| flow | 1 | 352 (wall) | | |
+| fault short_reset_delay (forced_reset) | 3 | 115 to 168 | 440 | 566 |
+| fault power_up_sink (startup) | 3 | 50 to 60 | 166 | 293 |
+| fault cm_too_small (stability) | 9 | 4 to 10 | 57 | 310 |
+| fault step_direction (logic) | 1 | 34 | 34 | 55 |
 
-The benches and faults add up to about 17 900 CPU seconds and the flow's 362 s on 8 cores. signoff reported 2011 s of wall time for the rows of signoff/gulpix.toml and 361 s for its faults, and 42 s for the whole of signoff/gulpix_core.toml (DRC 16 s, its rows 15 s, the fault 5 s, LVS and extraction 3 s each). The whole of .ci/run took 2546 s of wall time, over the aim of 30 minutes on 8 cores; the run of 93cd90c, with the leak bench at reltol 1e-4, took 2356 s. This machine is slower than the one that recorded the previous run times: the DAC bench of the previous commit (d7b6c8c), whose circuit this work barely changed, took 74 s for one sample here alone against 26 to 39 s in that record, and its latency bench on its own extracted core 103 s, with one other simulation beside it, against 69 to 79 s. The mismatch bench is 34 % of the CPU time. The previous clean-clone run, at commit ff6c6de, took 1400 s on the faster machine.
-
-Section 4.3 gives the CPU time of the benches that were made cheaper after this run.
+The benches and faults add up to about 11 350 CPU seconds, against 17 900 s at 5486945 and the budget of 9000 s (section 4.3), and the flow took 352 s on 8 cores. signoff reported 1427 s of wall time for the rows of signoff/gulpix.toml and 278 s for its faults, and 34 s for the whole of signoff/gulpix_core.toml (DRC 13 s, its rows 14 s, the fault 3 s, LVS and extraction 2 s each). The whole of .ci/run took 1883 s of wall time, 83 s over the aim of 30 minutes on 8 cores, and `time` gave it 10 828 s of user and system time, the unit tests and the flow included. The file times count a run's waits for a core as well, so they can overstate its CPU time when more than eight processes share the machine, as they may while the threshold and model benches run two each. The benches that the work of section 4.3 left as they were at 5486945 (dac, channel, forced_reset, dac_startup, disturbance, supply, logic, power) moved by -13 to +29 % between the two runs, which is the scatter of such a count on this machine. A whole run held to two cores was not made.
 
 ### 4.2 ON threshold from light ramps
 
@@ -397,7 +399,7 @@ ln(1 + c) = ln(1 + T) + a sqrt(k) + b k
 
 for the contrasts c of the three events. A straight line through two rates would keep 0.6 a sqrt(k), which in hand runs of the schematic at typical put the threshold 1.4 to 1.9 % of contrast too high. The threshold bench counts a step only when ON rises within its 240 us window W, so its figure lies a^2 / 2W above the zero-rate threshold T, and the mismatch bench adds that term. Any OFF event, an ON event outside the ramps, or a ramp without an ON event fails the run.
 
-The two benches compare as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of section 2 (commit 93cd90c), and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0`, one corner a run, at commit 59c6914, whose circuits and benches are those of 93cd90c. That mismatch bench ran its three ramps in one transient, the later two each after a forced reset of 50 us.
+The two benches compare as listed in the following table, on the extracted core without mismatch. The threshold bench figures come from the CI run of commit 93cd90c, and the mismatch bench figures from `signoff sim signoff/gulpix.toml mismatch --samples 0`, one corner a run, at commit 59c6914, whose circuits and benches are those of 93cd90c. That mismatch bench ran its three ramps in one transient, the later two each after a forced reset of 50 us.
 
 | corner | threshold bench | mismatch bench | difference | zero-rate T |
 |---|---|---|---|---|
@@ -444,9 +446,9 @@ The per-sample ON figures of the mismatch bench are listed in the following tabl
 
 At 51a4088, samples 1, 3, 5 and 6 moved by less than 0.07 %. Samples 2 and 4 moved by -0.40 and -0.39 %, because their middle and fast ramps had followed a forced reset in the single run and read 0.095 % lower there (failure note 1.46). The slow ramp's contrast did not move in any sample. The new bench reads all three ramps under the same start, the one that every trial of the threshold bench has. The bench keeps the sign-off trtol of 1, because at 7 three of four samples at slow_cold stopped with a time step too small (failure note 1.48). The nominal run at typical (`--samples 0`) of 51a4088 gave +19.876 % against +19.918 % of section 4.2.
 
-The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` at e8ffae7, whose mismatch bench is that of 51a4088) gave a sigma of 0.909 %, a mean of +20.415 %, +17.925 % at the lowest (sample 23) and +22.423 % at the highest (sample 15), against 0.929 %, +20.564 %, +17.865 % and +22.481 % for the same samples in the CI run of section 2. That run took 3302 CPU seconds, 110 s a sample, with two other samples of it and up to five runs of other work on the 8 cores.
+The row's own 30 samples at typical (`signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` at e8ffae7, whose mismatch bench is that of 51a4088) gave a sigma of 0.909 %, a mean of +20.415 %, +17.925 % at the lowest (sample 23) and +22.423 % at the highest (sample 15), against 0.929 %, +20.564 %, +17.865 % and +22.481 % for the same samples in the CI run of 5486945. That run took 3302 CPU seconds, 110 s a sample, with two other samples of it and up to five runs of other work on the 8 cores.
 
-Scaled by the ratios of the table, the benches and faults of the CI run of section 4.1 would take about 12 700 CPU seconds: mismatch 3420, threshold 1260, model 970, leak 520, latency 310, startup 240 and fault power_up_sink 200, with the other benches and faults unchanged at 5780. That is still about 3700 s over the budget. The largest items left are listed below.
+Scaled by the ratios of the table, the benches and faults of the CI run of 5486945 (section 4.1) would take about 12 700 CPU seconds: mismatch 3420, threshold 1260, model 970, leak 520, latency 310, startup 240 and fault power_up_sink 200, with the other benches and faults unchanged at 5780. That is still about 3700 s over the budget. The largest items left are listed below.
 
 The stability bench now opens only the loops that the rows of a run read (commit f13569f). A run of the photoreceptor_stability row sets iph and opens the photoreceptor loop alone. The plain run keeps the deck's default iph of 0, which the deck reads as 1 nA, and opens the differencer and DUMP loops. Its post, `benches/measure.py margin --at iph ... --plain ...`, expects the loop files of one group or the other by whether signoff set SIGNOFF_IPH, so a run that lacks a file it should have written fails. The fault cm_too_small reruns the photoreceptor row alone, so each of its runs now opens one loop in place of four. The bench was run on the extracted core by `signoff sim signoff/gulpix.toml stability --corner CORNER -j 1`, once at commit 6545147 and once with the new bench (f13569f at typical, e0e5b2f at slow_cold, which changed only a usage message). Each command ran two of its four runs at once, beside up to six simulations of other work on the 8 cores, and the run at typical of f13569f beside one other run of this work. The margins in degrees and the CPU seconds of the whole command are listed in the following table.
 
@@ -457,7 +459,7 @@ The stability bench now opens only the loops that the rows of a run read (commit
 | slow_cold | 6545147 | 176 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
 | slow_cold | e0e5b2f | 71 | 90.05 | 83.05 | 57.24 | 113.51 | 56.82 |
 
-Every margin is unchanged to 0.01 deg, because each AC analysis solves its own operating point from scratch as before. With the patch of cm_too_small applied to a copy of e0e5b2f, the same command at fast_hot missed photoreceptor_stability with 32.96 deg at 10 nA, as the CI run of section 2 did, in 42 CPU seconds for all four runs. In the runs at typical, a run with a photocurrent took 9 to 17 s against 30 to 60 s, so the bench would take about 160 s and the fault about 80 s in the CI run of section 4.1, against 358 and 310 s.
+Every margin is unchanged to 0.01 deg, because each AC analysis solves its own operating point from scratch as before. With the patch of cm_too_small applied to a copy of e0e5b2f, the same command at fast_hot missed photoreceptor_stability with 32.96 deg at 10 nA, as the CI run of section 2 did, in 42 CPU seconds for all four runs. In the runs at typical, a run with a photocurrent took 9 to 17 s against 30 to 60 s, so the bench would take about 160 s and the fault about 80 s in the CI run of 5486945, against 358 and 310 s there. In the CI run of section 2 they took 126 and 57 s.
 
 The dac bench keeps one operating point a code, because no cheaper route gave the same currents in less time (failure note 1.49). Its three samples at typical and 70 C (`signoff sim signoff/gulpix.toml dac --corner typical --samples 3 -j 2` at 6545147, schematic, 193 CPU seconds) read INLs of 0.1032, 0.2487 and 0.2561 LSB, smallest steps of 0.8744, 0.5461 and 0.4905 LSB and DNLs of 0.1256, 0.4539 and 0.5095 LSB. The hand runs of failure note 1.49 used the deck of seed 1 that this command wrote.
 
@@ -500,26 +502,28 @@ Each ramp of the mismatch bench took about 1460 time points at typical at 654514
 | 6 | +18.709 % | +18.716 % | +0.007 % | +18.947 % | +18.862 % | -0.085 % |
 | sigma | 0.949 % | 0.921 % | -0.028 % | 0.790 % | 0.863 % | +0.073 % |
 
-The samples moved by -0.21 to +0.11 %, and their means by +0.014 % at typical and -0.058 % at slow_cold. That lies within the reproducibility of about 0.35 % of a single sample (section 4.2), and below the moves of -0.35 to +0.27 % that a maximum step of 1.8 us in place of 2 us gave in the former bench. Sample 2 at slow_cold moved most, because its middle ramp's event moved by 0.033 % of contrast, which the extrapolation weighs by about -6. The row's 30 samples were not run at 6aa3eb3, so its sigma at typical is still to be compared with a run of 6545147.
+The samples moved by -0.21 to +0.11 %, and their means by +0.014 % at typical and -0.058 % at slow_cold. That lies within the reproducibility of about 0.35 % of a single sample (section 4.2), and below the moves of -0.35 to +0.27 % that a maximum step of 1.8 us in place of 2 us gave in the former bench. Sample 2 at slow_cold moved most, because its middle ramp's event moved by 0.033 % of contrast, which the extrapolation weighs by about -6. The row's 30 samples at typical on the bench of 6aa3eb3, in the CI run of section 2, gave a sigma of 0.565 % and a mean of +19.358 %, +18.138 % at sample 10 to +20.503 % at sample 22. The former single-run bench gave 0.57 %, +19.41 %, +18.08 % and +20.53 % for the same 30 samples of the same circuits (`signoff sim signoff/gulpix.toml mismatch --corner typical -j 3` at 4a823a3), so the sigma agrees to 0.01 % and the mean moved by -0.05 %.
 
 The fit of the model and sequence benches took about 113 s at typical: the channel run about 80 s, the photoreceptor runs 15 s, the comparator sweep 14 s and the DAC 5 s. The channel run solved 6244 time points, 4000 of them at the maximum step of 0.1 us that its tstep sets, and the 48 us after the ON pulse, with the reset release that follows it, took 1157 points that no fit reads. It now stops 0.5 us after the pulse has fallen and takes 5390 time points and 15 006 Newton iterations against 17 717, and the parameter files of the runs at both commits are identical (failure note 1.51).
 
-Scaled by the ratios of the table, with the channel's three corners averaged, the benches and faults of section 4.1 would now take about 11 600 CPU seconds: mismatch 2470, channel 1360, model 910 and sequence 460. That is about 2600 s over the budget. The items of this work that are left are listed below.
+Scaled by the ratios of the table, with the channel's three corners averaged, the benches and faults of the CI run of 5486945 would have taken about 11 600 CPU seconds: mismatch 2470, channel 1360, model 910 and sequence 460. The channel bench's change was later withdrawn (failure note 1.54). The CI run of section 2 counted 11 350 CPU seconds for the benches and faults (section 4.1), so the budget of 9000 s is still missed by about 2350 s after the three rounds of this section, and it stays on the pending list with that figure. The items that were tried last or are left are listed below.
 
 - The comparator sweep of the fit solves 801 points about both trip points, 14 s in each of the six fits of a CI run. A coarse sweep that finds the two crossings, with a fine one about each on the same 0.5 mV grid, took as many Newton iterations, because each sweep starts from an operating point of about 900 iterations (failure note 1.53), so the fit keeps its single sweep.
 - The photoreceptor runs of the fit spend 0.3 s of their 15 s in their AC analyses, so their range stays as it is (failure note 1.53).
 - The edges of the channel bench cost more than half of its time points, and the bench's drivers set them.
-- A run of the mismatch row's 30 samples at typical on the bench of 6aa3eb3, against one of 6545147.
+- The model bench repeats the transistors' ON search of the threshold bench at each corner, about 240 s, and the sequence bench repeats the model bench's fit, about 110 s, so one command a corner that served the threshold, model and sequence rows would save about 1000 s. It was not built.
+- The threshold trials each run the same hold and release before their step. Starting them from the node voltages of one release run was begun and not finished. Only the circuit nodes can take an .ic line, so the PSP devices' internal nodes (about 2400 of the 2650 saved voltages) are solved again at each trial's operating point, and no figure of such a search was compared with the present bench.
 
 ## 5 Open items
 
 Every row of the specification and every row of the project's own is met at every corner on the extracted core, except the two stretch rows, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:
 
 - the charge that a DAC code step puts on PD (16 to 46 aC in hand runs against a budget of 20 aC), a budget of the plan. The channel bench's searches still trip at the codes of the step thresholds at every corner.
-- the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.21 Hz against 1 Hz, section 2.2).
-- the time of the whole CI run, 2546 s on this machine against the aim of 30 minutes (section 4.1), and its CPU time, about 12 700 s with the cheaper benches of section 4.3 against a budget of 9000 s.
+- the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.19 Hz against 1 Hz, section 2.2).
+- the CPU time of the benches and faults, 11 350 s in the CI run of section 2 against the budget of 9000 s, after three rounds of cheaper benches (section 4.3), and the whole CI run's 1883 s against the aim of 30 minutes on 8 cores (section 4.1).
+- the reset offset's spread over the corners, 6.6 mV against the 2.5 mV of the plan's threshold budget (section 2.2). It is not a row, and every threshold lies at least 4.15 % inside its limits.
 - the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
 
 One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
 
-Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench, at most 371 us at slow_cold). Normal mode does not wait for the DAC, because OUT then sits on DUMP.
+Test mode can be entered 0.4 ms after power-up at every corner (dac_startup bench, at most 364 us at slow_cold). Normal mode does not wait for the DAC, because OUT then sits on DUMP.

@@ -23,10 +23,10 @@ The thresholds are ratio-referenced. Each comparator is a pFET built from the
 same 0.75/1.5 um unit as the differencer's pFET MDP and loaded by a fixed
 fraction of the differencer current, so ln(1 + T) = ln(r) / (A kp) holds no
 UT and no trim is needed over temperature. The photoreceptor is
-Miller-compensated by an 85 fF cap_cmim from VPR to PD. The reset lasts at
-least eight differencer time constants, and its width comes from IB_RST, a
-fixed fraction of the differencer current, so it tracks that time constant
-at every corner.
+Miller-compensated by an 85 fF cap_cmim from VPR to PD. The reset lasts
+about 24 time constants of FG's settling in reset (section 4.2), and its
+width comes from IB_RST, a fixed fraction of the differencer current, so
+it tracks that settling at every corner.
 
 The channel is built for an array. The quiet rail VDDA feeds only the
 photoreceptor, follower, differencer, comparators and bias diodes, and a
@@ -34,8 +34,12 @@ switching rail VDDR at the same voltage feeds the reset loop, the level-up
 shifters and the DAC. Every bias line carries static loads only, and the
 reset loop has a line of its own. The reset loop, with its power-on state,
 is drawn into the core with the rest of the in-pixel channel, so the drawn
-core (87.7 x 75.2 um) is the pixel's event channel and the DAC, the bias
-block and the level-up shifters are the periphery that an array shares.
+core (87.7 x 75.2 um, 6592 um2) is the pixel's event channel and the DAC,
+the bias block and the level-up shifters are the periphery that an array
+shares. The reset loop's input stage is placed beside the comparators, so
+their outputs CON and COFF carry only 2.5 and 3.6 fF (extraction of the
+core at commit 4a823a3, whose shapes are those of section 4), and the
+reset loop's long tracks carry the stage's rail-to-rail outputs.
 
 In test mode a 6-bit binary-weighted current-steering DAC with a 25 pA LSB
 sinks code x 25 pA from PD, so a tester can step the photocurrent from a
@@ -188,11 +192,12 @@ runs the reset timer on a fifth of its current. The first expiry clears it,
 140 to 170 us after a 10 us ramp of the supplies and bias currents begins,
 and the channel is then idle with no event pending. RESET may be held
 through the ramp and released at any time. A RESET released as the ramp
-ends gave no event at any corner, and the channel was idle 155, 168 and
-141 us after the ramp began at typical, slow_cold and fast_hot (startup
-bench, extracted core). The test current reaches 1 LSB of its final value
-257 to 371 us after the ramp (dac_startup bench), so test mode can be
-entered 0.4 ms after power-up.
+ends gave no event at any corner, and the channel was idle 155, 167 and
+140 us after the ramp began at typical, slow_cold and fast_hot (startup
+bench, extracted core, CI run of commit 73dd4b7, section 4). The test
+current reaches 1 LSB of its final value 257 to 364 us after the ramp
+(dac_startup bench, same run), so test mode can be entered 0.4 ms after
+power-up.
 
 3.2 Supplies
 ------------
@@ -200,9 +205,9 @@ entered 0.4 ms after power-up.
 VDDA is the reference of the thresholds. The comparators and MDP are
 referred to it while C1 refers FG to VSS through the follower, so a slow
 change of VDDA after a reset reads as a change of light. The figures in the
-following table were printed by the supply bench on the extracted core in
-the CI run of commit 5486945 (section 4); a negative contrast reads as less
-light.
+following table were printed by the supply and disturbance benches on the
+extracted core in the CI run of commit 73dd4b7 (section 4). A negative
+contrast reads as less light.
 
 .. list-table::
    :header-rows: 1
@@ -215,31 +220,31 @@ light.
    * - Contrast per millivolt of a slow VDDA rise
      - -4.18 %
      - -4.71 %
-     - -3.66 %
+     - -3.67 %
    * - Contrast from a 10 mV, 1 ns VDDR step
-     - 0.031 %
-     - 0.031 %
-     - 0.028 %
+     - 0.032 %
+     - 0.034 %
+     - 0.029 %
    * - Contrast from a 100 mV, 1 ns VDDD step
-     - 0.0019 %
-     - 0.0010 %
-     - 0.0022 %
+     - 0.0039 %
+     - 0.0053 %
+     - 0.0110 %
 
 VDDA must therefore stay within about 0.2 mV for each percent of contrast
 that an application can spare between two resets of a pixel, and a rise of
 6 mV fires OFF at every corner. Every load that switches draws from VDDR
 instead, whose steps reach the sensitive nodes only through the gates of
-the reset switch and the DAC switch, and the reset loop, the DAC and the level-up shifters keep
-n-wells of their own on VDDR.
+the reset switch and the DAC switch, and the reset loop, the DAC and the
+level-up shifters keep n-wells of their own on VDDR.
 
 3.3 Leakage
 -----------
 
 After a reset FG floats, and junction leakage into it drifts VDIFF towards
 one of the comparators' trips, about 0.05 mV/ms for each femtoampere. The
-leak bench, which runs with no shunt on any node and at reltol 1e-5,
-printed the figures in the following table on the extracted core (CI run of
-commit 5486945, section 4).
+leak bench, which runs with no shunt on any node, at reltol 1e-5 and on the
+Sparse solver, printed the figures in the following table on the extracted
+core (CI run of commit 73dd4b7, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -250,52 +255,61 @@ commit 5486945, section 4).
      - slow_cold
      - fast_hot
    * - Drift of VDIFF at 1 nA
-     - -0.041 mV/ms
-     - +0.020 mV/ms
-     - -0.261 mV/ms
+     - -0.016 mV/ms
+     - +0.0012 mV/ms
+     - -0.237 mV/ms
    * - ON and OFF trips from the released level
-     - -104 / +126 mV
-     - -96 / +113 mV
-     - -118 / +148 mV
+     - -96 / +122 mV
+     - -91 / +108 mV
+     - -108 / +143 mV
    * - Unprovoked events
-     - 0.40 Hz
-     - 0.18 Hz
-     - 2.21 Hz
+     - 0.16 Hz
+     - 0.011 Hz
+     - 2.19 Hz
 
 At fast_hot the drift is the p+ junction of the reset switch, about 5 fA,
 which is drawn at the smallest diffusion the rules allow, and it gives one
-ON event about every 0.45 s, against the 1 Hz aim of the stretch row. At
-typical and slow_cold the figure is of the order of the simulator's own
-drift and not a measurement of the leakage: with reltol at the sign-off
-1e-4 the same bench printed -0.018 and +0.183 mV/ms there (CI run of commit
-93cd90c), while fast_hot moved by 2 % between the two tolerances. Junction
-leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own
-rate there is likely below the printed one; how much of the printed drift
-is the simulator's was not separated.
+ON event about every 0.46 s, against the 1 Hz aim of the stretch row. At
+typical and slow_cold the figure is still of the order of the simulator's
+own drift and not a measurement of the leakage. On the same circuit the KLU
+solver read -0.038 mV/ms at typical, and +2.16 mV/ms at slow_cold, where no
+operating point converged at reltol 1e-5, while fast_hot moved by 11 %
+between the two solvers (run of the sign-off rows and hand runs of its deck
+at commit 9e18c0c, failure note 1.55). On an earlier core, the sign-off
+reltol of 1e-4 in place of 1e-5 had moved typical from -0.041 to
+-0.018 mV/ms and slow_cold from +0.020 to +0.183 mV/ms, and fast_hot by
+2 % (CI runs of commits 5486945 and 93cd90c). Junction leakage at 27 C and
+0 C is far smaller than at 70 C, so the channel's own rate there is likely
+below the printed one. How much of the printed drift is the simulator's was
+not separated.
 
 4 Results
 =========
 
-Every figure of this section comes from one whole run of .ci/run in a clean
-clone of commit 5486945 on 2026-12-20, that is `signoff run` of
-signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
-SIGNOFF PASS. The source column says "extracted core" where the bench ran
-the drawn core's C-only extraction, reset loop included, with the DAC, bias
-block and level-up shifters as schematics, "schematic" where the bench ran no drawn
-block, "model" where the figure was judged on the real-number model fitted
-at that corner, "logic" for the sequencer's Icarus testbenches and "routed"
-for its OpenROAD flow.
+Every figure of this section comes from the CI run of commit 73dd4b7, one
+whole run of .ci/run in a clean clone on 2026-12-21, that is `signoff run`
+of signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
+SIGNOFF PASS, unless it names another run. The source column says
+"extracted core" where the bench ran the drawn core's C-only extraction,
+reset loop included, with the DAC, bias block and level-up shifters as
+schematics, "schematic" where the bench ran no drawn block, "model" where
+the figure was judged on the real-number model fitted at that corner,
+"logic" for the sequencer's Icarus testbenches and "routed" for its
+OpenROAD flow.
 
 4.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed in the following table. The DAC
-rows are at 70 C at the typical process corner, the mismatch row is judged
-at typical, and the DNL row is a stretch row that gates nothing. The
-differencer's loop is opened at the top plate of C2 while MDP's gate-drain
-overlap stays closed, so its margin is that of the loop through C2 alone. The flow
-times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) library corners in one run, so its rows have one figure.
+The rows of the specification are listed in the following table, with
+the project's own rows latency_on_short and latency_off_short beside the
+latency rows. Those two hold the latency to the level of the channel
+before its reset loop was drawn. The DAC rows are at 70 C at the typical
+process corner, the mismatch row is judged at typical, and the DNL row is
+a stretch row that gates nothing. The differencer's loop is opened at the
+top plate of C2 while MDP's gate-drain overlap stays closed, so its margin
+is that of the loop through C2 alone. The flow times the routed sequencer
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in
+one run, so its rows have one figure.
 
 .. list-table::
    :header-rows: 1
@@ -309,39 +323,51 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - Source
    * - ON threshold at 1 nA
      - +15 to +25 %
-     - +20.26 %
-     - +20.45 %
-     - +20.45 %
+     - +19.35 %
+     - +19.85 %
+     - +19.25 %
      - extracted core
    * - OFF threshold at 1 nA
      - -15 to -25 %
-     - -20.16 %
-     - -19.57 %
-     - -21.04 %
+     - -19.85 %
+     - -19.15 %
+     - -20.75 %
      - extracted core
    * - ON threshold sigma, 30 samples
      - at most 3 %
-     - 0.93 %
+     - 0.56 %
      - 
      - 
      - extracted core
    * - Latency, +50 % step to ON
      - at most 100 us
-     - 13.01 us
-     - 12.55 us
-     - 14.28 us
+     - 9.83 us
+     - 9.72 us
+     - 10.48 us
+     - extracted core
+   * - Latency to ON, latency_on_short (project's own)
+     - at most 11 us
+     - 9.83 us
+     - 9.72 us
+     - 10.48 us
      - extracted core
    * - Latency, -50 % step to OFF
      - at most 100 us
-     - 28.02 us
-     - 25.05 us
-     - 31.80 us
+     - 15.84 us
+     - 14.80 us
+     - 17.30 us
+     - extracted core
+   * - Latency to OFF, latency_off_short (project's own)
+     - at most 18 us
+     - 15.84 us
+     - 14.80 us
+     - 17.30 us
      - extracted core
    * - Disturbance, 100 mV 1 ns VDDD step
      - at most 5 %
-     - 0.0019 %
-     - 0.0010 %
-     - 0.0022 %
+     - 0.0039 %
+     - 0.0053 %
+     - 0.0110 %
      - extracted core
    * - Events from that step
      - 0
@@ -351,7 +377,7 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - extracted core
    * - Power, 1 nA, no events
      - at most 300 nW
-     - 250.0 nW
+     - 249.8 nW
      - 
      - 
      - extracted core
@@ -387,9 +413,9 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - extracted core
    * - Differencer phase margin
      - at least 45 deg
-     - 112.4 deg
-     - 113.5 deg
-     - 111.4 deg
+     - 111.6 deg
+     - 112.6 deg
+     - 110.7 deg
      - extracted core
    * - DUMP loop phase margin
      - at least 45 deg
@@ -399,21 +425,21 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - extracted core
    * - Start-up from a 10 us supply ramp
      - at most 1000 us
-     - 155.5 us
-     - 168.3 us
-     - 140.5 us
+     - 154.9 us
+     - 167.5 us
+     - 140.3 us
      - extracted core
    * - Model against transistors, ON threshold
      - at most 2 %
-     - 0.49 %
-     - 0.49 %
-     - 0.49 %
+     - 0.27 %
+     - 0.28 %
+     - 0.07 %
      - model and extracted core
    * - Sequencer ON threshold against a step
      - at most 2.5 %
-     - 1.02 %
-     - 1.21 %
-     - 1.21 %
+     - 0.33 %
+     - 0.82 %
+     - 0.43 %
      - model
    * - Sequencer testbench failures
      - 0
@@ -446,12 +472,13 @@ times the routed sequencer at the slow (1.08 V, 125 C) and fast (1.32 V,
      - 
      - routed
 
-The ON threshold has a sigma of 0.95 % at slow_cold and 0.77 % at fast_hot
-over the same 30 samples, and the OFF threshold 0.51, 0.57 and 0.47 % at
-typical, slow_cold and fast_hot (make mismatch-corners and make
-mismatch-off at commit 93cd90c, extracted core). The lightless test of the
-channel bench, run by the sequencer itself, read the codes in the following
-table in the same run.
+The ON threshold has a sigma of 0.61 % at slow_cold and 0.51 % at fast_hot
+over the same 30 samples, and the OFF threshold 0.53, 0.58 and 0.48 % at
+typical, slow_cold and fast_hot (make mismatch-corners JOBS=3 and make
+mismatch-off JOBS=3 at commit 029c3db, whose circuits and shapes are those
+of the CI run, extracted core). Every sample lies inside the limits of its
+row. The lightless test of the channel bench, run by the sequencer itself,
+read the codes in the following table in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -462,21 +489,25 @@ table in the same run.
      - slow_cold
      - fast_hot
    * - ON code from a base of 40
+     - 48
      - 49
-     - 49
-     - 49
+     - 48
    * - OFF code from a base of 40
      - 31
-     - 31
+     - 32
      - 31
    * - ON threshold from the codes
+     - +18.75 %
      - +21.25 %
-     - +21.25 %
-     - +21.25 %
+     - +18.75 %
    * - OFF threshold from the codes
      - -21.25 %
+     - -18.75 %
      - -21.25 %
-     - -21.25 %
+
+Each code is the first beyond the step threshold of the first table of this
+section, except ON at slow_cold and OFF at typical, where that code lay only
+0.15 % of contrast beyond the threshold and the next code was recorded.
 
 4.2 Model
 ---------
@@ -518,44 +549,48 @@ table.
      - 0.798
      - 0.784
    * - Differencer gain
-     - -19.93
      - -20.14
-     - -19.57
+     - -20.38
+     - -19.69
    * - Differencer time constant
-     - 4.30 us
-     - 3.95 us
-     - 4.93 us
+     - 4.49 us
+     - 4.11 us
+     - 5.11 us
+   * - Settling time constant of FG in reset
+     - 1.09 us
+     - 1.06 us
+     - 1.18 us
    * - Reset level of VDIFF
      - 1.312 V
      - 1.034 V
-     - 1.621 V
+     - 1.622 V
    * - Reset offset
-     - -6.4 mV
-     - -4.8 mV
-     - -8.0 mV
+     - -8.3 mV
+     - -5.4 mV
+     - -11.2 mV
    * - ON trip from the reset level
-     - -98.7 mV
+     - -98.8 mV
      - -90.3 mV
      - -112.8 mV
    * - OFF trip from the reset level
-     - +104.8 mV
+     - +104.2 mV
      - +94.7 mV
-     - +121.7 mV
+     - +120.8 mV
    * - Reset width
      - 26.2 us
-     - 25.4 us
+     - 25.3 us
      - 27.5 us
    * - Release delay after RESET falls
-     - 1.34 us
-     - 1.14 us
-     - 1.74 us
+     - 1.90 us
+     - 2.20 us
+     - 2.15 us
    * - DAC LSB (bit 0)
      - 25.48 pA
      - 25.27 pA
      - 25.69 pA
 
-The model's ON threshold for a photocurrent step was +19.77, +19.96 and
-+19.96 % against +20.26, +20.45 and +20.45 % for the transistors. Both
+The model's ON threshold for a photocurrent step was +19.08, +19.57 and
++19.18 % against +19.35, +19.85 and +19.25 % for the transistors. Both
 searches bisect to 0.1 % of contrast, which bounds how well the agreement
 can be read. The fault cm_too_small (Cm entered as 20 fF) moved the fitted
 damping at 1 nA from 1.71 to 0.70 and at 10 nA from 0.64 to 0.31 (hand run
@@ -565,15 +600,16 @@ fast_hot and 10 nA in the run of this section.
 
 Records too long for CI ran on the model by make model-records at commit
 ff6c6de, with parameters fitted at typical, and were not repeated after the
-reset loop was drawn into the core. The ON and OFF thresholds of the model are +19.28 %
-and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction
-because the model has one log slope, fitted near 1 nA. Its 64-code DAC
-transfer has an INL of 0.0014 LSB, because the bit weights are fitted
-without mismatch. The sequencer against the model found both codes from
-every even base code of 8 to 52 within half an LSB of the step threshold.
-The ON error exceeded 2.5 % at bases of 10 (4.28 %) and 16 (2.60 %), where
-half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base
-of 18 up, so the test mode needs a base of 18 or more (about 0.45 nA).
+reset loop was drawn into the core. The ON and OFF thresholds of the model
+are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by
+construction because the model has one log slope, fitted near 1 nA. Its
+64-code DAC transfer has an INL of 0.0014 LSB, because the bit weights are
+fitted without mismatch. The sequencer against the model found both codes
+from every even base code of 8 to 52 within half an LSB of the step
+threshold. The ON error exceeded 2.5 % at bases of 10 (4.28 %) and 16
+(2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most
+1.88 % from a base of 18 up, so the test mode needs a base of 18 or more
+(about 0.45 nA).
 
 4.3 Sequencer
 -------------
@@ -582,7 +618,7 @@ gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells)
 and is placed and routed by the kit's stock OpenROAD flow on a die of
 166 x 166 um (flow/). Its worst setup slack is +78.1 ns at the slow library
 corner and its worst hold slack +0.114 ns at the fast one, with a 5 %
-derate, and detailed routing leaves no violation. The flow took 349 s in
+derate, and detailed routing leaves no violation. The flow took 351 s in
 the run of this section. The routed block is shown in seq_routed.png.
 
 .. image:: seq_routed.png
@@ -598,7 +634,7 @@ them.
 
 #. On start it raises test, applies the base code and asserts channel_reset.
    The reset is held for RESET_CYCLES, longer than the photoreceptor's
-   settling plus eight differencer time constants at slow_cold.
+   settling plus eight differencer time constants at every corner.
 #. It releases channel_reset with the base still applied and waits
    SETTLE_CYCLES. The reset loop ends a forced reset only after its own
    timer has expired and a slew-limited release edge, so the differencer
@@ -630,33 +666,36 @@ a pulse. Held high, it starts a new search as soon as done rises.
    * - RESET_CYCLES
      - 1000
      - 100 us
-     - photoreceptor settling and eight differencer time constants take
-       under 50 us at slow_cold (section 4.2)
+     - eight differencer time constants take at most 41 us (fast_hot,
+       section 4.2), which leaves the photoreceptor over 50 us to settle
    * - SETTLE_CYCLES
      - 1000
      - 100 us
-     - the release ends under 2 us after channel_reset falls (section 4.2)
+     - the release ends at most 2.2 us after channel_reset falls
+       (section 4.2)
    * - DWELL_CYCLES
      - 1000
      - 100 us
-     - the channel bench reads the codes of the step thresholds with it at
-       every corner
+     - the channel bench reads the codes of the step thresholds with it,
+       within one code, at every corner (section 4.1)
    * - LEAD_CYCLES
      - 20
      - 2 us
      - channel_reset closes the reset switch before the code moves
 
 scripts/thresholds.py turns the codes into thresholds. The ON code is the
-first code that tripped, so the threshold lies within the LSB below it, and
-the OFF threshold within the LSB above the OFF code. The script reports the
-middle of that LSB, which bounds the error to half an LSB (1.25 % at a base
-of 40)::
+first code that tripped, so the staircase's threshold lies within the LSB
+below it, and the OFF threshold within the LSB above the OFF code. The
+thresholds from the codes of the channel bench lay within 1.40 % of
+contrast of the step thresholds (section 4.1). The script reports the
+middle of the LSB, which bounds its error against the staircase's threshold
+to half an LSB (1.25 % at a base of 40)::
 
     T_on  = (on_code  - 0.5) / base - 1
     T_off = (off_code + 0.5) / base - 1
 
-    python3 scripts/thresholds.py --base 40 --on 49 --off 31
-    on_pct = 21.250
+    python3 scripts/thresholds.py --base 40 --on 48 --off 31
+    on_pct = 18.750
     off_pct = -21.250
 
 6 Curves
@@ -683,7 +722,7 @@ the dac bench (schematic), are shown in the following figure.
 .. image:: dac_inl.png
 
 The sequencer's trace in the channel bench at typical is shown in the
-following figure: the code steps from the base of 40 until ON fires at 49,
+following figure: the code steps from the base of 40 until ON fires at 48,
 returns to the base under reset, and steps down until OFF fires at 31.
 
 .. image:: sequencer_trace.png

@@ -307,7 +307,7 @@ Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd9
 
 The model bench fits the real-number model at each corner from short runs of the blocks with the core extracted, and doc/datasheet.rst (section 4.2) lists the fitted parameters of the run of section 2. The records that are too long for transistors ran on the model by `make model-records` at commit ff6c6de, with parameters fitted at typical by the sequence bench, and were not repeated for this design, whose model is the same with refitted parameters. The model's ON and OFF thresholds are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction because the model has one log slope, fitted near 1 nA, so this record says nothing about the transistors away from 1 nA. The model's 64-code DAC transfer has an INL of 0.0014 LSB, because its bit weights are fitted without mismatch. The sequencer against the model found both codes from every even base code of 8 to 52 within half an LSB of the model's step threshold, The ON error exceeded the 2.5 % of the sequencer row at bases of 10 (4.28 %) and 16 (2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base of 18 up.
 
-gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow took 352 s in the run of section 2.
+gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow printed a wall time of 351 s in the run of section 2.
 
 ## 3 Use
 

@@ -11,10 +11,10 @@ gulpix leak: drift of VDIFF after a forced reset at 1 nA, trip distances and the
 * At the sign-off reltol of 1e-4 the simulator's own drift hid the leakage:
 * on the extracted core of 93cd90c, with KLU, slow_cold read +0.183 mV/ms and
 * typical -0.018 mV/ms, and at 1e-5 +0.020 and -0.041 mV/ms, so at those two
-* corners the figure is still of the order of the simulator's drift. At fast_hot the junction's
-* drift moved by 2 % between the two. Each run takes about twice as long as
-* at 1e-4. A reset reloads the deck's options, so the trip runs keep 1e-5 as
-* well (failure note 1.55).
+* corners the figure is still of the order of the simulator's drift. At
+* fast_hot the junction's drift moved by 2 % between the two. Each run takes
+* about twice as long as at 1e-4. A reset reloads the deck's options, so the
+* trip runs keep 1e-5 as well (failure note 1.55).
 .options reltol=1e-5
 
 * solver

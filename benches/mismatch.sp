@@ -65,7 +65,10 @@ set wr_singlescale
 * sample keeps its mismatch over the three runs.
 * Each ramp runs at the default trtol of 7, which halves its time points.
 * An analysis keeps the tolerances that it started with, so no option line
-* before resume can change them for the ramp (failure note 1.52).
+* before resume can change them for the ramp (failure note 1.52). The stop
+* once the light has stepped stays, because this form ran 30 samples through
+* at each corner, and a run at 7 without it was recorded stopping with a time
+* step too small at slow_cold (failure note 1.48).
 option trtol=7
 stop when time > $&settled
 tran 0.5u $&end1 0 2u

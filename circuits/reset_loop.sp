@@ -48,10 +48,13 @@ xmev4   EV_OFF      LATCH_OFF_B VDDR    VDDR sg13_hv_pmos w=0.6u  l=0.4u
 * forced reset latch
 * RESET_A or the power-on state sets the latch and wins over expiry, and only
 * expiry clears it. A short RESET therefore still gives a full reset, and a
-* long one ends as RESET falls.
+* long one ends as RESET falls. The power-on state also opens the latch's
+* pull-down, so it sets the latch whatever charge FORCE kept through a dip
+* of the rails.
 xmfb1   RESET_B     RESET_A     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmfb2   RESET_B     RESET_A     VDDR    VDDR sg13_hv_pmos w=0.3u  l=0.4u
-xmfl1   FORCE       RESET_B     FLM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
+xmfl10  FORCE       PON_B       FLM0    VSS  sg13_hv_nmos w=0.3u  l=0.45u  $ off while PON is set
+xmfl1   FLM0        RESET_B     FLM1    VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmfl2   FLM1        FORCE_B     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmfl3   FLM1        EXPIRED     VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u
 xmfl4   FORCE       RESET_B     VDDR    VDDR sg13_hv_pmos w=0.3u  l=0.4u

@@ -758,3 +758,25 @@ as a small RC and diode deck showed (507 time points at 1e-5 before and
 after `option reltol=1e-2` and `reset`, 254 without the reset). The
 ineffective line is gone. The figures of README section 4.3 for commit
 da22e38 are of trip runs at 1e-5.
+
+1.56 The reset loop locked after a dip of its supplies
+------------------------------------------------------
+
+After a 20 us dip of VDDA and VDDR to 0 V, or a 140 us cycle of all
+supplies, with RESET never asserted, the channel gave no event at all: the
+power-on state was set, but the forced-reset latch came back clear. While
+the rails were down FORCE sat a few hundred millivolts below FORCE_B, so
+FORCE_B won as VDDR rose, and the latch's own pull-down (two series
+0.3/0.45 um nFETs on RESET_B and FORCE_B) held FORCE below its inverter's
+trip against the single 0.3/0.4 um pFET on PON_B. With FORCE_B high no reset
+was requested, so the timer never ran, expiry never cleared PON, and PON
+held both event latches clear; only RESET left that state. The power_return
+bench at typical, cycle 0, on the extracted core found no ON edge after the
+step (commit be53aa5). The startup bench missed it because RESET, held
+through its ramp, sets FORCE through RESET_B.
+
+A third nFET in the latch's pull-down, gated by PON_B, opens the pull-down
+while the power-on state is set, so the power-on state sets the latch
+whatever charge FORCE kept. The same bench then read ON 9.80 us after the
+step at typical, cycle 0, and 9.71 us at slow_cold, cycle 1. FORCE now
+clears only after PON does, at the same expiry.

@@ -38,7 +38,7 @@ SIZE = {
     "mev1": (0.3, 0.45), "mev2": (0.6, 0.4), "mev3": (0.3, 0.45), "mev4": (0.6, 0.4),        # event outputs
     "mfb1": (0.3, 0.45), "mfb2": (0.3, 0.4), "mfl1": (0.3, 0.45), "mfl2": (0.3, 0.45),       # forced reset latch
     "mfl3": (0.3, 0.45), "mfl4": (0.3, 0.4), "mfl5": (0.3, 0.4), "mfl6": (0.3, 0.4),
-    "mfl7": (0.3, 0.45), "mfl8": (0.3, 0.4), "mfl9": (0.3, 0.4),
+    "mfl7": (0.3, 0.45), "mfl8": (0.3, 0.4), "mfl9": (0.3, 0.4), "mfl10": (0.3, 0.45),
     "mpo1": (0.3, 2), "mpo2": (0.3, 2), "mpo3": (0.3, 0.45), "mpo4": (0.3, 2),               # power-on state
     "mpo5": (0.3, 0.45),
     "mlt1": (0.3, 0.45), "mlt2": (0.3, 6), "mlt3": (0.3, 0.4), "mlt4": (0.3, 0.45),          # delayed RESET
@@ -424,7 +424,8 @@ RESET = {
     "mev4":   ("p", "EV_OFF",      "LATCH_OFF_B", "VDDR"),
     "mfb1":   ("n", "RESET_B",     "RESET_A",     "VSS"),
     "mfb2":   ("p", "RESET_B",     "RESET_A",     "VDDR"),
-    "mfl1":   ("n", "FORCE",       "RESET_B",     "FLM1"),
+    "mfl10":  ("n", "FORCE",       "PON_B",       "FLM0"),
+    "mfl1":   ("n", "FLM0",        "RESET_B",     "FLM1"),
     "mfl2":   ("n", "FLM1",        "FORCE_B",     "VSS"),
     "mfl3":   ("n", "FLM1",        "EXPIRED",     "VSS"),
     "mfl4":   ("p", "FORCE",       "RESET_B",     "VDDR"),
@@ -498,7 +499,7 @@ LANE = {
     "event_right": ["mcl5", "mcl6", "mcl7", "mcl8", "mlon3", "mlon10", "mlon4", "mlon7", "mlon8", "mev2",
                     "mev4", "mlof3", "mlof10", "mlof4", "mlof7", "mlof8", "mrq4", "mrq5", "mrq6", "mrq8",
                     "mrs1", "mpb3", "mrb2", "mrb3", "mrb4", "mdn2", "mdn4"],
-    "timer_left":  ["mfb1", "mfl1", "mfl2", "mfl3", "mfl7", "mpo1", "mpo3", "mpo5", "mlt1", "mlt2",
+    "timer_left":  ["mfb1", "mfl10", "mfl1", "mfl2", "mfl3", "mfl7", "mpo1", "mpo3", "mpo5", "mlt1", "mlt2",
                     "mlt4", "mrt1", "mrt2", "mfb2", "mfl4", "mfl5", "mfl6", "mfl8", "mfl9", "mpo2",
                     "mpo4", "mlt3", "mlt5", "mrt3", "mrt4", "mrt5", "mtpre", "mtm2"],
     "timer_right": ["mtsk", "mtsp", "mtsw", "mtpw", "mten", "mtm1"],

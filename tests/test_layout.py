@@ -76,7 +76,7 @@ def test_unit_pfets_share_one_shape():
 def test_every_transistor_is_drawn():
     drawing, _ = build()
     gates = gdstk.boolean(shapes(drawing.cell, "Activ"), shapes(drawing.cell, "GatPoly"), "and")
-    assert len(gates) == transistors("gulpix_core", subcircuits()) == 164
+    assert len(gates) == transistors("gulpix_core", subcircuits()) == 165
 
 
 
@@ -110,7 +110,7 @@ def test_reset_loop_follows_its_schematic():
         if words and words[0].lower().startswith("x") and words[5].startswith("sg13_hv_"):
             w, l = (float(re.search(rf"\b{key}=([\d.]+)u", " ".join(words))[1]) for key in ("w", "l"))
             drawn[words[0][1:].lower()] = (words[5][8], *words[1:4], w, l)
-    assert len(drawn) == 94
+    assert len(drawn) == 95
     assert {name: (*RESET[name], *SIZE[name]) for name in RESET} == drawn
     placed = [name for lane in LANE.values() for name in lane] + [name for names, _ in STAGE.values() for name in names]
     assert sorted(placed) == sorted(RESET)

@@ -780,3 +780,21 @@ while the power-on state is set, so the power-on state sets the latch
 whatever charge FORCE kept. The same bench then read ON 9.80 us after the
 step at typical, cycle 0, and 9.71 us at slow_cold, cycle 1. FORCE now
 clears only after PON does, at the same expiry.
+
+1.57 A mismatch sample's operating point powered the channel up
+----------------------------------------------------------------
+
+In the clean-clone CI run of 3200dd5, sample 12 of the mismatch bench at
+typical gave no ON event in its slow ramp, so the sigma row had no value.
+Its operating point failed (a singular matrix at TRIP_OFF, then gmin and
+source stepping), and ngspice fell back on its transient operating point,
+which ramps the sources from zero like a power-up. That set the power-on
+latch, and the channel stayed in its power-on reset through the ramp. The
+sample was new: Magic numbers the extracted core's devices afresh, and with
+the device added in 3200dd5 most of them moved in that order, so each seed
+drew a different set of offsets. A nodeset of PON at 0 V in the mismatch
+decks gives the idle state that the bench assumes, and the operating point
+of sample 12 then converged by gmin stepping. The bench at typical ran its
+30 samples through, with a sigma of 0.662 %; the other 29 samples moved by
+up to 0.34 % (0.14 % rms) against the CI run, since the nodeset changes
+the path to each operating point.

@@ -34,11 +34,11 @@ switching rail VDDR at the same voltage feeds the reset loop, the level-up
 shifters and the DAC. Every bias line carries static loads only, and the
 reset loop has a line of its own. The reset loop, with its power-on state,
 is drawn into the core with the rest of the in-pixel channel, so the drawn
-core (87.7 x 75.2 um, 6592 um2) is the pixel's event channel and the DAC,
+core (87.2 x 75.2 um, 6560 um2) is the pixel's event channel and the DAC,
 the bias block and the level-up shifters are the periphery that an array
 shares. The reset loop's input stage is placed beside the comparators, so
 their outputs CON and COFF carry only 2.5 and 3.6 fF (extraction of the
-core at commit 4a823a3, whose shapes are those of section 4), and the
+core at commit 3200dd5, whose shapes are those of section 4), and the
 reset loop's long tracks carry the stage's rail-to-rail outputs.
 
 In test mode a 6-bit binary-weighted current-steering DAC with a 25 pA LSB
@@ -189,13 +189,19 @@ and resistor corners set with the transistors and VDDR equal to VDDA.
 The channel needs no RESET at power-up. As VDDR rises, a power-on latch
 sets, holds the differencer in reset with both event latches clear, and
 runs the reset timer on a fifth of its current. The first expiry clears it,
-140 to 170 us after a 10 us ramp of the supplies and bias currents begins,
-and the channel is then idle with no event pending. RESET may be held
+150 to 192 us after a 10 us ramp of the supplies and bias currents begins,
+and the channel is then idle with no event pending. While set, the latch
+also opens the pull-down of the forced-reset latch, so the reset is forced
+whatever charge that latch kept through a dip of the rails. After a 20 us
+dip of VDDA and VDDR to 0 V with VDDD held, and after a 140 us cycle of all
+supplies, each with RESET low throughout, the channel came back by itself
+and fired ON 9.7 to 10.5 us after a +50 % step at 1 nA 400 us later
+(power_return bench, section 4.1). RESET may be held
 through the ramp and released at any time. A RESET released as the ramp
-ends gave no event at any corner, and the channel was idle 155, 167 and
-140 us after the ramp began at typical, slow_cold and fast_hot (startup
-bench, extracted core, CI run of commit 73dd4b7, section 4). The test
-current reaches 1 LSB of its final value 257 to 364 us after the ramp
+ends gave no event at any corner, and the channel was idle 158, 192 and
+150 us after the ramp began at typical, slow_cold and fast_hot (startup
+bench, extracted core, CI run of commit 2cdf30c, section 4). The test
+current reaches 1 LSB of its final value 263 to 364 us after the ramp
 (dac_startup bench, same run), so test mode can be entered 0.4 ms after
 power-up.
 
@@ -206,7 +212,7 @@ VDDA is the reference of the thresholds. The comparators and MDP are
 referred to it while C1 refers FG to VSS through the follower, so a slow
 change of VDDA after a reset reads as a change of light. The figures in the
 following table were printed by the supply and disturbance benches on the
-extracted core in the CI run of commit 73dd4b7 (section 4). A negative
+extracted core in the CI run of commit 2cdf30c (section 4). A negative
 contrast reads as less light.
 
 .. list-table::
@@ -223,12 +229,12 @@ contrast reads as less light.
      - -3.67 %
    * - Contrast from a 10 mV, 1 ns VDDR step
      - 0.032 %
-     - 0.034 %
-     - 0.029 %
+     - 0.033 %
+     - 0.030 %
    * - Contrast from a 100 mV, 1 ns VDDD step
-     - 0.0039 %
-     - 0.0053 %
-     - 0.0110 %
+     - 0.0035 %
+     - 0.0042 %
+     - 0.0103 %
 
 VDDA must therefore stay within about 0.2 mV for each percent of contrast
 that an application can spare between two resets of a pixel, and a rise of
@@ -244,7 +250,7 @@ After a reset FG floats, and junction leakage into it drifts VDIFF towards
 one of the comparators' trips, about 0.05 mV/ms for each femtoampere. The
 leak bench, which runs with no shunt on any node, at reltol 1e-5 and on the
 Sparse solver, printed the figures in the following table on the extracted
-core (CI run of commit 73dd4b7, section 4).
+core (CI run of commit 2cdf30c, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -255,24 +261,24 @@ core (CI run of commit 73dd4b7, section 4).
      - slow_cold
      - fast_hot
    * - Drift of VDIFF at 1 nA
-     - -0.016 mV/ms
-     - +0.0012 mV/ms
-     - -0.237 mV/ms
+     - +0.0089 mV/ms
+     - -0.0035 mV/ms
+     - -0.240 mV/ms
    * - ON and OFF trips from the released level
      - -96 / +122 mV
      - -91 / +108 mV
      - -108 / +143 mV
    * - Unprovoked events
-     - 0.16 Hz
-     - 0.011 Hz
-     - 2.19 Hz
+     - 0.073 Hz
+     - 0.038 Hz
+     - 2.22 Hz
 
 At fast_hot the drift is the p+ junction of the reset switch, about 5 fA,
 which is drawn at the smallest diffusion the rules allow, and it gives one
-ON event about every 0.46 s, against the 1 Hz aim of the stretch row. At
+ON event about every 0.45 s, against the 1 Hz aim of the stretch row. At
 typical and slow_cold the figure is still of the order of the simulator's
-own drift and not a measurement of the leakage. On the same circuit the KLU
-solver read -0.038 mV/ms at typical, and +2.16 mV/ms at slow_cold, where no
+own drift and not a measurement of the leakage. On the circuit of commit
+9e18c0c the KLU solver read -0.038 mV/ms at typical, and +2.16 mV/ms at slow_cold, where no
 operating point converged at reltol 1e-5, while fast_hot moved by 11 %
 between the two solvers (run of the sign-off rows and hand runs of its deck
 at commit 9e18c0c, failure note 1.55). On an earlier core, the sign-off
@@ -286,7 +292,7 @@ not separated.
 4 Results
 =========
 
-Every figure of this section comes from the CI run of commit 73dd4b7, one
+Every figure of this section comes from the CI run of commit 2cdf30c, one
 whole run of .ci/run in a clean clone on 2026-12-21, that is `signoff run`
 of signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
 SIGNOFF PASS, unless it names another run. The source column says
@@ -303,7 +309,8 @@ OpenROAD flow.
 The rows of the specification are listed in the following table, with
 the project's own rows latency_on_short and latency_off_short beside the
 latency rows. Those two hold the latency to the level of the channel
-before its reset loop was drawn. The DAC rows are at 70 C at the typical
+before its reset loop was drawn, and power_return_latency holds the
+channel's return from a dip or a cycle of its supplies (section 3.1). The DAC rows are at 70 C at the typical
 process corner, the mismatch row is judged at typical, and the DNL row is
 a stretch row that gates nothing. The differencer's loop is opened at the
 top plate of C2 while MDP's gate-drain overlap stays closed, so its margin
@@ -335,21 +342,28 @@ one run, so its rows have one figure.
      - extracted core
    * - ON threshold sigma, 30 samples
      - at most 3 %
-     - 0.56 %
+     - 0.66 %
      - 
      - 
      - extracted core
    * - Latency, +50 % step to ON
      - at most 100 us
-     - 9.83 us
+     - 9.84 us
      - 9.72 us
-     - 10.48 us
+     - 10.49 us
      - extracted core
    * - Latency to ON, latency_on_short (project's own)
      - at most 11 us
-     - 9.83 us
+     - 9.84 us
      - 9.72 us
-     - 10.48 us
+     - 10.49 us
+     - extracted core
+   * - Latency to ON 400 us after a 20 us dip of VDDA and VDDR / a 140 us
+       cycle of all supplies, RESET low, power_return_latency (project's own)
+     - at most 100 us
+     - 9.80 / 9.80 us
+     - 9.71 / 9.71 us
+     - 10.48 / 10.48 us
      - extracted core
    * - Latency, -50 % step to OFF
      - at most 100 us
@@ -365,9 +379,9 @@ one run, so its rows have one figure.
      - extracted core
    * - Disturbance, 100 mV 1 ns VDDD step
      - at most 5 %
-     - 0.0039 %
-     - 0.0053 %
-     - 0.0110 %
+     - 0.0035 %
+     - 0.0042 %
+     - 0.0103 %
      - extracted core
    * - Events from that step
      - 0
@@ -425,19 +439,19 @@ one run, so its rows have one figure.
      - extracted core
    * - Start-up from a 10 us supply ramp
      - at most 1000 us
-     - 154.9 us
-     - 167.5 us
-     - 140.3 us
+     - 157.9 us
+     - 191.6 us
+     - 150.1 us
      - extracted core
    * - Model against transistors, ON threshold
      - at most 2 %
-     - 0.27 %
+     - 0.17 %
      - 0.28 %
      - 0.07 %
      - model and extracted core
    * - Sequencer ON threshold against a step
      - at most 2.5 %
-     - 0.33 %
+     - 0.43 %
      - 0.82 %
      - 0.43 %
      - model
@@ -472,12 +486,12 @@ one run, so its rows have one figure.
      - 
      - routed
 
-The ON threshold has a sigma of 0.61 % at slow_cold and 0.51 % at fast_hot
-over the same 30 samples, and the OFF threshold 0.53, 0.58 and 0.48 % at
-typical, slow_cold and fast_hot (make mismatch-corners JOBS=3 and make
-mismatch-off JOBS=3 at commit 029c3db, whose circuits and shapes are those
-of the CI run, extracted core). Every sample lies inside the limits of its
-row. The lightless test of the channel bench, run by the sequencer itself,
+The ON threshold has a sigma of 0.67 % at slow_cold over 26 of the 30
+samples, 4 of which did not run through there, and 0.54 % at fast_hot, and
+the OFF threshold 0.39, 0.40 and 0.37 % at typical, slow_cold and fast_hot
+(make mismatch-corners JOBS=8, signoff sim of the mismatch bench at
+fast_hot and make mismatch-off JOBS=8 at commit 2cdf30c, extracted core;
+README section 2.4). Every sample lies inside the limits of its row. The lightless test of the channel bench, run by the sequencer itself,
 read the codes in the following table in the CI run.
 
 .. list-table::
@@ -533,8 +547,8 @@ table.
      - slow_cold
      - fast_hot
    * - VPR per e-fold of photocurrent
-     - 32.29 mV
-     - 29.19 mV
+     - 32.24 mV
+     - 29.18 mV
      - 37.48 mV
    * - Photoreceptor natural frequency, 1 nA
      - 190 kHz
@@ -549,11 +563,11 @@ table.
      - 0.798
      - 0.784
    * - Differencer gain
-     - -20.14
+     - -20.13
      - -20.38
      - -19.69
    * - Differencer time constant
-     - 4.49 us
+     - 4.48 us
      - 4.11 us
      - 5.11 us
    * - Settling time constant of FG in reset
@@ -567,7 +581,7 @@ table.
    * - Reset offset
      - -8.3 mV
      - -5.4 mV
-     - -11.2 mV
+     - -11.1 mV
    * - ON trip from the reset level
      - -98.8 mV
      - -90.3 mV
@@ -577,19 +591,19 @@ table.
      - +94.7 mV
      - +120.8 mV
    * - Reset width
-     - 26.2 us
-     - 25.3 us
-     - 27.5 us
+     - 26.6 us
+     - 25.7 us
+     - 27.9 us
    * - Release delay after RESET falls
-     - 1.90 us
-     - 2.20 us
-     - 2.15 us
+     - 1.93 us
+     - 2.22 us
+     - 2.18 us
    * - DAC LSB (bit 0)
      - 25.48 pA
      - 25.27 pA
      - 25.69 pA
 
-The model's ON threshold for a photocurrent step was +19.08, +19.57 and
+The model's ON threshold for a photocurrent step was +19.18, +19.57 and
 +19.18 % against +19.35, +19.85 and +19.25 % for the transistors. Both
 searches bisect to 0.1 % of contrast, which bounds how well the agreement
 can be read. The fault cm_too_small (Cm entered as 20 fF) moved the fitted
@@ -618,7 +632,7 @@ gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells)
 and is placed and routed by the kit's stock OpenROAD flow on a die of
 166 x 166 um (flow/). Its worst setup slack is +78.1 ns at the slow library
 corner and its worst hold slack +0.114 ns at the fast one, with a 5 %
-derate, and detailed routing leaves no violation. The flow took 351 s in
+derate, and detailed routing leaves no violation. The flow took 230 s in
 the run of this section. The routed block is shown in seq_routed.png.
 
 .. image:: seq_routed.png

@@ -16,8 +16,8 @@ bench runs, which added T1 to T8, and the repairs of that review added U1 to
 U4. The model, the sequencer and its flow added V1 to V6. The signed-off
 channel was then reviewed as an array would use it, from its netlists and the
 waveforms of a whole sign-off run, which added W1 to W7. The array-ready pixel,
-with its reset loop drawn, was read the same way and added X1 to X6. The
-following table
+with its reset loop drawn, was read the same way and added X1 to X6. Runs
+that dipped and cycled the supplies added Y1. The following table
 gives each finding, its severity, the fix, and the bench or run that covers
 it. Figures quoted as covering a finding are printed by that bench in every
 sign-off run.
@@ -385,7 +385,9 @@ sign-off run.
        IB_ON units 0.8/50 um, which gave 0.565 % over 30 samples at
        typical on the extracted core in the CI run of 73dd4b7, and 0.609
        and 0.508 % at slow_cold and fast_hot (failure note 1.45, README
-       section 2.4). No capacitor was added to a shared bias line.
+       section 2.4). No capacitor was added to a shared bias line. Since
+       3200dd5, whose extracted core numbers its devices afresh, the same
+       seeds draw other offsets, and the CI run of 2cdf30c gave 0.662 %.
      - on_mismatch (30 samples at typical); make mismatch-corners and make
        mismatch-off outside CI
    * - X3
@@ -398,8 +400,9 @@ sign-off run.
        each shown at one corner to move its figures by less than their
        resolution (README section 4.3), with no row, sample or corner
        dropped. The CI run of 73dd4b7 counted 11 350 CPU seconds, so the
-       budget is still missed after three rounds and stays on the pending
-       list (ci_time).
+       budget was still missed after three rounds. The CI run of 2cdf30c
+       counted about 6920 s on a faster machine, about 11 900 s at the
+       former speed, so it stays on the pending list (ci_time).
      - run times of the CI run (README section 4.1)
    * - X4
      - FG lies on the Metal5 bottom plates of the MIM array, which face the
@@ -427,3 +430,10 @@ sign-off run.
        placement, and CON and COFF left the channel planner, which did not
        grow. The search still orders the middle columns of two channels.
      - tests/test_layout.py
+   * - Y1
+     - After a supply dip with RESET low, the forced-reset latch returned
+       clear while PON was set, so no event ever fired.
+     - serious
+     - An nFET on PON_B opens its pull-down while PON is set (failure note
+       1.56).
+     - power_return_latency

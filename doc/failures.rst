@@ -798,3 +798,18 @@ of sample 12 then converged by gmin stepping. The bench at typical ran its
 30 samples through, with a sigma of 0.662 %; the other 29 samples moved by
 up to 0.34 % (0.14 % rms) against the CI run, since the nodeset changes
 the path to each operating point.
+
+1.58 Four mismatch samples at slow_cold stopped at the fast ramp's event
+-------------------------------------------------------------------------
+
+`make mismatch-corners JOBS=8` at 2cdf30c did not run through at slow_cold.
+In samples 5 and 14 the fast ramp stopped with a time step too small at
+VDDA, at 107 and 112 us, and in samples 7 and 13 its last time point had ON
+and OFF high together, which the post reads as an OFF event. Each failed at
+the ON edge of the fast ramp, and all three ramps run at the default trtol
+of 7 (failure note 1.48). It is numerical and moves from sample to
+sample: a hand run of sample 5 without the nodeset of PON ran through, and
+the same hand run of sample 7 stopped with a time step too small. The 26
+samples that ran through are given in README section 2.4 as such. The
+ramps were not changed, since the row's own samples at typical ran through
+and a change of trtol moves every sample (README section 4.3).

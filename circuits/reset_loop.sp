@@ -65,12 +65,13 @@ xmfl8   FORCE_B     FORCE       VDDR    VDDR sg13_hv_pmos w=0.3u  l=0.4u
 xmfl9   FORCE       PON_B       VDDR    VDDR sg13_hv_pmos w=0.3u  l=0.4u
 
 * power-on state
-* PON is set as the rails come up and cleared by the first expiry. Its
+* PON is set by a fast rise of VDDR and cleared by the first expiry. Its
 * capacitor to VDDR outweighs the wiring on PON, and the weak devices of the
-* latch let PON rise with the rail. While it is set the channel is held in
-* reset with both event latches clear, and the timer runs on a fifth of its
-* current. The follower needs about 30 us after the bias is up to slew C1 to
-* its level, which one normal width does not cover.
+* latch let PON rise with the rail, but a slow rise leaves it clear. While it
+* is set the channel is held in reset with both event latches clear, and the
+* timer runs on a fifth of its current. The follower needs about 30 us after
+* the bias is up to slew C1 to its level, which one normal width does not
+* cover.
 xmpo1   PON         PON_B       VSS     VSS  sg13_hv_nmos w=0.3u  l=2u     $ weak, so PON can rise with the rail
 xmpo2   PON         PON_B       VDDR    VDDR sg13_hv_pmos w=0.3u  l=2u     $ weak, so expiry clears it
 xmpo3   PON_B       PON         VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u

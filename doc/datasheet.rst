@@ -99,10 +99,12 @@ listed in the following table.
    * - RESET
      - VDDD input
      - resets the differencer for at least one reset width and for as long
-       as it is held, with no event; not needed at power-up (section 3.1)
+       as it is held, with no event; not needed after a fast supply ramp,
+       held through a slow one (section 3.1)
    * - ON, OFF
      - VDDD output
-     - one pulse per event, one reset width long (about 26 us)
+     - one pulse per event, one reset width long (25 to 28 us at the
+       sign-off corners, section 4.2), longer when RESET arrives during it
 
 The ports of the sequencer gulpix_seq (rtl/gulpix_seq.sv) are listed in the
 following table. Every output is a register, cleared by rst_n.
@@ -186,24 +188,28 @@ and resistor corners set with the transistors and VDDR equal to VDDA.
 3.1 Power-up
 ------------
 
-The channel needs no RESET at power-up. As VDDR rises, a power-on latch
-sets, holds the differencer in reset with both event latches clear, and
-runs the reset timer on a fifth of its current. The first expiry clears it,
-150 to 192 us after a 10 us ramp of the supplies and bias currents begins,
-and the channel is then idle with no event pending. While set, the latch
-also opens the pull-down of the forced-reset latch, so the reset is forced
-whatever charge that latch kept through a dip of the rails. After a 20 us
-dip of VDDA and VDDR to 0 V with VDDD held, and after a 140 us cycle of all
-supplies, each with RESET low throughout, the channel came back by itself
-and fired ON 9.7 to 10.5 us after a +50 % step at 1 nA 400 us later
-(power_return bench, section 4.1). RESET may be held
-through the ramp and released at any time. A RESET released as the ramp
-ends gave no event at any corner, and the channel was idle 158, 192 and
-150 us after the ramp began at typical, slow_cold and fast_hot (startup
-bench, extracted core, CI run of commit 2cdf30c, section 4). The test
-current reaches 1 LSB of its final value 263 to 364 us after the ramp
-(dac_startup bench, same run), so test mode can be entered 0.4 ms after
-power-up.
+The power-on latch is set by a fast rise of VDDR, so the channel needs no
+RESET after a fast supply ramp (10 us in the startup bench). A slow ramp
+leaves the latch clear and the channel fires events while the rails rise,
+so RESET must then be held until the supplies are up. Once set, the latch
+holds the differencer in reset with both event latches clear, and runs the
+reset timer on a fifth of its current. The first expiry clears it, 150 to
+192 us after a 10 us ramp of the supplies and bias currents begins, and the
+channel is then idle with no event pending. While set, the latch also opens
+the pull-down of the forced-reset latch, so the reset is forced whatever
+charge that latch kept through a dip of the rails. After a 20 us dip of
+VDDA and VDDR to 0 V with 1 us edges and VDDD held, and after a 140 us cycle
+of all supplies with 10 us edges, each with RESET low throughout, the
+channel came back by itself and fired ON 9.7 to 10.5 us after a +50 % step
+at 1 nA 400 us later (power_return bench, section 4.1). That opening acts
+only while the power-on latch is set, so it leaves a slow ramp as it was;
+no slow ramp has been run since it was added. RESET may be held through the
+ramp and released at any time. A RESET released as the ramp ends gave no
+event at any corner, and the channel was idle 158, 192 and 150 us after the
+ramp began at typical, slow_cold and fast_hot (startup bench, extracted
+core, CI run of commit 2cdf30c, section 4). The test current reaches 1 LSB
+of its final value 263 to 364 us after the ramp (dac_startup bench, same
+run), so test mode can be entered 0.4 ms after power-up.
 
 3.2 Supplies
 ------------

@@ -17,9 +17,10 @@ U4. The model, the sequencer and its flow added V1 to V6. The signed-off
 channel was then reviewed as an array would use it, from its netlists and the
 waveforms of a whole sign-off run, which added W1 to W7. The array-ready pixel,
 with its reset loop drawn, was read the same way and added X1 to X6. Runs
-that dipped and cycled the supplies added Y1. The following table
-gives each finding, its severity, the fix, and the bench or run that covers
-it. Figures quoted as covering a finding are printed by that bench in every
+that dipped and cycled the supplies added Y1, and a reading of the ports
+tables and the power-up section against the circuit added Y2. The following
+table gives each finding, its severity, the fix, and the bench or run that
+covers it. Figures quoted as covering a finding are printed by that bench in every
 sign-off run.
 
 .. list-table::
@@ -437,3 +438,10 @@ sign-off run.
      - An nFET on PON_B opens its pull-down while PON is set (failure note
        1.56).
      - power_return_latency
+   * - Y2
+     - The documents promised a fixed pulse under RESET, power-up without
+       RESET on any ramp, and one unconditioned pulse width.
+     - note
+     - They now state RESET's restart, the fast ramp the power-on latch
+       needs, and the width's corners.
+     - datasheet section 3.1

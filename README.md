@@ -21,9 +21,9 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 5 to 12 mV below the reset level (section 2.3), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
-The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.5 to -20.2 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, so every ON or OFF pulse lasts one reset width, about 26 us, even when RESET arrives during it.
+The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.5 to -20.2 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, which RESET restarts, so a pulse that RESET meets lasts until the forced reset ends (section 2.2).
 
-The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set as VDDR rises and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. While set, it also opens the pull-down of the forced-reset latch, so the reset is forced whatever charge that latch kept through a dip of the rails, and the channel came back by itself from a 20 us dip of VDDA and VDDR and from a 140 us cycle of all supplies (section 2.1). The first reset after power-up ends 150 to 192 us after the supply ramp begins (section 2.1, extracted core), with or without RESET, which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF (section 2.2, extracted core). Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
+The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set by a fast rise of VDDR and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. While set, it also opens the pull-down of the forced-reset latch, so the reset is forced whatever charge that latch kept through a dip of the rails, and the channel came back by itself from a 20 us dip of VDDA and VDDR and from a 140 us cycle of all supplies (section 2.1). The first reset after power-up ends 150 to 192 us after the supply ramp begins (section 2.1, extracted core), with or without RESET after a fast ramp (datasheet section 3.1), which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF (section 2.2, extracted core). Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
 
 The test path is quiet. The DAC units stay biased in both modes and park on DUMP, which a regulated replica of the photoreceptor input holds at the PD voltage, and each bit's steering gates swing between VSS and a quiet local line VH. A follower drives the unit gate line, with the 20-unit reference closing the loop around it, and a start-up charge through a long pFET switch from VDDR brings VH up with it. That switch copies no bias line, so the end of the charge moves none.
 
@@ -59,8 +59,8 @@ The ports of the top subcircuit gulpix are listed in the following table.
 | IB_RST | bias | 5 nA driven into the pin, a quarter of IB_DIFF, sets the reset timer and release currents |
 | TEST | VDDD input | DAC switched onto PD |
 | CODE0 to CODE5 | VDDD input | DAC code, CODE0 the LSB |
-| RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event; not needed at power-up (section 1) |
-| ON, OFF | VDDD output | one pulse per event, one reset width long (about 26 us, section 2.2) |
+| RESET | VDDD input | resets the differencer for at least one reset width and as long as it is held, with no event; not needed after a fast supply ramp, held through a slow one (datasheet section 3.1) |
+| ON, OFF | VDDD output | one pulse per event, one reset width long (25 to 28 us at the sign-off corners, section 2.2), longer when RESET arrives during it |
 
 The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base code of 40 it holds the channel in reset, releases it with the base applied, waits 100 us, steps the code up one LSB every 100 us until ON fires, returns to the base under reset, and steps down until OFF fires. scripts/thresholds.py turns the two codes into thresholds, (on_code - 0.5) / base - 1 and (off_code + 0.5) / base - 1. A real-number SystemVerilog model of the channel (model/gulpix_model.sv) is fitted at each corner from short runs of the blocks, and serves the sequencer's benches and the records that are too long for transistors. doc/datasheet.rst describes the IP as a datasheet, with the sequencer's ports and timing and the main curves.
 

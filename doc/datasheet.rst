@@ -497,7 +497,8 @@ samples, 4 of which did not run through there, and 0.54 % at fast_hot, and
 the OFF threshold 0.39, 0.40 and 0.37 % at typical, slow_cold and fast_hot
 (make mismatch-corners JOBS=8, signoff sim of the mismatch bench at
 fast_hot and make mismatch-off JOBS=8 at commit 2cdf30c, extracted core;
-README section 2.4). Every sample lies inside the limits of its row. The lightless test of the channel bench, run by the sequencer itself,
+README section 2.4). Every sample lies inside the limits of its row. The
+lightless test of the channel bench, run by the sequencer itself,
 read the codes in the following table in the CI run.
 
 .. list-table::

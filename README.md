@@ -284,7 +284,7 @@ The benches of the rows that the move or the resize could disturb gave the figur
 
 At the move both thresholds moved by about 0.4 % towards zero. The threshold bench counts a step only when the event comes within its window, and the heavier comparator outputs needed a larger overdrive to reach the inverter's trip in that time. Beside the thresholds, only the disturbance figure moved. Its 30 uV at VDIFF is about 0.5 aC on C2, a few electrons, and the figure does not resolve a design change at that level. Hand runs of the same bench gave 0.0017 % at commit 0049351 (the input stage moved, its sizes as before), 0.0031 % at d6fb569 without the VSS column over the lane's tie strap, which touches no path from VDDD, and 0.0044 % at d6fb569 against 0.0021 % at 263edba with reltol 1e-5. FG and VSF moved by less than 1 uV in those runs, and no bias line or rail moved with VDIFF.
 
-The resize deepened the reset offset by 1.7 mV at typical and by 3.3 mV at fast_hot, so it now spreads by 6.6 mV over the corners (3.7 mV in section 2.2), and the ON threshold at typical fell by 0.49 %, because a deeper offset lowers the ON trip (section 1). The hand copy of failure note 1.45 had moved the offset the same way at typical (-7.3 against -6.5 mV). The cause was not separated. In the CI run of section 2 the ON threshold fell by 0.60 % at slow_cold and 1.20 % at fast_hot and the OFF threshold rose by 0.42 % at slow_cold and 0.29 % at fast_hot against the run of 5486945, so every threshold still lies at least 4.15 % inside its limits.
+The resize deepened the reset offset by 1.7 mV at typical and by 3.3 mV at fast_hot, so it spread by 6.6 mV over the corners there (3.7 mV at 5486945), and the ON threshold at typical fell by 0.49 %, because a deeper offset lowers the ON trip (section 1). The hand copy of failure note 1.45 had moved the offset the same way at typical (-7.3 against -6.5 mV). The cause was not separated. In the CI run of section 2 the ON threshold fell by 0.60 % at slow_cold and 1.20 % at fast_hot and the OFF threshold rose by 0.42 % at slow_cold and 0.29 % at fast_hot against the run of 5486945, so every threshold still lies at least 4.15 % inside its limits.
 
 ### 2.4 Corners and mismatch
 

@@ -7,12 +7,8 @@ gulpix mismatch_off: OFF threshold at 1 nA from falling exponential light ramps 
 .include circuits/gulpix.sp
 .include benches/fixture.sp
 
-* power-on latch clear at the operating point
-* Each sample is a channel powered up long before. An operating point that
-* fails falls back on ngspice's transient operating point, which powers the
-* channel up and sets the latch, and such a sample stayed in its power-on
-* reset through the ramp (failure note 1.57). The node is named as in the
-* extracted core, on which signoff runs this bench.
+* power-on latch clear at the operating point, for the reason given in
+* benches/mismatch.sp (failure note 1.57)
 .nodeset v(xdut.xcore.xreset_pon)=0
 
 * schedule of one ramp

@@ -351,7 +351,7 @@ The benches are plain ngspice decks in benches/, except the threshold search, th
 | forced_reset | ON at code 48 from a base of 36, then a 100 ns RESET 200 ns after the ON edge with the code back to 40, as the sequencer gives it, then a step to code 24, with windows that allow one ON event and one OFF event |
 | startup | 10 us ramp of supplies and bias currents with RESET released as it ends, time until VPR is within 1 % contrast of its final level, the reset switch has opened and no event is pending, and the number of events after the release |
 | dac_startup | the same ramp with TEST high at code 40, time until the current taken from PD is within 1 LSB of its final value |
-| power_return | the same ramp with RESET never asserted and 50 fF on each bias pin, then at 250 us a 20 us dip of VDDA and VDDR to 0 V with VDDD held (cycle 0) or a 140 us cycle of all supplies (cycle 1), and a +50 % step at 1 nA 400 us after the return, time from the step to the ON edge, in a run that stops at it |
+| power_return | the same ramp with RESET never asserted, 50 fF on each bias pin and ON and OFF each loaded by a kit buffer and 10 fF, then at 250 us a 20 us dip of VDDA and VDDR to 0 V with VDDD held (cycle 0) or a 140 us cycle of all supplies (cycle 1), and a +50 % step at 1 nA 400 us after the return, time from the step to the ON edge, in a run that stops at it |
 | core_loop | photoreceptor loop gain at 10 nA opened at VFB on the extracted core, with the differencer held in reset (signoff/gulpix_core.toml) |
 | model | fits the model at the corner from four short runs (photoreceptor operating points and AC at 1 and 10 nA, one whole-channel transient, a VDIFF sweep of the comparators, the DAC bit by bit), finds the model's ON threshold for a step in Icarus and the transistors' with the threshold bench's search, and prints their difference |
 | sequence | the same fit, then gulpix_seq against the model in Icarus from a base of 40, and the difference between the threshold from its ON code and the model's step threshold |

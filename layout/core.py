@@ -192,17 +192,27 @@ def mos(d, x, y, w, l, kind="n", nf=1, orient="N", tail=0.3):
             "box": (T(0, 0), T(length, top)), "length": length, "top": top}
 
 
-def mim(d, cx, cy, a, plate=True, pad=True):
-    """A cap_cmim of a x a um centred at cx, cy: Vmim cuts under a TopMetal1 pad, and the Metal5 plate."""
-    d.box("MIM", cx, cy, a, a)
+def vmim_span(a):
+    """Number of Vmim cuts a side of an a x a um cap_cmim, and the width of the cut array: the cuts keep
+    the kit's 0.36 um MIM enclosure (MIM.d) at the TopVia1 size and space (TV1.a, TV1.b)."""
     n = max(1, int((a - 0.72 + 0.42) / 0.84))
+    return n, (n - 1) * 0.84 + 0.42
+
+
+def mim(d, cx, cy, a, plate=True, pad=True):
+    """A cap_cmim of a x a um centred at cx, cy: Vmim cuts under a TopMetal1 pad, and the Metal5 plate.
+    The pad encloses the cuts by TV1.d (0.42 um), as the kit's cmim PCell draws it. A cap drawn without
+    its pad (a dummy of the array) has its cuts enclosed as much by the TopMetal1 that covers it."""
+    d.box("MIM", cx, cy, a, a)
+    n, span = vmim_span(a)
     pitch = 0.84
     for i in range(n):
         for j in range(n):
             d.box("Vmim", cx + (i - (n - 1) / 2) * pitch, cy + (j - (n - 1) / 2) * pitch, 0.42, 0.42)
     if pad:
-        t = max(1.9, (n - 1) * pitch + 0.42 + 0.84)
-        d.box("TM1", cx, cy, min(t, a), min(t, a))
+        t = max(1.9, span + 2 * VIA_RULE["TV1"][3])
+        assert t <= a, "a TopMetal1 pad wider than its cap_cmim"
+        d.box("TM1", cx, cy, t, t)
     if plate:
         d.box("M5", cx, cy, a + 1.2, a + 1.2)
 
@@ -254,7 +264,7 @@ def cap_array(d, x0, y0, p):
     cut = gdstk.rectangle((rhi[0] - e - 0.1, fg_y - 0.45), (rhi[0] + e + 0.1, fg_y + 0.45))
     for poly in gdstk.boolean(ring, cut, "not", layer=50, datatype=0):
         d.cell.add(poly)
-    t = 0.95
+    t = vmim_span(a)[1] / 2 + VIA_RULE["TV1"][3]        # half the band: over the dummies' cuts by TV1.d
     for poly in gdstk.boolean(gdstk.rectangle((rlo[0] - t, rlo[1] - t), (rhi[0] + t, rhi[1] + t)),
                               gdstk.rectangle((rlo[0] + t, rlo[1] + t), (rhi[0] - t, rhi[1] - t)), "not", layer=126, datatype=0):
         d.cell.add(poly)
@@ -815,7 +825,7 @@ def draw_reset(d, plan, reach, cross, height):
     mim(d, *timer, a)
     d.via(xv, timer[1], "M4", "M5", nx=2, ny=int(a / 0.41) - 2)
     pon = (xv, line["PON"])
-    mim(d, *pon, CAP["pon"], pad=False)
+    mim(d, *pon, CAP["pon"])
     d.via(xv, pon[1], "M4", "M5", nx=2, ny=2)
     for net, (cx, cy), plate in (("TIMER", timer, a + 1.2), ("PON", pon, CAP["pon"] + 1.2)):
         tab = snap(cx + plate / 2 + 0.55)
@@ -1025,7 +1035,7 @@ def build():
     d.wire("M1", [(x_s, y_s + 0.05), (x_s + 0.77, y_s + 0.05), (x_s + 0.77, msk["sd"][0][1])])
     d.wire("M1", [msk["sd"][0], (vss_l, msk["sd"][0][1])])
     # VSF: MSF source, MSK drain, up to the array's TopMetal2
-    vx, vy = 17.7, arr["vsf"][1]
+    vx, vy = 17.6, arr["vsf"][1]                    # its TopMetal1 1.64 um (TM1.b) from the ring band
     d.wire("M1", [msk["sd"][1], (vx, msk["sd"][1][1]), (vx, msf["sd"][0][1])])
     d.via(vx, vy, "M1", "M5")
     d.via(vx, vy, "M5", "TM1")

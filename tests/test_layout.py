@@ -7,9 +7,14 @@ import re
 
 import gdstk
 
+import json
+
+import pytest
+
 from layout.core import CAP, COUNT, LANE, LAYER, QUIET, RESET, ROWS, SHIELD, SIZE, STAGE, TRACK, build, plan_reset
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def core_ports():
@@ -150,3 +155,73 @@ def test_entry_lines_clear_the_stubs_of_event_right():
     for net in ("SET_ON_B", "SET_OFF_B"):
         assert plan["line"][net] >= plan["y0"]
         assert min(abs(plan["line"][net] - y) for y in stubs) >= TRACK - 1e-9
+
+
+# ---------------------------------------------------------------------------
+# Vmim under TopMetal1. The kit's KLayout decks check TV1.d (TopMetal1 around TopVia1 by 0.42 um) on
+# TopVia1 alone, and no rule of theirs reads Vmim, the cut between a MIM top plate and TopMetal1; the
+# kit's cmim PCell keeps the same 0.42 um around its Vmim cuts. This check stands in for that rule.
+# ---------------------------------------------------------------------------
+
+def tv1_d():
+    """TV1.d from the kit's rule table, in um."""
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
+                        "sg13g2_tech_default.json")
+    return float(json.load(open(path))["drc_rules"]["TV1_d"])
+
+
+def vmim_misses(cuts, metal, enclosure):
+    """The indices, from 1, of the cuts (gdstk polygons) that the TopMetal1 polygons metal do not cover
+    out to enclosure um beyond every edge. No cut at all is an error, not a clean layout."""
+    if not cuts:
+        raise ValueError("no Vmim cut to check")
+    cover = gdstk.boolean(metal, [], "or")
+    misses = []
+    for i, cut in enumerate(cuts, 1):
+        (x0, y0), (x1, y1) = cut.bounding_box()
+        grown = gdstk.rectangle((x0 - enclosure, y0 - enclosure), (x1 + enclosure, y1 + enclosure))
+        if sum(poly.area() for poly in gdstk.boolean(grown, cover, "not")) > 1e-6:
+            misses.append(i)
+    return misses
+
+
+def read_vmim_cases():
+    cases, name = {}, None
+    for number, line in enumerate(open(os.path.join(CASES, "vmim_enclosure.txt")), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "case" and len(words) == 2:
+            name = words[1]
+            cases[name] = {"Vmim": [], "TM1": [], "expect": None}
+        elif words[0] in ("Vmim", "TM1") and len(words) == 5 and name:
+            x0, y0, x1, y1 = map(float, words[1:])
+            cases[name][words[0]].append(gdstk.rectangle((x0, y0), (x1, y1)))
+        elif words[0] == "expect" and len(words) == 2 and name:
+            cases[name]["expect"] = [] if words[1] == "none" else [int(i) for i in words[1].split(",")]
+        else:
+            raise ValueError(f"vmim_enclosure.txt line {number} not read: {line.strip()}")
+    return cases
+
+
+def test_the_kit_gives_tv1_d():
+    assert tv1_d() == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("name", sorted(read_vmim_cases()))
+def test_vmim_check_on_its_cases(name):
+    case = read_vmim_cases()[name]
+    assert case["expect"] is not None
+    assert vmim_misses(case["Vmim"], case["TM1"], 0.42) == case["expect"]
+
+
+def test_vmim_check_fails_without_cuts():
+    with pytest.raises(ValueError):
+        vmim_misses([], [gdstk.rectangle((0, 0), (1, 1))], 0.42)
+
+
+def test_every_vmim_lies_under_topmetal1_by_tv1_d():
+    drawing, _ = build()
+    cuts = shapes(drawing.cell, "Vmim")
+    assert len(cuts) == 504                          # 90 units of 4, Cm 64, the timer's 64 and PON's 16
+    assert vmim_misses(cuts, shapes(drawing.cell, "TM1"), tv1_d()) == []

@@ -17,8 +17,9 @@ U4. The model, the sequencer and its flow added V1 to V6. The signed-off
 channel was then reviewed as an array would use it, from its netlists and the
 waveforms of a whole sign-off run, which added W1 to W7. The array-ready pixel,
 with its reset loop drawn, was read the same way and added X1 to X6. Runs
-that dipped and cycled the supplies added Y1, and a reading of the ports
-tables and the power-up section against the circuit added Y2. The following
+that dipped and cycled the supplies added Y1, a reading of the ports
+tables and the power-up section against the circuit added Y2, and a check
+of the core's Vmim cuts against TV1.d added Y3. The following
 table gives each finding, its severity, the fix, and the bench or run that
 covers it. Figures quoted as covering a finding are printed by that bench in every
 sign-off run.
@@ -445,3 +446,11 @@ sign-off run.
      - They now state RESET's restart, the fast ramp the power-on latch
        needs, and the width's corners.
      - datasheet section 3.1
+   * - Y3
+     - Vmim cuts of the power-on latch's cap had no TopMetal1 above them,
+       and the dummies' cuts had 0.32 um of it around them, which the kit's
+       decks do not check.
+     - serious
+     - A TopMetal1 pad on that cap and a wider band over the dummies
+       (failure note 1.59).
+     - tests/test_layout.py, every Vmim cut against TV1.d

@@ -813,3 +813,16 @@ the same hand run of sample 7 stopped with a time step too small. The 26
 samples that ran through are given in README section 2.4 as such. The
 ramps were not changed, since the row's own samples at typical ran through
 and a change of trtol moves every sample (README section 4.3).
+
+1.59 Vmim cuts of the power-on latch's cap lay outside TopMetal1
+----------------------------------------------------------------
+
+The power-on latch's 4 um cap_cmim was drawn without its TopMetal1 pad, and
+only the strip to its TopVia1 tab ran over it, so 10 of its 16 Vmim cuts had
+no TopMetal1 above them. The dummies of the cap array had 0.32 um of the
+ring's TopMetal1 band around their cuts, against the 0.42 um of TV1.d that
+the kit's cmim PCell keeps around its own. The kit's KLayout decks check
+TV1.d on TopVia1 only and read no Vmim, so DRC passed. The cap now has its
+pad, the band is 2.1 um wide, and the VSF via stack moved 0.1 um left to keep
+1.64 um (TM1.b) from the band. tests/test_layout.py checks every Vmim cut of
+the core against TV1.d, read from the kit's rule table.

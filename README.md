@@ -157,11 +157,11 @@ A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a ri
 
 ### 2.3 Drawn core
 
-The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Commit 3200dd5 added one nFET to the forced-reset latch in the timer lane (failure note 1.56), and the extraction at 3200dd5 gives the same figures as 4a823a3 for every net in the tables of this section, except SET_OFF_B to VBN_RST (51.7 against 52.0 aF) and the wiring in all (662.6 fF). Later commits change no circuit and no shape. The figures before that change come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of commit 5486945. The CI run of 73dd4b7, whose circuits and shapes are those of 4a823a3, printed the same figures as these runs to the digits given here, except the thresholds at typical (+19.35 and -19.85 % against +19.28 and -19.87 %), which lie within the resolution of the threshold search (section 4.3), and the OFF latency at fast_hot (17.30 against 17.31 us).
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Commit 3200dd5 added one nFET to the forced-reset latch in the timer lane (failure note 1.56), and the extraction at 3200dd5 gives the same figures as 4a823a3 for every net in the tables of this section, except SET_OFF_B to VBN_RST (51.7 against 52.0 aF) and the wiring in all (662.6 fF). Commit 8cca872 put every Vmim cut of the core under TopMetal1 by the 0.42 um of TV1.d (failure note 1.59): the power-on latch's cap_cmim has its TopMetal1 pad, the TopMetal1 band over the dummies is 2.1 um wide instead of 1.9 um, and the VSF via stack sits 0.1 um further left. The extraction that `signoff run signoff/gulpix_core.toml --only pex` writes at 8cca872 gives the same figures as 3200dd5 for every net in the tables of this section except VSF, which has 14.6 fF to VSS and 32.2 fF in all (14.3 and 31.9 fF before), and 662.6 fF of wiring in all. PON's wiring to VDDR fell from 52.3 to 52.2 fF. `signoff sim signoff/gulpix.toml startup --corner typical` at 8cca872 gave 157.92 us, as the CI run of section 2. Later commits change no circuit and no shape. The figures before the resize of 4a823a3 come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of commit 5486945. The CI run of 73dd4b7, whose circuits and shapes are those of 4a823a3, printed the same figures as these runs to the digits given here, except the thresholds at typical (+19.35 and -19.85 % against +19.28 and -19.87 %), which lie within the resolution of the threshold search (section 4.3), and the OFF latency at fast_hot (17.30 against 17.31 us).
 
 The core is 87.24 um wide and 75.2 um tall (6560 um2). It was 87.66 um wide (6592 um2) before the nFET of 3200dd5 was added to the timer lane. The placement and the routing channels, which the layout script derives from its device list, came out 0.42 um narrower with it, which was not traced further. It was 83.96 um wide (6314 um2) before the sink and the ON load were lengthened, which took 3.70 um for the ON load's own column and the sink's extra width. It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, two columns of comparator loads and the differencer's sink, and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
-- C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
+- C1 (46 units) and C2 (2 units) are one array of 2.3 um cap_cmim units at a 3.8 um pitch, 16 rows of 3, inside a ring of 42 dummies whose plates are both on VSS, under a TopMetal1 band that covers their Vmim cuts. The two C2 units are the two middle units of the middle column, so C1 and C2 share one centroid. VSF leaves the array on TopMetal2, and one TopMetal2 strap over both C2 units brings out VC2.
 - The 24 MDP units, the 16 units of the OFF pFET and the 9 series units of the ON pFET are one column of identical 0.75/1.5 um pFETs, all with their source at the upper left and their drain at the lower right.
 - FG leaves the array on Metal4 under the VSS ring and reaches the MDP gates between Metal4 VSS lines, under a Metal5 VSS cover. VPR leaves Cm's top plate through a via stack and runs on Metal2 between VSS lines. No digital line crosses either net. The reset switch has FG on its source side, drawn at the smallest diffusion the rules allow (0.10 um2, 1.28 um of perimeter), which sets the junction leakage into FG (section 2.2).
 - The OFF load (0.4/25 um) and the differencer's sink (4/16 um) stand in one column beside the pFET units, with their drains at the top on the units' COFF and VDIFF strips. The ON load (0.8/50 um) is one straight device in a column of its own beyond them, with its drain at the bottom beside the end of the ON stack. Its 50.7 um of Activ fits the tile's height, so it is not split into a series pair of 0.8/25 um devices, and it keeps the geometry of the IB_ON units.
@@ -175,11 +175,12 @@ The checks of the core configuration are listed in the following table.
 | check | result |
 |---|---|
 | DRC, kit's KLayout decks (main and maximal) | no violation |
-| LVS, Magic and netgen | 132 devices and 28 ports match, as signoff counts them at 2cdf30c |
-| extraction | 662.6 fF of wiring capacitance at 3200dd5 (667.6 fF at 4a823a3, 659.5 fF at d6fb569, 713.8 fF at 263edba) |
+| Vmim under TopMetal1 by TV1.d (0.42 um), which the kit's decks do not check | no miss among the 504 cuts (tests/test_layout.py, 8cca872) |
+| LVS, Magic and netgen | 132 devices and 28 ports match, as signoff counts them at 2cdf30c and 8cca872 |
+| extraction | 662.6 fF of wiring capacitance at 3200dd5 and at 8cca872 (667.6 fF at 4a823a3, 659.5 fF at d6fb569, 713.8 fF at 263edba) |
 | fault cm_via_missing (Cm's TopVia1 left out) | caught by LVS |
 
-The capacitances that Magic extracts on the sensitive nets are listed in the following table. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
+The capacitances that Magic extracts on the sensitive nets are listed in the following table, VSF's at 8cca872. Magic adds 40 aF/um of MIM perimeter to Metal5, which the kit's cap_cmim model already holds, so every unit of C1, C2 and Cm appears about 4.6 % larger in the extracted netlist. The error is common to C1 and C2 and leaves their ratio as drawn.
 
 | net | to VSS | largest other | total |
 |---|---|---|---|
@@ -187,7 +188,7 @@ The capacitances that Magic extracts on the sensitive nets are listed in the fol
 | VPR | 3.1 fF | PD 0.7 fF | 5.2 fF |
 | VDIFF | 1.0 fF | VDDA 5.4 fF (drain strip over the well), VBN_DIFF 0.43 fF (the sink's drain contacts beside its gate) | 9.5 fF |
 | PD | 3.9 fF | VPR 0.7 fF | 6.1 fF |
-| VSF | 14.3 fF | FG 15.6 fF | 31.9 fF |
+| VSF | 14.6 fF | FG 15.6 fF | 32.2 fF |
 
 The capacitances of the comparator outputs and of the nets that moved with the input stage are listed in the following table, before the move (263edba), after it (d6fb569) and after the resize (4a823a3).
 

@@ -2,13 +2,11 @@
 # test_layout.py   quick checks on the drawn core before sign-off
 # ============================================================================
 
+import json
 import os
 import re
 
 import gdstk
-
-import json
-
 import pytest
 
 from layout.core import CAP, COUNT, LANE, LAYER, QUIET, RESET, ROWS, SHIELD, SIZE, STAGE, TRACK, build, plan_reset
@@ -185,22 +183,22 @@ def vmim_misses(cuts, metal, enclosure):
     return misses
 
 
-def read_vmim_cases():
-    cases, name = {}, None
-    for number, line in enumerate(open(os.path.join(CASES, "vmim_enclosure.txt")), 1):
+def read_vmim_cases(name="vmim_enclosure.txt"):
+    cases, case = {}, None
+    for number, line in enumerate(open(os.path.join(CASES, name)), 1):
         words = line.split("#")[0].split()
         if not words:
             continue
         if words[0] == "case" and len(words) == 2:
-            name = words[1]
-            cases[name] = {"Vmim": [], "TM1": [], "expect": None}
-        elif words[0] in ("Vmim", "TM1") and len(words) == 5 and name:
+            case = words[1]
+            cases[case] = {"Vmim": [], "TM1": [], "expect": None}
+        elif words[0] in ("Vmim", "TM1") and len(words) == 5 and case:
             x0, y0, x1, y1 = map(float, words[1:])
-            cases[name][words[0]].append(gdstk.rectangle((x0, y0), (x1, y1)))
-        elif words[0] == "expect" and len(words) == 2 and name:
-            cases[name]["expect"] = [] if words[1] == "none" else [int(i) for i in words[1].split(",")]
+            cases[case][words[0]].append(gdstk.rectangle((x0, y0), (x1, y1)))
+        elif words[0] == "expect" and len(words) == 2 and case:
+            cases[case]["expect"] = [] if words[1] == "none" else [int(i) for i in words[1].split(",")]
         else:
-            raise ValueError(f"vmim_enclosure.txt line {number} not read: {line.strip()}")
+            raise ValueError(f"{name} line {number} not read: {line.strip()}")
     return cases
 
 
@@ -213,6 +211,11 @@ def test_vmim_check_on_its_cases(name):
     case = read_vmim_cases()[name]
     assert case["expect"] is not None
     assert vmim_misses(case["Vmim"], case["TM1"], 0.42) == case["expect"]
+
+
+def test_vmim_cases_fail_on_a_garbled_line():
+    with pytest.raises(ValueError):
+        read_vmim_cases("vmim_garbled.txt")
 
 
 def test_vmim_check_fails_without_cuts():

@@ -38,7 +38,7 @@ core (87.2 x 75.2 um, 6560 um2) is the pixel's event channel and the DAC,
 the bias block and the level-up shifters are the periphery that an array
 shares. The reset loop's input stage is placed beside the comparators, so
 their outputs CON and COFF carry only 2.5 and 3.6 fF (extraction of the
-core at commit 3200dd5, whose shapes are those of section 4), and the
+core at commit 8cca872, whose shapes are those of section 4), and the
 reset loop's long tracks carry the stage's rail-to-rail outputs.
 
 In test mode a 6-bit binary-weighted current-steering DAC with a 25 pA LSB
@@ -207,7 +207,7 @@ no slow ramp has been run since it was added. RESET may be held through the
 ramp and released at any time. A RESET released as the ramp ends gave no
 event at any corner, and the channel was idle 158, 192 and 150 us after the
 ramp began at typical, slow_cold and fast_hot (startup bench, extracted
-core, CI run of commit 2cdf30c, section 4). The test current reaches 1 LSB
+core, CI run of commit 6ded272, section 4). The test current reaches 1 LSB
 of its final value 263 to 364 us after the ramp (dac_startup bench, same
 run), so test mode can be entered 0.4 ms after power-up.
 
@@ -218,7 +218,7 @@ VDDA is the reference of the thresholds. The comparators and MDP are
 referred to it while C1 refers FG to VSS through the follower, so a slow
 change of VDDA after a reset reads as a change of light. The figures in the
 following table were printed by the supply and disturbance benches on the
-extracted core in the CI run of commit 2cdf30c (section 4). A negative
+extracted core in the CI run of commit 6ded272 (section 4). A negative
 contrast reads as less light.
 
 .. list-table::
@@ -230,17 +230,17 @@ contrast reads as less light.
      - slow_cold
      - fast_hot
    * - Contrast per millivolt of a slow VDDA rise
-     - -4.18 %
-     - -4.71 %
+     - -4.20 %
+     - -4.72 %
      - -3.67 %
    * - Contrast from a 10 mV, 1 ns VDDR step
      - 0.032 %
-     - 0.033 %
-     - 0.030 %
+     - 0.032 %
+     - 0.029 %
    * - Contrast from a 100 mV, 1 ns VDDD step
-     - 0.0035 %
-     - 0.0042 %
-     - 0.0103 %
+     - 0.0024 %
+     - 0.0037 %
+     - 0.00031 %
 
 VDDA must therefore stay within about 0.2 mV for each percent of contrast
 that an application can spare between two resets of a pixel, and a rise of
@@ -256,7 +256,7 @@ After a reset FG floats, and junction leakage into it drifts VDIFF towards
 one of the comparators' trips, about 0.05 mV/ms for each femtoampere. The
 leak bench, which runs with no shunt on any node, at reltol 1e-5 and on the
 Sparse solver, printed the figures in the following table on the extracted
-core (CI run of commit 2cdf30c, section 4).
+core (CI run of commit 6ded272, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -267,21 +267,21 @@ core (CI run of commit 2cdf30c, section 4).
      - slow_cold
      - fast_hot
    * - Drift of VDIFF at 1 nA
-     - +0.0089 mV/ms
-     - -0.0035 mV/ms
-     - -0.240 mV/ms
+     - +0.0111 mV/ms
+     - +0.0046 mV/ms
+     - -0.252 mV/ms
    * - ON and OFF trips from the released level
      - -96 / +122 mV
      - -91 / +108 mV
      - -108 / +143 mV
    * - Unprovoked events
-     - 0.073 Hz
-     - 0.038 Hz
-     - 2.22 Hz
+     - 0.092 Hz
+     - 0.042 Hz
+     - 2.33 Hz
 
 At fast_hot the drift is the p+ junction of the reset switch, about 5 fA,
 which is drawn at the smallest diffusion the rules allow, and it gives one
-ON event about every 0.45 s, against the 1 Hz aim of the stretch row. At
+ON event about every 0.43 s, against the 1 Hz aim of the stretch row. At
 typical and slow_cold the figure is still of the order of the simulator's
 own drift and not a measurement of the leakage. On the circuit of commit
 9e18c0c the KLU solver read -0.038 mV/ms at typical, and +2.16 mV/ms at slow_cold, where no
@@ -298,8 +298,8 @@ not separated.
 4 Results
 =========
 
-Every figure of this section comes from the CI run of commit 2cdf30c, one
-whole run of .ci/run in a clean clone on 2026-12-21, that is `signoff run`
+Every figure of this section comes from the CI run of commit 6ded272, one
+whole run of .ci/run in a clean clone on 2026-12-24, that is `signoff run`
 of signoff/gulpix.toml and signoff/gulpix_core.toml, which both ended in
 SIGNOFF PASS, unless it names another run. The source column says
 "extracted core" where the bench ran the drawn core's C-only extraction,
@@ -336,7 +336,7 @@ one run, so its rows have one figure.
      - Source
    * - ON threshold at 1 nA
      - +15 to +25 %
-     - +19.35 %
+     - +19.25 %
      - +19.85 %
      - +19.25 %
      - extracted core
@@ -348,7 +348,7 @@ one run, so its rows have one figure.
      - extracted core
    * - ON threshold sigma, 30 samples
      - at most 3 %
-     - 0.66 %
+     - 0.62 %
      - 
      - 
      - extracted core
@@ -367,27 +367,27 @@ one run, so its rows have one figure.
    * - Latency to ON 400 us after a 20 us dip of VDDA and VDDR / a 140 us
        cycle of all supplies, RESET low, power_return_latency (project's own)
      - at most 100 us
-     - 9.80 / 9.80 us
-     - 9.71 / 9.71 us
-     - 10.48 / 10.48 us
+     - 9.82 / 9.83 us
+     - 9.71 / 9.72 us
+     - 10.46 / 10.46 us
      - extracted core
    * - Latency, -50 % step to OFF
      - at most 100 us
      - 15.84 us
      - 14.80 us
-     - 17.30 us
+     - 17.31 us
      - extracted core
    * - Latency to OFF, latency_off_short (project's own)
      - at most 18 us
      - 15.84 us
      - 14.80 us
-     - 17.30 us
+     - 17.31 us
      - extracted core
    * - Disturbance, 100 mV 1 ns VDDD step
      - at most 5 %
-     - 0.0035 %
-     - 0.0042 %
-     - 0.0103 %
+     - 0.0024 %
+     - 0.0037 %
+     - 0.00031 %
      - extracted core
    * - Events from that step
      - 0
@@ -446,20 +446,20 @@ one run, so its rows have one figure.
    * - Start-up from a 10 us supply ramp
      - at most 1000 us
      - 157.9 us
-     - 191.6 us
+     - 191.5 us
      - 150.1 us
      - extracted core
    * - Model against transistors, ON threshold
      - at most 2 %
-     - 0.17 %
-     - 0.28 %
      - 0.07 %
+     - 0.18 %
+     - 0.17 %
      - model and extracted core
    * - Sequencer ON threshold against a step
      - at most 2.5 %
      - 0.43 %
-     - 0.82 %
-     - 0.43 %
+     - 0.92 %
+     - 0.33 %
      - model
    * - Sequencer testbench failures
      - 0
@@ -496,10 +496,10 @@ The ON threshold has a sigma of 0.67 % at slow_cold over 26 of the 30
 samples, 4 of which did not run through there, and 0.54 % at fast_hot, and
 the OFF threshold 0.39, 0.40 and 0.37 % at typical, slow_cold and fast_hot
 (make mismatch-corners JOBS=8, signoff sim of the mismatch bench at
-fast_hot and make mismatch-off JOBS=8 at commit 2cdf30c, extracted core;
-README section 2.4). Every sample lies inside the limits of its row. The
-lightless test of the channel bench, run by the sequencer itself,
-read the codes in the following table in the CI run.
+fast_hot and make mismatch-off JOBS=8 at commit 2cdf30c, extracted core
+before the shapes of 8cca872; README section 2.4). Every sample lies inside
+the limits of its row. The lightless test of the channel bench, run by the
+sequencer itself, read the codes in the following table in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -570,13 +570,13 @@ table.
      - 0.798
      - 0.784
    * - Differencer gain
-     - -20.13
-     - -20.38
-     - -19.69
+     - -20.12
+     - -20.35
+     - -19.77
    * - Differencer time constant
-     - 4.48 us
-     - 4.11 us
-     - 5.11 us
+     - 4.47 us
+     - 4.10 us
+     - 5.15 us
    * - Settling time constant of FG in reset
      - 1.09 us
      - 1.06 us
@@ -587,8 +587,8 @@ table.
      - 1.622 V
    * - Reset offset
      - -8.3 mV
-     - -5.4 mV
-     - -11.1 mV
+     - -5.3 mV
+     - -11.4 mV
    * - ON trip from the reset level
      - -98.8 mV
      - -90.3 mV
@@ -600,7 +600,7 @@ table.
    * - Reset width
      - 26.6 us
      - 25.7 us
-     - 27.9 us
+     - 28.0 us
    * - Release delay after RESET falls
      - 1.93 us
      - 2.22 us
@@ -610,8 +610,8 @@ table.
      - 25.27 pA
      - 25.69 pA
 
-The model's ON threshold for a photocurrent step was +19.18, +19.57 and
-+19.18 % against +19.35, +19.85 and +19.25 % for the transistors. Both
+The model's ON threshold for a photocurrent step was +19.18, +19.67 and
++19.08 % against +19.25, +19.85 and +19.25 % for the transistors. Both
 searches bisect to 0.1 % of contrast, which bounds how well the agreement
 can be read. The fault cm_too_small (Cm entered as 20 fF) moved the fitted
 damping at 1 nA from 1.71 to 0.70 and at 10 nA from 0.64 to 0.31 (hand run
@@ -639,7 +639,7 @@ gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells)
 and is placed and routed by the kit's stock OpenROAD flow on a die of
 166 x 166 um (flow/). Its worst setup slack is +78.1 ns at the slow library
 corner and its worst hold slack +0.114 ns at the fast one, with a 5 %
-derate, and detailed routing leaves no violation. The flow took 230 s in
+derate, and detailed routing leaves no violation. The flow took 222 s in
 the run of this section. The routed block is shown in seq_routed.png.
 
 .. image:: seq_routed.png

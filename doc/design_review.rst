@@ -389,7 +389,9 @@ sign-off run.
        and 0.508 % at slow_cold and fast_hot (failure note 1.45, README
        section 2.4). No capacitor was added to a shared bias line. Since
        3200dd5, whose extracted core numbers its devices afresh, the same
-       seeds draw other offsets, and the CI run of 2cdf30c gave 0.662 %.
+       seeds draw other offsets, and the CI run of 2cdf30c gave 0.662 %
+       and that of 6ded272, on the same draws after the shapes of 8cca872,
+       0.622 %.
      - on_mismatch (30 samples at typical); make mismatch-corners and make
        mismatch-off outside CI
    * - X3
@@ -402,8 +404,8 @@ sign-off run.
        each shown at one corner to move its figures by less than their
        resolution (README section 4.3), with no row, sample or corner
        dropped. The CI run of 73dd4b7 counted 11 350 CPU seconds, so the
-       budget was still missed after three rounds. The CI run of 2cdf30c
-       counted about 6920 s on a faster machine, about 11 900 s at the
+       budget was still missed after three rounds. The CI run of 6ded272
+       counted about 6010 s on a faster machine, about 12 100 s at the
        former speed, so it stays on the pending list (ci_time).
      - run times of the CI run (README section 4.1)
    * - X4

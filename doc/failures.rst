@@ -825,4 +825,9 @@ the kit's cmim PCell keeps around its own. The kit's KLayout decks check
 TV1.d on TopVia1 only and read no Vmim, so DRC passed. The cap now has its
 pad, the band is 2.1 um wide, and the VSF via stack moved 0.1 um left to keep
 1.64 um (TM1.b) from the band. tests/test_layout.py checks every Vmim cut of
-the core against TV1.d, read from the kit's rule table.
+the core against TV1.d, read from the kit's rule table. The extraction added
+0.3 fF to VSF and took 0.2 fF from PON, and in the CI run of 6ded272 every
+row held. The ON sigma at typical read 0.622 % on the same draws against
+0.662 % before, and its highest sample (7) moved by -0.29 %, inside the
+0.35 % to which one sample reproduces (README section 4.2). The leak rate
+at fast_hot read 2.33 Hz against 2.22 Hz, a move that was not traced.

@@ -21,7 +21,7 @@ Every analog device is sg13_hv_nmos or sg13_hv_pmos and every capacitor a cap_cm
 
 The thresholds are ratio-referenced. At reset the differencer output sits at the source-gate voltage of its pFET MDP at IDIFF. Each comparator is a pFET from the same VDDA, loaded by 1 nA, so its trip point lies (UT/kp) ln(r) from the reset level. The photoreceptor and follower give UT per e-fold of photocurrent at VSF, so ln(1 + T) = ln(r) / (A kp) holds no UT and needs no trim over temperature (A the differencer gain, kp the pFET slope factor). MDP and both comparator pFETs are built from one 0.75/1.5 um unit, because the kit's hv pFET scales its threshold and its temperature drift with W and L. MDP is 24 units in parallel, the OFF pFET 16 units in parallel (r_off near 13) and the ON pFET 9 units in series, which carry IDIFF / 216 at reset (r_on near 11). The reset leaves VDIFF 5 to 12 mV below the reset level (section 2.3), which lowers the ON trip and raises the OFF trip, and the unit counts were set on the extracted core so that both thresholds sit near 20 % at every corner.
 
-The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.5 to -20.2 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, which RESET restarts, so a pulse that RESET meets lasts until the forced reset ends (section 2.2).
+The photoreceptor is Miller-compensated by Cm (85 fF from VPR to PD), which holds its phase margin above 55 deg at 10 nA and above 80 deg at 1 nA at every corner (section 2.1, extracted core), and held it at seven crossed corners in a run before the reset loop was drawn (section 2.4). C1 and C2 are 46 and 2 units of one 8.3 fF cap_cmim, which gives a closed-loop gain of -19.7 to -20.4 on the extracted core (section 2.2). The reset switch is released by a slow edge, so it gives up most of its channel charge to MDP while it still conducts, and it has no dummy. The reset is timed by settling: its width comes from a copy of IB_RST discharging a 79 fF cap_cmim, and IB_RST is a fixed fraction of IB_DIFF, so the width tracks the differencer's time constant at every corner. RESET sets a latch that only the same timer clears, so even a 100 ns RESET gives a full reset, and a RESET held longer than the timer keeps the channel in reset until it falls. An event latch is likewise cleared only by the timer, which RESET restarts, so a pulse that RESET meets lasts until the forced reset ends (section 2.2).
 
 The reset loop has a power-on state. Its timer capacitor is referred to VDDR, so the timer is full as the rail comes up, and a power-on latch, set by a fast rise of VDDR and cleared by the first expiry, holds the channel in reset with both event latches clear while the timer runs on a fifth of its current. While set, it also opens the pull-down of the forced-reset latch, so the reset is forced whatever charge that latch kept through a dip of the rails, and the channel came back by itself from a 20 us dip of VDDA and VDDR and from a 140 us cycle of all supplies (section 2.1). The first reset after power-up ends 150 to 192 us after the supply ramp begins (section 2.1, extracted core), with or without RESET after a fast ramp (datasheet section 3.1), which covers the 20 to 40 us that the follower needs to pull VSF back across C1 after the ramp has lifted it. The rails are kept apart because C1 refers FG to VSS through the follower while MDP and the comparators are referred to VDDA, so a millivolt on VDDA is about 4 % of contrast at VDIFF (section 2.2, extracted core). Nothing that switches draws from VDDA, and VDDR has n-wells of its own in the drawn core. The reset loop's mirrors hang on their own line VBN_RST, so VBN_DIFF carries only the differencer's static sink and needs no capacitor.
 
@@ -66,7 +66,7 @@ The test mode is run by the sequencer rtl/gulpix_seq.sv at 10 MHz. From a base c
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run in a clean clone of commit 2cdf30c on 2026-12-21, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
+Every figure below comes from one whole run of .ci/run in a clean clone of commit 6ded272 on 2026-12-24, that is `signoff run` of signoff/gulpix.toml and of signoff/gulpix_core.toml, unless it names another run. Both ended in SIGNOFF PASS. The core (the whole in-pixel channel with its reset loop) is drawn, and every bench that holds it runs its C-only extraction. The DAC, the bias block and the level-up shifters stay schematic, so signoff prints every row as met on the schematic. The source column says "extracted core" where the bench runs the extracted core, "schematic" where it runs no drawn block (the dac bench), "model" where the figure is judged on the real-number model fitted at that corner, "logic" for the sequencer's Icarus testbenches and "routed" for its OpenROAD flow. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with VDDD at 1.2, 1.08 and 1.32 V and VDDR equal to VDDA.
 
 ### 2.1 Rows of the specification
 
@@ -74,12 +74,12 @@ The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| ON threshold at 1 nA | +15 to +25 % | +19.35 % | +19.85 % | +19.25 % | extracted core |
+| ON threshold at 1 nA | +15 to +25 % | +19.25 % | +19.85 % | +19.25 % | extracted core |
 | OFF threshold at 1 nA | -15 to -25 % | -19.85 % | -19.15 % | -20.75 % | extracted core |
-| ON threshold sigma, 30 samples | at most 3 % | 0.66 % (mean 19.42 %, 18.23 to 20.91 %) | | | extracted core |
+| ON threshold sigma, 30 samples | at most 3 % | 0.62 % (mean 19.39 %, 18.22 to 20.62 %) | | | extracted core |
 | latency, +50 % step to ON | at most 100 us | 9.84 us | 9.72 us | 10.49 us | extracted core |
-| latency, -50 % step to OFF | at most 100 us | 15.84 us | 14.80 us | 17.30 us | extracted core |
-| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0035 % | 0.0042 % | 0.0103 % | extracted core |
+| latency, -50 % step to OFF | at most 100 us | 15.84 us | 14.80 us | 17.31 us | extracted core |
+| disturbance from a 100 mV, 1 ns VDDD step | at most 5 % | 0.0024 % | 0.0037 % | 0.00031 % | extracted core |
 | events from that step | 0 | 0 | 0 | 0 | extracted core |
 | power, 1 nA, no events | at most 300 nW | 249.8 nW | | | extracted core |
 | DAC INL at 70 C, 30 samples | at most 1 LSB | worst 0.33 LSB | | | schematic |
@@ -91,33 +91,33 @@ The rows of the specification are listed in the following table.
 | photoreceptor phase margin at 10 nA | at least 45 deg | 56.3 deg | 57.2 deg | 55.2 deg | extracted core |
 | differencer phase margin, loop opened at C2's plate | at least 45 deg | 111.6 deg | 112.6 deg | 110.7 deg | extracted core |
 | DUMP loop phase margin, codes 0 and 63 | at least 45 deg | 56.2 deg | 56.8 deg | 55.6 deg | extracted core |
-| start-up from a 10 us supply ramp | at most 1000 us | 157.9 us | 191.6 us | 150.1 us | extracted core |
-| model against transistors, ON threshold at 1 nA | at most 2 % | 0.17 % | 0.28 % | 0.07 % | model and extracted core |
-| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 0.43 % | 0.82 % | 0.43 % | model |
+| start-up from a 10 us supply ramp | at most 1000 us | 157.9 us | 191.5 us | 150.1 us | extracted core |
+| model against transistors, ON threshold at 1 nA | at most 2 % | 0.07 % | 0.18 % | 0.17 % | model and extracted core |
+| sequencer's ON threshold from a base of 40 against a step | at most 2.5 % | 0.43 % | 0.92 % | 0.33 % | model |
 | sequencer testbench failures | 0 | 0 | | | logic |
 | unknown sequencer outputs after reset | 0 | 0 | | | logic |
 | setup slack, slow library corner, 5 % derate | at least 0 ns | 78.12 ns | | | routed |
 | hold slack, fast library corner, 5 % derate | at least 0 ns | 0.114 ns | | | routed |
 | routing and DRC violations | 0 | 0 | | | routed |
 
-The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The differencer's loop is opened at the top plate of C2 while MDP's gate-drain overlap stays closed, so its margin is that of the loop through C2 alone. The start-up time includes the reset that the channel holds after power-up by itself (section 1). The model's ON threshold for a step was +19.18, +19.57 and +19.18 % against the transistors' +19.35, +19.85 and +19.25 %. The transistors' figure is the middle of a final bracket 0.1 % of contrast wide. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
+The DAC rows are at 70 C at the typical process corner. The DNL row is a stretch row and gates nothing. The mismatch row is judged at typical; section 2.4 gives slow_cold and fast_hot. The differencer's loop is opened at the top plate of C2 while MDP's gate-drain overlap stays closed, so its margin is that of the loop through C2 alone. The start-up time includes the reset that the channel holds after power-up by itself (section 1). The model's ON threshold for a step was +19.18, +19.67 and +19.08 % against the transistors' +19.25, +19.85 and +19.25 %. The transistors' figure is the middle of a final bracket 0.1 % of contrast wide. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners in one run, so its rows have one figure.
 
 The project's own rows of signoff/gulpix.toml are listed in the following table.
 
 | row | limit | typical | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | latency, +50 % step to ON, held to the channel before its reset loop was drawn | at most 11 us | 9.84 us | 9.72 us | 10.49 us | extracted core |
-| latency, -50 % step to OFF, held the same way | at most 18 us | 15.84 us | 14.80 us | 17.30 us | extracted core |
+| latency, -50 % step to OFF, held the same way | at most 18 us | 15.84 us | 14.80 us | 17.31 us | extracted core |
 | wrong or missing events when a 100 ns RESET follows ON at code 48 and the code returns to 40 | 0 | 0 | 0 | 0 | extracted core |
 | events after RESET is released at the end of a 10 us supply ramp | 0 | 0 | 0 | 0 | extracted core |
-| contrast referred to the input from a 10 mV, 1 ns VDDR step | at most 1 % | 0.032 % | 0.033 % | 0.030 % | extracted core |
+| contrast referred to the input from a 10 mV, 1 ns VDDR step | at most 1 % | 0.032 % | 0.032 % | 0.029 % | extracted core |
 | events from that step | 0 | 0 | 0 | 0 | extracted core |
-| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.073 Hz | 0.038 Hz | 2.22 Hz, missed | extracted core |
-| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 309.0 us | 363.9 us | 263.5 us | extracted core |
-| latency, +50 % step to ON, 400 us after a 20 us dip of VDDA and VDDR to 0 V with VDDD held, RESET never asserted | at most 100 us | 9.80 us | 9.71 us | 10.48 us | extracted core |
-| latency, +50 % step to ON, 400 us after a 140 us cycle of all supplies to 0 V, RESET never asserted | at most 100 us | 9.80 us | 9.71 us | 10.48 us | extracted core |
+| unprovoked events from the leakage drift of FG (stretch) | at most 1 Hz | 0.092 Hz | 0.042 Hz | 2.33 Hz, missed | extracted core |
+| supply ramp to the DAC current at code 40 within 1 LSB of its final value | at most 1000 us | 309.0 us | 363.7 us | 263.4 us | extracted core |
+| latency, +50 % step to ON, 400 us after a 20 us dip of VDDA and VDDR to 0 V with VDDD held, RESET never asserted | at most 100 us | 9.82 us | 9.71 us | 10.46 us | extracted core |
+| latency, +50 % step to ON, 400 us after a 140 us cycle of all supplies to 0 V, RESET never asserted | at most 100 us | 9.83 us | 9.72 us | 10.46 us | extracted core |
 
-The first two latency rows hold the comparator outputs short (section 2.3). The last two are one row, power_return_latency, at its two cases: the channel powers up with RESET low and idles, the supplies drop at 250 us, with 1 us edges for the dip and 10 us edges for the cycle, and the step comes 400 us after they are back. Before the power-on state opened the forced-reset latch's pull-down, the channel gave no event after the dip at typical (failure note 1.56). OFF at fast_hot keeps 0.70 us to its limit. The leak row is a stretch row and gates nothing. Section 2.2 gives its drift and trip distances and what limits them.
+The first two latency rows hold the comparator outputs short (section 2.3). The last two are one row, power_return_latency, at its two cases: the channel powers up with RESET low and idles, the supplies drop at 250 us, with 1 us edges for the dip and 10 us edges for the cycle, and the step comes 400 us after they are back. Before the power-on state opened the forced-reset latch's pull-down, the channel gave no event after the dip at typical (failure note 1.56). OFF at fast_hot keeps 0.69 us to its limit. The leak row is a stretch row and gates nothing. Section 2.2 gives its drift and trip distances and what limits them.
 
 The planted faults were caught in the same run as listed in the following table.
 
@@ -137,8 +137,8 @@ The same run printed the following figures, which have no row of their own. All 
 
 | figure | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| differencer closed-loop gain | disturbance | -20.23 | -20.53 | -19.40 |
-| reset offset at VDIFF | latency | -8.2 mV | -5.0 mV | -11.4 mV |
+| differencer closed-loop gain | disturbance | -20.16 | -20.44 | -19.71 |
+| reset offset at VDIFF | latency | -8.2 mV | -4.9 mV | -11.5 mV |
 | reset width (event pulse) | latency | 26.6 us | 25.7 us | 28.0 us |
 | forced reset width after a 100 ns RESET | forced_reset | 32.1 us | 30.3 us | 34.4 us |
 | ON pulse under that RESET | forced_reset | 30.6 us | 28.6 us | 33.1 us |
@@ -146,14 +146,14 @@ The same run printed the following figures, which have no row of their own. All 
 | VPR step, code 40 to 39, largest swing | channel | -0.88 mV | -0.90 mV | -0.95 mV |
 | ON code recorded by gulpix_seq from a base of 40 | channel | 48 | 49 | 48 |
 | OFF code recorded by gulpix_seq from a base of 40 | channel | 31 | 32 | 31 |
-| contrast per millivolt of a slow VDDA step | supply | -4.18 %/mV | -4.71 %/mV | -3.67 %/mV |
-| VDIFF drift after a reset, no shunt | leak | +0.0089 mV/ms | -0.0035 mV/ms | -0.240 mV/ms |
+| contrast per millivolt of a slow VDDA step | supply | -4.20 %/mV | -4.72 %/mV | -3.67 %/mV |
+| VDIFF drift after a reset, no shunt | leak | +0.0111 mV/ms | +0.0046 mV/ms | -0.252 mV/ms |
 | ON trip from the released level | leak | -96.5 mV | -90.9 mV | -108.1 mV |
 | OFF trip from the released level | leak | +121.6 mV | +107.8 mV | +142.8 mV |
 
-The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. Read by scripts/thresholds.py they give ON thresholds of +18.75, +20.00 and +18.75 % and OFF thresholds of -21.25, -18.75 and -21.25 %, each within one code (2.5 %) of the step threshold of section 2.1 at its corner. The reset offset spreads by 6.5 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.6 % spread of the ON threshold and 1.6 % of the OFF threshold over the corners. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
+The channel bench runs test mode from the sequencer itself, co-simulated in Icarus, and the codes are those that it recorded. Read by scripts/thresholds.py they give ON thresholds of +18.75, +21.25 and +18.75 % and OFF thresholds of -21.25, -18.75 and -21.25 %, each within one code (2.5 %) of the step threshold of section 2.1 at its corner. The reset offset spreads by 6.5 mV over the corners against the 2.5 mV of the plan's threshold budget. The unit counts of the OFF and ON pFETs absorb its typical value, and the spread shows as the 0.6 % spread of the ON threshold and 1.6 % of the OFF threshold over the corners. The largest VPR swing of a code step exceeds its settled value by at most 0.16 mV, which is about 14 aC across Cm. Hand runs of the DAC alone put 16 to 46 aC on PD per code step, against a budget of 20 aC, so that budget stays on the pending list.
 
-A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG, about 0.05 mV/ms for each femtoampere. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.45 s. At typical and slow_cold the figure is of the order of the simulator's own drift and not a measurement of the leakage. On the former core, typical read -0.018 and -0.041 mV/ms and slow_cold +0.183 and +0.020 mV/ms at reltol 1e-4 and 1e-5 (CI runs of 93cd90c and 5486945), and on the core of 9e18c0c the solver alone moved them from -0.038 to -0.016 mV/ms and from +2.16 to +0.0012 mV/ms (KLU against Sparse, failure note 1.55), while fast_hot moved by 11 %, from -0.267 to -0.237 mV/ms. The change of 3200dd5 (failure note 1.56) then moved them to +0.0089 and -0.0035 mV/ms and fast_hot to -0.240 mV/ms. Junction leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own rate there is likely below the printed one; how much of the printed drift is the simulator's was not separated.
+A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a rise of 6 mV fires OFF at every corner, and VDDA must be held to about 0.2 mV for each percent of contrast that an application can spare between resets. VDDR moves the channel far less, 0.03 % for 10 mV. The drift of VDIFF after a reset comes from currents of a few femtoamperes on FG, about 0.05 mV/ms for each femtoampere. At fast_hot it is the junction of the reset switch, about 5 fA, which drives VDIFF down towards ON, and the drift gives an unprovoked event about every 0.43 s. At typical and slow_cold the figure is of the order of the simulator's own drift and not a measurement of the leakage. On the former core, typical read -0.018 and -0.041 mV/ms and slow_cold +0.183 and +0.020 mV/ms at reltol 1e-4 and 1e-5 (CI runs of 93cd90c and 5486945), and on the core of 9e18c0c the solver alone moved them from -0.038 to -0.016 mV/ms and from +2.16 to +0.0012 mV/ms (KLU against Sparse, failure note 1.55), while fast_hot moved by 11 %, from -0.267 to -0.237 mV/ms. The change of 3200dd5 (failure note 1.56) then moved them to +0.0089 and -0.0035 mV/ms and fast_hot to -0.240 mV/ms (CI run of 2cdf30c), and the shapes of 8cca872 (failure note 1.59), which added 0.01 fF to FG and drew nothing new at the reset switch, to +0.0111 and +0.0046 mV/ms and fast_hot to -0.252 mV/ms. Junction leakage at 27 C and 0 C is far smaller than at 70 C, so the channel's own rate there is likely below the printed one; how much of the printed drift is the simulator's was not separated.
 
 ### 2.3 Drawn core
 
@@ -291,18 +291,18 @@ The resize deepened the reset offset by 1.7 mV at typical and by 3.3 mV at fast_
 
 doc/corners.rst records the runs outside CI. Each block's shortest bench ran at seven crossed corners (slow hot, fast hot at low supply, fast cold, the skewed processes with crossed supplies, and each transistor corner against the opposite MIM corner) by `make crossings` at commit 06a88ba, with the core extracted, and every row held there. The first crossed run, before the last circuit change, failed only in the mismatch bench's post (a ramp rate read across the ramp start at sf_cold), which was fixed; no circuit failed at a crossed corner. That run came before the rails were split and the reset loop was drawn into the core, and it was not repeated for this design.
 
-The ON and OFF thresholds over 30 fixed-seed samples on the extracted core are listed in the following table. The ON figures at typical are those of the CI run of section 2. The OFF figures come from `make mismatch-off JOBS=8` at commit 2cdf30c, the ON figures at slow_cold from `make mismatch-corners JOBS=8` there, and those at fast_hot from `signoff sim signoff/gulpix.toml mismatch -j 8 --corner fast_hot` there, because make mismatch-corners stopped after slow_cold, where 4 of the 30 samples did not run through (failure note 1.58). That row gives the other 26. Since 3200dd5 the extracted core numbers its devices afresh, so each seed draws other offsets than it did before. Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
+The ON and OFF thresholds over 30 fixed-seed samples on the extracted core are listed in the following table. The ON figures at typical are those of the CI run of section 2. The OFF figures come from `make mismatch-off JOBS=8` at commit 2cdf30c, the ON figures at slow_cold from `make mismatch-corners JOBS=8` there, and those at fast_hot from `signoff sim signoff/gulpix.toml mismatch -j 8 --corner fast_hot` there, because make mismatch-corners stopped after slow_cold, where 4 of the 30 samples did not run through (failure note 1.58). That row gives the other 26. These runs at 2cdf30c came before the shapes of 8cca872 and were not repeated. Since 3200dd5 the extracted core numbers its devices afresh, so each seed draws other offsets than it did before. 8cca872 left the devices and their numbering as they were, so each seed draws the same offsets as at 2cdf30c. Against the CI run of 2cdf30c, the ON sigma at typical fell from 0.662 to 0.622 %, the mean from +19.420 to +19.393 % and the highest sample (7) from +20.909 to +20.622 %, a move inside the 0.35 % to which one sample reproduces (section 4.2). Each sample of either bench is one ngspice run of three light ramps, extrapolated to zero rate (section 4.2).
 
 | threshold | corner | sigma | mean | lowest sample | highest sample |
 |---|---|---|---|---|---|
-| ON | typical | 0.662 % | +19.420 % | +18.232 % (sample 8) | +20.909 % (sample 7) |
+| ON | typical | 0.622 % | +19.393 % | +18.218 % (sample 8) | +20.622 % (sample 7) |
 | ON | slow_cold, 26 samples | 0.672 % | +19.783 % | +17.765 % (sample 26) | +20.920 % (sample 16) |
 | ON | fast_hot | 0.544 % | +19.200 % | +18.189 % (sample 8) | +20.385 % (sample 14) |
 | OFF | typical | 0.394 % | -19.795 % | -20.624 % (sample 20) | -18.543 % (sample 2) |
 | OFF | slow_cold | 0.399 % | -19.143 % | -20.171 % (sample 20) | -18.048 % (sample 2) |
 | OFF | fast_hot | 0.367 % | -20.777 % | -21.436 % (sample 9) | -19.554 % (sample 2) |
 
-Every sample lies inside the limits of its row, and every mean at least 6.6 sigma of its own corner inside them (ON at typical, 4.42 % from +15 % with a sigma of 0.662 %). On the draws of commit 029c3db, with the core before 3200dd5, the same commands gave an ON sigma of 0.609 and 0.508 % at slow_cold and fast_hot and an OFF sigma of 0.533, 0.581 and 0.477 %, and the CI run of 73dd4b7 an ON sigma of 0.565 % at typical. Before the larger differencer sink and ON load, the ON sigma was 0.93, 0.95 and 0.77 % and the OFF sigma 0.51, 0.57 and 0.47 % at the three corners (make mismatch-corners and make mismatch-off at commit 93cd90c, the ON figure at typical from the CI run of 5486945), and before the reset loop had its own bias line the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba).
+Every sample lies inside the limits of its row, and every mean at least 7.0 sigma of its own corner inside them (ON at typical, 4.39 % from +15 % with a sigma of 0.622 %). On the draws of commit 029c3db, with the core before 3200dd5, the same commands gave an ON sigma of 0.609 and 0.508 % at slow_cold and fast_hot and an OFF sigma of 0.533, 0.581 and 0.477 %, and the CI run of 73dd4b7 an ON sigma of 0.565 % at typical. Before the larger differencer sink and ON load, the ON sigma was 0.93, 0.95 and 0.77 % and the OFF sigma 0.51, 0.57 and 0.47 % at the three corners (make mismatch-corners and make mismatch-off at commit 93cd90c, the ON figure at typical from the CI run of 5486945), and before the reset loop had its own bias line the ON sigma was 0.60 to 0.68 % with the 1 pF on VBN_DIFF (make mismatch-corners at commit 06a88ba).
 
 Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd90c and d7b6c8c) showed the 0.60 and 0.93 % to be draws of one spread of about 0.8 %. It is set by the differencer's sink, the ON comparator's load and pFET stack, MDP and the IB_DIFF diode, whose sensitivities are the same in both designs, and the reset loop, its bias line, the 1 pF and the holds of the mismatch bench moved no sample by more than 0.3 %. The capacitor therefore stays out. Four times the area in the differencer's sink and the ON load, with the IB_DIFF and IB_ON diodes at the same sizes, gave 0.63 % over the same 30 seeds in a hand copy of the extracted netlist, and commit 4a823a3 draws these sizes (section 2.3). The ON spread was then 0.51 to 0.61 % at the three corners on those draws, and the OFF spread, which these devices do not set, did not move by more than 0.03 %. On the draws since 3200dd5 the ON spread reads 0.54 to 0.67 % and the OFF spread 0.37 to 0.40 % (table above).
 
@@ -310,7 +310,7 @@ Hand runs on fixed seeds at typical (failure note 1.45, extracted cores of 93cd9
 
 The model bench fits the real-number model at each corner from short runs of the blocks with the core extracted, and doc/datasheet.rst (section 4.2) lists the fitted parameters of the run of section 2. The records that are too long for transistors ran on the model by `make model-records` at commit ff6c6de, with parameters fitted at typical by the sequence bench, and were not repeated for this design, whose model is the same with refitted parameters. The model's ON and OFF thresholds are +19.28 % and -19.96 % from 10 pA to 10 nA (-20.06 % at 10 pA), flat by construction because the model has one log slope, fitted near 1 nA, so this record says nothing about the transistors away from 1 nA. The model's 64-code DAC transfer has an INL of 0.0014 LSB, because its bit weights are fitted without mismatch. The sequencer against the model found both codes from every even base code of 8 to 52 within half an LSB of the model's step threshold, The ON error exceeded the 2.5 % of the sequencer row at bases of 10 (4.28 %) and 16 (2.60 %), where half an LSB is 5 and 3.1 % of contrast, and was at most 1.88 % from a base of 18 up.
 
-gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow printed a wall time of 230 s in the run of section 2.
+gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and routes on a die of 166 x 166 um (doc/seq_routed.png, made by `make flow`). The flow printed a wall time of 222 s in the run of section 2.
 
 ## 3 Use
 
@@ -367,30 +367,30 @@ The run times of the CI run of section 2 are listed in the following table, besi
 
 | bench | runs | seconds per run | CPU seconds | CPU seconds at 73dd4b7 | CPU seconds at 5486945 |
 |---|---|---|---|---|---|
-| mismatch | 30 | 31 to 74 | 1337 | 2513 | 6091 |
-| dac | 30 | 27 to 42 | 979 | 1682 | 1584 |
-| threshold | 3 | 280 to 287 | 852 | 1446 | 2537 |
-| channel | 3 | 210 to 225 | 652 | 1258 | 1441 |
-| model | 3 | 195 to 227 | 622 | 1034 | 1540 |
-| leak | 3 | 104 to 297 | 514 | 646 | 845 |
-| latency | 3 | 58 to 60 | 178 | 364 | 464 |
-| sequence | 3 | 48 to 113 | 234 | 362 | 501 |
-| forced_reset | 3 | 57 | 171 | 351 | 323 |
-| dac_startup | 3 | 45 to 85 | 183 | 263 | 274 |
-| startup | 3 | 31 to 34 | 97 | 206 | 313 |
-| disturbance | 3 | 33 to 35 | 102 | 178 | 177 |
-| supply | 3 | 21 to 27 | 72 | 134 | 117 |
-| stability | 12 | 3 to 21 | 78 | 126 | 358 |
-| logic | 1 | 25 | 25 | 53 | 41 |
-| power | 1 | 17 | 17 | 34 | 28 |
-| power_return | 6 | 43 to 69 | 346 | | |
-| flow | 1 | 230 (wall) | | 352 (wall) | |
-| fault short_reset_delay (forced_reset) | 3 | 75 to 101 | 269 | 440 | 566 |
-| fault power_up_sink (startup) | 3 | 34 to 42 | 113 | 166 | 293 |
-| fault cm_too_small (stability) | 9 | 4 to 10 | 55 | 57 | 310 |
-| fault step_direction (logic) | 1 | 28 | 28 | 34 | 55 |
+| mismatch | 30 | 30 to 58 | 1204 | 2513 | 6091 |
+| dac | 30 | 22 to 35 | 836 | 1682 | 1584 |
+| threshold | 3 | 226 to 248 | 716 | 1446 | 2537 |
+| channel | 3 | 191 to 214 | 605 | 1258 | 1441 |
+| model | 3 | 155 to 190 | 515 | 1034 | 1540 |
+| leak | 3 | 81 to 258 | 432 | 646 | 845 |
+| latency | 3 | 55 to 66 | 181 | 364 | 464 |
+| sequence | 3 | 47 to 91 | 191 | 362 | 501 |
+| forced_reset | 3 | 55 to 59 | 170 | 351 | 323 |
+| dac_startup | 3 | 34 to 75 | 151 | 263 | 274 |
+| startup | 3 | 24 to 33 | 89 | 206 | 313 |
+| disturbance | 3 | 30 to 36 | 98 | 178 | 177 |
+| supply | 3 | 21 to 22 | 63 | 134 | 117 |
+| stability | 12 | 3 to 21 | 75 | 126 | 358 |
+| logic | 1 | 24 | 24 | 53 | 41 |
+| power | 1 | 22 | 22 | 34 | 28 |
+| power_return | 6 | 43 to 57 | 301 | | |
+| flow | 1 | 222 (wall) | | 352 (wall) | |
+| fault short_reset_delay (forced_reset) | 3 | 58 to 83 | 208 | 440 | 566 |
+| fault power_up_sink (startup) | 3 | 23 to 29 | 78 | 166 | 293 |
+| fault cm_too_small (stability) | 9 | 2 to 8 | 37 | 57 | 310 |
+| fault step_direction (logic) | 1 | 17 | 17 | 34 | 55 |
 
-The benches and faults add up to about 6920 CPU seconds, against 11 350 s at 73dd4b7, 17 900 s at 5486945 and the budget of 9000 s (section 4.3), and the flow took 230 s on 8 cores. The power_return bench, new since 73dd4b7, took 346 s of it. The machine was faster in this run: the dac bench, which runs no drawn block and has not changed since 73dd4b7, took 42 % less time, and the other benches that are as they were at 73dd4b7 (channel, forced_reset, dac_startup, disturbance, supply, logic, power) 30 to 53 % less. At the dac bench's ratio the benches and faults of this run would have counted about 11 900 s on the machine of the run of 73dd4b7, so the budget is not shown to hold by the benches themselves, and it stays on the pending list. signoff reported 892 s of wall time for the rows of signoff/gulpix.toml and 172 s for its faults, and 20 s for the whole of signoff/gulpix_core.toml (DRC 9 s, its rows 7 s, the fault 2 s, LVS and extraction 1 s each). The whole of .ci/run took 1167 s of wall time and `time` gave it 6649 s of user and system time, the unit tests and the flow included. The file times count a run's waits for a core as well, so they can overstate its CPU time when more than eight processes share the machine, as they may while the threshold and model benches run two each. Between the runs of 5486945 and 73dd4b7, the benches that the work of section 4.3 left as they were (dac, channel, forced_reset, dac_startup, disturbance, supply, logic, power) moved by -13 to +29 %, which is the scatter of such a count on one machine. A whole run held to two cores was not made.
+The benches and faults add up to about 6010 CPU seconds, against 11 350 s at 73dd4b7, 17 900 s at 5486945 and the budget of 9000 s (section 4.3), and the flow took 222 s on 8 cores. The power_return bench, new since 73dd4b7, took 301 s of it. The machine was faster in this run: the dac bench, which runs no drawn block and has not changed since 73dd4b7, took 50 % less time, and the other benches that are as they were at 73dd4b7 (channel, forced_reset, dac_startup, disturbance, supply, logic, power) 35 to 55 % less. At the dac bench's ratio the benches and faults of this run would have counted about 12 100 s on the machine of the run of 73dd4b7, so the budget is not shown to hold by the benches themselves, and it stays on the pending list. signoff reported 796 s of wall time for the rows of signoff/gulpix.toml and 128 s for its faults, and 17 s for the whole of signoff/gulpix_core.toml (DRC 7 s, its rows 6 s, the fault 2 s, LVS and extraction 1 s each). The whole of .ci/run took 1001 s of wall time and `time` gave it 5833 s of user and system time, the unit tests and the flow included. The file times count a run's waits for a core as well, so they can overstate its CPU time when more than eight processes share the machine, as they may while the threshold and model benches run two each. Between the runs of 5486945 and 73dd4b7, the benches that the work of section 4.3 left as they were (dac, channel, forced_reset, dac_startup, disturbance, supply, logic, power) moved by -13 to +29 %, which is the scatter of such a count on one machine. A whole run held to two cores was not made.
 
 ### 4.2 ON threshold from light ramps
 
@@ -511,7 +511,7 @@ The samples moved by -0.21 to +0.11 %, and their means by +0.014 % at typical an
 
 The fit of the model and sequence benches took about 113 s at typical: the channel run about 80 s, the photoreceptor runs 15 s, the comparator sweep 14 s and the DAC 5 s. The channel run solved 6244 time points, 4000 of them at the maximum step of 0.1 us that its tstep sets, and the 48 us after the ON pulse, with the reset release that follows it, took 1157 points that no fit reads. It now stops 0.5 us after the pulse has fallen and takes 5390 time points and 15 006 Newton iterations against 17 717, and the parameter files of the runs at both commits are identical (failure note 1.51).
 
-Scaled by the ratios of the table, with the channel's three corners averaged, the benches and faults of the CI run of 5486945 would have taken about 11 600 CPU seconds: mismatch 2470, channel 1360, model 910 and sequence 460. The channel bench's change was later withdrawn (failure note 1.54). The CI run of 73dd4b7 counted 11 350 CPU seconds for the benches and faults (section 4.1), so the budget of 9000 s was still missed by about 2350 s after the three rounds of this section. The CI run of section 2 counted about 6920 s on a faster machine, about 11 900 s at the speed of the former one (section 4.1), so the budget stays on the pending list. The items that were tried last or are left are listed below.
+Scaled by the ratios of the table, with the channel's three corners averaged, the benches and faults of the CI run of 5486945 would have taken about 11 600 CPU seconds: mismatch 2470, channel 1360, model 910 and sequence 460. The channel bench's change was later withdrawn (failure note 1.54). The CI run of 73dd4b7 counted 11 350 CPU seconds for the benches and faults (section 4.1), so the budget of 9000 s was still missed by about 2350 s after the three rounds of this section. The CI run of section 2 counted about 6010 s on a faster machine, about 12 100 s at the speed of the former one (section 4.1), so the budget stays on the pending list. The items that were tried last or are left are listed below.
 
 - The comparator sweep of the fit solves 801 points about both trip points, 14 s in each of the six fits of a CI run. A coarse sweep that finds the two crossings, with a fine one about each on the same 0.5 mV grid, took as many Newton iterations, because each sweep starts from an operating point of about 900 iterations (failure note 1.53), so the fit keeps its single sweep.
 - The photoreceptor runs of the fit spend 0.3 s of their 15 s in their AC analyses, so their range stays as it is (failure note 1.53).
@@ -524,10 +524,12 @@ Scaled by the ratios of the table, with the channel's three corners averaged, th
 Every row of the specification and every row of the project's own is met at every corner on the extracted core, except the two stretch rows, and the in-pixel channel is drawn whole. signoff/pending, which CI prints before the sign-off run, holds what is not met or not built:
 
 - the charge that a DAC code step puts on PD (16 to 46 aC in hand runs against a budget of 20 aC), a budget of the plan. The channel bench's searches still trip at the codes of the step thresholds at every corner.
-- the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.22 Hz against 1 Hz, section 2.2).
-- the CPU time of the benches and faults against the budget of 9000 s: 11 350 s in the CI run of 73dd4b7, after three rounds of cheaper benches (section 4.3), and about 6920 s in the CI run of section 2, on a machine on which the unchanged benches ran 30 to 53 % faster, which is about 11 900 s at the former speed (section 4.1). That run took 1167 s of wall time on 8 cores.
+- the two stretch rows, which miss as printed and gate nothing: the DAC's DNL (0.62 LSB against 0.25 LSB) and the rate of unprovoked events from FG's leakage at fast_hot (2.33 Hz against 1 Hz, section 2.2).
+- the CPU time of the benches and faults against the budget of 9000 s: 11 350 s in the CI run of 73dd4b7, after three rounds of cheaper benches (section 4.3), and about 6010 s in the CI run of section 2, on a machine on which the unchanged benches ran 35 to 55 % faster, which is about 12 100 s at the former speed (section 4.1). That run took 1001 s of wall time on 8 cores.
 - the reset offset's spread over the corners, 6.5 mV against the 2.5 mV of the plan's threshold budget (section 2.2). It is not a row, and every threshold lies at least 4.15 % inside its limits.
 - the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
+
+The kit's KLayout decks, which signoff runs for DRC, check TV1.d on TopVia1 only and read no Vmim, the cut between a MIM top plate and TopMetal1. tests/test_layout.py stands in for that rule and checks every Vmim cut of the core against the 0.42 um of TV1.d (section 2.3). It finds none short since 8cca872.
 
 One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
 

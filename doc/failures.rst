@@ -822,7 +822,8 @@ only the strip to its TopVia1 tab ran over it, so 10 of its 16 Vmim cuts had
 no TopMetal1 above them. The dummies of the cap array had 0.32 um of the
 ring's TopMetal1 band around their cuts, against the 0.42 um of TV1.d that
 the kit's cmim PCell keeps around its own. The kit's KLayout decks check
-TV1.d on TopVia1 only and read no Vmim, so DRC passed. The cap now has its
+TV1.d on TopVia1 only, and none of their rules checks the TopMetal1 over
+Vmim, so DRC passed. The cap now has its
 pad, the band is 2.1 um wide, and the VSF via stack moved 0.1 um left to keep
 1.64 um (TM1.b) from the band. tests/test_layout.py checks every Vmim cut of
 the core against TV1.d, read from the kit's rule table. The extraction added

@@ -157,8 +157,9 @@ def test_entry_lines_clear_the_stubs_of_event_right():
 
 # ---------------------------------------------------------------------------
 # Vmim under TopMetal1. The kit's KLayout decks check TV1.d (TopMetal1 around TopVia1 by 0.42 um) on
-# TopVia1 alone, and no rule of theirs reads Vmim, the cut between a MIM top plate and TopMetal1; the
-# kit's cmim PCell keeps the same 0.42 um around its Vmim cuts. This check stands in for that rule.
+# TopVia1 alone. They read Vmim, the cut between a MIM top plate and TopMetal1, only to find the cap
+# and to see that each MIM has a cut (MIM.h), and no rule of theirs checks TopMetal1 over it. The kit's
+# cmim PCell keeps the same 0.42 um around its Vmim cuts. This check stands in for that rule.
 # ---------------------------------------------------------------------------
 
 def tv1_d():

@@ -529,7 +529,7 @@ Every row of the specification and every row of the project's own is met at ever
 - the reset offset's spread over the corners, 6.5 mV against the 2.5 mV of the plan's threshold budget (section 2.2). It is not a row, and every threshold lies at least 4.15 % inside its limits.
 - the global-shutter APS readout of the plan, which is not built yet: its block, shifters and bias, the frame sequencer and the logic top that holds both sequencers, its rows and its layout fault.
 
-The kit's KLayout decks, which signoff runs for DRC, check TV1.d on TopVia1 only and read no Vmim, the cut between a MIM top plate and TopMetal1. tests/test_layout.py stands in for that rule and checks every Vmim cut of the core against the 0.42 um of TV1.d (section 2.3). It finds none short since 8cca872.
+The kit's KLayout decks, which signoff runs for DRC, check TV1.d on TopVia1 only, and none of their rules checks the TopMetal1 over Vmim, the cut between a MIM top plate and TopMetal1 (they read Vmim only to find the cap and to see that each MIM has a cut, MIM.h). tests/test_layout.py stands in for that rule and checks every Vmim cut of the core against the 0.42 um of TV1.d (section 2.3). It finds none short since 8cca872.
 
 One test case is a listed miss. tests/test_release_step.py expects that a sequencer patched to take its first step in the same cycle as the release reads ON at code 50 (23.75 %) on the model. It reads code 48 instead, as the sequencer as built does, because the model's release delay (1 us by default) releases the differencer before the photoreceptor has moved. The same patch in the channel bench read ON at code 48 on the extracted core at typical (hand run at commit ff6c6de), so the transistors agree with the model and the test stays in, marked as expected to fail (design review V3).
 

@@ -11,6 +11,7 @@ of the leaf files in circuits/, and a resize is a change in SIZE, COUNT or
 CAP, from which the placement follows. Writes build/layout/gulpix_core.gds.
 """
 
+import math
 import os
 
 import gdstk
@@ -283,7 +284,7 @@ def cap_array(d, x0, y0, p):
     d.rect("TM2", at(*c2[0])[0] - 1.0, at(*c2[0])[1] - 1.0, rhi[0] + e + 2.3, at(*c2[1])[1] + 1.0)
     vc2_x = rhi[0] + e + 1.3
     d.rect("TM2", vc2_x - 1.0, at(*c2[0])[1] - 1.0, vc2_x + 1.0, at(*c2[1])[1] + 1.0)
-    return {"vsf": vsf, "fg_y": fg_y, "fg_x": hi[0], "right": rhi[0] + e, "left": rlo[0] - e,
+    return {"vsf": vsf, "fg_y": fg_y, "fg_x": hi[0], "right": rhi[0] + e, "left": rlo[0] - e, "band_left": rlo[0] - t,
             "bottom": rlo[1] - e, "top": rhi[1] + e, "vc2": (vc2_x, (at(*c2[0])[1] + at(*c2[1])[1]) / 2)}
 
 
@@ -1035,7 +1036,9 @@ def build():
     d.wire("M1", [(x_s, y_s + 0.05), (x_s + 0.77, y_s + 0.05), (x_s + 0.77, msk["sd"][0][1])])
     d.wire("M1", [msk["sd"][0], (vss_l, msk["sd"][0][1])])
     # VSF: MSF source, MSK drain, up to the array's TopMetal2
-    vx, vy = 17.6, arr["vsf"][1]                    # its TopMetal1 1.64 um (TM1.b) from the ring band
+    tm1_half = VIA_RULE["TV2"][0] / 2 + VIA_RULE["TV2"][2]                 # the stack's TopMetal1 pad
+    vx = math.floor((arr["band_left"] - 1.64 - tm1_half) / 0.1) * 0.1      # TM1.b from the ring's band
+    vy = arr["vsf"][1]
     d.wire("M1", [msk["sd"][1], (vx, msk["sd"][1][1]), (vx, msf["sd"][0][1])])
     d.via(vx, vy, "M1", "M5")
     d.via(vx, vy, "M5", "TM1")

@@ -163,8 +163,8 @@ def test_entry_lines_clear_the_stubs_of_event_right():
 # ---------------------------------------------------------------------------
 
 def tv1_d():
-    """TV1.d from the kit's rule table, in um, under PDK_ROOT or where the sign-off command looks without it."""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
+    """TV1.d from the kit's rule table under $PDK_ROOT, in um; without PDK_ROOT the check fails."""
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
                         "sg13g2_tech_default.json")
     return float(json.load(open(path))["drc_rules"]["TV1_d"])
 

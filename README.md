@@ -157,7 +157,7 @@ A slow rise of VDDA by 1 mV after a reset reads as about 4 % less light, so a ri
 
 ### 2.3 Drawn core
 
-The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Commit 3200dd5 added one nFET to the forced-reset latch in the timer lane (failure note 1.56), and the extraction at 3200dd5 gives the same figures as 4a823a3 for every net in the tables of this section, except SET_OFF_B to VBN_RST (51.7 against 52.0 aF) and the wiring in all (662.6 fF). Commit 8cca872 put every Vmim cut of the core under TopMetal1 by the 0.42 um of TV1.d (failure note 1.59): the power-on latch's cap_cmim has its TopMetal1 pad, the TopMetal1 band over the dummies is 2.1 um wide instead of 1.9 um, and the VSF via stack sits 0.1 um further left. The extraction that `signoff run signoff/gulpix_core.toml --only pex` writes at 8cca872 gives the same figures as 3200dd5 for every net in the tables of this section except VSF, which has 14.6 fF to VSS and 32.2 fF in all (14.3 and 31.9 fF before), and 662.6 fF of wiring in all. PON's wiring to VDDR fell from 52.3 to 52.2 fF. `signoff sim signoff/gulpix.toml startup --corner typical` at 8cca872 gave 157.92 us, as the CI run of section 2. Later commits change no circuit and no shape. The figures before the resize of 4a823a3 come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of commit 5486945. The CI run of 73dd4b7, whose circuits and shapes are those of 4a823a3, printed the same figures as these runs to the digits given here, except the thresholds at typical (+19.35 and -19.85 % against +19.28 and -19.87 %), which lie within the resolution of the threshold search (section 4.3), and the OFF latency at fast_hot (17.30 against 17.31 us).
+The core is the whole in-pixel channel (photoreceptor, follower, differencer, both comparators, the reset loop, the DAC switch and the two level-down shifters). It is drawn by layout/core.py with gdstk on the kit's layers, without PCells, and is signed off alone by signoff/gulpix_core.toml. Magic extracts the wiring capacitance (parasitics "c"), and every bench of signoff/gulpix.toml that includes the core runs that extracted netlist. The figures of this section come from `signoff run signoff/gulpix_core.toml` at commit 4a823a3, which lengthened the differencer's sink and the ON load (section 2.4), the capacitances from the netlist that `signoff extract signoff/gulpix_core.toml` writes at that commit, and the bench figures from `signoff sim signoff/gulpix.toml BENCH --corner NAME` there, all on the extracted core. Commit 3200dd5 added one nFET to the forced-reset latch in the timer lane (failure note 1.56), and the extraction at 3200dd5 gives the same figures as 4a823a3 for every net in the tables of this section, except SET_OFF_B to VBN_RST (51.7 against 52.0 aF) and the wiring in all (662.6 fF). Commit 8cca872 put every Vmim cut of the core under TopMetal1 by the 0.42 um of TV1.d (failure note 1.59): the power-on latch's cap_cmim has its TopMetal1 pad, the TopMetal1 band over the dummies is 2.1 um wide instead of 1.9 um, and the VSF via stack sits 0.1 um further left. The extraction that `signoff run signoff/gulpix_core.toml --only pex` writes at 8cca872 gives the same figures as 3200dd5 for every net in the tables of this section except VSF, which has 14.6 fF to VSS and 32.2 fF in all (14.3 and 31.9 fF before), and 662.6 fF of wiring in all. PON's wiring to VDDR fell from 52.3 to 52.2 fF. `signoff sim signoff/gulpix.toml startup --corner typical` at 8cca872 gave 157.92 us on the extracted core, as the CI run of section 2. Later commits change no circuit and no shape. The figures before the resize of 4a823a3 come from the same commands at commit d6fb569, whose circuits and shapes are those of b57726e. The figures before the reset loop's input stage moved come from the same extraction at commit 263edba and from the clean-clone CI run of commit 5486945. The CI run of 73dd4b7, whose circuits and shapes are those of 4a823a3, printed the same figures as these runs to the digits given here, except the thresholds at typical (+19.35 and -19.85 % against +19.28 and -19.87 %), which lie within the resolution of the threshold search (section 4.3), and the OFF latency at fast_hot (17.30 against 17.31 us).
 
 The core is 87.24 um wide and 75.2 um tall (6560 um2). It was 87.66 um wide (6592 um2) before the nFET of 3200dd5 was added to the timer lane. The placement and the routing channels, which the layout script derives from its device list, came out 0.42 um narrower with it, which was not traced further. It was 83.96 um wide (6314 um2) before the sink and the ON load were lengthened, which took 3.70 um for the ON load's own column and the sink's extra width. It was 85.64 um wide (6440 um2) while the input stage sat in the reset loop's lanes, and the routing channel that the stage's nets leave is narrower by more than the stage's own column. Its picture is doc/core_layout.png (made by `make plot`). The array of cap_cmim units lies in the middle, with the photoreceptor, Cm, the follower and the DAC switch on its left and the pFET unit column, the reset switch, two columns of comparator loads and the differencer's sink, and the reset loop's input stage on its right. The rest of the reset loop fills the right part of the tile in four lanes of devices around two routing channels, on VDDR with n-wells of its own, and the level-down shifters sit below it. The timer's and the power-on latch's cap_cmim lie over the lanes.
 
@@ -314,7 +314,7 @@ gulpix_seq synthesises to 348 kit cells (69 flip-flops, 6034 um2 of cells) and r
 
 ## 3 Use
 
-The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models and d_cosim's Icarus shim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy, pytest and gdstk. Only a run whose last line is SIGNOFF PASS is signed off. A failed row that stands in signoff/pending turns the verdict into SIGNOFF OPEN.
+The project needs the `signoff` command on PATH (the sign-off tool of this machine), ngspice with the kit's OSDI models and d_cosim's Icarus shim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with numpy, pytest and gdstk. PDK_ROOT must be set: the layout tests read TV1.d from the kit's rule table there, and .ci/run stops if it holds no ihp-sg13g2. Only a run whose last line is SIGNOFF PASS is signed off. A failed row that stands in signoff/pending turns the verdict into SIGNOFF OPEN.
 
 Set up and run the main job, the whole channel at the typical corner:
 
